@@ -1,0 +1,55 @@
+Limiter transfer from vctrl to vref
+
+* Supply, mid-rail divider and stand-in bias
+vsupply vdd 0 {vdd}
+rmidtop vdd vmid 200k
+rmidbottom vmid 0 200k
+ipump ibias_pump 0 {14.4u*vdd/0.7/rscale}
+Nmpumpdiode ibias_pump ibias_pump vdd vdd pmos_rvt l=40n nfin=16
+ibias vdd ibias_amp 10u
+Nmampdiode ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=10
+
+* Limiter into the regulator, which carries a 2 mA ring load
+vctrl vctrl 0 0.35
+xlimiter vctrl vmid vref ibias_pump vdd 0 limiter
+xregulator vref vdd ibias_amp vreg vdd 0 regulator
+iload vreg 0 2m
+
+.control
+dc vctrl 0.10 0.70 0.005
+let slope = deriv(v(vref))
+let midpoint = v(vmid)[0]
+
+* Transfer curve
+meas dc vref_at_vmid find v(vref) at=$&midpoint
+meas dc gain_at_vmid find slope at=$&midpoint
+meas dc vref_0v10 find v(vref) at=0.10
+meas dc vref_0v15 find v(vref) at=0.15
+meas dc vref_0v20 find v(vref) at=0.20
+meas dc vref_0v25 find v(vref) at=0.25
+meas dc vref_0v30 find v(vref) at=0.30
+meas dc vref_0v35 find v(vref) at=0.35
+meas dc vref_0v40 find v(vref) at=0.40
+meas dc vref_0v45 find v(vref) at=0.45
+meas dc vref_0v50 find v(vref) at=0.50
+meas dc vref_0v55 find v(vref) at=0.55
+meas dc vref_0v60 find v(vref) at=0.60
+meas dc vref_0v70 find v(vref) at=0.70
+meas dc gain_0v20 find slope at=0.20
+meas dc gain_0v50 find slope at=0.50
+meas dc vreg_at_vmid find v(vreg) at=$&midpoint
+
+* Floor and ceiling
+let floor = vref_0v10
+let ceiling = vref_0v60
+echo floor = $&floor
+echo ceiling = $&ceiling
+echo vmid = $&midpoint
+
+* Input current into vctrl
+let input_current = abs(i(vctrl))
+meas dc input_max max input_current
+let input_pa = input_max*1e12
+echo input_pa = $&input_pa
+.endc
+.end

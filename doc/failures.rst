@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each entry is a failure met while designing or integrating a block, with its cause and its fix. Block
+figures come from the decks in ``benches/blocks/`` at the corner named; integration figures come from the
+loop bench and from ``model/swap.py``.
+
+Blocks
+------
+
+Ring gain too steep with rvt devices
+   Cause: at vreg near 0.47 V an rvt ring sits close to threshold, and its gain from vreg reached about
+   28 GHz/V at 3.2 GHz (``ring_tune``, tt). Fix: slvt inverters, which bring it to about 13 GHz/V.
+
+Ring too slow at the slow corner
+   Cause: the first capacitor set left ss 5 % short of 3.2 GHz at the top of vreg. Fix: the fastest band
+   was sped up to 4.5 GHz at tt, so that 3.2 GHz lies in band 5 at tt and band 7 at ss.
+
+Limiter gain and ceiling low
+   Cause: drain-induced barrier lowering in the tail sinks kept the input pair from steering fully (gain
+   0.39, ceiling 0.52 V at tt, ``limiter_dc``). Fix: a 24 uA tail, 13 kohm of degeneration instead of 17 kohm
+   and a 20-fin output mirror (gain 0.453 at tt).
+
+Regulator crossing too low
+   Cause: the amplifier current and the compensation were sized for a lighter load, and the crossing was only
+   100 to 225 MHz (``regulator_loop``, tt). Fix: twice the amplifier current, 0.2 pF of compensation instead of
+   0.5 pF, and 0.6 pF on vreg instead of 1 pF.
+
+Regulator dropout
+   Cause: 560 fins of pass device dropped 92 mV at 3 mA and 0.665 V. Fix: 960 fins.
+
+Regulator leaking when disabled at 125 °C
+   Cause: the amplifier tail held the pass gate below vdd with ``en`` low, so vreg stayed at 0.23 V at ss.
+   Fix: a switch on the tail, driven by ``en``.
+
+Pump up and down currents 18 % apart
+   Cause: the down sinks mirrored from a plain diode, whose drain voltage differs from vctrl. Fix: a replica
+   path with a small amplifier that sets the sinks' gate (``pump_match``, worst 2.5 % at ss).
+
+Pump amplifiers dying near vctrl = 0.5 V
+   Cause: pmos input pairs ran out of headroom at 0.7 V. Fix: nmos slvt pairs at low fin density, folded
+   through a slvt pmos mirror.
+
+Extra down current at the slow corner
+   Cause: off slvt trim switches leaked about 3 % of the current at 125 °C. Fix: lvt switches.
+
+Preset oscillating
+   Cause: in preset the replica amplifier compared against vctrl, so the pump's own imbalance fed back
+   through vctrl. Fix: it compares against the buffer's input.
+
+Bias start-up kick leaking into the core
+   Cause: at ff, -40 °C and high vdd the kick device stayed partly on and raised ``ibias_amp`` by up to 20 %.
+   Fix: a 1 um pull-up against a 16-fin sense device, so that the kick turns fully off once the core runs.
+
+Bias operating point failing cold in shutdown
+   Cause: the reference amplifier's tail floated with ``en`` low. Fix: a pull-down on the tail.
+
+PFD reset pulse too wide
+   Cause: 40 nm flip-flops and a one-fin ``upb`` path gave a 74 ps reset pulse and 16 ps between ``up`` and
+   ``upb``. Fix: 20 nm flip-flops and reset loop, a slow ``up`` inverter against a fast two-inverter ``upb``
+   path (32 ps pulse and at most 1.3 ps skew at tt, ``pfd_offset``).
+
+Divider output glitch
+   Cause: the plain nine-transistor TSPC output dips about 0.2 V at each clock edge while it holds high.
+   Fix: ``fb`` comes from a series-pmos NOR of ``qb0`` and ``reset``, which keeps the bump under 4.5 mV.
+
+Divider lock-up states
+   Cause: a plain twisted-ring counter has illegal loops at N = 6 and 8. Fix: the q1 and q2 taps are also
+   enabled while q0 is low, which pulls every state into the count within a few cycles.
+
+Integration
+-----------
+
+Operating point singular with the divider
+   Cause: the kit's devices come through OSDI and add no gmin, so the divider's dynamic nodes have no DC path
+   and the operating point ends in NaN. Fix: every loop deck sets ``rshunt=1e8``. The shunt leaks about
+   3.5 nA from each loop-filter node, which moves the static phase error by about 0.5 ps at the pump
+   current of the loop run.
+
+Ring run stalling on an unloaded divider tap
+   Cause: with nothing on ``clk_div`` the buffer's tap switched so fast that the time step collapsed
+   (timestep too small at 4 ns). Fix: the ring runs load ``clk_div`` with the divider, its real next stage.
+
+Swap to the transistor divider
+   Cause: the Verilog-A oscillator's output drove the divider's clock gates with no source impedance, and the
+   operating point ended in NaN. Fix: 100 ohm between the oscillator and ``clk_div``.

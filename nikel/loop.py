@@ -1,0 +1,223 @@
+"""Closed-loop runs on transistors: ring search, preset, timed run."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from nikel import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+REF_HZ = 400e6
+TARGET_HZ = 3.2e9
+DIVIDE = 8
+TARGET_BANDWIDTH_HZ = 14.5e6
+FILTER_OHMS = 6e3
+PUMP_UNIT_A = 0.9e-6
+VCTRL_PRESET = 0.35
+VCTRL_RANGE = (0.15, 0.55)
+RUN_NS = 400.0
+STEP_PS = 5.0
+TIMED_NS = 20.0
+CPU_LIMIT_MIN = 30.0
+PHASE_ERROR_PS = 100.0
+C2_OFFSET_V = 0.020
+DIV_RELEASE_NS = 2.0
+LOCK_CYCLES = 20
+SEARCH_TOLERANCE = 0.0008
+PARALLEL_RUNS = 2
+
+# The OSDI devices add no gmin, so the divider's dynamic nodes leave the operating point singular.
+# A 100 Mohm shunt on every node cures it and leaks about 3.5 nA from each loop-filter node.
+SHUNT = ".options rshunt=1e8"
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+class Setup:
+    """Where the header, the netlist and the run folder come from."""
+
+    def __init__(self, corner):
+        if corner is None:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.name = os.environ.get("SIGNOFF_CORNER", "signoff")
+        else:
+            spec = spice.corner(corner)
+            self.folder = ROOT / "build" / "loop" / spec["name"]
+            self.header = spice.header(corner)
+            self.cells = "".join(
+                (ROOT / "ip" / f"{block}.sp").read_text() + "\n" for block in spice.BLOCKS)
+            self.vdd = spec["vdd"]
+            self.name = spec["name"]
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, title, body):
+        return f"{title}\n{self.header}\n{self.cells}\n{body}\n.end\n"
+
+
+def trim_code(gain):
+    """Trim entry for a band of this gain: Icp = (16 + code) x 0.9 uA sets the crossing near 14.5 MHz."""
+    current = 2 * math.pi * DIVIDE * TARGET_BANDWIDTH_HZ / (FILTER_OHMS * gain)
+    return min(63, max(0, round(current / PUMP_UNIT_A - 16)))
+
+
+def control_sources(vdd, band, trim=0, preset=0):
+    """Static levels that the control logic holds during a run."""
+    lines = [f"vbias_en bias_en 0 {vdd}", f"vreg_en reg_en 0 {vdd}", f"vpreset preset 0 {preset * vdd}"]
+    for index, level in zip((2, 1, 0), bits(band, 3)):
+        lines.append(f"vband{index} band{index} 0 {level * vdd}")
+    for index, level in zip(range(5, -1, -1), bits(trim, 6)):
+        lines.append(f"vtrim{index} trim{index} 0 {level * vdd}")
+    for index, level in zip((1, 0), bits(DIVIDE - 5, 2)):
+        lines.append(f"vdiv{index} div{index} 0 {level * vdd}")
+    return lines
+
+
+# Ring runs
+
+def ring_deck(setup, band, vctrl):
+    """Bias, limiter, regulator, ring, buffer and divider with vctrl held by the bench."""
+    vdd = setup.vdd
+    stop_ns = 6.0 + 24 / 1.2
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl}",
+        *control_sources(vdd, band),
+        f"vdiv_reset div_reset 0 {vdd}",
+        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vdd 0 limiter",
+        "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
+        "xring vreg band2 band1 band0 ring vdd 0 ring",
+        "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
+        "xdivider clk_div div1 div0 div_reset fb vdd 0 divider",
+        "cload clk_out 0 50f",
+        SHUNT,
+        ".ic v(ring)=0",
+        f".tran 1p {stop_ns}n 0 {STEP_PS}p",
+        f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td=6n",
+        f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td=6n",
+        ".meas tran freq param='20/(edge_b-edge_a)'",
+    ])
+    return setup.deck(f"ring run band {band} vctrl {vctrl:.4f}", body)
+
+
+def ring_frequency(setup, band, vctrl):
+    tag = f"ring_b{band}_{vctrl:.4f}".replace(".", "p")
+    log = spice.run(ring_deck(setup, band, vctrl), setup.folder / tag, timeout=600)
+    values = spice.measures(log)
+    if "freq" not in values:
+        raise RuntimeError(f"ring run {tag} gave no frequency; see {setup.folder / tag}")
+    return values["freq"]
+
+
+def find_operating_point(setup):
+    """Band nearest the target at the preset, then the control voltage that gives the target."""
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        table = dict(zip(range(8), pool.map(lambda band: ring_frequency(setup, band, VCTRL_PRESET),
+                                            range(8))))
+    for band, freq in table.items():
+        print(f"band {band} at vctrl {VCTRL_PRESET} V: {freq / 1e9:.4f} GHz", flush=True)
+    band = min(table, key=lambda key: abs(table[key] / TARGET_HZ - 1))
+
+    # Secant on vctrl within the band
+    points = [(VCTRL_PRESET, table[band])]
+    probe = VCTRL_PRESET + (0.05 if table[band] < TARGET_HZ else -0.05)
+    points.append((probe, ring_frequency(setup, band, probe)))
+    for _ in range(6):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        print(f"band {band}: {f1 / 1e9:.5f} GHz at vctrl {v1:.4f} V", flush=True)
+        if abs(f1 / TARGET_HZ - 1) < SEARCH_TOLERANCE:
+            return band, v1, (f1 - f0) / (v1 - v0)
+        if f1 == f0:
+            break
+        estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        if not VCTRL_RANGE[0] <= estimate <= VCTRL_RANGE[1]:
+            raise RuntimeError(f"band {band} needs vctrl {estimate:.3f} V, outside {VCTRL_RANGE}")
+        points.append((estimate, ring_frequency(setup, band, estimate)))
+    raise RuntimeError(f"no control voltage within {SEARCH_TOLERANCE:.2%} of the target in band {band}")
+
+
+# Loop runs
+
+def loop_deck(setup, band, trim, vctrl, stop_ns, ref_delay_ns, pfd_release_ns, record):
+    vdd = setup.vdd
+    period_ns = 1e9 / REF_HZ
+    lines = [
+        f".include {ROOT / 'ip' / 'nikel_ring.sp'}",
+        f"vdd vdd 0 {vdd}",
+        *control_sources(vdd, band, trim),
+        f"vdiv_reset div_reset 0 pwl(0 {vdd} {DIV_RELEASE_NS}n {vdd} {DIV_RELEASE_NS + 0.02}n 0)",
+        f"vpfd_reset pfd_reset 0 pwl(0 {vdd} {pfd_release_ns}n {vdd} {pfd_release_ns + 0.02}n 0)",
+        # reference with 25 ps edges through 200 ohm
+        f"vref_source ref_source 0 pulse(0 {vdd} {ref_delay_ns}n 25p 25p {period_ns / 2 - 0.025}n {period_ns}n)",
+        "rref_source ref_source ref 200",
+        "xdut ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0",
+        "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out vdd 0 nikel_ring",
+        "cload clk_out 0 50f",
+        f".ic v(xdut.xfilter.nzero)={vctrl:.5f} v(xdut.vctrl)={vctrl + C2_OFFSET_V:.5f} v(xdut.ring)=0",
+        SHUNT,
+        ".options method=trap",
+        ".control",
+        f"tran 1p {stop_ns}n 0 {STEP_PS}p",
+        f"meas tran first_fb when v(xdut.fb)={vdd / 2} rise=1 td={DIV_RELEASE_NS}n",
+    ]
+    if record:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  "wrdata loop.txt v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vdd)"]
+    lines += ["quit", ".endc"]
+    return setup.deck(f"loop run band {band}", "\n".join(lines))
+
+
+def cpu_seconds(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_timed(folder, deck, init=None):
+    """Run the long deck, projecting its CPU time from the first TIMED_NS."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, init)
+    (folder / "deck.sp").write_text(deck)
+    log_path = folder / "deck.log"
+    start = time.time()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        projected = None
+        buffer = ""
+        while True:
+            chunk = process.stdout.read(256)
+            if not chunk:
+                break
+            log.write(chunk)
+            buffer = (buffer + chunk)[-512:]
+            if projected is None:
+                progress = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", buffer)
+                if progress and float(progress[-1]) >= TIMED_NS * 1e-9:
+                    spent = cpu_seconds(process.pid)
+                    projected = spent * RUN_NS / (float(progress[-1]) * 1e9) / 60
+                    print(f"first {float(progress[-1]) * 1e9:.1f} ns took {spent:.1f} s of CPU; "
+                          f"projected run {projected:.1f} CPU minutes", flush=True)
+                    if projected > CPU_LIMIT_MIN:
+                        process.kill()
+                        process.wait()
+                        raise RuntimeError(
+                            f"projected run of {projected:.1f} CPU minutes passes the {CPU_LIMIT_MIN:.0f} "
+                            "minute limit; the settling run must move to the model")
+        code = process.wait()
+    text = log_path.read_text()
+    if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
+        raise RuntimeError(f"loop run failed; see {log_path}")
+    if projected is None:
+        raise RuntimeError(f"loop run printed no progress past {TIMED_NS} ns; see {log_path}")
+    print(f"loop run took {time.time() - start:.0f} s", flush=True)
+    return text, projected
