@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: all model test loop-tt behavioural plots signoff clean
+.PHONY: all model test loop-tt behavioural swap plots signoff clean
 
 all: model
 
@@ -22,6 +22,11 @@ loop-tt:
 
 behavioural: model
 	$(PYTHON) model/run_behavioural.py
+
+# Swap stages at the typical corner; the start point comes from the loop bench's ring runs
+SWAP_START ?= 5 0.3657 5.627e9
+swap: model
+	$(PYTHON) model/swap.py --start $(SWAP_START)
 
 plots:
 	$(PYTHON) doc/plot_lock.py build/signoff/nikel-ring.sim.loop/spec/loop/$(TT)/loop/loop.txt doc/lock_tt.png

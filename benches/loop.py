@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nikel import measure, spice  # noqa: E402
 from nikel.loop import (DIV_RELEASE_NS, LOCK_CYCLES, PHASE_ERROR_PS, REF_HZ, RUN_NS,  # noqa: E402
-                        TARGET_HZ, Setup, find_operating_point, loop_deck, run_timed,
-                        trim_code)
+                        TARGET_HZ, Setup, find_operating_point, initial_state, loop_circuit,
+                        loop_deck, run_timed, start_state, trim_code)
 
 
 def main():
@@ -31,8 +31,13 @@ def main():
     trim = trim_code(gain)
     print(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}", flush=True)
 
+    # Find the operating point with the loop open
+    circuit = loop_circuit(setup.vdd, band, trim, 100.0, 100.0)
+    voltages = initial_state(setup, circuit, vctrl, setup.folder / "op")
+    start = start_state(vctrl)
+
     # Find the first fb edge with the PFD held in reset
-    prerun = spice.run(loop_deck(setup, band, trim, vctrl, DIV_RELEASE_NS + 4.0, 100.0, 100.0, False),
+    prerun = spice.run(loop_deck(setup, circuit, voltages, start, DIV_RELEASE_NS + 4.0, False),
                        setup.folder / "prerun", timeout=1800)
     first_fb = spice.measures(prerun).get("first_fb")
     if first_fb is None:
@@ -42,8 +47,8 @@ def main():
 
     # Run the whole loop
     folder = setup.folder / "loop"
-    _, projected = run_timed(folder, loop_deck(setup, band, trim, vctrl, RUN_NS, ref_delay_ns,
-                                               DIV_RELEASE_NS, True))
+    circuit = loop_circuit(setup.vdd, band, trim, ref_delay_ns, DIV_RELEASE_NS)
+    _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True))
     data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk_out", "vctrl", "ivdd"])
     level = setup.vdd / 2
     ref_edges = measure.crossings(data["time"], data["ref"], level, "rise")

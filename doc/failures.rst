@@ -73,9 +73,11 @@ Integration
 
 Operating point singular with the divider
    Cause: the kit's devices come through OSDI and add no gmin, so the divider's dynamic nodes have no DC path
-   and the operating point ends in NaN. Fix: every loop deck sets ``rshunt=1e8``. The shunt leaks about
-   3.5 nA from each loop-filter node, which moves the static phase error by about 0.5 ps at the pump
-   current of the loop run.
+   and the operating point ends in NaN. A 100 Mohm shunt on every node (``rshunt=1e8``) cured it at tt but
+   not at ss, and 10 Mohm moved the ss ring run's frequency by 2 %. Fix: the loop bench finds the operating point
+   with the divider replaced by its input load and 100 Mohm shunts, then starts the transient from those
+   node voltages with ``uic`` and no shunt. The divider starts from zero and is held in reset for the first
+   2 ns.
 
 Ring run stalling on an unloaded divider tap
    Cause: with nothing on ``clk_div`` the buffer's tap switched so fast that the time step collapsed

@@ -22,7 +22,7 @@ STAGES = {
 }
 
 
-def stage_deck(setup, transistors, band, trim, vctrl, gain, stop_ns, ref_delay_ns, pfd_release_ns, record):
+def stage_circuit(setup, transistors, band, trim, vctrl, gain, ref_delay_ns, pfd_release_ns):
     vdd = setup.vdd
     period_ns = 1e9 / loop.REF_HZ
     icp = (16 + trim) * loop.PUMP_UNIT_A
@@ -61,20 +61,8 @@ def stage_deck(setup, transistors, band, trim, vctrl, gain, stop_ns, ref_delay_n
     else:
         lines.append("rvco_div vco_div fb 1")
         lines.append("cfb fb 0 1f")
-    lines += [
-        "rphase phase 0 1meg",
-        loop.SHUNT,
-        f".ic v(xfilter.nzero)={vctrl:.5f} v(vctrl)={vctrl + loop.C2_OFFSET_V:.5f}",
-        ".options method=trap",
-        ".control",
-        f"tran 1p {stop_ns}n 0 {loop.STEP_PS}p",
-        f"meas tran first_fb when v(fb)={vdd / 2} rise=1 td={loop.DIV_RELEASE_NS}n",
-    ]
-    if record:
-        lines += ["set wr_singlescale", "set wr_vecnames",
-                  "wrdata loop.txt v(ref) v(fb) v(clk_div) v(vctrl) i(vdd)"]
-    lines += ["quit", ".endc"]
-    return setup.deck(f"swap stage {'+'.join(transistors)}", "\n".join(lines))
+    lines.append("rphase phase 0 1meg")
+    return lines
 
 
 def run_stage(name, band, trim, vctrl, gain):
@@ -84,15 +72,22 @@ def run_stage(name, band, trim, vctrl, gain):
     transistors = STAGES[name]
     init = f"set num_threads=1\nosdi {spice.osdi_path()}\nosdi {OSDI}\n"
 
-    prerun = spice.run(stage_deck(setup, transistors, band, trim, vctrl, gain, loop.DIV_RELEASE_NS + 4.0,
-                                  100.0, 100.0, False), setup.folder / "prerun", timeout=1800, init=init)
+    start = loop.start_state(vctrl, prefix="", ring=False)
+
+    def stage_deck(circuit, stop_ns, record):
+        return loop.loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="", output="clk_div")
+
+    circuit = stage_circuit(setup, transistors, band, trim, vctrl, gain, 100.0, 100.0)
+    voltages = loop.initial_state(setup, circuit, vctrl, setup.folder / "op", init)
+    prerun = spice.run(stage_deck(circuit, loop.DIV_RELEASE_NS + 4.0, False),
+                       setup.folder / "prerun", timeout=1800, init=init)
     first_fb = spice.measures(prerun).get("first_fb")
     if first_fb is None:
         raise RuntimeError(f"{name}: no fb edge in the prerun")
     ref_delay_ns = first_fb * 1e9 - loop.PHASE_ERROR_PS / 1e3 - 0.0125
     folder = setup.folder / "loop"
-    _, projected = loop.run_timed(folder, stage_deck(setup, transistors, band, trim, vctrl, gain, loop.RUN_NS,
-                                                     ref_delay_ns, loop.DIV_RELEASE_NS, True), init)
+    circuit = stage_circuit(setup, transistors, band, trim, vctrl, gain, ref_delay_ns, loop.DIV_RELEASE_NS)
+    _, projected = loop.run_timed(folder, stage_deck(circuit, loop.RUN_NS, True), init)
     data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk", "vctrl", "ivdd"])
     level = setup.vdd / 2
     edges = {key: measure.crossings(data["time"], data[key], level, "rise") for key in ("ref", "fb", "clk")}

@@ -32,12 +32,30 @@ SEARCH_TOLERANCE = 0.0008
 PARALLEL_RUNS = 2
 
 # The OSDI devices add no gmin, so the divider's dynamic nodes leave the operating point singular.
-# A 100 Mohm shunt on every node cures it and leaks about 3.5 nA from each loop-filter node.
-SHUNT = ".options rshunt=1e8"
+# The operating point is therefore found with the divider cut out, vctrl held and 10 Gohm on every node,
+# and the transient starts from it with uic, free of any shunt.
+OP_SHUNT = ".options rshunt=1e10"
+TOP = ROOT / "ip" / "nikel_ring.sp"
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
+def operating_copy(line, vctrl):
+    """Lines that stand for one circuit line in the operating point.
+
+    The divider becomes its load, and the loop filter's node is held at the start voltage, because it
+    has no DC path of its own.
+    """
+    words = line.split()
+    if words and words[0].lower().endswith("xdivider"):
+        ground = words[-2]
+        return [f"cdivider_stub clk_div {ground} 1f", f"rdivider_stub fb {ground} 1meg"]
+    if words and words[0].lower().endswith("xfilter"):
+        return [line, f"vhold_vctrl {words[1]} {words[-2]} {vctrl:.6f}"]
+    if line.strip() == f".include {TOP}":
+        top = []
+        for inner in TOP.read_text().splitlines():
+            top += operating_copy(inner, vctrl)
+        return top
+    return [line]
 
 
 class Setup:
@@ -64,6 +82,10 @@ class Setup:
         return f"{title}\n{self.header}\n{self.cells}\n{body}\n.end\n"
 
 
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
 def trim_code(gain):
     """Trim entry for a band of this gain: Icp = (16 + code) x 0.9 uA sets the crossing near 14.5 MHz."""
     current = 2 * math.pi * DIVIDE * TARGET_BANDWIDTH_HZ / (FILTER_OHMS * gain)
@@ -84,11 +106,9 @@ def control_sources(vdd, band, trim=0, preset=0):
 
 # Ring runs
 
-def ring_deck(setup, band, vctrl):
+def ring_circuit(vdd, band, vctrl):
     """Bias, limiter, regulator, ring, buffer and divider with vctrl held by the bench."""
-    vdd = setup.vdd
-    stop_ns = 6.0 + 24 / 1.2
-    body = "\n".join([
+    return [
         f"vdd vdd 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
         *control_sources(vdd, band),
@@ -100,9 +120,40 @@ def ring_deck(setup, band, vctrl):
         "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
         "xdivider clk_div div1 div0 div_reset fb vdd 0 divider",
         "cload clk_out 0 50f",
-        SHUNT,
-        ".ic v(ring)=0",
-        f".tran 1p {stop_ns}n 0 {STEP_PS}p",
+    ]
+
+
+def initial_state(setup, circuit, vctrl, folder, init=None):
+    """Node voltages of the operating point, found with the divider replaced by its load."""
+    lines = []
+    for line in circuit:
+        lines += operating_copy(line, vctrl)
+    lines += [OP_SHUNT, ".control", "op", "print all", "quit", ".endc"]
+    log = spice.run(setup.deck("operating point", "\n".join(lines)), folder, timeout=600, init=init)
+    voltages = {}
+    for line in log.splitlines():
+        match = re.match(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", line.strip())
+        if match and not match.group(1).endswith("branch"):
+            voltages[match.group(1)] = float(match.group(2))
+    if not voltages or any(math.isnan(value) for value in voltages.values()):
+        raise RuntimeError(f"no operating point; see {folder / 'deck.log'}")
+    return voltages
+
+
+def ic_lines(voltages, overrides):
+    values = {**voltages, **overrides}
+    return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
+
+
+def ring_deck(setup, band, vctrl, folder):
+    vdd = setup.vdd
+    stop_ns = 6.0 + 24 / 1.2
+    circuit = ring_circuit(vdd, band, vctrl)
+    voltages = initial_state(setup, circuit, vctrl, folder / "op")
+    body = "\n".join([
+        *circuit,
+        *ic_lines(voltages, {"ring": 0}),
+        f".tran 1p {stop_ns}n 0 {STEP_PS}p uic",
         f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td=6n",
         f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td=6n",
         ".meas tran freq param='20/(edge_b-edge_a)'",
@@ -112,7 +163,8 @@ def ring_deck(setup, band, vctrl):
 
 def ring_frequency(setup, band, vctrl):
     tag = f"ring_b{band}_{vctrl:.4f}".replace(".", "p")
-    log = spice.run(ring_deck(setup, band, vctrl), setup.folder / tag, timeout=600)
+    folder = setup.folder / tag
+    log = spice.run(ring_deck(setup, band, vctrl, folder), folder, timeout=600)
     values = spice.measures(log)
     if "freq" not in values:
         raise RuntimeError(f"ring run {tag} gave no frequency; see {setup.folder / tag}")
@@ -148,11 +200,10 @@ def find_operating_point(setup):
 
 # Loop runs
 
-def loop_deck(setup, band, trim, vctrl, stop_ns, ref_delay_ns, pfd_release_ns, record):
-    vdd = setup.vdd
+def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
     period_ns = 1e9 / REF_HZ
-    lines = [
-        f".include {ROOT / 'ip' / 'nikel_ring.sp'}",
+    return [
+        f".include {TOP}",
         f"vdd vdd 0 {vdd}",
         *control_sources(vdd, band, trim),
         f"vdiv_reset div_reset 0 pwl(0 {vdd} {DIV_RELEASE_NS}n {vdd} {DIV_RELEASE_NS + 0.02}n 0)",
@@ -163,18 +214,32 @@ def loop_deck(setup, band, trim, vctrl, stop_ns, ref_delay_ns, pfd_release_ns, r
         "xdut ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0",
         "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out vdd 0 nikel_ring",
         "cload clk_out 0 50f",
-        f".ic v(xdut.xfilter.nzero)={vctrl:.5f} v(xdut.vctrl)={vctrl + C2_OFFSET_V:.5f} v(xdut.ring)=0",
-        SHUNT,
+    ]
+
+
+def start_state(vctrl, prefix="xdut.", ring=True):
+    """C1 at the locked voltage, C2 off it, and the ring kicked."""
+    start = {f"{prefix}xfilter.nzero": vctrl, f"{prefix}vctrl": vctrl + C2_OFFSET_V}
+    if ring:
+        start[f"{prefix}ring"] = 0
+    return start
+
+
+def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out"):
+    vdd = setup.vdd
+    lines = [
+        *circuit,
+        *ic_lines(voltages, start),
         ".options method=trap",
         ".control",
-        f"tran 1p {stop_ns}n 0 {STEP_PS}p",
-        f"meas tran first_fb when v(xdut.fb)={vdd / 2} rise=1 td={DIV_RELEASE_NS}n",
+        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
+        f"meas tran first_fb when v({prefix}fb)={vdd / 2} rise=1 td={DIV_RELEASE_NS}n",
     ]
     if record:
         lines += ["set wr_singlescale", "set wr_vecnames",
-                  "wrdata loop.txt v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vdd)"]
+                  f"wrdata loop.txt v(ref) v({prefix}fb) v({output}) v({prefix}vctrl) i(vdd)"]
     lines += ["quit", ".endc"]
-    return setup.deck(f"loop run band {band}", "\n".join(lines))
+    return setup.deck("loop run", "\n".join(lines))
 
 
 def cpu_seconds(pid):

@@ -1,0 +1,92 @@
+"""Tests of the loop procedure's own arithmetic and deck edits"""
+
+import math
+
+import pytest
+
+from nikel import loop, spice
+
+
+def test_bits_are_msb_first():
+    assert loop.bits(5, 3) == [1, 0, 1]
+    assert loop.bits(1, 3) == [0, 0, 1]
+    assert loop.bits(8, 6) == [0, 0, 1, 0, 0, 0]
+
+
+def test_trim_code_known_answer():
+    # 5.68 GHz/V at N = 8 needs 21.4 uA for 14.5 MHz: code 8 (21.6 uA)
+    assert loop.trim_code(5.68e9) == 8
+    current = (16 + loop.trim_code(5.68e9)) * loop.PUMP_UNIT_A
+    crossing = current * loop.FILTER_OHMS * 5.68e9 / (2 * math.pi * loop.DIVIDE)
+    assert crossing == pytest.approx(14.5e6, rel=0.04)
+
+
+def test_trim_code_moves_the_right_way():
+    # a steeper band needs less current
+    assert loop.trim_code(3e9) > loop.trim_code(6e9)
+    assert loop.trim_code(2.84e9) == 32
+
+
+def test_trim_code_clamps():
+    assert loop.trim_code(1e8) == 63
+    assert loop.trim_code(1e11) == 0
+
+
+def test_control_sources_levels():
+    levels = {line.split()[1]: float(line.split()[3]) for line in loop.control_sources(0.7, band=5, trim=8)}
+    assert [levels[f"band{index}"] for index in (2, 1, 0)] == [0.7, 0, 0.7]
+    assert [levels[f"trim{index}"] for index in range(5, -1, -1)] == [0, 0, 0.7, 0, 0, 0]
+    assert levels["div1"] == levels["div0"] == 0.7
+    assert levels["preset"] == 0
+
+
+def test_divider_is_cut_from_the_operating_point():
+    stubs = loop.operating_copy("xdivider clk_div div1 div0 div_reset fb vdd 0 divider", 0.35)
+    assert stubs == ["cdivider_stub clk_div 0 1f", "rdivider_stub fb 0 1meg"]
+    assert loop.operating_copy("xring vreg band2 band1 band0 ring vdd 0 ring", 0.35) == [
+        "xring vreg band2 band1 band0 ring vdd 0 ring"]
+
+
+def test_filter_node_is_held_in_the_operating_point():
+    lines = loop.operating_copy("xfilter vctrl vdd 0 loop_filter", 0.3657)
+    assert lines == ["xfilter vctrl vdd 0 loop_filter", "vhold_vctrl vctrl 0 0.365700"]
+
+
+def test_top_is_inlined_without_its_divider():
+    lines = loop.operating_copy(f".include {loop.TOP}", 0.4)
+    assert any(line.startswith(".subckt nikel_ring") for line in lines)
+    assert "cdivider_stub clk_div vss 1f" in lines
+    assert "vhold_vctrl vctrl vss 0.400000" in lines
+    assert not any(line.split() and line.split()[0] == "xdivider" for line in lines)
+
+
+def test_ic_lines_override():
+    lines = loop.ic_lines({"vctrl": 0.3, "ring": 0.2}, {"ring": 0})
+    assert lines[0] == ".ic"
+    assert "+ v(vctrl)=0.3" in lines and "+ v(ring)=0" in lines
+    assert "+ v(ring)=0.2" not in lines
+
+
+def test_measures_reads_names_and_skips_text():
+    log = "freq                =  3.11029e+09\nedge_a = 6.1e-09 from= 1e-9\nDoing analysis at TEMP = 25\nbad = x\n"
+    values = spice.measures(log)
+    assert values["freq"] == pytest.approx(3.11029e9)
+    assert values["edge_a"] == pytest.approx(6.1e-9)
+    assert "bad" not in values
+
+
+def test_measures_missing_value_is_absent():
+    assert "freq" not in spice.measures("freq = failed\n")
+
+
+def test_header_of_slow_corner():
+    text = spice.header("ss")
+    assert "7nm_SS.pm" in text
+    assert ".temp 125" in text
+    assert ".param vdd=0.665" in text
+    assert ".param rscale=1.2" in text
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(RuntimeError):
+        spice.header("nokit_corner")
