@@ -86,3 +86,15 @@ Ring run stalling on an unloaded divider tap
 Swap to the transistor divider
    Cause: the Verilog-A oscillator's output drove the divider's clock gates with no source impedance, and the
    operating point ended in NaN. Fix: 100 ohm between the oscillator and ``clk_div``.
+
+Swap stages
+-----------
+
+No swap broke lock. Each stage of ``model/swap.py`` at tt locked within the 400 ns run: PFD alone (static
+phase error 6.8 ps), PFD with pump and bias (0.2 ps), and PFD, pump, bias and divider (8.8 ps). The last
+swap first failed at the operating point, as described above.
+
+Loop at the fast corner
+   The loop bench finds band 1 at 0.343 V at ff_0p735v_m40c, but the loop run stops with "timestep too
+   small" near 165 ns (an earlier start, with 100 Mohm shunts, stopped near 12 ns). The cause is not found
+   yet, so rows ``lock_corners`` and ``static_phase_error`` stay on the pending list.

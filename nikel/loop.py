@@ -242,6 +242,15 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
     return setup.deck("loop run", "\n".join(lines))
 
 
+PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)\s")
+
+
+def progress_time(text):
+    """Simulated time of the last complete progress report in ngspice's output, or None."""
+    reports = PROGRESS.findall(text)
+    return float(reports[-1]) if reports else None
+
+
 def cpu_seconds(pid):
     fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
@@ -266,11 +275,11 @@ def run_timed(folder, deck, init=None):
             log.write(chunk)
             buffer = (buffer + chunk)[-512:]
             if projected is None:
-                progress = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", buffer)
-                if progress and float(progress[-1]) >= TIMED_NS * 1e-9:
+                reached = progress_time(buffer)
+                if reached is not None and reached >= TIMED_NS * 1e-9:
                     spent = cpu_seconds(process.pid)
-                    projected = spent * RUN_NS / (float(progress[-1]) * 1e9) / 60
-                    print(f"first {float(progress[-1]) * 1e9:.1f} ns took {spent:.1f} s of CPU; "
+                    projected = spent * RUN_NS / (reached * 1e9) / 60
+                    print(f"first {reached * 1e9:.1f} ns took {spent:.1f} s of CPU; "
                           f"projected run {projected:.1f} CPU minutes", flush=True)
                     if projected > CPU_LIMIT_MIN:
                         process.kill()

@@ -90,3 +90,18 @@ def test_header_of_slow_corner():
 def test_unknown_corner_fails():
     with pytest.raises(RuntimeError):
         spice.header("nokit_corner")
+
+
+def test_progress_time_takes_the_last_complete_report():
+    text = " Reference value :  4.25012e-09\n Reference value :  2.01012e-08\n"
+    assert loop.progress_time(text) == pytest.approx(20.1012e-9)
+
+
+def test_progress_time_ignores_a_report_cut_off_at_the_end():
+    # a chunk that ends inside the number must not read as 8 s
+    text = " Reference value :  4.25012e-09\n Reference value :  8"
+    assert loop.progress_time(text) == pytest.approx(4.25012e-9)
+
+
+def test_progress_time_without_reports():
+    assert loop.progress_time("Circuit: loop run\nDoing analysis at TEMP = 25\n") is None

@@ -31,15 +31,39 @@ Every figure below names the run that made it and says whether it comes from the
 or from the model. Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`.
 
-| Figure | Value | Limit | Source | Run |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | Limit | Source |
 |---|---|---|---|---|
-| Lock at 3.2 GHz, N = 8, typical corner | RESULT_LOCKED | locked | schematic | `signoff sim signoff/nikel-ring.toml loop --corner tt_0p70v_25c` |
-| Static phase error, typical corner | RESULT_SPE ps | at most 30 ps | schematic | same run |
-| Power at 3.2 GHz with the output buffer and 50 fF, typical corner | RESULT_POWER mW | at most 12 mW | schematic | same run |
-| Band and control voltage found for 3.2 GHz | RESULT_BAND | | schematic | same run |
-| Projected CPU time of the 400 ns loop run | RESULT_CPU min | at most 30 min | schematic | same run |
+| Locked at 3.2 GHz, N = 8 | yes | yes | locked | schematic |
+| Static phase error | 7.4 ps | 2.0 ps | at most 30 ps | schematic |
+| Power with the output buffer and 50 fF | 1.67 mW | 1.32 mW | at most 12 mW (tt) | schematic |
+| Band, vctrl and gain found for 3.2 GHz | band 5, 0.363 V, 5.7 GHz/V | band 7, 0.405 V, 2.9 GHz/V | | schematic |
+| Pump trim from that gain | 7 (20.7 uA) | 30 (41.4 uA) | | schematic |
+| Projected CPU time of the 400 ns run | 11.7 min | 12.1 min | at most 30 min | schematic |
 
-`doc/lock_tt.png` shows the control voltage and the output frequency of that run.
+Each column comes from one run of the loop bench, `signoff sim signoff/nikel-ring.toml loop --corner NAME`.
+At ff_0p735v_m40c the same bench finds band 1 at 0.343 V, but its loop run stops with "timestep too small"
+near 165 ns, so `lock_corners` and `static_phase_error` stay on the pending list.
+
+The loop bench finds the band and the control voltage with short ring runs (bias, limiter, regulator,
+ring, buffer and divider with vctrl held), then starts the whole loop with C1 at that voltage, C2 20 mV
+above it and the reference 100 ps ahead of `fb`. The loop is locked when, over the last 20 reference
+cycles, the output period is within 0.1 % of 312.5 ps and the ref-to-fb offset moves by less than 1 ps.
+
+The loop was first closed on a behavioural model and then moved to transistors one block at a time.
+The swap stages (`make swap`, typical corner) start like the loop bench from band 5, 0.3657 V and
+5.63 GHz/V (trim 8), which an earlier ring search gave, with a Verilog-A oscillator standing for the blocks
+that are still behavioural. The first row is the nominal case of `model/run_behavioural.py` (3.5 GHz/V,
+35 uA, XSPICE PFD). Every stage locked:
+
+| Transistor blocks | Static phase error | CPU time | Source |
+|---|---|---|---|
+| none (`model/run_behavioural.py`, nominal case) | 0.006 ps | 0.4 min | model |
+| PFD | 6.8 ps | 1.4 min | model and schematic |
+| PFD, pump and bias | 0.2 ps | 5.0 min | model and schematic |
+| PFD, pump, bias and divider | 8.8 ps | 9.7 min | model and schematic |
+| every block (loop bench) | 7.4 ps | 11.7 min | schematic |
+
+`doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run (schematic).
 
 ![Lock transient](doc/lock_tt.png)
 
