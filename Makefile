@@ -28,8 +28,10 @@ SWAP_START ?= 5 0.3657 5.627e9
 swap: model
 	$(PYTHON) model/swap.py --start $(SWAP_START)
 
+# Plot the run that loop-tt left
 plots:
-	$(PYTHON) doc/plot_lock.py build/signoff/nikel-ring.sim.loop/spec/loop/$(TT)/loop/loop.txt doc/lock_tt.png
+	$(PYTHON) doc/plot_lock.py build/signoff/nikel-ring.sim.loop/spec/loop/$(TT)/loop/loop.txt doc/lock_tt.png \
+	  --title "signoff sim loop --corner $(TT): closed loop on transistors, N = 8 (schematic)"
 
 signoff:
 	signoff run $(CONFIG)

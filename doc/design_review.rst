@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reading it against the specification with
-worked numbers. Nothing was simulated in that review. Every finding below was fixed in the plan, and the
-last column names the row or bench that would fail if the fault came back. Rows marked *pending* stand in
+These findings come from the design review of the architecture, which worked cases with numbers before
+any circuit was drawn and simulated nothing. Every finding of the first review was fixed in the plan, and the last column
+names the row or bench that would fail if the fault came back. Rows marked *pending* stand in
 ``signoff/pending`` until the part that measures them is built.
 
 First review
@@ -101,7 +101,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan found three more cases. None of the parts that they concern is built yet, so each
+A second reading of the plan, also without simulation, found three more cases. None of the parts that they concern is built yet, so each
 stands in ``signoff/pending`` under its own key and its rule is written into the part's description.
 
 .. list-table::

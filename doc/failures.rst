@@ -95,6 +95,8 @@ phase error 6.8 ps), PFD with pump and bias (0.2 ps), and PFD, pump, bias and di
 swap first failed at the operating point, as described above.
 
 Loop at the fast corner
-   The loop bench finds band 1 at 0.343 V at ff_0p735v_m40c, but the loop run stops with "timestep too
-   small" near 165 ns (an earlier start, with 100 Mohm shunts, stopped near 12 ns). The cause is not found
-   yet, so rows ``lock_corners`` and ``static_phase_error`` stay on the pending list.
+   Cause: the OSDI devices add no gmin, and at ff_0p735v_m40c the loop run stopped with "timestep too small"
+   at a reference edge (near 12 ns in one start and 165 ns in another). Gear integration, a 2 ps step, a
+   tighter reltol, a smoother reference edge and 100 Gohm shunts all stopped too, within 200 ns. Fix: every
+   loop and ring run keeps 1 Tohm on every node (``rshunt=1e12``), the conductance that gmin would give. The
+   fast corner then locks, and its leak from vctrl (under 1 pA) is far below the pump's mismatch.

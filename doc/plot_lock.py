@@ -22,7 +22,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot vctrl and output frequency of a loop run.")
     parser.add_argument("data", help="loop.txt written by the loop bench")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="Closed loop on transistors, tt_0p70v_25c, N = 8 (schematic)")
+    parser.add_argument("--title", required=True, help="names the run and says model or schematic")
     parser.add_argument("--vdd", type=float, default=0.7)
     args = parser.parse_args()
 

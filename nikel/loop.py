@@ -35,6 +35,10 @@ PARALLEL_RUNS = 2
 # The operating point is therefore found with the divider cut out, vctrl held and 10 Gohm on every node,
 # and the transient starts from it with uic, free of any shunt.
 OP_SHUNT = ".options rshunt=1e10"
+
+# Runs keep 1 Tohm on every node as the gmin that the OSDI devices leave out. Without it the fast corner's
+# loop run stopped with timestep too small at a reference edge.
+RUN_SHUNT = ".options method=trap rshunt=1e12"
 TOP = ROOT / "ip" / "nikel_ring.sp"
 
 
@@ -153,6 +157,7 @@ def ring_deck(setup, band, vctrl, folder):
     body = "\n".join([
         *circuit,
         *ic_lines(voltages, {"ring": 0}),
+        RUN_SHUNT,
         f".tran 1p {stop_ns}n 0 {STEP_PS}p uic",
         f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td=6n",
         f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td=6n",
@@ -230,7 +235,7 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
     lines = [
         *circuit,
         *ic_lines(voltages, start),
-        ".options method=trap",
+        RUN_SHUNT,
         ".control",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
         f"meas tran first_fb when v({prefix}fb)={vdd / 2} rise=1 td={DIV_RELEASE_NS}n",

@@ -31,18 +31,21 @@ Every figure below names the run that made it and says whether it comes from the
 or from the model. Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`.
 
-| Figure | tt_0p70v_25c | ss_0p665v_125c | Limit | Source |
-|---|---|---|---|---|
-| Locked at 3.2 GHz, N = 8 | yes | yes | locked | schematic |
-| Static phase error | 7.4 ps | 2.0 ps | at most 30 ps | schematic |
-| Power with the output buffer and 50 fF | 1.67 mW | 1.32 mW | at most 12 mW (tt) | schematic |
-| Band, vctrl and gain found for 3.2 GHz | band 5, 0.363 V, 5.7 GHz/V | band 7, 0.405 V, 2.9 GHz/V | | schematic |
-| Pump trim from that gain | 7 (20.7 uA) | 30 (41.4 uA) | | schematic |
-| Projected CPU time of the 400 ns run | 11.7 min | 12.1 min | at most 30 min | schematic |
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Source |
+|---|---|---|---|---|---|
+| Locked at 3.2 GHz, N = 8 | yes | yes | yes | locked | schematic |
+| Static phase error | 7.4 ps | 2.0 ps | 15.2 ps | at most 30 ps | schematic |
+| Power with the output buffer and 50 fF | 1.67 mW | 1.32 mW | 2.39 mW | at most 12 mW at tt | schematic |
+| Band and vctrl found for 3.2 GHz | band 5, 0.363 V | band 7, 0.405 V | band 1, 0.343 V | | schematic |
+| Gain from vctrl at that point | 5.7 GHz/V | 2.9 GHz/V | 8.1 GHz/V | | schematic |
+| Pump trim from that gain | 7 | 30 | 1 | | schematic |
+| Projected CPU time of the 400 ns run | 13.8 min | 13.5 min | 14.6 min | at most 30 min | schematic |
 
-Each column comes from one run of the loop bench, `signoff sim signoff/nikel-ring.toml loop --corner NAME`.
-At ff_0p735v_m40c the same bench finds band 1 at 0.343 V, but its loop run stops with "timestep too small"
-near 165 ns, so `lock_corners` and `static_phase_error` stay on the pending list.
+Each column comes from one run of the loop bench, `signoff sim signoff/nikel-ring.toml loop --corner NAME`,
+made with the three corners side by side (the CPU time grows when the machine is loaded). The trim is the
+entry that a 14.5 MHz crossing needs with the gain measured at that corner, since the trim table of the
+control logic does not exist yet. The gain at ff is above the 5 GHz/V of the plan, so the bandwidth rows
+(model, pending) will need the trim table's full range.
 
 The loop bench finds the band and the control voltage with short ring runs (bias, limiter, regulator,
 ring, buffer and divider with vctrl held), then starts the whole loop with C1 at that voltage, C2 20 mV
@@ -59,9 +62,9 @@ that are still behavioural. The first row is the nominal case of `model/run_beha
 |---|---|---|---|
 | none (`model/run_behavioural.py`, nominal case) | 0.006 ps | 0.4 min | model |
 | PFD | 6.8 ps | 1.4 min | model and schematic |
-| PFD, pump and bias | 0.2 ps | 5.0 min | model and schematic |
-| PFD, pump, bias and divider | 8.8 ps | 9.7 min | model and schematic |
-| every block (loop bench) | 7.4 ps | 11.7 min | schematic |
+| PFD, pump and bias | 0.2 ps | 5.1 min | model and schematic |
+| PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
+| every block (loop bench) | 7.4 ps | 13.8 min | schematic |
 
 `doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run (schematic).
 
