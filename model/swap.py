@@ -47,7 +47,8 @@ def stage_circuit(setup, transistors, band, trim, vctrl, gain, ref_delay_ns, pfd
                   "cup up 0 1f", "cdn dn 0 1f", "cupb upb 0 1f", "cdnb dnb 0 1f"]
 
     # oscillator and divider
-    # The oscillator starts half a period into its cycle so that its divided output has no edge at t = 0.
+    # Start the divided output at its low point, a quarter period before a rising edge, so that it has no
+    # edge at t = 0.
     lines += [
         "nvco vctrl clk_source vco_div phase vco_model",
         "rclk_source clk_source clk_div 100",
