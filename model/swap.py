@@ -73,13 +73,13 @@ def run_stage(name, band, trim, vctrl, gain):
     transistors = STAGES[name]
     init = f"set num_threads=1\nosdi {spice.osdi_path()}\nosdi {OSDI}\n"
 
+    circuit = stage_circuit(setup, transistors, band, trim, vctrl, gain, 100.0, 100.0)
+    voltages = loop.initial_state(setup, circuit, vctrl, setup.folder / "op", init)
     start = loop.start_state(vctrl, prefix="", ring=False)
 
     def stage_deck(circuit, stop_ns, record):
         return loop.loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="", output="clk_div")
 
-    circuit = stage_circuit(setup, transistors, band, trim, vctrl, gain, 100.0, 100.0)
-    voltages = loop.initial_state(setup, circuit, vctrl, setup.folder / "op", init)
     prerun = spice.run(stage_deck(circuit, loop.DIV_RELEASE_NS + 4.0, False),
                        setup.folder / "prerun", timeout=1800, init=init)
     first_fb = spice.measures(prerun).get("first_fb")

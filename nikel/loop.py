@@ -33,7 +33,7 @@ PARALLEL_RUNS = 2
 
 # The OSDI devices add no gmin, so the divider's dynamic nodes leave the operating point singular.
 # The operating point is therefore found with the divider cut out, vctrl held and 10 Gohm on every node,
-# and the transient starts from it with uic, free of any shunt.
+# and the transient starts from it with uic.
 OP_SHUNT = ".options rshunt=1e10"
 
 # Runs keep 1 Tohm on every node as the gmin that the OSDI devices leave out. Without it the fast corner's
@@ -134,11 +134,7 @@ def initial_state(setup, circuit, vctrl, folder, init=None):
         lines += operating_copy(line, vctrl)
     lines += [OP_SHUNT, ".control", "op", "print all", "quit", ".endc"]
     log = spice.run(setup.deck("operating point", "\n".join(lines)), folder, timeout=600, init=init)
-    voltages = {}
-    for line in log.splitlines():
-        match = re.match(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", line.strip())
-        if match and not match.group(1).endswith("branch"):
-            voltages[match.group(1)] = float(match.group(2))
+    voltages = {node: value for node, value in spice.measures(log).items() if not node.endswith("branch")}
     if not voltages or any(math.isnan(value) for value in voltages.values()):
         raise RuntimeError(f"no operating point; see {folder / 'deck.log'}")
     return voltages
@@ -172,7 +168,7 @@ def ring_frequency(setup, band, vctrl):
     log = spice.run(ring_deck(setup, band, vctrl, folder), folder, timeout=600)
     values = spice.measures(log)
     if "freq" not in values:
-        raise RuntimeError(f"ring run {tag} gave no frequency; see {setup.folder / tag}")
+        raise RuntimeError(f"ring run {tag} gave no frequency; see {folder}")
     return values["freq"]
 
 
