@@ -1,0 +1,590 @@
+// nikel_ctrl closed-loop testbench
+`timescale 1ps / 1fs
+
+module tb_nikel_ctrl;
+
+  localparam real REF_PS      = 2500.0;
+  localparam real COLD_US     = 5.0;
+  localparam real RELOCK_US   = 2.0;
+  localparam real DRIFT_US    = 1.0;
+  localparam real PHASE_PS    = 100.0;
+
+  localparam logic [7:0] A_CONTROL = 8'h00;
+  localparam logic [7:0] A_STATUS  = 8'h04;
+  localparam logic [7:0] A_BAND    = 8'h08;
+  localparam logic [7:0] A_TRIM    = 8'h0C;
+  localparam logic [7:0] A_COUNT   = 8'h10;
+
+  localparam int S_COUNT  = 3;
+  localparam int S_PICK   = 4;
+  localparam int S_DECIDE = 5;
+  localparam int S_RUN    = 7;
+  localparam int S_PARK   = 8;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n   = 1'b0;
+  logic        psel    = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite  = 1'b0;
+  logic [7:0]  paddr   = 8'h00;
+  logic [31:0] pwdata  = 32'd0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        bias_en;
+  logic        reg_en;
+  logic        preset;
+  logic        pfd_reset;
+  logic        div_reset;
+  logic [2:0]  band;
+  logic [5:0]  trim;
+  logic [1:0]  div;
+  logic        lock;
+  logic [3:0]  cal_fail;
+  logic        fb;
+
+  integer failures    = 0;
+  integer checks      = 0;
+  bit     check_phase = 1'b1;
+  bit     lock_may_fall = 1'b0;
+  real    release_ps  = 0.0;
+  real    change_ps   = 0.0;
+  real    div_reset_fall_ps = 0.0;
+  real    count_start_ps = 0.0;
+  real    last_ref_ps = 0.0;
+  real    loop_release_ps = 0.0;
+  real    bias_rise_ps = 0.0;
+  real    preset_rise_ps = 0.0;
+  real    lock_fall_ps = -1.0;
+  integer lock_rises  = 0;
+  integer lock_falls  = 0;
+  string  case_name;
+
+  always #(REF_PS / 2.0) ref_clk = !ref_clk;
+
+  nikel_ctrl dut (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .fb        (fb),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .pready    (pready),
+    .pslverr   (pslverr),
+    .bias_en   (bias_en),
+    .reg_en    (reg_en),
+    .preset    (preset),
+    .pfd_reset (pfd_reset),
+    .div_reset (div_reset),
+    .band      (band),
+    .trim      (trim),
+    .div       (div),
+    .lock      (lock),
+    .cal_fail  (cal_fail)
+  );
+
+  nikel_analog_model analog (
+    .ref_clk   (ref_clk),
+    .bias_en   (bias_en),
+    .reg_en    (reg_en),
+    .preset    (preset),
+    .pfd_reset (pfd_reset),
+    .div_reset (div_reset),
+    .band      (band),
+    .trim      (trim),
+    .div       (div),
+    .fb        (fb)
+  );
+
+  // trim table entry, read from the same include as the logic
+  function automatic logic [5:0] table_trim(input logic [1:0] ratio, input logic [2:0] band_code);
+    logic [5:0] trim_entry;
+    case ({ratio, band_code})
+`include "trim_table.svh"
+    endcase
+    return trim_entry;
+  endfunction
+
+  // report a failed check, with a cap on the printout
+  task automatic check(input bit condition, input string message);
+    checks = checks + 1;
+    if (!condition) begin
+      failures = failures + 1;
+      if (failures <= 40) $display("FAIL %0.3f us %s: %s", $realtime / 1.0e6, case_name, message);
+    end
+  endtask
+
+  function automatic real now_us;
+    now_us = $realtime / 1.0e6;
+  endfunction
+
+  // host bus
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
+    @(posedge ref_clk);
+    #100;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = address;
+    pwdata  = data;
+    @(posedge ref_clk);
+    #100;
+    penable = 1'b1;
+    @(posedge ref_clk);
+    error   = pslverr;
+    check(pready === 1'b1, "pready low");
+    #100;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data, output bit error);
+    @(posedge ref_clk);
+    #100;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = address;
+    @(posedge ref_clk);
+    #100;
+    penable = 1'b1;
+    @(posedge ref_clk);
+    data    = prdata;
+    error   = pslverr;
+    check(pready === 1'b1, "pready low");
+    #100;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic write_ratio(input integer ratio);
+    bit error;
+    apb_write(A_CONTROL, ratio, error);
+    check(!error, "pslverr on a ratio write");
+  endtask
+
+  task automatic reset_dut;
+    rst_n = 1'b0;
+    #(20000);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    release_ps = $realtime;
+  endtask
+
+  // wait for lock up to a limit, returning microseconds from start_ps or -1
+  task automatic wait_lock(input real start_ps, input real limit_us, output real lock_us);
+    lock_us = -1.0;
+    while (!lock && ($realtime - start_ps) < limit_us * 1.0e6)
+      @(posedge ref_clk or posedge lock);
+    if (lock) lock_us = ($realtime - start_ps) / 1.0e6;
+  endtask
+
+  task automatic wait_us(input real span_us);
+    #(span_us * 1.0e6);
+  endtask
+
+  // monitors
+  always @(posedge ref_clk) last_ref_ps = $realtime;
+
+  always @(negedge rst_n) $display("reset");
+
+  always @(band or div) change_ps = $realtime;
+
+  always @(negedge div_reset) div_reset_fall_ps = $realtime;
+
+  always @(posedge bias_en) bias_rise_ps = $realtime;
+
+  always @(posedge preset) preset_rise_ps = $realtime;
+
+  always @(posedge reg_en) begin
+    check(bias_en && ($realtime - bias_rise_ps) >= 200000.0 - 1.0, "reg_en less than 200 ns after bias_en");
+    check(preset && pfd_reset, "reg_en without preset and pfd_reset");
+  end
+
+  always @(negedge preset) loop_release_ps = $realtime;
+
+  always @(posedge lock) begin
+    real start_ps;
+    lock_rises   = lock_rises + 1;
+    start_ps = (lock_fall_ps > loop_release_ps) ? lock_fall_ps : loop_release_ps;
+    check(!preset && !pfd_reset, "lock while the loop is parked");
+    check($realtime - start_ps >= 4 * 32 * REF_PS - 1.0,
+          $sformatf("lock %0.1f ns after release or loss, before four windows", ($realtime - start_ps) / 1000.0));
+  end
+
+  always @(negedge lock) begin
+    lock_falls   = lock_falls + 1;
+    lock_fall_ps = $realtime;
+    if (rst_n) check(lock_may_fall, "lock fell without a cause");
+  end
+
+  // every output known once out of reset
+  always @(posedge ref_clk)
+    if (rst_n && $realtime - release_ps > REF_PS)
+      if ((^{bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr}) === 1'bx)
+        check(1'b0, $sformatf("unknown output %b %b %b %b %b %b %b %b %b %b %b %b", bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr));
+
+  // phase error at the PFD while lock is shown
+  always @(posedge analog.fb_pfd) begin
+    real error_ps;
+    error_ps = $realtime - last_ref_ps;
+    if (error_ps > REF_PS / 2.0) error_ps = error_ps - REF_PS;
+    if (lock && check_phase && rst_n)
+      if (error_ps > PHASE_PS || error_ps < -PHASE_PS)
+        check(1'b0, $sformatf("lock with %0.1f ps of phase error", error_ps));
+  end
+
+  // trace each count window and pick of the band search
+  always @(posedge ref_clk) begin
+    if (rst_n && dut.u_sequencer.state == S_COUNT && dut.u_sequencer.timer == 0) begin
+      count_start_ps = $realtime;
+      check(!div_reset && $realtime - div_reset_fall_ps >= 100000.0 - 1.0, "count less than 100 ns after div_reset");
+      check($realtime - change_ps >= 16 * REF_PS - 1.0, "count less than 16 cycles after a band or ratio change");
+      if (dut.u_sequencer.kind == 2)
+        check(preset && $realtime - preset_rise_ps >= 100000.0 - 1.0, "check count less than 100 ns after the preset");
+    end
+    if (rst_n && dut.u_sequencer.state == S_PICK) begin
+      check($realtime - count_start_ps >= 32 * REF_PS - 1.0 && $realtime - count_start_ps <= 33 * REF_PS + 1.0,
+            "count window not 32 cycles");
+      check($realtime - change_ps >= 48 * REF_PS - 1.0, "band or ratio changed inside a count window");
+      $display("count ratio=%0d band=%0d kind=%0d count=%0d expect=%0.3f",
+               dut.u_sequencer.work_ratio, band, dut.u_sequencer.kind, dut.u_sequencer.count,
+               32.0 * analog.ring_now / ((5 + div) * 400.0e6));
+    end
+    if (rst_n && dut.u_sequencer.state == S_DECIDE)
+      $display("pick ratio=%0d band=%0d cal_fail=%0d",
+               dut.u_sequencer.work_ratio, dut.u_sequencer.pick_band, dut.u_sequencer.pick_fail);
+  end
+
+  // cold start to lock at the selected ratio
+  task automatic cold_start(input integer ratio, output real lock_us);
+    logic [31:0] data;
+    bit          error;
+    reset_dut();
+    if (ratio != 3) write_ratio(ratio);
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, $sformatf("no lock within %0.1f us of reset at N = %0d", COLD_US, ratio + 5));
+    check(div == ratio, "div is not the selected ratio");
+    check(band == dut.u_sequencer.band_store[ratio], "band is not the stored band of the ratio");
+    apb_read(A_BAND, data, error);
+    check(band == data[4 * ratio +: 3], "BAND register differs from the band output");
+    apb_read(A_TRIM, data, error);
+    check(trim == data[8 * ratio +: 6], "TRIM register differs from the trim output");
+    check(trim == table_trim(div, band), "trim is not the table entry of the ratio and band");
+    $display("cold ratio=%0d lock_us=%0.3f", ratio, lock_us);
+  endtask
+
+  // write a ratio and time the relock
+  task automatic change_ratio(input integer ratio, input real limit_us, output real lock_us);
+    real write_ps;
+    lock_may_fall = 1'b1;
+    write_ratio(ratio);
+    write_ps = $realtime;
+    #1;
+    check(!lock, "lock still high after a ratio write");
+    lock_may_fall = 1'b0;
+    lock_rises = 0;
+    wait_lock(write_ps, limit_us, lock_us);
+    check(lock_us > 0.0, $sformatf("no relock within %0.1f us at N = %0d", limit_us, ratio + 5));
+    check(div == ratio, "div is not the written ratio");
+    check(band == dut.u_sequencer.band_store[ratio], "band is not the stored band of the ratio");
+    check(trim == table_trim(div, band), "trim is not the table entry of the ratio and band");
+    $display("relock ratio=%0d lock_us=%0.3f", ratio, lock_us);
+  endtask
+
+  // cases
+  task automatic case_cold(input integer ratio);
+    real lock_us;
+    cold_start(ratio, lock_us);
+    check(cal_fail == 4'd0, "cal_fail at the typical table");
+    wait_us(1.0);
+    check(lock, "lock lost while holding");
+  endtask
+
+  task automatic case_cal_fail;
+    real lock_us;
+    logic [31:0] data;
+    bit error;
+    analog.freq_scale = 0.5;
+    reset_dut();
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us < 0.0, "lock with a ring too slow for N = 8");
+    check(cal_fail == 4'b1000, $sformatf("cal_fail is %b, not 1000", cal_fail));
+    check(preset && pfd_reset, "pump not parked after a failed calibration");
+    apb_read(A_STATUS, data, error);
+    check(data[11:8] == S_PARK, "state is not parked");
+    check(data[7:4] == 4'b1000, "STATUS shows the wrong cal_fail");
+
+    change_ratio(2, RELOCK_US, lock_us);
+    check(cal_fail == 4'b1000, "cal_fail of the other ratios changed");
+    wait_us(0.5);
+
+    lock_may_fall = 1'b1;
+    write_ratio(3);
+    wait_lock($realtime, 3.0, lock_us);
+    check(lock_us < 0.0, "lock on the failed ratio");
+    check(preset && pfd_reset && dut.u_sequencer.state == S_PARK, "pump not parked on the failed ratio");
+    check(cal_fail == 4'b1000, "cal_fail lost on the failed ratio");
+  endtask
+
+  task automatic case_skew;
+    real lock_us;
+    cold_start(3, lock_us);
+    wait_us(0.3);
+    lock_falls = 0;
+    analog.fb_skew_ps = -30.0;
+    wait_us(1.0);
+    analog.fb_skew_ps = 30.0;
+    wait_us(1.0);
+    analog.fb_jitter = 1'b1;
+    wait_us(1.0);
+    check(lock && lock_falls == 0, "lock did not hold with fb 30 ps around ref");
+  endtask
+
+  task automatic drift(input real scale);
+    real start_ps;
+    real loss_us;
+    real lock_us;
+    check_phase   = 1'b0;
+    lock_may_fall = 1'b1;
+    analog.loop_open  = 1'b1;
+    analog.freq_scale = scale;
+    start_ps = $realtime;
+    while (lock && $realtime - start_ps < 3.0e6) @(posedge ref_clk or negedge lock);
+    loss_us = ($realtime - start_ps) / 1.0e6;
+    check(!lock && loss_us <= DRIFT_US, $sformatf("drift of %0.2f %% lost lock after %0.3f us", (scale - 1.0) * 100.0, loss_us));
+    $display("drift scale=%0.4f loss_us=%0.3f", scale, loss_us);
+    analog.loop_open  = 1'b0;
+    analog.freq_scale = 1.0;
+    wait_lock($realtime, 3.0, lock_us);
+    check(lock_us > 0.0, "no lock after the drift ended");
+    wait_us(0.5);
+    check_phase   = 1'b1;
+    lock_may_fall = 1'b0;
+  endtask
+
+  task automatic case_drift;
+    real lock_us;
+    cold_start(3, lock_us);
+    wait_us(0.3);
+    drift(1.005);
+    drift(0.995);
+  endtask
+
+  task automatic case_slip;
+    real lock_us;
+    real start_ps;
+    cold_start(1, lock_us);
+    wait_us(0.3);
+    check_phase   = 1'b0;
+    lock_may_fall = 1'b1;
+    analog.ceiling_hz = 0.97 * 2.4e9;
+    start_ps = $realtime;
+    while (lock && $realtime - start_ps < 2.0e6) @(posedge ref_clk or negedge lock);
+    check(!lock, "slipping loop still locked");
+    $display("slip loss_us=%0.3f", ($realtime - start_ps) / 1.0e6);
+    lock_rises = 0;
+    wait_us(3.0);
+    check(lock_rises == 0 && !lock, "lock declared on a slipping loop");
+  endtask
+
+  task automatic case_relock;
+    integer order [0:12];
+    real    lock_us;
+    real    worst_us;
+    order = '{0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0};
+    cold_start(0, lock_us);
+    worst_us = 0.0;
+    for (int step = 1; step <= 12; step++) begin
+      wait_us(0.3);
+      change_ratio(order[step], RELOCK_US, lock_us);
+      if (lock_us < 0.0 || lock_us > worst_us) worst_us = (lock_us < 0.0) ? 99.0 : lock_us;
+    end
+    $display("relock_worst_us=%0.3f", worst_us);
+  endtask
+
+  task automatic case_relock_search;
+    real lock_us;
+    cold_start(0, lock_us);
+    wait_us(0.3);
+    check_phase = 1'b0;
+    analog.freq_scale = 1.2;
+    change_ratio(1, RELOCK_US, lock_us);
+    check_phase = 1'b1;
+    wait_us(0.5);
+    check(lock, "lock lost after a relock with a new search");
+  endtask
+
+  // exact counts at the edges of the pick rule, one table for each ratio
+  integer edge_counts [0:63] = '{
+    10, 14, 18, 30, 34, 40, 44, 48,
+    20, 23, 26, 29, 32, 36, 40, 45,
+    36, 40, 44, 48, 52, 56, 60, 64,
+    22, 23, 24, 25, 26, 27, 28, 29,
+    35, 40, 44, 48, 52, 56, 60, 64,
+    21, 22, 23, 24, 25, 26, 27, 28,
+    10, 14, 18, 29, 33, 40, 44, 48,
+    10, 14, 18, 31, 34, 40, 44, 48};
+
+  task automatic search_table(input integer table_index, input logic [3:0] fail_expected,
+                              input logic [11:0] bands_expected);
+    real start_ps;
+    for (int index = 0; index < 32; index++) analog.override_count[index] = edge_counts[32 * table_index + index];
+    analog.count_override = 1'b1;
+    lock_may_fall = 1'b1;
+    reset_dut();
+    start_ps = $realtime;
+    wait (dut.u_sequencer.state == S_RUN || dut.u_sequencer.state == S_PARK || $realtime - start_ps > 4.0e6);
+    check(cal_fail == fail_expected, $sformatf("cal_fail %b, expected %b", cal_fail, fail_expected));
+    for (int index = 0; index < 4; index++)
+      check(dut.u_sequencer.band_store[index] == bands_expected[3 * index +: 3],
+            $sformatf("ratio %0d picked band %0d, expected %0d", index, dut.u_sequencer.band_store[index],
+                      bands_expected[3 * index +: 3]));
+  endtask
+
+  task automatic case_search_edges;
+    check_phase = 1'b0;
+    search_table(0, 4'b0100, {3'd7, 3'd0, 3'd4, 3'd3});
+    search_table(1, 4'b0010, {3'd3, 3'd4, 3'd7, 3'd0});
+  endtask
+
+  task automatic case_registers;
+    logic [31:0] data;
+    bit          error;
+    real         lock_us;
+    integer      reserved [0:4];
+    reserved = '{8'h14, 8'h18, 8'h40, 8'hFC, 8'h01};
+
+    // reset values
+    reset_dut();
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h3 && !error, "CONTROL reset value");
+    apb_read(A_STATUS, data, error);
+    check(data[1:0] == 2'b00 && data[7:4] == 4'd0 && !error, "STATUS reset value");
+    apb_read(A_BAND, data, error);
+    check(data == 32'd0 && !error, "BAND reset value");
+    apb_read(A_TRIM, data, error);
+    for (int index = 0; index < 4; index++)
+      check(!error && data[8 * index +: 6] == table_trim(index, 3'd0), "TRIM reset value");
+    apb_read(A_COUNT, data, error);
+    check(!error && data[31:16] == 16'd0, "COUNT reserved bits");
+
+    // control register
+    apb_write(A_CONTROL, 32'hFFFF_FEF5, error);
+    check(!error, "pslverr on CONTROL");
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h1, "CONTROL keeps bits other than RATIO");
+
+    // read-only and reserved addresses
+    apb_write(A_BAND, 32'hFFFF_FFFF, error);
+    check(error, "no pslverr on a BAND write");
+    apb_write(A_TRIM, 32'hFFFF_FFFF, error);
+    check(error, "no pslverr on a TRIM write");
+    apb_write(A_COUNT, 32'hFFFF_FFFF, error);
+    check(error, "no pslverr on a COUNT write");
+    for (int index = 0; index < 5; index++) begin
+      apb_read(reserved[index], data, error);
+      check(error && data == 32'd0, $sformatf("reserved read at %h", reserved[index]));
+      apb_write(reserved[index], 32'h0000_0102, error);
+      check(error, $sformatf("reserved write at %h", reserved[index]));
+    end
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h1, "CONTROL changed by a rejected write");
+
+    // lock, band and trim read back after the cold start
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, "no lock at N = 6");
+    apb_read(A_STATUS, data, error);
+    check(data[0] && data[11:8] == S_RUN && data[13:12] == 2'd1, "STATUS in lock");
+    apb_read(A_BAND, data, error);
+    for (int index = 0; index < 4; index++)
+      check(data[4 * index +: 3] == dut.u_sequencer.band_store[index], "BAND field");
+    apb_read(A_TRIM, data, error);
+    for (int index = 0; index < 4; index++)
+      check(data[8 * index +: 6] == table_trim(index, dut.u_sequencer.band_store[index]), "TRIM field");
+    apb_read(A_COUNT, data, error);
+    check(data[7:0] >= 29 && data[7:0] <= 35, "COUNT holds the last count");
+
+    // sticky loss flag, cleared by writing 1
+    lock_may_fall = 1'b1;
+    check_phase   = 1'b0;
+    analog.loop_open  = 1'b1;
+    analog.freq_scale = 1.02;
+    wait_us(1.0);
+    analog.loop_open  = 1'b0;
+    analog.freq_scale = 1.0;
+    apb_read(A_STATUS, data, error);
+    check(data[1], "STATUS lost flag not set");
+    apb_write(A_STATUS, 32'h0000_0001, error);
+    check(!error, "pslverr on a STATUS write");
+    apb_read(A_STATUS, data, error);
+    check(data[1], "STATUS lost flag cleared by a 0");
+    apb_write(A_STATUS, 32'h0000_0002, error);
+    apb_read(A_STATUS, data, error);
+    check(!data[1], "STATUS lost flag not cleared by a 1");
+
+    // calibrate command drops lock and runs the four searches again
+    wait_lock($realtime, 3.0, lock_us);
+    check(lock_us > 0.0, "no lock after the loss");
+    check_phase = 1'b1;
+    apb_write(A_CONTROL, 32'h0000_0101, error);
+    #1;
+    check(!lock && preset, "lock or loop kept through a calibrate command");
+    wait_lock($realtime, 4.0, lock_us);
+    check(lock_us > 0.0, "no lock after a calibrate command");
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h1, "CONTROL after a calibrate command");
+  endtask
+
+  task automatic case_reset_search;
+    real lock_us;
+    reset_dut();
+    write_ratio(2);
+    wait (dut.u_sequencer.work_ratio == 1 && dut.u_sequencer.state == S_COUNT);
+    #(20 * REF_PS + 300.0);
+    $display("reset during the search of ratio 1");
+    rst_n = 1'b0;
+    #10;
+    check({bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail}
+          === {1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0}, "outputs not at their reset values");
+    #(40000);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    release_ps = $realtime;
+    write_ratio(2);
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, "no lock after a reset during the search");
+    check(div == 2, "div after a reset during the search");
+    $display("cold ratio=2 lock_us=%0.3f", lock_us);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) case_name = "cold_n8";
+    $display("case %s", case_name);
+    if (case_name == "cold_n5") case_cold(0);
+    else if (case_name == "cold_n6") case_cold(1);
+    else if (case_name == "cold_n7") case_cold(2);
+    else if (case_name == "cold_n8") case_cold(3);
+    else if (case_name == "cal_fail") case_cal_fail();
+    else if (case_name == "skew") case_skew();
+    else if (case_name == "drift") case_drift();
+    else if (case_name == "slip") case_slip();
+    else if (case_name == "relock") case_relock();
+    else if (case_name == "relock_search") case_relock_search();
+    else if (case_name == "registers") case_registers();
+    else if (case_name == "search_edges") case_search_edges();
+    else if (case_name == "reset_search") case_reset_search();
+    else begin
+      $display("ERROR unknown case %s", case_name);
+      $fatal(1);
+    end
+    failures = failures + analog.bias_errors;
+    $display("done case=%s checks=%0d failures=%0d", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule
