@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nikel import measure, spice  # noqa: E402
 from nikel.loop import (DIV_RELEASE_NS, LOCK_CYCLES, PHASE_ERROR_PS, REF_HZ, RUN_NS,  # noqa: E402
                         TARGET_HZ, Setup, find_operating_point, initial_state, loop_circuit,
-                        loop_deck, run_timed, start_state, trim_code)
+                        loop_deck, run_timed, start_state)
+from nikel import trim as trim_table  # noqa: E402
 
 
 def main():
@@ -28,7 +29,7 @@ def main():
         band, vctrl, gain = int(args.start[0]), args.start[1], args.start[2]
     else:
         band, vctrl, gain = find_operating_point(setup)
-    trim = trim_code(gain)
+    trim = trim_table.read_table()[(8, band)]
     print(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}", flush=True)
 
     # Find the operating point with the loop open
@@ -77,6 +78,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, measure.MeasureError, subprocess.TimeoutExpired, KeyError) as error:
+    except (RuntimeError, measure.MeasureError, trim_table.TrimError, subprocess.TimeoutExpired,
+            KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

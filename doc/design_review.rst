@@ -136,3 +136,66 @@ stands in ``signoff/pending`` under its own key and its rule is written into the
      - Clear lock when the write is accepted and hold it low until four good windows after release. Measure relock
        from the write to the next rising edge of lock.
      - The logic bench's relock case and row ``relock`` (*pending*, key ``case_relock_lock_clear``).
+
+Review of the first release
+---------------------------
+
+The first release was reviewed by reading every netlist and rerunning the loop bench and the ring at
+every corner and at the unpaired crossings. Its findings changed the ring's band plan and the model's
+comparison metric.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - serious
+     - The ring moved 2.7 times between ss and ff at a fixed code, 1.5 times of it from the spread of its ideal
+       capacitors, so at ff the search at vmid counted 49 for N = 5 and ``cal_fail`` parked the pump.
+     - The band load is now slvt MOS gates held from vdd, which carry no passive spread and stay inverted
+       over the swing, in eight equal-ratio steps of about 10 % decoded to a thermometer. Band 0 to 7 at
+       vmid now span 1.8 to 3.5 GHz at every corner within 6 %.
+     - Project row ``search_margin`` (at least 1 count) in the ring bench and row ``lock_cold`` in the model.
+   * - 17
+     - serious
+     - Kvco at 3.2 GHz spanned 2.9 to 8.1 GHz/V, and a trim entry filled only where CI lands left other
+       picks near 10 MHz.
+     - Every (band, N) entry that any condition can pick (-40 and 125 C, both supply extremes, each corner's
+       process, the count off by one either way) is set from that condition's own Kvco in
+       ``nikel/ring_survey.csv``. The loop bench picks its band by the search rule at vmid and its trim
+       from ``rtl/trim_table.svh``.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``; the loop bench's printed band and
+       trim.
+   * - 18
+     - serious
+     - Band 7 at ss reached only 7 % over 3.2 GHz at vctrl = 0.50 V.
+     - The new band plan puts band 7 at ss at about 4.1 GHz at 0.50 V.
+     - Rows ``range_high``, ``ceiling`` and ``ceiling_below_divider``.
+   * - 19
+     - serious
+     - The model's static offset stays under 0.1 ps while the transistors settle at 7 to 15 ps, so a
+       largest-difference metric spent most of its 20 % on the static term.
+     - Each run is compared after removing its own settled offset (mean over its last 20 reference cycles),
+       and the model's table gets a point at the start voltage from the loop bench's own ring runs.
+     - Row ``model_agreement``.
+   * - 20
+     - minor
+     - Two swapped trim bits move the pump by at most 1.5 times and often not at all at the codes used.
+     - The circuit fault on a model row is a unit slip in the loop filter, which the model takes from the
+       circuit.
+     - The circuit fault on row ``bandwidth_low``.
+   * - 21
+     - minor
+     - The benches added with the model could pass the 30 minutes of CI.
+     - A lean model bench, short block runs, and each bench printing its CPU minutes.
+     - The CI time in the README.
+   * - 22
+     - minor
+     - ``loop_two_run_route`` stood pending although every corner projects 12 to 14 CPU minutes.
+     - Taken off the pending list.
+     - The loop bench's ``projected_cpu_min``.

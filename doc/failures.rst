@@ -68,6 +68,34 @@ Divider lock-up states
    Cause: a plain twisted-ring counter has illegal loops at N = 6 and 8. Fix: the q1 and q2 taps are also
    enabled while q0 is low, which pulls every state into the count within a few cycles.
 
+Band plan
+---------
+
+The band plan was redone after the review of the first release. Each attempt below was measured with the
+ring, its output buffer and a divider load at vreg levels that the limiter gives at vctrl 0.20 V, vmid and
+0.50 V of each corner (ss at 125 and -40 C, tt, ff at -40 and 125 C, all with the passives at 1.0).
+
+Ideal band capacitors (first release)
+   Cause: the ±20 % spread of the ring's ideal capacitors moved the ring 1.5 times between ss and ff on
+   top of the devices' own spread, and binary weights gave steps from 25 % down to 9 %. At ff the search
+   counted 49 at N = 5, far outside its ±3 acceptance. Fix: the next two attempts.
+
+MOS gates on the stage nodes, channel switched to vss
+   Cause: slvt gates of 500 nm length replaced the capacitors, which removed the passive spread (band 0 at
+   vmid within 25 % over the corners). The gate capacitance grows with the swing, though, so a higher vreg
+   also loads the ring more. The reach from vmid up to 0.50 V fell to 6 to 10 % (ff at 125 C worst), under
+   the 11 % of the band reach row, and the ring drifted 15 to 18 % between -40 and 125 C at ss and ff.
+   Fix: the next attempt.
+
+MOS gates held from vdd, channel on the stage nodes
+   The gates of the load devices are tied to vdd (fixed part) or switched to vdd by pmos switches, and
+   their channel sits on the stage node. Each device then sees 0.2 to 0.7 V of gate drive over the swing
+   and stays inverted, so its capacitance is nearly flat and the same at every corner. Band 0 at vmid now
+   runs at 1.71 to 1.83 GHz over all five conditions and band 7 at 3.37 to 3.65 GHz, the drift between
+   -40 and 125 C at vmid is at most 4 %, the reach from vmid is at least 17 % both ways, and the search keeps at
+   least 1.5 counts of margin at every N. Seven thermometer segments in 10 % steps replaced the binary
+   weights.
+
 Integration
 -----------
 

@@ -172,19 +172,39 @@ def ring_frequency(setup, band, vctrl):
     return values["freq"]
 
 
+def preset_counts(setup, divide=DIVIDE):
+    """Ring frequency of every band at vmid and the count that the band search would see."""
+    from nikel import ringsweep, search
+
+    vmid = setup.vdd / 2
+    frequencies = ringsweep.sweep(setup, [(band, vmid) for band in range(8)], setup.folder / "preset_sweep",
+                                  runs=PARALLEL_RUNS)
+    table = dict(zip(range(8), frequencies))
+    counts = {band: search.expected_count(freq, divide) for band, freq in table.items()}
+    return table, counts
+
+
 def find_operating_point(setup):
-    """Band nearest the target at the preset, then the control voltage that gives the target."""
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        table = dict(zip(range(8), pool.map(lambda band: ring_frequency(setup, band, VCTRL_PRESET),
-                                            range(8))))
+    """Band that the logic's search picks at vmid, then the control voltage that gives the target."""
+    from nikel import search
+
+    table, counts = preset_counts(setup)
     for band, freq in table.items():
-        print(f"band {band} at vctrl {VCTRL_PRESET} V: {freq / 1e9:.4f} GHz", flush=True)
-    band = min(table, key=lambda key: abs(table[key] / TARGET_HZ - 1))
+        print(f"band {band} at vmid {setup.vdd / 2:.4f} V: {freq / 1e9:.4f} GHz, count {counts[band]:.2f}",
+              flush=True)
+    band, _, cal_fail = search.pick_band(lambda trial: counts[trial])
+    if cal_fail:
+        raise RuntimeError(f"the band search fails at N = {DIVIDE}: counts {counts}")
+    print(f"search picks band {band} (margin {search.search_margin(lambda trial: counts[trial], band):.2f} "
+          "counts)", flush=True)
 
     # Secant on vctrl within the band
-    points = [(VCTRL_PRESET, table[band])]
-    probe = VCTRL_PRESET + (0.05 if table[band] < TARGET_HZ else -0.05)
-    points.append((probe, ring_frequency(setup, band, probe)))
+    start = setup.vdd / 2
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        first = pool.submit(ring_frequency, setup, band, start)
+        probe = start + (0.05 if table[band] < TARGET_HZ else -0.05)
+        second = pool.submit(ring_frequency, setup, band, probe)
+        points = [(start, first.result()), (probe, second.result())]
     for _ in range(6):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         print(f"band {band}: {f1 / 1e9:.5f} GHz at vctrl {v1:.4f} V", flush=True)

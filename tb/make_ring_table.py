@@ -17,23 +17,30 @@ def default_table():
     return [[1.95e9 * 1.16 ** band * factor for factor in shape] for band in range(BANDS)]
 
 
-def read_csv(path):
-    table = [[None] * len(VCTRL) for _ in range(BANDS)]
+def read_csv(path, condition=None):
+    """Table by band from a file of band, vctrl and hz, or from the ring survey at one condition."""
+    rows = {}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            band = int(row["band"])
-            point = VCTRL.index(float(row["vctrl"]))
-            table[band][point] = float(row["hz"])
-    missing = [(band, VCTRL[point]) for band in range(BANDS) for point in range(len(VCTRL))
-               if table[band][point] is None]
-    if missing:
-        raise SystemExit(f"{path}: no frequency for (band, vctrl) {missing}")
-    return table
+        lines = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if condition is not None:
+            if (row["process"], float(row["temp"]), float(row["vdd"])) != condition:
+                continue
+            hz = row["freq_hz"]
+        else:
+            hz = row["hz"]
+        rows.setdefault(int(row["band"]), {})[round(float(row["vctrl"]), 4)] = float(hz)
+    if sorted(rows) != list(range(BANDS)):
+        raise SystemExit(f"{path}: bands {sorted(rows)} instead of 0 to {BANDS - 1}")
+    points = sorted(rows[0])
+    if len(points) != len(VCTRL) or any(sorted(rows[band]) != points for band in rows):
+        raise SystemExit(f"{path}: every band needs the same {len(VCTRL)} vctrl points")
+    return points, [[rows[band][vctrl] for vctrl in points] for band in range(BANDS)]
 
 
-def render(table, source):
+def render(points, table, source):
     lines = [f"// Ring frequency by band and vctrl, written by tb/make_ring_table.py from {source}"]
-    for point, vctrl in enumerate(VCTRL):
+    for point, vctrl in enumerate(points):
         lines.append(f"ring_vctrl[{point}] = {vctrl:.3f};")
     for band in range(BANDS):
         for point in range(len(VCTRL)):
@@ -44,14 +51,22 @@ def render(table, source):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--csv", help="measured table with columns band, vctrl, hz")
+    parser.add_argument("--survey", help="ring survey file (nikel/ring_survey.csv)")
+    parser.add_argument("--condition", default="tt,25,0.7", help="process,temp,vdd of the survey to take")
     parser.add_argument("--output", default=str(OUTPUT))
     args = parser.parse_args()
 
-    if args.csv:
-        table, source = read_csv(args.csv), Path(args.csv).name
+    if args.survey:
+        process, temp, vdd = args.condition.split(",")
+        points, table = read_csv(args.survey, (process, float(temp), float(vdd)))
+        source = f"the ring survey at {process}, {temp} C, {vdd} V (schematic)"
+    elif args.csv:
+        points, table = read_csv(args.csv)
+        source = Path(args.csv).name
     else:
-        table, source = default_table(), "the provisional shape (1.95 GHz * 1.16^band at 0.35 V)"
-    Path(args.output).write_text(render(table, source))
+        points, table = VCTRL, default_table()
+        source = "the provisional shape (1.95 GHz * 1.16^band at 0.35 V)"
+    Path(args.output).write_text(render(points, table, source))
     print(f"wrote {args.output}")
 
 

@@ -309,7 +309,9 @@ module tb_nikel_ctrl;
     real lock_us;
     logic [31:0] data;
     bit error;
-    analog.freq_scale = 0.5;
+    // Slow the ring so that band 7 counts under 29 at N = 8 but not at N = 7 (0.72 to 0.81 of the
+    // measured table at vmid)
+    analog.freq_scale = 0.76;
     reset_dut();
     wait_lock(release_ps, COLD_US, lock_us);
     check(lock_us < 0.0, "lock with a ring too slow for N = 8");

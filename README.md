@@ -187,7 +187,7 @@ trace makes it exit non-zero.
 | Case | What must hold |
 |---|---|
 | `cold_n5` to `cold_n8` | Lock within 5 µs of reset at each N, with the band of the pick rule and the start-up order and waits above |
-| `cal_fail` | With the ring at half speed, N = 8 fails alone, stays parked and never locks, and N = 7 still relocks |
+| `cal_fail` | With the ring slowed to 0.76 of the table, N = 8 fails alone, stays parked and never locks, and N = 7 still relocks |
 | `skew` | Lock holds with `fb` 30 ps early, 30 ps late and alternating around the reference edge |
 | `drift` | Lock is lost within 1 µs of a 0.5 % frequency step in either direction with the loop open |
 | `slip` | With the ring capped 3 % below the target at N = 6, lock is lost and never declared again |
