@@ -3,15 +3,33 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: all model test loop-tt behavioural swap plots signoff clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff clean
 
 all: model
 
-model: build/model/vco.osdi
+model: build/model/vco.osdi build/model/ring_vco.osdi build/model/relock_driver.so build/model/nikel_ctrl_cosim.so
 
-build/model/vco.osdi: model/vco.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# vlnggen names each library after its first .v file and builds in the current folder. The libraries are
+# linked again with -Bsymbolic, because d_cosim loads them with RTLD_GLOBAL and the second one would
+# otherwise run the first one's Verilator classes.
+define vlnggen
+	mkdir -p build/model
+	rm -rf build/model/$(1)_obj_dir build/model/$(1).so
+	cd build/model && ngspice vlnggen -- $(2) > $(1).log 2>&1 || { cat $(1).log; exit 1; }
+	cd build/model && g++ --shared $(1)_obj_dir/verilator_shim.o $(1)_obj_dir/verilated.o \
+	  $(1)_obj_dir/verilated_threads.o $(1)_obj_dir/Vlng__ALL.a -pthread -Wl,-Bsymbolic -o $(1).so
+endef
+
+build/model/relock_driver.so: model/relock_driver.v
+	$(call vlnggen,relock_driver,-Wall $(abspath $<))
+
+build/model/nikel_ctrl_cosim.so: rtl/nikel_ctrl_cosim.v $(wildcard rtl/*.sv rtl/*.svh)
+	$(call vlnggen,nikel_ctrl_cosim,--top-module nikel_ctrl_cosim -I$(abspath rtl) \
+	  $(abspath rtl/nikel_ctrl_cosim.v) $(abspath $(wildcard rtl/*.sv)))
 
 test: model
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +50,28 @@ swap: model
 plots:
 	$(PYTHON) doc/plot_lock.py build/signoff/nikel-ring.sim.loop/spec/loop/$(TT)/loop/loop.txt doc/lock_tt.png \
 	  --title "signoff sim loop --corner $(TT): closed loop on transistors, N = 8 (schematic)"
+	$(PYTHON) doc/plot_model_vs_schematic.py build/signoff/nikel-ring.sim.loop/spec/loop/$(TT) \
+	  doc/model_vs_schematic_tt.png \
+	  --title "signoff sim loop --corner $(TT): 100 ps phase step, model against schematic, N = 8"
+
+# Phase noise by source at the typical corner (model estimate); finds band and vctrl with ring runs
+phase-noise:
+	$(PYTHON) doc/plot_phase_noise.py doc/phase_noise_tt.png --run "make phase-noise"
+
+# Ring frequency against vctrl for every band at tt, ss and ff
+tuning:
+	$(PYTHON) doc/plot_tuning.py doc/tuning.png
+
+# Shortest deck of each block at the slow-cold and fast-hot crossings, outside CI
+crossings:
+	$(PYTHON) -m nikel.crossings
+
+# Ring survey over process, temperature and supply, then the trim table from it (outside CI)
+survey:
+	$(PYTHON) -m nikel.survey
+
+trim:
+	$(PYTHON) -m nikel.trim
 
 signoff:
 	signoff run $(CONFIG)

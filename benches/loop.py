@@ -2,17 +2,65 @@
 """Loop bench"""
 
 import argparse
+import concurrent.futures
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nikel import measure, spice  # noqa: E402
-from nikel.loop import (DIV_RELEASE_NS, LOCK_CYCLES, PHASE_ERROR_PS, REF_HZ, RUN_NS,  # noqa: E402
-                        TARGET_HZ, Setup, find_operating_point, initial_state, loop_circuit,
+from nikel import measure, model, spice  # noqa: E402
+from nikel.loop import (C2_OFFSET_V, LOCK_CYCLES, PFD_RELEASE_NS, PHASE_ERROR_PS, REF_HZ,  # noqa: E402
+                        RUN_NS, TARGET_HZ, Setup, initial_state, locate_target, loop_circuit,
                         loop_deck, run_timed, start_state)
 from nikel import trim as trim_table  # noqa: E402
+
+
+MODEL_VCTRL = (0.15, 0.25, 0.45, 0.55)
+
+
+def model_parameters(setup, band, vctrl, start_hz, folder):
+    """Model parameters measured in this run, with the start voltage as a point of the ring table.
+
+    The phase-step run never leaves its band, so the table holds that band alone, repeated in every
+    row that the oscillator takes.
+    """
+    from nikel import params, ringsweep
+
+    vmid = setup.vdd / 2
+    others = [level for level in MODEL_VCTRL if abs(level - vctrl) > 0.01]
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        ring = pool.submit(ringsweep.sweep, setup, [(band, level) for level in others], folder / "ring")
+        pump = pool.submit(params.pump_currents, setup, folder / "pump", vmid)
+        timing = pool.submit(params.delays, setup, folder / "delays")
+        regulator = pool.submit(params.regulator_response, setup, folder / "regulator", band, vctrl)
+        points = sorted([*zip(others, ring.result()), (vctrl, start_hz)])
+        result = {"corner": setup.name, "vdd_v": setup.vdd, "vmid_v": vmid, "ref_hz": REF_HZ,
+                  **params.filter_values(setup.cells, setup.header), "pump": pump.result(),
+                  **timing.result(), **regulator.result()}
+    voltages = [level for level, _ in points]
+    row = [freq for _, freq in points]
+    result["ring_table"] = {"vctrl_v": voltages, "freq_hz": [row] * 8}
+    print("model ring table, band {}: {}".format(
+        band, ", ".join(f"{level:.4f} V {freq / 1e9:.4f} GHz" for level, freq in points)), flush=True)
+    return result
+
+
+def model_step(setup, band, trim, vctrl, start_hz):
+    """The model's response to the loop bench's own start, from parameters measured here."""
+    from nikel import model
+
+    folder = setup.folder / "model"
+    values = model_parameters(setup, band, vctrl, start_hz, folder)
+    step = model.phase_step(setup, values, folder / "step", band, trim, vctrl, vctrl + C2_OFFSET_V,
+                            PHASE_ERROR_PS * 1e-12, RUN_NS * 1e-9, release_s=PFD_RELEASE_NS * 1e-9)
+    return step["offsets_s"]
+
+
+def write_offsets(path, offsets):
+    lines = ["cycle offset_s"] + [f"{index} {value:.6e}" for index, value in enumerate(offsets)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -27,8 +75,9 @@ def main():
     # Find band and control voltage
     if args.start:
         band, vctrl, gain = int(args.start[0]), args.start[1], args.start[2]
+        start_hz = TARGET_HZ
     else:
-        band, vctrl, gain = find_operating_point(setup)
+        band, vctrl, gain, start_hz = locate_target(setup)
     trim = trim_table.read_table()[(8, band)]
     print(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}", flush=True)
 
@@ -37,19 +86,22 @@ def main():
     voltages = initial_state(setup, circuit, vctrl, setup.folder / "op")
     start = start_state(vctrl)
 
-    # Find the first fb edge with the PFD held in reset
-    prerun = spice.run(loop_deck(setup, circuit, voltages, start, DIV_RELEASE_NS + 4.0, False),
-                       setup.folder / "prerun", timeout=1800)
+    # Find the first fb edge after the PFD's release, with the PFD held in reset
+    prerun = spice.run(loop_deck(setup, circuit, voltages, start, PFD_RELEASE_NS + 4.0, False,
+                                 first_after_ns=PFD_RELEASE_NS + 0.2), setup.folder / "prerun", timeout=1800)
     first_fb = spice.measures(prerun).get("first_fb")
     if first_fb is None:
         raise RuntimeError("no fb edge after the divider's reset; see prerun/deck.log")
     ref_delay_ns = first_fb * 1e9 - PHASE_ERROR_PS / 1e3 - 0.0125
     print(f"first fb edge at {first_fb * 1e9:.3f} ns; reference starts at {ref_delay_ns:.3f} ns", flush=True)
 
-    # Run the whole loop
+    # Run the model beside the whole loop
     folder = setup.folder / "loop"
-    circuit = loop_circuit(setup.vdd, band, trim, ref_delay_ns, DIV_RELEASE_NS)
-    _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True))
+    circuit = loop_circuit(setup.vdd, band, trim, ref_delay_ns, PFD_RELEASE_NS)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        model_run = pool.submit(model_step, setup, band, trim, vctrl, start_hz)
+        _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True))
+        model_offsets = model_run.result()
     data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk_out", "vctrl", "ivdd"])
     level = setup.vdd / 2
     ref_edges = measure.crossings(data["time"], data["ref"], level, "rise")
@@ -65,6 +117,16 @@ def main():
     print(f"final vctrl {data['vctrl'][-1]:.4f} V, period error {figures['period_error_pct']:.4f} %, "
           f"offset drift {figures['offset_drift_ps']:.3f} ps", flush=True)
 
+    # Compare the phase-step responses
+    schematic_offsets = measure.edge_offsets(ref_edges, fb_edges, (ref_edges[0], t_end - 0.5 / REF_HZ))
+    cycles = min(len(schematic_offsets), len(model_offsets))
+    write_offsets(setup.folder / "schematic_offsets.txt", schematic_offsets[:cycles])
+    write_offsets(setup.folder / "model_offsets.txt", model_offsets[:cycles])
+    error = model.model_error_pct(schematic_offsets[:cycles], model_offsets[:cycles])
+    print(f"model against schematic over {cycles} reference cycles: first offsets "
+          f"{schematic_offsets[0] * 1e12:.1f} and {model_offsets[0] * 1e12:.1f} ps", flush=True)
+
+    times = os.times()
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"vctrl_start = {vctrl:.4f}")
@@ -72,6 +134,8 @@ def main():
     print(f"locked = {figures['locked']}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.3f}")
+    print(f"model_error_pct = {error:.3f}")
+    print(f"cpu_min = {(times.children_user + times.children_system) / 60:.2f}")
     return 0
 
 

@@ -158,8 +158,10 @@ comparison metric.
      - The ring moved 2.7 times between ss and ff at a fixed code, 1.5 times of it from the spread of its ideal
        capacitors, so at ff the search at vmid counted 49 for N = 5 and ``cal_fail`` parked the pump.
      - The band load is now slvt MOS gates held from vdd, which carry no passive spread and stay inverted
-       over the swing, in eight equal-ratio steps of about 10 % decoded to a thermometer. Band 0 to 7 at
-       vmid now span 1.8 to 3.5 GHz at every corner within 6 %.
+       over the swing, in eight equal-ratio steps of about 10 % decoded to a thermometer. At vmid, band 0
+       lies at 1.77 to 1.83 GHz and band 7 at 3.38 to 3.65 GHz over the three corners. Over both temperatures
+       and both supply extremes of each process the spread grows to 1.50 to 2.09 and 3.03 to 3.99 GHz, most
+       of it from the supply, because vmid and the limiter are ratios of vdd.
      - Project row ``search_margin`` (at least 1 count) in the ring bench and row ``lock_cold`` in the model.
    * - 17
      - serious
@@ -167,8 +169,11 @@ comparison metric.
        picks near 10 MHz.
      - Every (band, N) entry that any condition can pick (-40 and 125 C, both supply extremes, each corner's
        process, the count off by one either way) is set from that condition's own Kvco in
-       ``nikel/ring_survey.csv``. The loop bench picks its band by the search rule at vmid and its trim
-       from ``rtl/trim_table.svh``.
+       ``nikel/ring_survey.csv``, with the code whose worst crossing lies nearest the middle of 10 to 22 MHz.
+       The loop bench picks its band by the search rule at vmid and its trim from ``rtl/trim_table.svh``.
+       Kvco within one entry still moves about 2.2 times between -40 and 125 C, so over every survey
+       condition the crossings span 10.0 to 22.5 MHz. A pump current that rises with temperature would
+       remove most of that spread.
      - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``; the loop bench's printed band and
        trim.
    * - 18

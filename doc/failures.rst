@@ -96,6 +96,31 @@ MOS gates held from vdd, channel on the stage nodes
    least 1.5 counts of margin at every N. Seven thermometer segments in 10 % steps replaced the binary
    weights.
 
+Jitter
+------
+
+The jitter row is an estimate from ``.noise`` and simulated sensitivities (``nikel/jitter.py``, run by the
+model bench at tt). Each attempt below was run at tt with band 6, vctrl 0.3458 V and 7.02 GHz/V.
+
+Bias noise through the limiter (38.1 ps rms)
+   Cause: the pump-current servo of the bias block (its two-fin amplifier and ``rpump``) is the noisiest
+   source in the loop band, and it reaches ``vref`` through every pmos current source of the limiter, whose
+   9.6 kohm load turns it into 36.6 ps. The limiter's own devices add 9.8 ps and the regulator 2.5 ps.
+
+Larger compensation in the bias block (18.9 ps rms)
+   A 2 pF compensation capacitor on the servo's output, with 20 pF on its reference divider, cut the bias
+   share to 15.9 ps. A larger capacitor slows the bias start past its 200 ns budget, and the divider alone
+   gave only 35.0 ps, so this was not kept.
+
+Filtered bias in a limiter of one eighth the impedance (4.91 ps rms, not adopted)
+   An 800 kohm and 5 pF low-pass on the limiter's own copy of ``ibias_pump``, with a start-up bypass, and every
+   limiter current eight times larger with its resistors eight times smaller, left bias 1.1 ps, limiter 3.7 ps
+   and regulator 2.5 ps, for 4.91 ps in all, with the transfer within 1.1 mV of today's at every corner and
+   the limiter and regulator at 0.56 mW. It is not in ``ip/`` yet: every transistor bench starts its
+   transient from ``uic``, whose inconsistent first step moves the filter node by 1.65 mV, and the 4 us filter
+   then holds ``vref`` about 13 mV low for the whole run (a ring run at 2.995 instead of 3.201 GHz). The block
+   can go in once the benches start from a solved operating point. The row stays pending at 38.1 ps.
+
 Integration
 -----------
 

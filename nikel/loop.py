@@ -27,6 +27,8 @@ CPU_LIMIT_MIN = 30.0
 PHASE_ERROR_PS = 100.0
 C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
+# The PFD is released after the regulator has recovered from the kicked start, as the model's is.
+PFD_RELEASE_NS = 20.0
 LOCK_CYCLES = 20
 SEARCH_TOLERANCE = 0.0008
 PARALLEL_RUNS = 2
@@ -185,7 +187,13 @@ def preset_counts(setup, divide=DIVIDE):
 
 
 def find_operating_point(setup):
-    """Band that the logic's search picks at vmid, then the control voltage that gives the target."""
+    """Band that the logic's search picks at vmid, the control voltage for the target, and the gain."""
+    band, vctrl, gain, _ = locate_target(setup)
+    return band, vctrl, gain
+
+
+def locate_target(setup):
+    """Band that the logic's search picks at vmid, then the control voltage, gain and frequency there."""
     from nikel import search
 
     table, counts = preset_counts(setup)
@@ -209,7 +217,7 @@ def find_operating_point(setup):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         print(f"band {band}: {f1 / 1e9:.5f} GHz at vctrl {v1:.4f} V", flush=True)
         if abs(f1 / TARGET_HZ - 1) < SEARCH_TOLERANCE:
-            return band, v1, (f1 - f0) / (v1 - v0)
+            return band, v1, (f1 - f0) / (v1 - v0), f1
         if f1 == f0:
             break
         estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
@@ -246,7 +254,8 @@ def start_state(vctrl, prefix="xdut.", ring=True):
     return start
 
 
-def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out"):
+def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out",
+              first_after_ns=DIV_RELEASE_NS):
     vdd = setup.vdd
     lines = [
         *circuit,
@@ -254,7 +263,7 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
         RUN_SHUNT,
         ".control",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        f"meas tran first_fb when v({prefix}fb)={vdd / 2} rise=1 td={DIV_RELEASE_NS}n",
+        f"meas tran first_fb when v({prefix}fb)={vdd / 2} rise=1 td={first_after_ns}n",
     ]
     if record:
         lines += ["set wr_singlescale", "set wr_vecnames",

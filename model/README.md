@@ -1,85 +1,72 @@
 # Behavioural loop
 
-The behavioural loop is the nikel-ring PLL at N = 8 (3.2 GHz from 400 MHz) in ngspice. It contains only one real block, `ip/loop_filter.sp`, which is included unchanged. The rest is modelled as follows:
+The model is the nikel-ring loop in ngspice with the control logic running inside it. A Verilog-A oscillator stands for the limiter, regulator, ring and divider. The PFD and pump are XSPICE gates and behavioural current sources that drive the real loop filter, and `nikel_ctrl` runs through d_cosim and Verilator on the 400 MHz reference. Every number of the model comes from block runs at the same corner (`nikel.params.measure`), so the model bench measures its parameters from scratch at each corner before it runs the loop.
 
-| Part | Model |
-|---|---|
-| Ring, limiter and divider | `vco.va`, compiled with OpenVAF. The phase (in cycles) is integrated with `idt` from f = f0 + kvco·(vctrl − v0), clamped between `fmin` and `fmax`. The ring-rate output `out` and the divided output `div` are tanh-shaped sines of that phase, so no event functions are needed. The phase is also available as the voltage on the `phase` terminal. |
-| PFD | Two XSPICE `d_dff` flip-flops clocked by `ref` and `fb`, with a `d_and` reset of 30 ps. The inputs pass through an `adc_bridge` and the outputs through a `dac_bridge`. |
-| Pump | Two B current sources into `vctrl`, each of `icp` scaled by the analog `up` or `dn` level. |
-| Reference | A 400 MHz pulse with 25 ps edges through 200 Ω into the PFD input (1 fF). |
-
-The deck is `pll_behavioural.sp`. It starts with C1 (`xlf.nzero`) 2 mV below the lock voltage, C2 (`vctrl`) 20 mV below it and the divided output lagging the reference by 100 ps, and runs 400 ns.
-
-## Running it
-
-From the repository root, you run every case with:
-
-    python3 model/run_behavioural.py
-
-The script compiles `vco.va` into `build/model/vco.osdi` when the source is newer, writes one run folder per case under `build/model/` (`deck.sp`, `.spiceinit`, `deck.log`, `behavioural.raw`), runs at most two ngspice processes at once and prints each figure as `case.figure = value`. It exits non-zero when ngspice fails, when the run stops short of `tstop` or when a figure is missing. A loop that does not lock has no settling time, so it also makes the script fail.
-
-You can run a single case with `--case nominal` and override any `.param` of the deck in every case with `--set NAME=VALUE` (for example `--set icp_mismatch=0.1`).
-
-| Case | Change from the deck |
-|---|---|
-| `nominal` | none (kvco 3.5 GHz/V, Icp 35 µA) |
-| `kvco_2g` | kvco = 2e9 |
-| `kvco_5g` | kvco = 5e9 |
-| `icp_20u` | icp = 20u |
-| `icp_60u` | icp = 60u |
-
-## Parameters
-
-Every parameter is a `.param` line at the top of the deck, so a script can rewrite it.
-
-| Parameter | Default | Meaning |
+| Part | Model | Parameters |
 |---|---|---|
-| `f0` | 3.08e9 | Oscillator frequency at `v0` (band 5 at tt) |
-| `v0` | 0.35 | Control voltage at the preset |
-| `kvco` | 3.5e9 | Gain from `vctrl` in Hz/V |
-| `fmin`, `fmax` | 2.6e9, 3.9e9 | Limiter floor and ceiling |
-| `icp` | 35u | Pump current |
-| `icp_mismatch` | 0 | Relative difference of the up and down currents |
-| `gate_delay` | 1p | Every XSPICE gate, flip-flop and bridge delay |
-| `reset_delay` | 30p | PFD reset delay |
-| `phase_error` | 100p | Lag of the first divided edge behind the reference |
-| `c1_error`, `c2_error` | −2m, −20m | Start voltages of C1 and C2 relative to the lock voltage |
-| `tmax` | 0.5p | Maximum time step |
+| Ring, limiter and regulator | `ring_vco.va`. The frequency is a table of 8 bands by up to 12 `vctrl` knots, interpolated with shape-preserving cubic segments and held below the first knot. The band bits weigh the eight tables, so a band change is a clean step. A first-order lag on `vctrl` stands for the regulator. | Ring sweep at each band and knot, including the corner's `vmid` and any start voltage the caller adds. The lag is the single pole that gives the regulator's measured phase at 20 MHz. |
+| Divider | The same file. The divided phase is integrated with `idt` at f/N with N = 5 + `div`, and `fb` is a steep smooth function of it. `div_reset` holds the phase and pulls `fb` low. The divider delay is a phase lag at the present rate. | Divider delay from the PFD and divider delay run. |
+| Ratio change | Two `d_dff` latches clocked by `fb` pass `div` to the oscillator, so a new ratio starts at the terminal count and `fb` has no runt pulse. | |
+| PFD | Two `d_dff` flip-flops with a `d_and` reset and a `d_or` for `pfd_reset`. | Clock-to-output delay and the width of the overlap pulses. |
+| Pump and preset | Two B sources into `vctrl`, each the measured current of the present trim code, switched by `up` or `dn` and parked by `preset`. While `preset` is high a conductance of 2 kΩ limited to 18 µA pulls `vctrl` to `vmid`. | Up and down currents for every trim code. |
+| Loop filter | The `loop_filter` subcircuit from the netlist, with the corner's `rscale`, `cscale` and `cwire`. | |
+| Reference | 400 MHz with 25 ps edges through 200 Ω into 1 fF. | |
+| Logic | `nikel_ctrl_cosim` through d_cosim, with one input and one output vector. | |
 
-The lock voltage is derived as v0 + (N·fref − f0)/kvco, which gives 0.3843 V with the defaults.
+Every XSPICE delay is 1 ps unless the table above gives a measured one. The oscillator has no ring-rate output, because the PFD and the logic only need `fb`. It bounds the time step to 0.8 of the time left to the next rising edge of `fb` (at least 0.5 ps), and to 250 ps elsewhere (20 ps in the phase-step run). The reference's own edges are breakpoints of its source. A run is therefore cheap, and the bridges still place every `fb` edge to about 1 ps.
 
-## Figures
+## Building
 
-Edges are taken where `ref`, `fb` and `out` rise through vdd/2, and each reference edge is paired with the nearest divided edge. The offset is the divided edge time minus the reference edge time.
+You build the oscillator, the logic library and the relock driver into `build/model/` with:
 
-| Figure | Definition |
+    make model
+
+| File | Built from | Tool |
+|---|---|---|
+| `ring_vco.osdi` | `model/ring_vco.va` | OpenVAF |
+| `nikel_ctrl_cosim.so` | `rtl/nikel_ctrl_cosim.v` and `rtl/*.sv` | `ngspice vlnggen` (Verilator) |
+| `relock_driver.so` | `model/relock_driver.v` | `ngspice vlnggen` (Verilator) |
+
+Both libraries are linked again with `-Bsymbolic`. d_cosim opens each library with `RTLD_GLOBAL`, and without it the second library calls the first one's Verilator classes and its outputs never move. A second d_cosim instance in one deck also needs its own `irreversible` value, or ngspice crashes at the start of the run.
+
+## Runs
+
+`nikel/model.py` writes each deck, runs ngspice in its own folder and reads the digital nodes back with `eprint`. Every run fails loudly when ngspice fails, when a node is missing from the event file, or when the event it waits for never comes.
+
+| Run | Start | Stop | Figure |
+|---|---|---|---|
+| `cold_start(setup, params, folder, divide)` | `rst_n` low for 20 ns with the reference running. A write of the ratio 10 ns after release falls inside the band search, which stores it as the ratio to lock to. | First rising edge of `lock`, or 8 µs | Time from the release of `rst_n` to `lock`, with the band, trim and `cal_fail` that the logic holds then. The logic must hold `div` for the requested ratio. |
+| `relock(setup, params, folder)` | Cold start at N = 8. The relock driver waits for 16 cycles of `lock` and then writes the next ratio. | After the twelfth relock, or 44 µs | Worst time from a write to the next rising edge of `lock`. `lock` must fall within 50 ns of each write. |
+| `phase_step(setup, params, folder, band, trim, vc1, vc2, phase_error_s, stop_s, release_s=2e-9)` | Logic outputs held at that band and trim with N = 8, C1 at `vc1` and C2 at `vc2`. The divider starts at 2 ns and the PFD at `release_s`, where the next reference edge leads `fb` by `phase_error_s` (found with a short probe run). | `stop_s` | `fb` minus `ref` at every reference edge after `release_s` |
+
+The relock driver writes the ratios in the order 5, 6, 7, 8, 6, 5, 7, 5, 8, 7, 6, 8 after the cold start at 8, which makes every one of the twelve ordered changes once.
+
+`with_ring_point(params, band, vctrl, freq_hz)` adds a measured point to the ring table, so that the model runs at the transistor ring's own frequency at the start voltage. The other bands are interpolated there and do not move.
+
+`model_error_pct(schematic_offsets, model_offsets)` compares two phase-step responses cycle by cycle. Each response has its own settled offset (the mean of its last 20 cycles) removed first, because the static phase error has its own row. The figure is the largest difference as a share of the 100 ps step, in %. The runs must have the same number of cycles.
+
+## Model bench
+
+`benches/model.py` is the command of bench `model`. At each corner it measures the parameters, computes bandwidth and phase margin over N = 5 to 8 with `nikel.loopgain`, and runs the four cold starts and the relock chain, two ngspice processes at a time. At the typical corner it adds the jitter estimate of `nikel.jitter`, which comes from `.noise` and simulated sensitivities, not from a transient. You run it at one corner with:
+
+    signoff sim signoff/nikel-ring.toml model --corner tt_0p70v_25c
+
+| Figure | Meaning |
 |---|---|
-| `locked` | 1 when, over the last 20 reference cycles, every output period is within 0.1 % of 312.5 ps and the offset moves by less than 1 ps |
-| `static_offset_ps` | Mean offset over those 20 cycles |
-| `settling_ns` | Time of the first reference edge after which the offset stays within 1 ps of the static offset |
-| `initial_offset_ps` | Offset at the first reference edge |
-| `offset_drift_ps` | Peak-to-peak offset over the last 20 cycles |
-| `period_error_pct` | Largest output period error over the last 20 cycles |
-| `vctrl_final` | Mean `vctrl` over the last 20 cycles |
-| `cpu_s` | CPU time of the ngspice run |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | Least and greatest unity-gain frequency over the ratios and their candidate bands |
+| `phase_margin_min_deg` | Least phase margin, with the sampling delay |
+| `lock_cold_us` | Worst cold start over N = 5 to 8 |
+| `relock_us` | Worst of the twelve ratio changes |
+| `jitter_rms_ps` | Estimate from 1 to 200 MHz at 3.2 GHz, typical corner only |
+| `band_nN`, `trim_nN` | Band and trim that the logic held at lock after the cold start at N |
+| `cpu_min` | CPU time of every ngspice run of the bench |
 
-## Results
+## Limits of the model
 
-All cases come from `python3 model/run_behavioural.py` with the deck defaults.
+The model has no device noise and no supply or temperature drift within a run, so its lock times are those of a quiet loop. The preset buffer is a fixed 2 kΩ with an 18 µA limit rather than a measured one. The divider delay is applied as a phase lag at the present rate, which is exact only while the frequency holds. If `div_reset` is raised again after a run has started, `fb` freezes where it stands.
 
-| Case | locked | static offset (ps) | settling (ns) | initial offset (ps) | drift (ps) | period error (%) | vctrl (V) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| `nominal` | 1 | −0.006 | 122.7 | 98.2 | 0.10 | 0.009 | 0.3843 | 23 |
-| `kvco_2g` | 1 | −0.42 | 182.7 | 98.9 | 0.06 | 0.004 | 0.4100 | 23 |
-| `kvco_5g` | 1 | −0.015 | 172.7 | 97.6 | 0.14 | 0.012 | 0.3740 | 23 |
-| `icp_20u` | 1 | −0.41 | 122.7 | 98.6 | 0.03 | 0.001 | 0.3843 | 25 |
-| `icp_60u` | 1 | −0.03 | 120.2 | 97.7 | 0.17 | 0.015 | 0.3843 | 22 |
+The model has no start-up of its own. Its ring runs at f(band, `vctrl`) from the first instant, while the transistor ring is kicked at t = 0 and the regulator then recovers from the ring's load step over a few nanoseconds. With the PFD released at 2 ns, that recovery runs into the first reference cycles. In one pair of runs at the typical corner (band 6, trim 20, N = 8) the transistors closed 79 ps of the 100 ps step in the first cycle and the model 30 ps, and `model_error_pct` came to 50 %. With the PFD released at 20 ns instead (band 7, trim 0, start voltage 0.331 V given to the model with `with_ring_point`), the first 43 cycles of the two runs differed by at most 16 ps. A fair comparison therefore needs the ring and regulator settled before the step, which `release_s` provides on the model side.
 
-The nominal offset follows a continuous-time linear model of the same loop, started from the same state, within a few picoseconds (27 ps against 31 ps at 20 ns, 8.2 ps against 8.6 ps at 40 ns). The settling time is set by the closed-loop pole near 2.7 MHz, which the filter zero leaves behind, rather than by the 14.5 MHz bandwidth. With `icp_mismatch` = 0.1 the static offset moves to −3.2 ps, which is the mismatch times the 32 ps overlap of the up and down pulses.
+## Old behavioural loop
 
-## Caveats
-
-The `adc_bridge` places each edge on the first time point past the threshold, so every PFD edge carries up to one time step of error. The static offset is therefore only meaningful to about ±0.5 ps at `tmax` = 0.5 ps. At `tmax` = 1 ps the nominal run takes 11 s of CPU and its static offset is 0.7 ps.
-
-OpenVAF applies the initial condition of `idt` only at the operating point, so the oscillator adds `phase0` outside the integral. The first offset is about 98 ps rather than 100 ps because C2 relaxes towards C1 before the first reference edge, which the start phase does not include.
+`pll_behavioural.sp` and `vco.va` are the first behavioural loop at N = 8, with a linear oscillator of fixed gain and ring-rate and divided outputs. `run_behavioural.py` runs its five cases (nominal, Kvco of 2 and 5 GHz/V, Icp of 20 and 60 µA) and prints `case.figure` lines. It locked in every case, with a static offset under 0.5 ps at a maximum step of 0.5 ps. `swap.py` replaces its blocks with transistors one stage at a time (`make swap`). Both are kept as they were and are not part of the sign-off.
