@@ -192,11 +192,6 @@ def search_limit(works, near, far, steps):
     return good, False
 
 
-def children_cpu_minutes():
-    usage = os.times()
-    return (usage.children_user + usage.children_system) / 60
-
-
 # Bench
 
 def main():
@@ -256,7 +251,7 @@ def main():
     print(f"divider_low_ghz = {divider_low / 1e9:.4f}")
     print(f"divider_headroom_pct = {100 * (divider_high / ceiling - 1):.2f}")
     print(f"floor_headroom_pct = {100 * (floor / divider_low - 1):.2f}")
-    print(f"cpu_min = {children_cpu_minutes():.2f}")
+    print(f"cpu_min = {spice.child_cpu_minutes():.2f}")
     return 0
 
 

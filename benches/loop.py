@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -126,7 +125,6 @@ def main():
     print(f"model against schematic over {cycles} reference cycles: first offsets "
           f"{schematic_offsets[0] * 1e12:.1f} and {model_offsets[0] * 1e12:.1f} ps", flush=True)
 
-    times = os.times()
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"vctrl_start = {vctrl:.4f}")
@@ -135,7 +133,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.3f}")
     print(f"model_error_pct = {error:.3f}")
-    print(f"cpu_min = {(times.children_user + times.children_system) / 60:.2f}")
+    print(f"cpu_min = {spice.child_cpu_minutes():.2f}")
     return 0
 
 

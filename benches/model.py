@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import resource
 import subprocess
 import sys
 import time
@@ -11,18 +10,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nikel import jitter, loopgain, measure, model, params, trim  # noqa: E402
+from nikel import jitter, loopgain, measure, model, params, spice, trim  # noqa: E402
 from nikel.loop import Setup  # noqa: E402
 
 TYPICAL = "tt_0p70v_25c"
 
 # Two ngspice processes at a time, because signoff runs the three corners side by side.
 MODEL_RUNS = 2
-
-
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
@@ -81,7 +75,7 @@ def main():
     for divide, result in cold.items():
         print(f"band_n{divide} = {result['band']}")
         print(f"trim_n{divide} = {result['trim']}")
-    print(f"cpu_min = {child_cpu_minutes():.2f}")
+    print(f"cpu_min = {spice.child_cpu_minutes():.2f}")
     print(f"bench took {time.time() - started:.0f} s", flush=True)
     return 0
 

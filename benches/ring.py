@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nikel import measure, ringsweep, search  # noqa: E402
+from nikel import measure, ringsweep, search, spice  # noqa: E402
 from nikel.loop import REF_HZ, Setup  # noqa: E402
 
 BANDS = range(8)
@@ -147,11 +147,6 @@ def pushing_pct(raised, lowered):
     return 100 * worst / (100 * SUPPLY_STEP)
 
 
-def children_cpu_minutes():
-    usage = os.times()
-    return (usage.children_user + usage.children_system) / 60
-
-
 # Bench
 
 def main():
@@ -179,7 +174,7 @@ def main():
                        for name, temp in ends.items()}
         table = band_table(vmid, points, main_run.result())
         at_preset = {name: dict(zip(BANDS, run.result())) for name, run in preset_runs.items()}
-    print(f"first sweeps done, {children_cpu_minutes():.2f} CPU minutes so far", flush=True)
+    print(f"first sweeps done, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
 
     # Print the frequency table
     for band, freqs in table.items():
@@ -239,7 +234,7 @@ def main():
                      for name, vdd in supplies.items()}
         tuned = {name: dict(zip(end_points[name], run.result())) for name, run in end_runs.items()}
         pushed = {name: run.result() for name, run in push_runs.items()}
-    print(f"second sweeps done, {children_cpu_minutes():.2f} CPU minutes so far", flush=True)
+    print(f"second sweeps done, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
 
     # Check drift between the temperature ends
     margins = []
@@ -266,7 +261,7 @@ def main():
     print(f"pushing_pct_per_pct = {pushing:.4f}")
     print(f"search_margin_min_counts = {search_margin:.3f}")
     print(f"drift_reach_margin_min_pct = {drift_margin:.2f}")
-    print(f"cpu_min = {children_cpu_minutes():.2f}")
+    print(f"cpu_min = {spice.child_cpu_minutes():.2f}")
     return 0
 
 

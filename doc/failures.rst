@@ -121,6 +121,26 @@ Filtered bias in a limiter of one eighth the impedance (4.91 ps rms, not adopted
    then holds ``vref`` about 13 mV low for the whole run (a ring run at 2.995 instead of 3.201 GHz). The block
    can go in once the benches start from a solved operating point. The row stays pending at 38.1 ps.
 
+Model agreement
+---------------
+
+The loop bench runs the model from its own start state and compares the two phase-step responses after
+removing each run's settled offset. Each attempt below was run with ``signoff sim ... loop``.
+
+PFD released with the divider (50 % at tt)
+   Cause: the transistor run starts from ``uic`` with the ring kicked, and the regulator was still
+   recovering, with the ring about 4.5 % fast, when the step arrived 2 ns later. The model has no such start.
+
+PFD released at 20 ns (22.9 % at tt, 44.0 % at ss)
+   The model closes the first cycles of the step about 1.5 times faster than the transistors. The ring in
+   the loop follows the static tuning curve with an offset: at ss it ran 7 MHz (0.2 %) below the curve before
+   the release and stayed 5 to 10 MHz below it through the step, which adds about 5 ps of lag a reference
+   cycle that the model does not see. The offset drifts over tens of nanoseconds, which points at the
+   inconsistent first step of ``uic`` disturbing the bias block's slow nodes (``vmid`` and ``vfrac`` settle
+   with about 125 ns). The ring runs that find the start voltage see the same drift, so the start voltage
+   itself is biased (C1 ended 2.9 mV from its preset at ss). The fix is a transient that starts from a solved
+   operating point, the same change that the filtered limiter of the jitter row needs.
+
 Integration
 -----------
 

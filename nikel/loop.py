@@ -240,6 +240,9 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
         # reference with 25 ps edges through 200 ohm
         f"vref_source ref_source 0 pulse(0 {vdd} {ref_delay_ns}n 25p 25p {period_ns / 2 - 0.025}n {period_ns}n)",
         "rref_source ref_source ref 200",
+        # The reference's wire into the PFD. Without it the fast corner's loop run stopped with a time step
+        # too small at a reference edge.
+        "cref_wire ref 0 5f",
         "xdut ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0",
         "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out vdd 0 nikel_ring",
         "cload clk_out 0 50f",

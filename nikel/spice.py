@@ -108,6 +108,12 @@ def run(deck_text, folder, timeout=None, init=None):
     return log
 
 
+def child_cpu_minutes():
+    """CPU minutes of every finished child process, ngspice runs included."""
+    usage = os.times()
+    return (usage.children_user + usage.children_system) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a block deck at one corner.")
     parser.add_argument("deck")
