@@ -72,14 +72,14 @@ come from `signoff sim signoff/nikel-ring.toml BENCH --corner NAME`, one bench a
 | `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 36.2 ps | | | at most 5 ps | `model`, model estimate, pending |
-| `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | FF_LOCK | locked | `loop`, schematic |
-| `static_phase_error` | 7.30 ps | 3.59 ps | FF_SPE | at most 30 ps | `loop`, schematic |
-| `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | FF_POWER | at most 12 mW at tt | `loop`, schematic |
-| `model_agreement` | 22.9 % | 44.0 % | FF_MODEL | at most 20 % | `loop`, model against schematic, pending |
+| `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | `loop`, schematic |
+| `static_phase_error` | 7.30 ps | 3.59 ps | 6.82 ps | at most 30 ps | `loop`, schematic |
+| `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | `loop`, schematic |
+| `model_agreement` | 22.9 % | 44.0 % | 7.6 % | at most 20 % | `loop`, model against schematic, pending |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 13 cases, 0 unknown | | | 0, at least 6, 0 | `logic`, RTL in Icarus |
 
 The loop bench picked band 6 with trim 7 at tt and ss (vctrl 0.346 and 0.319 V) and band 5 with trim 8 at ff
-(0.389 V). Its transistor runs projected 9.7 (tt), 14.2 (ss) and FF_CPU (ff) CPU minutes. The model bench
+(0.389 V). Its transistor runs projected 9.7 (tt), 14.2 (ss) and 13.4 (ff) CPU minutes. The model bench
 picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt and ff, and 1, 2, 4 and 6 at ss.
 
 The loop bench picks its band with the logic's search rule at `vmid` and its trim from the logic's table.
