@@ -327,3 +327,16 @@ shown. The ring's start from balance at -40 °C, the pump at trim 42 at the slow
 above 4.5 GHz were not simulated. The limiter and regulator decks use stand-in bias currents, and
 ``regulator_loop`` replaces the ring by a resistor, so the bias block's own movement with temperature does not
 reach them.
+
+What is mended and what stays open
+----------------------------------
+
+None of the misses above is mended yet. They stay listed under ``corner_crossings`` in ``signoff/pending``.
+Two of them are answered by other runs. The limiter bench measures the transistor divider through the
+output buffer's tap at every corner under -40 and 125 °C, 0.665 and 0.735 V and ``rscale`` 0.8 and 1.2, and
+finds it dividing at every ratio at three times the ring's ceiling, so the divider margin that
+``ring_window`` cannot show is covered there. The ring's operating point at -40 °C fails only in the plain
+``ring_range`` deck. Every bench that runs the ring finds its operating point with ``rshunt`` and starts the
+transient from it, and the ring, limiter and loop benches run at ``ff_0p735v_m40c`` with the ring starting
+every time. The limiter gain, the regulator's bandwidth and dropout at 125 °C, the pump match at slow and
+cold and the PFD's reset pulse remain to be mended.

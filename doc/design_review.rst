@@ -4,7 +4,7 @@ Design review
 These findings come from the design review of the architecture, which worked cases with numbers before
 any circuit was drawn and simulated nothing. Every finding of the first review was fixed in the plan, and the last column
 names the row or bench that would fail if the fault came back. Rows marked *pending* stand in
-``signoff/pending`` until the part that measures them is built.
+``signoff/pending`` until they are met.
 
 First review
 ------------
@@ -24,28 +24,28 @@ First review
        6 uA trim steps at N = 5 in a 3.5 GHz/V band drop it to 8.4 MHz.
      - A 6-bit trim with Icp = (16 + code) x 0.9 uA, Icp·R made from a fraction of vdd across a resistor of the
        filter's type, trim entries from Kvco measured at N x 400 MHz, and a 14.5 MHz target.
-     - Rows ``bandwidth_low`` and ``bandwidth_high`` in the model bench (*pending*).
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` in the model bench.
    * - 2
      - serious
      - At the slow corner, with R and C both 20 % high and the divider's 360 ps in the loop, the phase margin fell
        to 52 degrees at a 20.9 MHz crossing.
      - C2 cut to 0.2 pF (C1/C2 = 60), a regulator of at least 300 MHz at every corner, and every loop delay in the
        phase budget (57 degrees at 20 MHz).
-     - Row ``phase_margin`` (*pending*) and row ``model_agreement`` (*pending*).
+     - Row ``phase_margin`` and row ``model_agreement`` (*pending*).
    * - 3
      - serious
      - A ceiling made from a bias current times a resistor moves about 30 % with temperature. It rises above vdd
        at ss and 125 C, so the clamp never acts, and falls into the operating range at ff and -40 C.
      - The ceiling is a resistor ratio on vdd. The limiter rows run at both temperatures, both supplies and both
        resistor extremes.
-     - Rows ``ceiling``, ``ceiling_below_divider`` and ``floor_above_divider`` in the limiter bench (*pending*).
+     - Rows ``ceiling``, ``ceiling_below_divider`` and ``floor_above_divider`` in the limiter bench.
    * - 4
      - serious
      - Keeping the fastest band that counts short leaves the target up to one band step (14 %) away, and a
        one-count acceptance sets ``cal_fail`` on good parts.
      - One more count on the neighbouring band, keeping the nearer. Accept within 3 counts. ``cal_fail`` only on a
        rail band still off by more than 3 counts. Every band reaches 11 % each way.
-     - Row ``band_reach`` (*pending*), the logic bench's search cases and row ``lock_cold`` (*pending*).
+     - Row ``band_reach``, the logic bench's search cases and row ``lock_cold``.
    * - 5
      - serious
      - The Gray count of ``fb`` changes 20 to 40 ps after the sampling ``ref`` edge, so windows read 31, 32 or 33
@@ -53,21 +53,21 @@ First review
      - Sample on the falling edge of ``ref`` through two flip-flops, keep a running ref-minus-fb difference that is
        never reset, lock when it moves by at most 1 over four windows and lose lock when it moves by 2.
      - Logic bench cases with ``fb`` 30 ps either side of ``ref``, a 0.5 % drift and a slipping loop, and row
-       ``relock`` (*pending*).
+       ``relock``.
    * - 6
      - serious
      - Searching again on every ratio change, with 1 us of settling and four lock windows, adds to 2.04 us, over the
        2 us relock limit.
      - Bands of all four ratios are found at cold start. A ratio change checks the stored band with one count and
        searches only when it is off. The lock windows start at release.
-     - Row ``relock`` over all twelve ratio changes (*pending*).
+     - Row ``relock`` over all twelve ratio changes.
    * - 7
      - serious
      - A 20 mV start offset on C1 decays with R·C1 (104 ns at ss), and a long enough run passes 30 minutes a corner.
      - The loop bench finds the locked control voltage with short ring runs, presets C1 within 2 mV, puts the 20 mV
        offset on C2 only, starts with a 100 ps phase error, and projects its CPU time from the first 20 ns.
      - Rows ``lock_typical`` and ``static_phase_error`` in the loop bench, which prints ``projected_cpu_min``.
-       Row ``lock_corners`` (*pending*).
+       Row ``lock_corners``.
    * - 8
      - minor
      - At vctrl = 0.55 V and vdd = 0.665 V the up source and its switch share 115 mV, less than 4kT/q at 125 C.
@@ -79,18 +79,19 @@ First review
      - A limiter gain of 0.5 to 1 does not fit the vreg window, and at a gain of 1 the regulator drops out near the
        top at ss.
      - Gain 0.45 with 10 % tolerance, and vref at most 0.57 V at vdd = 0.665 V.
-     - The limiter bench's dropout at the ceiling (*pending*).
+     - The limiter bench's dropout at the ceiling (127 to 156 mV, which the 80 mV budget does not cover; see
+       ``doc/crossings.rst``).
    * - 10
      - minor
      - The divider's reset had no driver, and tied to ``pfd_reset`` it would freeze ``fb`` through the band search.
      - A separate ``div_reset``, released before the first count.
-     - The Icarus reset test and the logic bench's cold start (*pending*). The loop bench drives ``div_reset``
+     - The Icarus reset test and the logic bench's cold start. The loop bench drives ``div_reset``
        apart from ``pfd_reset``.
    * - 11
      - minor
      - A preset at vdd/2 moves 17.5 mV with the supply.
      - ``vmid`` comes from the same reference as the limiter's window.
-     - Row ``band_reach`` at both supplies (*pending*).
+     - Row ``band_reach`` at each corner's supply, and the ring survey at both supply extremes.
    * - 12
      - minor
      - The ring at 0.8 mW needed a -157 dB figure of merit for its jitter line, and the regulator's noise line had no
@@ -101,8 +102,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan, also without simulation, found three more cases. None of the parts that they concern is built yet, so each
-stands in ``signoff/pending`` under its own key and its rule is written into the part's description.
+A second reading of the plan, also without simulation, found three more cases. Two are now covered by a row
+or a logic case. The third stands in ``signoff/pending`` under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,7 @@ stands in ``signoff/pending`` under its own key and its rule is written into the
      - Size the band reach for the selection error plus the ring's drift over the full temperature and supply
        range at a fixed band code.
      - A project row that searches at one temperature and supply extreme and holds lock at the other
-       (*pending*, key ``case_band_drift``).
+       Project row ``band_drift`` in the ring bench.
    * - 14
      - serious
      - The first band search can start 100 ns after the enables while the bias may take 200 ns, so the first
@@ -135,7 +136,7 @@ stands in ``signoff/pending`` under its own key and its rule is written into the
        the count difference moves by 2. A host that polls lock starts traffic during the change.
      - Clear lock when the write is accepted and hold it low until four good windows after release. Measure relock
        from the write to the next rising edge of lock.
-     - The logic bench's relock case and row ``relock`` (*pending*, key ``case_relock_lock_clear``).
+     - The logic bench's relock case (lock falls at the write) and row ``relock``.
 
 Review of the first release
 ---------------------------

@@ -131,15 +131,21 @@ PFD released with the divider (50 % at tt)
    Cause: the transistor run starts from ``uic`` with the ring kicked, and the regulator was still
    recovering, with the ring about 4.5 % fast, when the step arrived 2 ns later. The model has no such start.
 
-PFD released at 20 ns (22.9 % at tt, 44.0 % at ss)
-   The model closes the first cycles of the step about 1.5 times faster than the transistors. The ring in
-   the loop follows the static tuning curve with an offset: at ss it ran 7 MHz (0.2 %) below the curve before
-   the release and stayed 5 to 10 MHz below it through the step, which adds about 5 ps of lag a reference
-   cycle that the model does not see. The offset drifts over tens of nanoseconds, which points at the
-   inconsistent first step of ``uic`` disturbing the bias block's slow nodes (``vmid`` and ``vfrac`` settle
-   with about 125 ns). The ring runs that find the start voltage see the same drift, so the start voltage
-   itself is biased (C1 ended 2.9 mV from its preset at ss). The fix is a transient that starts from a solved
-   operating point, the same change that the filtered limiter of the jitter row needs.
+PFD released at 20 ns (22.9 % at tt, 44.0 % at ss, 7.6 % at ff)
+   The model closes the first cycles of the step about 1.5 times faster than the transistors (24 against
+   15 ps a cycle at tt). The ring in the loop runs below the tuning curve that the ring runs measured: at ss
+   it ran 7 MHz (0.2 %) below it before the release and 5 to 10 MHz below it through the step, which adds
+   about 5 ps of lag a reference cycle that the model does not see. The loops also settle 1.7 mV (tt) and
+   2.9 mV (ss) above the start voltage that the ring runs gave. The ring runs measure 6 to 26 ns after a
+   ``uic`` start, so a slow settling of the bias block after that start is one candidate.
+
+PFD released at 60 ns (no figure, tt)
+   The transistor response was the same within about 1 ps a cycle as with the release at 20 ns (98.9, 84.3,
+   69.5 and 57.7 ps over the first four cycles), so a drift that ends within 60 ns does not explain the gap.
+   The model's probe run misplaced its reference at this release (first offset -339 ps), so this attempt
+   gave no agreement figure. The offset between the loop's ring and the ring runs is the open cause. Both
+   this row and the jitter row's filtered limiter call for transients that start from a solved operating
+   point.
 
 Integration
 -----------

@@ -52,7 +52,8 @@ tuning`, schematic).
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from `signoff sim signoff/nikel-ring.toml BENCH --corner NAME`, one bench and corner at a time.
+come from one run of `signoff run signoff/nikel-ring.toml` on a clean clone (`.ci/run`), and each bench
+prints its own at each corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -60,7 +61,7 @@ come from `signoff sim signoff/nikel-ring.toml BENCH --corner NAME`, one bench a
 | `range_high`: highest frequency of continuous cover | 4.48 GHz | 4.24 GHz | 4.69 GHz | at least 3.2 GHz | `ring`, schematic |
 | `band_overlap`: least overlap of adjacent bands | 88.7 % | 82.2 % | 90.4 % | at least 10 % | `ring`, schematic |
 | `band_reach`: least reach from vmid to 0.20 or 0.50 V | 26.9 % | 19.6 % | 27.3 % | at least 11 % | `ring`, schematic |
-| `supply_pushing` (stretch) | 1.01 %/% | 0.58 %/% | 1.15 %/% | at most 0.2 %/% | `ring`, schematic |
+| `supply_pushing` (stretch, missed) | 1.01 %/% | 0.58 %/% | 1.15 %/% | at most 0.2 %/% | `ring`, schematic |
 | `search_margin`: least count margin at vmid, N = 5 to 8 | 1.48 | 1.90 | 1.47 | at least 1 | `ring`, schematic |
 | `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 12.0 % | 9.2 % | 15.3 % | at least 0 % | `ring`, schematic |
 | `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.55 GHz | 4.43 GHz | 4.49 GHz | at least 3.2 GHz | `limit`, schematic |
@@ -71,16 +72,24 @@ come from `signoff sim signoff/nikel-ring.toml BENCH --corner NAME`, one bench a
 | `phase_margin`: least margin | 65.9° | 67.1° | 64.1° | at least 55° | `model`, model |
 | `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 36.2 ps | | | at most 5 ps | `model`, model estimate, pending |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 36.2 ps | | | at most 5 ps | `model`, model estimate |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | `loop`, schematic |
-| `static_phase_error` | 7.30 ps | 3.59 ps | 6.82 ps | at most 30 ps | `loop`, schematic |
+| `static_phase_error` | 6.69 ps | 3.15 ps | 6.82 ps | at most 30 ps | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | `loop`, schematic |
-| `model_agreement` | 22.9 % | 44.0 % | 7.6 % | at most 20 % | `loop`, model against schematic, pending |
+| `model_agreement` (missed) | 23.4 % | 44.6 % | 7.6 % | at most 20 % | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 13 cases, 0 unknown | | | 0, at least 6, 0 | `logic`, RTL in Icarus |
+| `reference_spur`, `duty_low`, `duty_high`, `flow_*` | not built yet | | | | |
 
-The loop bench picked band 6 with trim 7 at tt and ss (vctrl 0.346 and 0.319 V) and band 5 with trim 8 at ff
-(0.389 V). Its transistor runs projected 9.7 (tt), 14.2 (ss) and 13.4 (ff) CPU minutes. The model bench
+The narrowest met row is `bandwidth_low` at ss (0.8 % over its limit), set by N = 7 in band 4, whose trim
+entry must also serve -40 °C at 0.735 V. The loop bench picked band 6 with trim 7 at tt and ss (vctrl 0.346
+and 0.319 V) and band 5 with trim 8 at ff (0.389 V). Its transistor runs projected 14.0 (tt), 16.7 (ss)
+and 16.8 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic
 picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt and ff, and 1, 2, 4 and 6 at ss.
+
+Both planted faults are caught. With the loop filter's resistor written as 600 Ω
+(`tests/faults/filter_resistor_unit.patch`) the model's least crossing falls to 5.9 (tt), 4.0 (ss) and
+8.0 MHz (ff). With the lock detector declaring lock after one window
+(`tests/faults/logic_lock_one_window.patch`) the logic bench reports 96 failures.
 
 The loop bench picks its band with the logic's search rule at `vmid` and its trim from the logic's table.
 It finds the control voltage for 3.2 GHz in that band with short ring runs, then starts the whole loop at
@@ -90,9 +99,9 @@ of `fb`. The loop is locked when, over the last 20 reference cycles, the output 
 model's parameters (the band's ring curve with a point at the start voltage, the pump by trim, the filter
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
-100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt. The row is not met yet: after the
-transistor run's `uic` start, the ring sits about 0.2 % off its tuning curve and drifts for tens of
-nanoseconds, which the model does not see (`doc/failures.rst`, Model agreement).
+100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt. The row is not met yet: the ring in the
+transistor loop runs about 0.2 % below the tuning curve that the ring runs give, which the model does not
+see (`doc/failures.rst`, Model agreement).
 
 ![Model against schematic](doc/model_vs_schematic_tt.png)
 
@@ -222,10 +231,9 @@ address is ignored with `pslverr`.
 The logic bench closes the loop around a behavioural model of the analog part in SystemVerilog
 (`tb/nikel_analog_model.sv`). It steps the loop filter (R = 6 kΩ, C1 = 12 pF, C2 = 0.2 pF) every 20 ps with
 a pump of (16 + trim) · 0.9 µA, pulls `vctrl` to 0.35 V under `preset`, and places each `fb` edge at the
-exact crossing of the integrated ring phase. The ring frequency comes from `tb/nikel_ring_table.svh`, a
-table by band and `vctrl`. It holds a provisional shape (1.95 GHz · 1.16^band at 0.35 V, gain 1.5 per volt,
-flat below 0.20 V and above 0.50 V) until `python3 tb/make_ring_table.py --csv FILE` rewrites it from
-measured ring runs. Run the bench with:
+exact crossing of the integrated ring phase. The ring frequency comes from `tb/nikel_ring_table.svh`, a table by band and `vctrl` that
+`python3 tb/make_ring_table.py --survey nikel/ring_survey.csv` writes from the ring survey at tt (schematic).
+Run the bench with:
 
 ```
 signoff sim signoff/nikel-ring.toml logic --corner tt_0p70v_25c
@@ -257,12 +265,10 @@ loop is closed and the ring is free, the phase error at the PFD must stay within
 shown. The trace of every search is compared with
 `pick_band` and with the count that the ring table gives.
 
-| Figure (logic bench, behavioural model, provisional ring table) | Value | Limit |
+| Figure (logic bench, behavioural model, ring table of the survey at tt) | Value | Limit |
 |---|---|---|
-| Reset to lock, worst N | 2.23 µs | 5 µs |
-| Relock, worst of the twelve changes | 0.50 µs | 2 µs |
-| Relock with a new search | 1.04 µs | 2 µs |
-| Loss of lock after a 0.5 % step | 0.76 µs | 1 µs |
+| Reset to lock, worst N | 2.11 µs | 5 µs |
+| Relock, worst of the ratio changes, new search included | 0.92 µs | 2 µs |
 | Unknown outputs after reset | 0 | 0 |
 
 Synthesis with Yosys (`read_slang -I rtl --top nikel_ctrl rtl/nikel_*.sv; synth -top nikel_ctrl`) gives
@@ -299,7 +305,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. CI_TIME
+its reason. On this machine (8 cores) the whole of `.ci/run` took 36 minutes wall, 28 minutes of it in the benches at three corners and 7 in the two faults. That is over the 30 minutes that CI aims at. The longest run is the loop bench (about 20 CPU minutes a corner, the transistor loop and the model comparison together), and the benches add up to about 190 CPU minutes.
 
 These targets run outside CI and write committed results:
 

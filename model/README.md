@@ -65,7 +65,7 @@ The relock driver writes the ratios in the order 5, 6, 7, 8, 6, 5, 7, 5, 8, 7, 6
 
 The model has no device noise and no supply or temperature drift within a run, so its lock times are those of a quiet loop. The preset buffer is a fixed 2 kΩ with an 18 µA limit rather than a measured one. The divider delay is applied as a phase lag at the present rate, which is exact only while the frequency holds. If `div_reset` is raised again after a run has started, `fb` freezes where it stands.
 
-The model has no start-up of its own. Its ring runs at f(band, `vctrl`) from the first instant, while the transistor ring is kicked at t = 0 and the regulator then recovers from the ring's load step over a few nanoseconds. With the PFD released at 2 ns, that recovery runs into the first reference cycles. In one pair of runs at the typical corner (band 6, trim 20, N = 8) the transistors closed 79 ps of the 100 ps step in the first cycle and the model 30 ps, and `model_error_pct` came to 50 %. With the PFD released at 20 ns instead (band 7, trim 0, start voltage 0.331 V given to the model with `with_ring_point`), the first 43 cycles of the two runs differed by at most 16 ps. A fair comparison therefore needs the ring and regulator settled before the step, which `release_s` provides on the model side.
+The model has no start-up of its own. Its ring runs at f(band, `vctrl`) from the first instant, while the transistor ring is kicked at t = 0 and the regulator then recovers from the ring's load step over a few nanoseconds. With the PFD released at 2 ns, that recovery runs into the first reference cycles. In one pair of runs at the typical corner (band 6, trim 20, N = 8) the transistors closed 79 ps of the 100 ps step in the first cycle and the model 30 ps, and `model_error_pct` came to 50 %. With the PFD released at 20 ns instead (band 7, trim 0, start voltage 0.331 V given to the model with `with_ring_point`), the first 43 cycles of the two runs differed by at most 16 ps. The loop bench therefore releases the PFD at 20 ns on both sides. The difference that remains is traced in `doc/failures.rst` (Model agreement).
 
 ## Old behavioural loop
 
