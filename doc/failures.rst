@@ -179,3 +179,16 @@ Loop at the fast corner
    tighter reltol, a smoother reference edge and 100 Gohm shunts all stopped too, within 200 ns. Fix: every
    loop and ring run keeps 1 Tohm on every node (``rshunt=1e12``), the conductance that gmin would give. The
    fast corner then locks, and its leak from vctrl (under 1 pA) is far below the pump's mismatch.
+
+Loop at the fast corner with the new ring
+   Cause: with the MOS-gate ring and the PFD released at 20 ns, the ``ff_0p735v_m40c`` loop run stopped with
+   "timestep too small" at 69.5 ns, with trouble at node ``ref``, the 200 ohm reference input that had only
+   the PFD's gates on it. A tighter tolerance stopped earlier. A 5 fF wire on ``ref`` and 50 ps reference
+   edges each let the run pass 120 ns. Fix: the loop bench loads ``ref`` with 5 fF of wire, and the whole
+   400 ns run then locked at ff (static phase error 6.8 ps).
+
+Logic bench calibration-failure case
+   Cause: the case slowed the ring table to half speed, which was meant to fail N = 8 alone. With the
+   measured table, half speed also fails N = 6 and 7, as the search rule says, so the case's expectation
+   (only N = 8 fails) no longer described its stimulus. Fix: the case now slows the table to 0.76, inside
+   the 0.72 to 0.81 band where only N = 8 fails, and keeps its checks.
