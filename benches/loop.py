@@ -90,7 +90,7 @@ def main():
                                  first_after_ns=PFD_RELEASE_NS + 0.2), setup.folder / "prerun", timeout=1800)
     first_fb = spice.measures(prerun).get("first_fb")
     if first_fb is None:
-        raise RuntimeError("no fb edge after the divider's reset; see prerun/deck.log")
+        raise RuntimeError("no fb edge after the PFD's release time; see prerun/deck.log")
     ref_delay_ns = first_fb * 1e9 - PHASE_ERROR_PS / 1e3 - 0.0125
     print(f"first fb edge at {first_fb * 1e9:.3f} ns; reference starts at {ref_delay_ns:.3f} ns", flush=True)
 
