@@ -59,10 +59,10 @@ def main():
     loop = loopgain.analyse(values, trims=trim.read_table())
     loopgain.print_cases(loop)
 
-    # Estimate the jitter at the typical corner
+    # Estimate the jitter at the typical corner, in the band and trim that the logic chose at N = 8
     noise = None
     if setup.name == TYPICAL:
-        noise = jitter.estimate(setup, values, folder / "jitter")
+        noise = jitter.estimate(setup, values, folder / "jitter", band=cold[8]["band"], trim=cold[8]["trim"])
         print(f"jitter is an {jitter.NOTE}, not from a transient", flush=True)
 
     print(f"bandwidth_min_mhz = {loop['bandwidth_min_mhz']:.3f}")

@@ -100,7 +100,9 @@ Jitter
 ------
 
 The jitter row is an estimate from ``.noise`` and simulated sensitivities (``nikel/jitter.py``, run by the
-model bench at tt). Each attempt below was run at tt with band 6, vctrl 0.3458 V and 7.02 GHz/V.
+model bench at tt). Each attempt below was run at tt with band 6, vctrl 0.3458 V and 7.02 GHz/V, with the
+trim (3) from the estimate's own formula. With the trim that the logic's table gives (7), the model bench
+now reports 33.7 ps.
 
 Bias noise through the limiter (38.1 ps rms)
    Cause: the pump-current servo of the bias block (its two-fin amplifier and ``rpump``) is the noisiest

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nikel import jitter, loop  # noqa: E402
+from nikel import jitter, loop, trim  # noqa: E402
 
 PLOT_HZ = (1e6, 1e9)
 COLORS = {"ring": "tab:blue", "regulator": "tab:orange", "limiter": "tab:green", "bias": "tab:red",
@@ -49,7 +49,8 @@ def main():
     folder = loop.ROOT / "build" / "jitter" / setup.name
 
     # Run the estimate
-    result = jitter.estimate(setup, folder=folder, band=band, vctrl=vctrl, kvco_hz_per_v=gain)
+    result = jitter.estimate(setup, folder=folder, band=band, vctrl=vctrl, kvco_hz_per_v=gain,
+                             trim=trim.read_table()[(loop.DIVIDE, band)])
     table = read_table(result["spectra"])
     freq = table["frequency_hz"]
     shown = (freq >= PLOT_HZ[0] * 0.999) & (freq <= PLOT_HZ[1] * 1.001)

@@ -72,7 +72,7 @@ prints its own at each corner.
 | `phase_margin`: least margin | 65.9° | 67.1° | 64.1° | at least 55° | `model`, model |
 | `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 36.2 ps | | | at most 5 ps | `model`, model estimate |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 33.7 ps | | | at most 5 ps | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | `loop`, schematic |
 | `static_phase_error` | 6.69 ps | 3.15 ps | 6.82 ps | at most 30 ps | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | `loop`, schematic |
@@ -85,6 +85,11 @@ entry must also serve -40 °C at 0.735 V. The loop bench picked band 6 with trim
 and 0.319 V) and band 5 with trim 8 at ff (0.389 V). Its transistor runs projected 14.0 (tt), 16.7 (ss)
 and 16.8 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic
 picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt and ff, and 1, 2, 4 and 6 at ss.
+
+The jitter figure comes from `signoff sim signoff/nikel-ring.toml model --corner tt_0p70v_25c`, run after
+the clean-clone run, once the estimate took the band and trim that the logic chose at N = 8 (band 6, trim 7)
+instead of a trim from its own formula (trim 3, 36.2 ps in the clean-clone run). The other model figures at
+tt were the same in both runs.
 
 Both planted faults are caught. With the loop filter's resistor written as 600 Ω
 (`tests/faults/filter_resistor_unit.patch`) the model's least crossing falls to 5.9 (tt), 4.0 (ss) and
