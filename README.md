@@ -87,9 +87,9 @@ and 16.8 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. T
 picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt and ff, and 1, 2, 4 and 6 at ss.
 
 The jitter figure comes from `signoff sim signoff/nikel-ring.toml model --corner tt_0p70v_25c`, run after
-the clean-clone run, once the estimate took the band and trim that the logic chose at N = 8 (band 6, trim 7)
-instead of a trim from its own formula (trim 3, 36.2 ps in the clean-clone run). The other model figures at
-tt were the same in both runs.
+the first clean-clone run, once the estimate took the band and trim that the logic chose at N = 8 (band 6, trim 7)
+instead of a trim from its own formula (trim 3, 36.2 ps in that run). The second clean-clone run gave the same 33.7 ps, and the other model
+figures at tt were the same in both.
 
 Both planted faults are caught. With the loop filter's resistor written as 600 Ω
 (`tests/faults/filter_resistor_unit.patch`) the model's least crossing falls to 5.9 (tt), 4.0 (ss) and
@@ -310,7 +310,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` took 36 minutes wall, 28 minutes of it in the benches at three corners and 7 in the two faults. That is over the 30 minutes that CI aims at. The longest run is the loop bench (about 20 CPU minutes a corner, the transistor loop and the model comparison together), and the benches add up to about 190 CPU minutes.
+its reason. On this machine (8 cores) the whole of `.ci/run` took 33 to 36 minutes wall in two runs, 25 to 28 minutes of it in the benches at three corners and 7 in the two faults. That is over the 30 minutes that CI aims at. The longest run is the loop bench (about 20 CPU minutes a corner, the transistor loop and the model comparison together), and the benches add up to about 190 CPU minutes.
 
 These targets run outside CI and write committed results:
 
