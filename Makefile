@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing clean
 
 all: model
 
@@ -75,6 +75,22 @@ trim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Device tables and block sizes from sweeps of the kit, outside CI
+sizing:
+	$(PYTHON) -m sizing.size
+
+# Every bench at every corner with cwire doubled to 0.30 fF, outside CI
+wires: model
+	$(PYTHON) -m nikel.wires run --out build/wires
+
+# Table of doubled-load margins against the figures of a signoff run at 0.15 fF
+WIRES_BASE ?= build/signoff/nikel-ring/spec/values.csv
+WIRES_BASE_NAME ?= signoff run $(CONFIG)
+WIRES_DOUBLED_NAME ?= make wires
+wires-report:
+	$(PYTHON) -m nikel.wires report $(WIRES_BASE) build/wires/spec/values.csv \
+	  --base-name "$(WIRES_BASE_NAME)" --doubled-name "$(WIRES_DOUBLED_NAME)"
 
 clean:
 	rm -rf build

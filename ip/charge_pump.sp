@@ -3,6 +3,9 @@
 
 * Mirror the up sources
 * 0.9 uA per fin from ibias_pump, 16 fixed fins plus binary trim
+* 0.9 uA a fin sits 51 mV under threshold, where 40 nm gives gm/gds 75 against 33 at 20 nm
+* (sizing/devices.py current-density table). At ss and vctrl = 0.5 V the up path needs 171 of the
+* 165 mV left, so the fin count was set with the pump_match deck rather than the table.
 Nsrc nu ibias_pump vdd vdd pmos_rvt l=40n nfin=16
 Nsrc0 nu gate0 vdd vdd pmos_rvt l=40n nfin=1
 Nsrc1 nu gate1 vdd vdd pmos_rvt l=40n nfin=2
@@ -28,6 +31,7 @@ Nhold5 gate5 trim5 vdd vdd pmos_rvt l=20n nfin=1
 
 * Mirror the down sinks
 * same fin weights as the up side, about 0.9 uA per fin on nbias
+* The ss table allows 2.05 uA a fin in 135 mV, so the fins follow the up side, not the minimum.
 Nsnk nd nbias vss vss nmos_slvt l=40n nfin=16
 Nsnk0 drain0 nbias vss vss nmos_slvt l=40n nfin=1
 Nsnk1 drain1 nbias vss vss nmos_slvt l=40n nfin=2
@@ -39,6 +43,7 @@ Nsnk5 drain5 nbias vss vss nmos_slvt l=40n nfin=32
 * Select the down trim bits
 * These are lvt because slvt switches leak about 2 % of Icp into nd from the off bits at 125 C.
 * half the sink fins, a 40 mV drop at 0.5 V leaves the sinks saturated
+* 16 fins drop 16 mV at 28.8 uA with 0.53 V of gate drive at ss (sizing/devices.py switch table)
 Nsel0 nd trim0 drain0 vss nmos_lvt l=20n nfin=1
 Nsel1 nd trim1 drain1 vss nmos_lvt l=20n nfin=1
 Nsel2 nd trim2 drain2 vss nmos_lvt l=20n nfin=2
@@ -48,6 +53,7 @@ Nsel5 nd trim5 drain5 vss nmos_lvt l=20n nfin=16
 
 * Steer to vctrl or dump
 * wide enough that 71 uA leaves the sources saturated at 0.2 and 0.5 V
+* 32 pmos fins drop 28 mV and 20 nmos fins 31 mV at 71 uA at ss (sizing/devices.py switch table)
 Nupon vctrl upb nu vdd pmos_slvt l=20n nfin=32
 Nupdump dump up nu vdd pmos_slvt l=20n nfin=32
 Ndnon vctrl dn nd vss nmos_slvt l=20n nfin=20

@@ -18,7 +18,8 @@ Nmload mirror mirror vdd vdd pmos_slvt l=40n nfin=10
 Nmout gate mirror vdd vdd pmos_slvt l=40n nfin=10
 
 * Pass device
-* 960 fins pass 3 mA with 65 mV across at 0.665 V once the amplifier reaches its low rail
+* 960 fins pass 3 mA with 63 mV across at 0.665 V and tt once the amplifier reaches its 340 mV low rail.
+* The ss table gives 84 mV, over the 80 mV budget, and asks 1172 fins (sizing/devices.py switch table).
 Nmpass vreg gate vdd vdd pmos_slvt l=20n nfin=960
 
 * Disable

@@ -56,12 +56,14 @@ Ns1f select_1 band0_n vdd vdd pmos_rvt l=20n nfin=1
 
 * drive stage 1
 * slvt for the lowest gain from vreg; 2x L for flicker; 240 fins draw about 1.9 mA at 3.2 GHz
+* 240 fins give 48 ps a stage with the band-7 load at 0.4675 V (sizing/devices.py inverter-delay table)
 Nn1 stage1 ring vss vss nmos_slvt l=40n nfin=240
 Np1 stage1 ring vreg vdd pmos_slvt l=40n nfin=240
 * Load caps are slvt gates held from vdd, so they stay inverted over the swing and carry
-* none of the spread of ideal capacitors. 348 fins put band 7 near 3.5 GHz at the preset.
+* none of the spread of ideal capacitors. 348 fins put band 7 near 3.5 GHz at the preset (ring runs).
 Ncfix1 stage1 vdd stage1 vss nmos_slvt l=500n nfin=348
-* segments of 10 % steps, each 1.1 times the load before it; 0.8 switch fins per cap fin
+* segments of 10 % steps, each 1.1 times the load before it (sizing/size.py); the first segment and
+* the switches, 0.8 fins per cap fin, were set by ring runs
 Ncap1_1 stage1 plate1_1 stage1 vss nmos_slvt l=500n nfin=43
 Nsw1_1 plate1_1 select_7 vdd vdd pmos_rvt l=20n nfin=34
 Ncap1_2 stage1 plate1_2 stage1 vss nmos_slvt l=500n nfin=47
