@@ -176,6 +176,24 @@ def render(lines, base_name, doubled_name):
     return "\n".join(text) + "\n"
 
 
+def worst_margins(rows, values):
+    """Per row: the corner with the least margin, its worst figure and that margin."""
+    result = {}
+    for name, (low, high, unit, stretch) in rows.items():
+        best = None
+        for corner in CORNERS:
+            if (name, corner) not in values:
+                continue
+            value = worst(values[(name, corner)], low, high)
+            share = margin(value, low, high)
+            key = share if share is not None else spare(value, low, high)
+            if best is None or key < best[0]:
+                best = (key, corner, value, share)
+        if best is not None:
+            result[name] = best[1:]
+    return result
+
+
 # Runs
 
 def run_doubled(out, benches, cores):
@@ -197,6 +215,8 @@ def main():
     run.add_argument("--out", default=str(DEFAULT_OUT))
     run.add_argument("--bench", action="append", help="only this bench (repeatable)")
     run.add_argument("-j", "--cores", type=int, default=8)
+    margins = commands.add_parser("margins", help="worst-corner margin of every row in one run")
+    margins.add_argument("values", help="values.csv of a signoff run")
     report = commands.add_parser("report", help="write the table from two runs' values.csv")
     report.add_argument("base", help="values.csv of a run at 0.15 fF")
     report.add_argument("doubled", nargs="+", help="values.csv of the runs at 0.30 fF")
@@ -211,6 +231,12 @@ def main():
         return 0
 
     rows = read_rows()
+    if args.command == "margins":
+        for name, (corner, value, share) in worst_margins(rows, read_values(args.values)).items():
+            low, high, unit, _ = rows[name]
+            print(f"{name}: {margin_text(share, value, low, high)} at {corner} ({value:.4g} {unit})")
+        return 0
+
     base = read_values(args.base)
     doubled = {}
     for path in args.doubled:

@@ -93,3 +93,11 @@ def test_locked_rows_all_have_bounds():
     table = wires.read_rows()
     assert table["reference_spur"][1] == -35
     assert table["duty_low"][0] == 45
+
+
+def test_worst_margins_picks_the_tightest_corner():
+    values = wires.read_values(CASES / "wires_base.csv")
+    result = wires.worst_margins(rows(), values)
+    assert result["ceiling"][0] == "ss_0p665v_125c"
+    assert result["ceiling"][2] == pytest.approx(0.125)
+    assert result["reference_spur"][2] == pytest.approx(0.5)
