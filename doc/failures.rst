@@ -168,6 +168,19 @@ Swap to the transistor divider
    Cause: the Verilog-A oscillator's output drove the divider's clock gates with no source impedance, and the
    operating point ended in NaN. Fix: 100 ohm between the oscillator and ``clk_div``.
 
+Mismatched operating points at the fast corner
+   Cause: with a ``delvtrand`` on every ring and buffer device, Newton failed for 3 of 40 seeded operating
+   points at ``ff_0p735v_m40c``, and at tt a change of 0.04 mV in vctrl decided whether one solved. Fix: the
+   duty bench solves each seed from the nominal point as a nodeset, then without it, then with 1 Gohm shunts,
+   and repeats a transient stopped by timestep too small (at node ``xbias.enb``) once at half the step.
+
+Pump bench ripple against the time step
+   Cause: at a 5 ps maximum step the drift of C1 per reference cycle was not monotonic in the fb offset
+   (about 1 uV a cycle, or 0.5 ps of offset), so the lock search wandered, and the first harmonic read
+   39.0 uV against 26.4 uV at 2.5 ps and 27.9 uV at 1 ps. A 1 ps step stopped with timestep too small at a
+   reference edge. Fix: the pump bench runs at 2.5 ps, keeps its secant inside the first bracket, and
+   repeats a stopped run once at 2 ps. About 0.5 dB of numerical spread remains on the spur.
+
 Swap stages
 -----------
 

@@ -1,0 +1,186 @@
+"""Duty bench measure tests."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPEC = importlib.util.spec_from_file_location("duty_bench", ROOT / "benches" / "duty.py")
+duty = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(duty)
+
+from nikel.measure import MeasureError  # noqa: E402
+
+VDD = 0.7
+NS = 1e-9
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in ("N", "M")}
+
+
+def delvtrand(line):
+    values = [word.split("=", 1)[1] for word in line.split() if word.startswith("delvtrand=")]
+    assert len(values) == 1, line
+    return float(values[0])
+
+
+# duty of a known pulse train
+
+def test_pulse_train_of_30_percent():
+    # 500 ps period, 150 ps between the mid-points of 25 ps edges, on steps of 0.5 to 7 ps
+    duty_pct, freq = duty.record_duty(CASES / "duty_pulse.txt", VDD, 0.0, 3.19 * NS)
+    assert duty_pct == pytest.approx(30.0, abs=0.05)
+    assert freq == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_inverted_pulse_train_is_70_percent():
+    data = duty.measure.read_wrdata(CASES / "duty_pulse.txt", ["clk_out"])
+    duty_pct, _ = duty.duty_cycle(data["time"], VDD - data["clk_out"], VDD / 2)
+    assert duty_pct == pytest.approx(70.0, abs=0.05)
+
+
+def test_window_start_drops_earlier_edges():
+    data = duty.measure.read_wrdata(CASES / "duty_pulse.txt", ["clk_out"])
+    time, value = data["time"], data["clk_out"].copy()
+    # stretch the first high time, which lies before the window
+    value[(time > 0.2 * NS) & (time < 0.5 * NS)] = VDD
+    assert duty.duty_cycle(time, value, VDD / 2, 0.0)[0] > 35
+    assert duty.duty_cycle(time, value, VDD / 2, 0.55 * NS)[0] == pytest.approx(30.0, abs=0.05)
+
+
+def test_short_record_raises():
+    with pytest.raises(MeasureError, match="whole periods"):
+        duty.record_duty(CASES / "duty_short.txt", VDD, 0.0, 1.19 * NS)
+
+
+def test_record_that_stops_early_raises():
+    with pytest.raises(MeasureError, match="ends at"):
+        duty.record_duty(CASES / "duty_pulse.txt", VDD, 0.0, 4.0 * NS)
+
+
+def test_garbled_record_raises():
+    with pytest.raises(MeasureError):
+        duty.record_duty(CASES / "duty_garbled.txt", VDD, 0.0, 3.19 * NS)
+
+
+def test_missing_record_raises():
+    with pytest.raises(MeasureError):
+        duty.record_duty(CASES / "duty_missing.txt", VDD, 0.0, 3.19 * NS)
+
+
+def test_short_swing_raises():
+    with pytest.raises(MeasureError, match="swings"):
+        duty.record_duty(CASES / "duty_runt.txt", VDD, 0.0, 3.19 * NS)
+
+
+def test_glitch_raises():
+    data = duty.measure.read_wrdata(CASES / "duty_pulse.txt", ["clk_out"])
+    time, value = data["time"], data["clk_out"].copy()
+    value[(time > 1.3 * NS) & (time < 1.4 * NS)] = VDD
+    with pytest.raises(MeasureError, match="differ"):
+        duty.duty_cycle(time, value, VDD / 2)
+
+
+# least and greatest run
+
+def test_extremes_in_both_orders():
+    runs = [{"seed": 1, "ghz": 2.0, "duty": 50.4}, {"seed": 2, "ghz": 3.2, "duty": 47.9},
+            {"seed": 3, "ghz": 2.0, "duty": 53.1}, {"seed": 4, "ghz": 3.2, "duty": 49.0}]
+    for order in (runs, runs[::-1]):
+        least, greatest = duty.extremes(order)
+        assert (least["seed"], least["ghz"], least["duty"]) == (2, 3.2, 47.9)
+        assert (greatest["seed"], greatest["ghz"], greatest["duty"]) == (3, 2.0, 53.1)
+
+
+def test_extremes_of_nothing_raise():
+    with pytest.raises(duty.DutyError):
+        duty.extremes([])
+
+
+# threshold mismatch
+
+def test_every_device_of_the_blocks_gets_one_draw():
+    text = (CASES / "duty_netlist.sp").read_text()
+    changed, draws = duty.with_mismatch(text, 1, 0.030)
+    lines = devices(changed)
+    for name in ("Nn1", "Np1", "Nsw1", "Nrn", "Nrp"):
+        delvtrand(lines[name])
+    assert "delvtrand" not in lines["Nb1"]
+    assert [name for _, name, _, _ in draws] == ["Nn1", "Np1", "Nsw1", "Nrn", "Nrp"]
+    assert [fins for _, _, fins, _ in draws] == [240, 240, 1, 5, 5]
+
+    # passives keep their lines
+    kept = [line for line in changed.splitlines() if "delvtrand" not in line]
+    assert kept == [line for line in text.splitlines() if not line.startswith(("Nn", "Np", "Nsw", "Nr"))]
+
+
+def test_draws_follow_the_generator_in_netlist_order():
+    _, draws = duty.with_mismatch((CASES / "duty_netlist.sp").read_text(), 7, 0.030)
+    normal = np.random.default_rng(7).normal(size=5)
+    expected = [0.030 * value / np.sqrt(fins) for value, fins in zip(normal, (240, 240, 1, 5, 5))]
+    np.testing.assert_allclose([shift for _, _, _, shift in draws], expected, rtol=1e-12)
+
+
+@pytest.mark.parametrize("fins", [1, 4, 16])
+def test_draw_sigma_scales_with_fins(fins):
+    body = "\n".join(f"N{index} d g 0 0 nmos_rvt l=20n nfin={fins}" for index in range(2000))
+    text = f".subckt ring d g\n{body}\n.ends ring\n.subckt output_buffer a\n.ends output_buffer\n"
+    _, draws = duty.with_mismatch(text, 3, 0.030)
+    shifts = np.array([shift for _, _, _, shift in draws])
+    assert shifts.size == 2000
+    assert np.std(shifts) == pytest.approx(0.030 / np.sqrt(fins), rel=0.05)
+    assert abs(np.mean(shifts)) < 4 * 0.030 / np.sqrt(fins) / np.sqrt(2000)
+
+
+def test_same_seed_same_netlist_and_seeds_differ():
+    text = (CASES / "duty_netlist.sp").read_text()
+    first, _ = duty.with_mismatch(text, 5, 0.030)
+    again, _ = duty.with_mismatch(text, 5, 0.030)
+    other, _ = duty.with_mismatch(text, 6, 0.030)
+    assert first == again
+    assert first != other
+    assert all(delvtrand(devices(first)[name]) != delvtrand(devices(other)[name]) for name in ("Nn1", "Nsw1"))
+
+
+def test_device_without_fins_raises():
+    with pytest.raises(duty.DutyError, match="nfin"):
+        duty.with_mismatch((CASES / "duty_netlist_nofin.sp").read_text(), 1, 0.030)
+
+
+def test_device_with_a_draw_already_raises():
+    text = (CASES / "duty_netlist.sp").read_text()
+    changed, _ = duty.with_mismatch(text, 1, 0.030)
+    with pytest.raises(duty.DutyError, match="already"):
+        duty.with_mismatch(changed, 1, 0.030)
+
+
+def test_missing_block_raises():
+    text = (CASES / "duty_netlist.sp").read_text().replace("output_buffer", "buffer")
+    with pytest.raises(duty.DutyError, match="output_buffer"):
+        duty.with_mismatch(text, 1, 0.030)
+
+
+def test_nested_instance_raises():
+    text = (CASES / "duty_netlist.sp").read_text().replace(
+        "cw_stage1 stage1 vss {cwire}", "xinner stage1 vss inner")
+    with pytest.raises(duty.DutyError, match="no draw"):
+        duty.with_mismatch(text, 1, 0.030)
+
+
+# circuit
+
+def test_circuit_sets_the_ratio_and_feeds_vctrl_through_200_ohm():
+    def levels(divide):
+        lines = {line.split()[0]: line.split() for line in duty.duty_circuit(VDD, 1, 0.35, divide)}
+        return [float(lines[name][3]) for name in ("vdiv1", "vdiv0")], lines
+
+    assert levels(5)[0] == [0, 0]
+    assert levels(6)[0] == [0, VDD]
+    assert levels(8)[0] == [VDD, VDD]
+    lines = {line.split()[0]: line for line in duty.duty_circuit(VDD, 6, 0.35, 8)}
+    assert lines["rctrl"] == "rctrl ctrl_source vctrl 200"
+    assert lines["cload"] == "cload clk_out 0 50f"
