@@ -36,6 +36,12 @@ def read_rows(path=LIMITS):
     return rows
 
 
+def read_benches(path=LIMITS):
+    """Bench behind each row: name -> bench."""
+    data = tomllib.loads(Path(path).read_text())
+    return {spec["name"]: spec["figure"].split(".")[0] for spec in data.get("spec", [])}
+
+
 def read_values(path):
     """Figures of a signoff run: (row, corner) -> list of values over the row's conditions."""
     path = Path(path)
@@ -118,6 +124,16 @@ def moved_most(lines, count=3):
     return [(row, change, corner) for row, (change, corner) in ranked[:count]]
 
 
+def moved_in_unit(lines):
+    """Rows with a zero limit whose worst figure changed, with the change in their unit."""
+    moves = []
+    for entry in lines:
+        if entry["base_margin"] is None and entry["doubled_margin"] is None and \
+                entry["base"] is not None and entry["doubled"] is not None and entry["base"] != entry["doubled"]:
+            moves.append((entry["row"], entry["doubled"] - entry["base"], entry["corner"]))
+    return moves
+
+
 # Report
 
 def limit_text(low, high):
@@ -173,6 +189,12 @@ def render(lines, base_name, doubled_name):
     text += ["", "Largest moves of margin, in points of the limit:", ""]
     for row, change, corner in moved_most(lines):
         text.append(f"- {row} at {corner}: {100 * change:+.1f} points")
+    moves = moved_in_unit(lines)
+    if moves:
+        text += ["", "Moves of rows whose limit is zero, in their own unit:", ""]
+        for row, change, corner in moves:
+            unit = next(entry["unit"] for entry in lines if entry["row"] == row)
+            text.append(f"- {row} at {corner}: {change:+.4g} {unit}")
     return "\n".join(text) + "\n"
 
 
@@ -237,6 +259,8 @@ def main():
             print(f"{name}: {margin_text(share, value, low, high)} at {corner} ({value:.4g} {unit})")
         return 0
 
+    benches = read_benches()
+    rows = {name: row for name, row in rows.items() if benches[name] in BENCHES}
     base = read_values(args.base)
     doubled = {}
     for path in args.doubled:

@@ -101,3 +101,16 @@ def test_worst_margins_picks_the_tightest_corner():
     assert result["ceiling"][0] == "ss_0p665v_125c"
     assert result["ceiling"][2] == pytest.approx(0.125)
     assert result["reference_spur"][2] == pytest.approx(0.5)
+
+
+def test_zero_limit_moves_are_given_in_the_unit():
+    base = wires.read_values(CASES / "wires_base.csv")
+    doubled = wires.read_values(CASES / "wires_doubled.csv")
+    moves = wires.moved_in_unit(wires.compare(rows(), base, doubled))
+    assert moves == [("ceiling_below_divider", -50.0, "tt_0p70v_25c")]
+
+
+def test_rows_map_to_their_benches():
+    benches = wires.read_benches()
+    assert benches["reference_spur"] == "pump" and benches["duty_low"] == "duty"
+    assert benches["logic_bench"] == "logic"
