@@ -116,6 +116,31 @@ its highest and lowest working input frequencies. The divider still divided at e
 the ring's ceiling and at 1/1.25 of the ring's floor, which are the ends of the search, so the two headroom
 figures are lower bounds.
 
+The pump bench gives the reference spur. It takes the band, the control voltage for 3.2 GHz and the gain
+Kvco from its own ring runs, as the loop bench does, and the trim from the logic's table. It then runs the
+bias, PFD, pump, loop filter, limiter and regulator with `ref` and `fb` from 200 Ω sources with 25 ps
+edges. Short runs find the `fb` offset at which the pump's net charge per reference cycle is zero, which is
+where the closed loop settles (`fb` 4.0 ps late at tt). The ripple on `vctrl` is taken over four whole
+reference cycles of that run with its drift removed. In lock it is a dip of about 1.4 mV and 30 ps at each
+reference edge, while up and dn overlap, followed by a 45 µV tail that decays through the filter resistor
+and C2, so its first four harmonics are nearly equal (26.1 to 26.6 µV peak at tt). A ripple of peak V_k at
+k · 400 MHz modulates the ring by Kvco · V_k and puts sidebands at 20 log10(Kvco · V_k / (2 k f_ref)) dBc.
+With Kvco = 7.02 GHz/V at tt, the first harmonic gives -72.8 dBc. Kvco is the ring's low-frequency gain from
+`vctrl` through the limiter (gain about 0.45) and the regulator, and both attenuate at 400 MHz, so the figure
+is an upper bound.
+
+The duty bench runs the ring and output buffer into 50 fF, with the real bias, limiter and regulator, at
+about 2.0 GHz (the band that the search picks for N = 5) and 3.2 GHz (N = 8). Each of 20 fixed seeds
+(1 to 20, numpy's default generator) gives every MOS device of the ring and the buffer its own `delvtrand`,
+drawn with sigma `vtsigma_fin` / sqrt(nfin), 30 mV for one fin. Each run is short: an operating point, a
+kicked start, 4 ns of start-up and six measured cycles. The duty is the high time over whole periods at
+vdd/2 at `clk_out`.
+
+`doc/wire_loads.rst` gives every row at every corner with every wire load doubled, and what layout must
+keep. One row fails there: `bandwidth_low` at the slow corner falls from 10.08 to 9.96 MHz, because the
+ring's own wires slow it by 0.27 %. Layout must keep each net inside the ring at or below 0.15 fF of wire,
+or the ring survey and the trim table must be made again from the extracted ring.
+
 The jitter is an estimate from `.noise` and simulated sensitivities (`nikel/jitter.py`), not a noise
 simulation. `doc/phase_noise_tt.png` shows its phase noise by source (`make phase-noise`, model estimate
 from schematic noise and sensitivities). The bias block's pump-current servo dominates it through the
@@ -322,6 +347,8 @@ These targets run outside CI and write committed results:
 | `make plots` | `doc/lock_tt.png` and `doc/model_vs_schematic_tt.png` from the last typical loop bench |
 | `make crossings` | Each block's shortest deck at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make swap`, `make behavioural` | The first release's swap stages and behavioural loop |
+| `make sizing` | Device tables of the kit at tt and ss (gm/ID, current density and gm/gds against overdrive, inverter delay), and the ring, pump and regulator sizes from them beside the netlist |
+| `make wires`, then `make wires-report` | Every bench at every corner with `cwire` doubled to 0.30 fF, then `doc/wire_loads_table.rst` against a `signoff run` at 0.15 fF |
 
 While you work on a block, run one bench at one corner:
 
@@ -340,10 +367,11 @@ folder under `build/runs/`.
 | `ip/` | One subcircuit a block, and the top `nikel_ring.sp` |
 | `rtl/` | The control logic, one module a file, its generated trim table and the co-simulation wrapper |
 | `tb/` | The logic bench, its behavioural analog model and the Icarus reset test |
-| `benches/` | The command benches `loop`, `ring`, `limit` and `model` |
+| `benches/` | The command benches `loop`, `ring`, `limit`, `pump`, `duty` and `model` |
 | `benches/blocks/` | Block decks used while designing each block |
 | `model/` | The Verilog-A oscillators, the relock driver and the first release's behavioural loop and swap |
-| `nikel/` | Python: ngspice runs, measures, ring sweep and survey, trim table, search rule, model parameters, loop analysis, jitter estimate and crossings |
+| `nikel/` | Python: ngspice runs, measures, ring sweep and survey, trim table, search rule, model parameters, loop analysis, jitter estimate, crossings and the doubled-wire report |
+| `sizing/` | Device sweeps of the kit and the block sizes taken from them (`make sizing`) |
 | `tests/` | Tests of the measures and scripts, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures, corner crossings and plots |
+| `doc/` | Design review, design failures, corner crossings, margins with doubled wire loads, and plots |
