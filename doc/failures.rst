@@ -181,6 +181,16 @@ Pump bench ripple against the time step
    reference edge. Fix: the pump bench runs at 2.5 ps, keeps its secant inside the first bracket, and
    repeats a stopped run once at 2 ps. About 0.5 dB of numerical spread remains on the spur.
 
+Limiter fault that stalled the floor
+   Cause: the first planted limiter fault wrote the load resistor as 6.9k instead of 9.6k. It took the
+   ceiling to 3.02 GHz at ss, but it also took the floor's vref to about 0.27 V, where the ring gave no
+   edges at -40 C, so 11 of the limit bench's 24 runs ended in an error. Sign-off counts a run that gives
+   no value as an error, not as a failed row, and did not count the fault as caught. Fix: the planted fault
+   is now the limiter's tail feed written with 7 fins instead of 27, which lowers the ceiling (2.5 to 3.5 GHz
+   over the conditions) and leaves the floor alone. One of its runs (tt, -40 C, 0.735 V, rscale 0.8) then
+   lost its operating point, so every operating point that fails under 10 Gohm shunts is now solved once
+   more under 1 Gohm, and that run measured 3.23 GHz.
+
 Swap stages
 -----------
 

@@ -37,6 +37,7 @@ PARALLEL_RUNS = 2
 # The operating point is therefore found with the divider cut out, vctrl held and 10 Gohm on every node,
 # and the transient starts from it with uic.
 OP_SHUNT = ".options rshunt=1e10"
+OP_RETRY_SHUNT = ".options rshunt=1e9"
 
 # Runs keep 1 Tohm on every node as the gmin that the OSDI devices leave out. Without it the fast corner's
 # loop run stopped with timestep too small at a reference edge.
@@ -134,8 +135,19 @@ def initial_state(setup, circuit, vctrl, folder, init=None):
     lines = []
     for line in circuit:
         lines += operating_copy(line, vctrl)
-    lines += [OP_SHUNT, ".control", "op", "print all", "quit", ".endc"]
-    log = spice.run(setup.deck("operating point", "\n".join(lines)), folder, timeout=600, init=init)
+    control = [".control", "op", "print all", "quit", ".endc"]
+
+    # Solve, then once more with ten times the shunt conductance
+    # Newton can fail to find the point under one shunt and find it under the other; the transient that
+    # starts from it runs with its own shunt either way.
+    try:
+        log = spice.run(setup.deck("operating point", "\n".join([*lines, OP_SHUNT, *control])), folder,
+                        timeout=600, init=init)
+    except RuntimeError:
+        print(f"no operating point under {OP_SHUNT.split()[-1]}; solving again under {OP_RETRY_SHUNT.split()[-1]}",
+              flush=True)
+        log = spice.run(setup.deck("operating point", "\n".join([*lines, OP_RETRY_SHUNT, *control])),
+                        Path(folder) / "retry", timeout=600, init=init)
     voltages = {node: value for node, value in spice.measures(log).items() if not node.endswith("branch")}
     if not voltages or any(math.isnan(value) for value in voltages.values()):
         raise RuntimeError(f"no operating point; see {folder / 'deck.log'}")

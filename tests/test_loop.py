@@ -105,3 +105,38 @@ def test_progress_time_ignores_a_report_cut_off_at_the_end():
 
 def test_progress_time_without_reports():
     assert loop.progress_time("Circuit: loop run\nDoing analysis at TEMP = 25\n") is None
+
+
+class FakeSetup:
+    def deck(self, title, body):
+        return f"{title}\n{body}\n.end\n"
+
+
+def test_operating_point_is_solved_again_under_a_larger_shunt(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, timeout=None, init=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise RuntimeError("ngspice failed")
+        return "vctrl = 0.35\nring = 0.1\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    voltages = loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path)
+    assert voltages == {"vctrl": 0.35, "ring": 0.1}
+    assert loop.OP_SHUNT in decks[0] and loop.OP_RETRY_SHUNT in decks[1]
+
+
+def test_operating_point_fails_when_both_shunts_fail(monkeypatch, tmp_path):
+    def run(deck, folder, timeout=None, init=None):
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(RuntimeError):
+        loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path)
+
+
+def test_operating_point_with_no_voltages_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None, init=None: "no numbers here\n")
+    with pytest.raises(RuntimeError, match="no operating point"):
+        loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path)
