@@ -23,7 +23,10 @@ were not run again. The table is written by ``make wires-report`` (``python3 -m 
 What moved
 ----------
 
-Most rows move by less than 1 % of their limit, because 0.15 fF is small against the nodes that set them.
+The three rows that moved most in points of their limit are ``model_agreement``, ``static_phase_error``
+and ``reference_spur``, and two more rows need a word: ``bandwidth_low``, the only row that fails with
+doubled loads, and ``ceiling_below_divider``, whose limit is zero. Most rows move by less than 1 % of their
+limit, because 0.15 fF is small against the nodes that set them.
 The ring's stage nodes carry hundreds of fins of band load, the loop filter's C2 is 0.2 pF, and the
 limiter, regulator and bias nodes that carry wire are DC nodes.
 
@@ -59,8 +62,13 @@ pending already. The transistor loop's response follows the longer PFD reset and
 25.3 to 29.2 ps at tt), which the model takes from its own measurement, and the row stays dominated by the
 offset between the ring in the loop and its tuning curve (see the failure notes).
 
-The reference spur rose by 1 to 2.4 dB (-72.8 to -71.7 dBc at tt) and keeps 36 dB of margin. The duty
-rows moved by less than 0.11 points.
+``reference_spur`` is the third of the largest moves in points of the limit. It rose by 1.1 dB at tt
+(-72.8 to -71.7 dBc), 2.4 dB at ss and 2.2 dB at ff, and keeps 35 dB of margin. The ripple on vctrl is a
+dip while up and dn overlap at each reference edge. The doubled loads on the PFD's reset path widen that
+overlap (the reset pulse above), and the first harmonic of the ripple grew from 26.1 to 29.8 uV at tt and
+from 31.7 to 40.3 uV at ss.
+
+The duty rows moved by less than 0.11 points.
 
 Rows with less than 20 % margin
 -------------------------------
