@@ -70,6 +70,7 @@ def main():
     print(f"phase_margin_min_deg = {loop['phase_margin_min_deg']:.2f}")
     print(f"lock_cold_us = {max(result['lock_us'] for result in cold.values()):.4f}")
     print(f"relock_us = {relock['relock_us']:.4f}")
+    print(f"bias_start_ns = {values['bias_start_s'] * 1e9:.2f}")
     if noise is not None:
         print(f"jitter_rms_ps = {noise['jitter_rms_ps']:.4f}")
     for divide, result in cold.items():

@@ -365,12 +365,24 @@ def build(params, setup, *, stop_s, divide=8, chain=False, static=None, start=No
         f".model reset_gate d_and(rise_delay={reset_gate:.4g} fall_delay={reset_gate:.4g})",
         "aclear [both_d pfd_reset_d] pfd_clear clear_gate",
         f".model clear_gate d_or(rise_delay={GATE_DELAY:.3g} fall_delay={GATE_DELAY:.3g})",
-        "aenable [bias_en_d reg_en_d] enable_d enable_gate",
+    ]
+
+    # Enable the core once the bias has started
+    # The logic's runs wait for the bias start measured on transistors; static runs start with the bias up.
+    bias_start = GATE_DELAY
+    if static is None:
+        bias_start = _number(_field(params, "bias_start_s"), "bias_start_s")
+        if bias_start <= 0:
+            raise ModelError(f"parameter bias_start_s must be positive: {bias_start!r}")
+    lines += [
+        "abias bias_en_d bias_up_d bias_start",
+        f".model bias_start d_buffer(rise_delay={bias_start:.4g} fall_delay={GATE_DELAY:.3g})",
+        "aenable [bias_up_d reg_en_d] enable_d enable_gate",
         f".model enable_gate d_and(rise_delay={GATE_DELAY:.3g} fall_delay={GATE_DELAY:.3g})",
     ]
 
     # analog levels of the digital outputs
-    analog = ["up", "dn", "preset", "enable", "div_reset", "band2", "band1", "band0",
+    analog = ["up", "dn", "preset", "bias_up", "enable", "div_reset", "band2", "band1", "band0",
               "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "div1_q", "div0_q"]
     if static is None:
         analog.append("lock")
@@ -387,7 +399,7 @@ def build(params, setup, *, stop_s, divide=8, chain=False, static=None, start=No
               f"*v(up_a)/{vdd:.6g}*(1-v(preset_a)/{vdd:.6g})".split()),
         _wrap(f"bdn vctrl 0 i={_pwl_expression('v(trim_code)', down)}"
               f"*v(dn_a)/{vdd:.6g}*(1-v(preset_a)/{vdd:.6g})".split()),
-        f"bpreset vctrl 0 i=v(preset_a)/{vdd:.6g}*{PRESET_LIMIT_A:.4g}"
+        f"bpreset vctrl 0 i=v(preset_a)/{vdd:.6g}*v(bias_up_a)/{vdd:.6g}*{PRESET_LIMIT_A:.4g}"
         f"*tanh((v(vctrl)-{vmid:.6g})/{PRESET_OHMS * PRESET_LIMIT_A:.4g})",
         "xfilter vctrl 0 0 loop_filter",
         "cw_vctrl vctrl 0 {cwire}",

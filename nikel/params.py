@@ -520,6 +520,26 @@ def delay_figures(data, level, settle):
             "pfd_reset_width_s": float(np.mean(reset))}
 
 
+# Bias start
+
+BIAS_DECK = Path(__file__).resolve().parent.parent / "benches" / "blocks" / "bias_start.sp"
+
+
+def bias_start(setup, folder):
+    """Time from bias_en to both bias lines within 2 % of their final currents, loaded as in the core."""
+    lines = BIAS_DECK.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    log = spice.run(setup.deck("bias start", body), folder, timeout=TIMEOUT_S)
+    values = spice.measures(log)
+    missing = [name for name in ("start_pump_ns", "start_amp_ns") if name not in values]
+    if missing:
+        raise RuntimeError(f"the bias start run gave no {', '.join(missing)}; see {Path(folder) / 'deck.log'}")
+    start_ns = max(values["start_pump_ns"], values["start_amp_ns"])
+    if not 0 < start_ns < 180:
+        raise RuntimeError(f"bias start of {start_ns:.1f} ns is outside the run's 180 ns window")
+    return {"bias_start_s": start_ns * 1e-9}
+
+
 # All parameters
 
 def measure(setup, folder, extra_vctrl=(), ring_runs=RING_RUNS):
@@ -550,6 +570,9 @@ def measure(setup, folder, extra_vctrl=(), ring_runs=RING_RUNS):
         result["ring_table"] = ring.result()
         for band, row in enumerate(result["ring_table"]["freq_hz"]):
             print(f"band {band}: " + " ".join(f"{freq / 1e9:.3f}" for freq in row) + " GHz", flush=True)
+
+    result.update(bias_start(setup, folder / "bias"))
+    print(f"bias start: {result['bias_start_s'] * 1e9:.1f} ns", flush=True)
 
     # Load the regulator as the ring at the target
     band, vctrl = operating_band(result["ring_table"], vmid)

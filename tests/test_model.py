@@ -220,6 +220,31 @@ def test_deck_fails_without_the_filter():
         model.build(loop_params(), setup_for("* no filter here\n"), stop_s=100e-9)
 
 
+def test_logic_run_waits_for_the_measured_bias_start():
+    cells = (ROOT / "ip" / "loop_filter.sp").read_text()
+    params = {**loop_params(), "bias_start_s": 27e-9}
+    deck = model.build(params, setup_for(cells), stop_s=100e-9)
+    assert ".model bias_start d_buffer(rise_delay=2.7e-08 " in deck
+    assert "aenable [bias_up_d reg_en_d] enable_d enable_gate" in deck
+    assert "v(bias_up_a)" in deck
+
+
+def test_static_run_starts_with_the_bias_up():
+    cells = (ROOT / "ip" / "loop_filter.sp").read_text()
+    deck = model.build(loop_params(), setup_for(cells), stop_s=100e-9, static=(5, 8), start=(0.35, 0.37))
+    assert ".model bias_start d_buffer(rise_delay=1e-12 " in deck
+
+
+@pytest.mark.parametrize("value", [None, "slow", 0.0, -5e-9])
+def test_logic_run_needs_a_bias_start(value):
+    cells = (ROOT / "ip" / "loop_filter.sp").read_text()
+    params = loop_params()
+    if value is not None:
+        params["bias_start_s"] = value
+    with pytest.raises(model.ModelError):
+        model.build(params, setup_for(cells), stop_s=100e-9)
+
+
 @pytest.mark.skipif(not model.OSCILLATOR.is_file(), reason="run make model first")
 def test_phase_step_settles(tmp_path):
     # band 0 of the test table gives 3.2 GHz at 0.3 V

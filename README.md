@@ -187,7 +187,9 @@ released through a two-stage synchroniser.
 ### Start-up
 
 After reset `bias_en` is raised, and `reg_en` follows 80 cycles (200 ns) later, which covers the 34 ns
-bias start measured on transistors at slow and cold. `preset` and `pfd_reset` stay high, `div_reset` is
+bias start measured on transistors at slow and cold. The model's runs from reset hold the core and the
+preset until the bias start that the model bench measures at its own corner (`bias_start_ns`, 27 ns at
+ss_0p665v_125c), so a sequencer that released too early would show in the cold-start rows. `preset` and `pfd_reset` stay high, `div_reset` is
 released together with `reg_en`, and the first count starts 40 cycles (100 ns) later.
 
 The band of every ratio is then searched in turn, N = 5 first. Each search is a binary search over the
