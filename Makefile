@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet clean
 
 all: model
 
@@ -75,6 +75,12 @@ trim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Table of the datasheet's electrical characteristics from a signoff run
+DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv
+DATASHEET_RUN ?= signoff run $(CONFIG)
+datasheet:
+	$(PYTHON) -m nikel.datasheet $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)" --output doc/datasheet_table.rst
 
 # Device tables and block sizes from sweeps of the kit, outside CI
 sizing:

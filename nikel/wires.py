@@ -42,6 +42,14 @@ def read_benches(path=LIMITS):
     return {spec["name"]: spec["figure"].split(".")[0] for spec in data.get("spec", [])}
 
 
+def read_specs(path=LIMITS):
+    """Each row's figure, description and the corners that judge it: name -> dict."""
+    data = tomllib.loads(Path(path).read_text())
+    return {spec["name"]: {"figure": spec["figure"], "about": spec.get("about", ""),
+                           "corners": tuple(spec.get("corners", CORNERS))}
+            for spec in data.get("spec", [])}
+
+
 def read_values(path):
     """Figures of a signoff run: (row, corner) -> list of values over the row's conditions."""
     path = Path(path)

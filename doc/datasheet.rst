@@ -1,0 +1,507 @@
+nikel-ring datasheet
+====================
+
+nikel-ring is the clock IP of an accelerator's DRAM interface. It is a charge-pump PLL that multiplies a
+400 MHz reference by N = 5 to 8 and drives the interface's write clock into a 50 fF clock tree. Its
+three-stage ring runs from its own regulator, and a frequency limiter keeps the ring between a floor and a
+ceiling that the divider can always count. The design is pre-layout, on the ASAP7 predictive FinFET models.
+
+Features:
+
+- Output at 2.0, 2.4, 2.8 or 3.2 GHz from a 400 MHz reference (N = 5, 6, 7 or 8).
+- Supply-regulated three-stage ring with eight bands, about 10 % apart.
+- Frequency limiter between the charge pump and the regulator's reference, after C.-C. Wang, Y.-T. Chien
+  and Y.-P. Chen, "A Practical Load-optimized VCO Design for Low-jitter 5V 500 MHz Digital Phase-locked
+  Loop", Section 2.1. A resistor ratio on vdd sets the ceiling and a device width sets the floor.
+- Band search for every ratio at start-up, and a pump-current trim taken from a table by band and ratio.
+- Lock and loss-of-lock detection.
+- Ratio change by a register write, which relocks the loop with the stored band and trim of the new ratio.
+- APB register block on the reference clock.
+
+Block diagram
+-------------
+
+The analog part is the subcircuit ``nikel_ring`` (``ip/nikel_ring.sp``). The control logic ``nikel_ctrl``
+(``rtl/``) runs on the reference and drives the enables, resets, band, trim and divide ratio.
+
+::
+
+    ref ──►┌─────┐ up,upb ┌───────────┐ vctrl ┌─────────┐ vref ┌───────────┐ vreg ┌───────────┐ ring ┌────────┐ clk_out
+           │ PFD │───────►│ pump with │──┬───►│ limiter │─────►│ regulator │─────►│ ring      │─────►│ output │──► 50 fF
+    fb ───►│     │ dn,dnb │ buffer    │  │    └─────────┘      └───────────┘      │ band[2:0] │      │ buffer │
+     ▲     └─────┘        └───────────┘  ┴ R + C1 ∥ C2                           └───────────┘      └───┬────┘
+     │                                  loop filter                                                    │ clk_div
+     └───────────────────────── TSPC divider ÷(5 + div[1:0]) ◄─────────────────────────────────────────┘
+    The bias block feeds the pump, limiter and regulator, and makes vmid.
+
+Pins
+----
+
+Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 22 50
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - ``ref``
+     - in
+     - 400 MHz reference
+     - Reference into the PFD. It must be the same clock as ``ref_clk`` of ``nikel_ctrl``.
+   * - ``bias_en``
+     - in
+     - ``ref_clk`` (static)
+     - Bias enable, high to run
+   * - ``reg_en``
+     - in
+     - ``ref_clk`` (static)
+     - Regulator enable, high to run. Low pulls ``vreg`` down.
+   * - ``preset``
+     - in
+     - ``ref_clk`` (static)
+     - High drives ``vctrl`` to ``vmid`` through the pump's buffer and parks the pump switches
+   * - ``pfd_reset``
+     - in
+     - ``ref_clk`` (static)
+     - High holds both PFD flip-flops cleared
+   * - ``div_reset``
+     - in
+     - ``ref_clk`` (static)
+     - High holds the divider
+   * - ``band2``, ``band1``, ``band0``
+     - in
+     - ``ref_clk`` (static)
+     - Ring band, binary, decoded to a thermometer inside the ring. Band 7 is the fastest.
+   * - ``trim5`` to ``trim0``
+     - in
+     - ``ref_clk`` (static)
+     - Pump current, Icp = (16 + trim) · 0.9 µA
+   * - ``div1``, ``div0``
+     - in
+     - ``ref_clk`` (static)
+     - Divide ratio, N = 5 + ``div``. The divider takes a new value at its next terminal count.
+   * - ``clk_out``
+     - out
+     - 2.0 to 3.2 GHz, vdd swing
+     - Output clock into the clock tree (50 fF)
+   * - ``vdd``
+     - supply
+     - 0.7 V ±5 %
+     - Supply of every block
+   * - ``vss``
+     - supply
+     - ground
+     - Ground of every block
+
+Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``rst_n`` and ``fb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ref_clk``
+     - in
+     - 400 MHz reference. The name avoids the SystemVerilog keyword ``ref``.
+   * - ``rst_n``
+     - in
+     - Reset, active low. It is asserted asynchronously and released through a two-stage synchroniser.
+   * - ``fb``
+     - in
+     - Divider output, asynchronous to ``ref_clk``. It clocks an 8-bit Gray counter.
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - APB control
+   * - ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - APB address and write data
+   * - ``prdata[31:0]``
+     - out
+     - APB read data. It reads 0 while ``psel`` is low.
+   * - ``pready``, ``pslverr``
+     - out
+     - APB response. ``pready`` is always high, so every access completes without wait states.
+   * - ``bias_en``, ``reg_en``
+     - out
+     - Bias and regulator enables
+   * - ``preset``
+     - out
+     - Pins ``vctrl`` to ``vmid`` and parks the pump
+   * - ``pfd_reset``
+     - out
+     - Holds the PFD cleared
+   * - ``div_reset``
+     - out
+     - Holds the divider, apart from ``pfd_reset``
+   * - ``band[2:0]``, ``trim[5:0]``, ``div[1:0]``
+     - out
+     - Ring band, pump trim and divide ratio
+   * - ``lock``
+     - out
+     - Lock
+   * - ``cal_fail[3:0]``
+     - out
+     - Calibration failure of each ratio, bit 0 for N = 5
+
+Connect each output of ``nikel_ctrl`` to the port of ``nikel_ring`` with the same name (``band[2]`` to
+``band2`` and so on). Note that ``fb`` is not a port of ``nikel_ring`` today. It is the divider's output
+inside the top, and the top needs an ``fb`` port before ``nikel_ctrl`` can be connected.
+
+Registers
+---------
+
+Every register is 32 bits wide, and reserved bits read 0. A write takes effect in the access phase
+(``psel`` and ``penable`` high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 11 22 9 10 40
+
+   * - Offset
+     - Register
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0x00
+     - ``CONTROL``
+     - [1:0] ``RATIO``
+     - RW
+     - 3
+     - Divide ratio, N = 5 + ``RATIO``. A new value starts a relock.
+   * -
+     -
+     - [8] ``CALIBRATE``
+     - W
+     - 0
+     - Writing 1 parks the loop, searches the bands of all four ratios again and relocks. Reads 0.
+   * - 0x04
+     - ``STATUS``
+     - [0] ``LOCK``
+     - R
+     - 0
+     - Lock
+   * -
+     -
+     - [1] ``LOST``
+     - R, W1C
+     - 0
+     - Set when lock is lost. Write 1 to clear.
+   * -
+     -
+     - [7:4] ``CAL_FAIL``
+     - R
+     - 0
+     - Calibration failure, bit 4 for N = 5
+   * -
+     -
+     - [11:8] ``STATE``
+     - R
+     - 0
+     - Sequencer state (table below)
+   * -
+     -
+     - [13:12] ``DIV``
+     - R
+     - 0
+     - Ratio applied to the divider
+   * - 0x08
+     - ``BAND``
+     - [2:0], [6:4], [10:8], [14:12]
+     - R
+     - 0
+     - Band found for N = 5, 6, 7 and 8
+   * - 0x0C
+     - ``TRIM``
+     - [5:0], [13:8], [21:16], [29:24]
+     - R
+     - band 0 entries
+     - Trim of the stored band for N = 5, 6, 7 and 8, from the trim table (0x13091209 at reset with the
+       table of today)
+   * - 0x10
+     - ``COUNT``
+     - [7:0] ``LAST``
+     - R
+     - 0
+     - Last ``fb`` count of the sequencer
+   * -
+     -
+     - [15:8] ``DIFFERENCE``
+     - R
+     - 0
+     - Reference minus ``fb`` count of the lock detector. It runs from the first clock after reset.
+
+A read of any other address returns 0 with ``pslverr``. A write to ``BAND``, ``TRIM``, ``COUNT`` or any other
+address is ignored with ``pslverr``. A write to ``CONTROL`` always writes ``RATIO``, so set ``RATIO`` to the
+wanted ratio when you write ``CALIBRATE``. A ``CALIBRATE`` written during the bias wait is ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40
+
+   * - ``STATE``
+     - Sequencer step
+   * - 0
+     - Bias wait
+   * - 1
+     - Preset wait before the searches
+   * - 2
+     - Settling after a band or ratio change
+   * - 3
+     - Count window
+   * - 4, 5
+     - Band decision
+   * - 6
+     - Load of the selected ratio
+   * - 7
+     - Loop released
+   * - 8
+     - Parked after a calibration failure
+   * - 9
+     - Preset wait after a ratio write
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 0.665 to 0.735 V (0.7 V ±5 %)
+   * - Temperature
+     - -40 to 125 °C
+   * - Reference
+     - 400 MHz
+   * - Output load at ``clk_out``
+     - 50 fF
+
+Every figure is judged at three corners. Ideal resistors and capacitors are scaled by ``rscale`` and
+``cscale``, and every local net carries a wire capacitor of ``cwire``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - ``rscale``
+     - ``cscale``
+     - ``cwire``
+   * - tt_0p70v_25c
+     - tt
+     - 0.70 V
+     - 25 °C
+     - 1.0
+     - 1.0
+     - 0.15 fF
+   * - ss_0p665v_125c
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 1.2
+     - 1.2
+     - 0.15 fF
+   * - ff_0p735v_m40c
+     - ff
+     - 0.735 V
+     - -40 °C
+     - 0.8
+     - 0.8
+     - 0.15 fF
+
+The limiter rows also run at every corner under -40 and 125 °C, 0.665 and 0.735 V and ``rscale`` 0.8 and 1.2.
+
+Start-up
+--------
+
+The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
+
+#. Hold ``rst_n`` low while vdd and the reference come up. In reset, ``bias_en`` and ``reg_en`` are low,
+   ``preset``, ``pfd_reset`` and ``div_reset`` are high, and ``band``, ``trim``, ``div`` and ``lock`` are 0.
+#. Release ``rst_n``. The internal reset follows on the second rising edge of ``ref_clk``.
+#. Bias wait (``STATE`` 0). ``bias_en`` rises on the first cycle. After 80 cycles (200 ns) ``reg_en`` rises
+   and ``div_reset`` falls, with ``div`` at N = 5 and band 4. The wait covers the bias start measured on
+   transistors (34 ns at slow and cold).
+#. Preset wait (``STATE`` 1). ``vctrl`` is held at ``vmid`` for 40 cycles (100 ns).
+#. Band search of every ratio, N = 5 first. Each search is a binary search over the three band bits, MSB
+   first. A trial band is counted over a window of 32 cycles (80 ns) after 16 cycles (40 ns) of settling,
+   and it is kept when ``fb`` gives at most 32 rising edges. The search then keeps whichever of the kept
+   band and its faster neighbour counted nearer 32, the slower one on a tie. Band 0 is counted only when
+   every trial counted fast. A pick within ±3 counts is accepted. ``cal_fail`` is set for a ratio only when
+   its search ends on band 7 more than 3 counts short or on band 0 more than 3 counts long. The four
+   searches take about 1.44 µs.
+#. Load (``STATE`` 6). The band and trim of ``CONTROL.RATIO`` are applied with ``div``. After 16 cycles
+   (40 ns) ``preset`` and ``pfd_reset`` fall. A ratio with ``cal_fail`` stays parked instead (``STATE`` 8)
+   and never shows lock. Write another ratio or ``CALIBRATE`` to leave it.
+#. Loop released (``STATE`` 7). Lock is declared when the difference of the reference and ``fb`` counts has
+   stayed within a spread of 1 over four consecutive windows of 32 cycles, so no sooner than 320 ns after
+   release.
+
+In the model, reset to lock took 2.11 µs at tt_0p70v_25c and 2.23 µs at ss_0p665v_125c and ff_0p735v_m40c,
+worst N (row ``lock_cold``, limit 5 µs). These figures are from the clean-clone sign-off run that the
+project README gives under Results.
+
+After lock, ``lock`` falls on the first cycle where the count difference has moved 2 from its value at lock,
+and ``STATUS.LOST`` is set. The loop stays released, and lock returns after four good windows. The logic
+does not search again on a loss, so write ``CALIBRATE`` if the loss persists.
+
+Speed-grade change
+------------------
+
+#. Write the new ratio to ``CONTROL.RATIO``. A write of the ratio already selected does nothing.
+#. On the same clock edge ``lock`` falls, ``preset`` and ``pfd_reset`` rise, and the stored band and trim of
+   the new ratio are loaded with ``div`` (``STATE`` 9). The divider takes ``div`` at its next terminal
+   count.
+#. After 40 cycles (100 ns) one count of 32 cycles checks the stored band.
+#. If the count is within ±3 of 32, ``preset`` and ``pfd_reset`` fall at once. Otherwise that ratio's band
+   is searched again as at start-up, and the loop is released 16 cycles after the new band is loaded.
+#. Lock returns after four good windows, as at start-up. Poll ``STATUS.LOCK`` and check ``STATUS.CAL_FAIL``.
+
+A ratio written during the start-up searches, or during a search started by ``CALIBRATE``, is taken when
+they end. In the model, a ratio change relocked in 0.52 µs at every corner, worst of the 12 changes (row
+``relock``, limit 2 µs, same run as above). With a new search, the logic bench (RTL around a behavioural
+analog model, ring table of the survey at tt) relocked in 0.92 µs.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_table.rst
+
+The ring, limiter, pump, duty and loop rows are schematic figures. Their benches simulate the transistor
+netlists of ``ip/`` with the corner's models, wire loads and passive spread. The bandwidth, phase margin and
+lock-time rows come from the behavioural model of the loop, whose parameters the model bench measures on the
+schematic at the same corner in the same run, and the jitter is an estimate from ``.noise`` and simulated
+sensitivities, not a noise simulation. ``model_agreement`` compares the model's phase-step response with the
+schematic's. The logic rows come from RTL simulation in Icarus around a behavioural model of the analog
+part. The two divider headroom rows stop at the ends of their search (200 % and 25 %), so those figures are
+lower bounds. Every figure is pre-layout, and the figures will fall after layout, because the extracted ring
+will run slower than the schematic. With every wire load doubled, ``bandwidth_low`` at ss_0p665v_125c
+already falls from 10.08 to 9.96 MHz, under its limit (see "Margins with doubled wire loads").
+
+Tuning curves
+-------------
+
+.. figure:: tuning.png
+
+   Ring frequency against ``vctrl`` for every band at the three corners, made by ``make tuning``
+   (schematic).
+
+Lock transient
+--------------
+
+.. figure:: lock_tt.png
+
+   Control voltage and output frequency of the closed loop on transistors at N = 8, from the loop bench of a
+   sign-off run at tt_0p70v_25c, plotted by ``make plots`` (schematic).
+
+Phase noise by source
+---------------------
+
+.. figure:: phase_noise_tt.png
+
+   Phase noise by source at tt_0p70v_25c, band 6, N = 8, made by ``make phase-noise``. It is a model
+   estimate from the schematic's ``.noise`` spectra and simulated sensitivities, not a noise simulation of
+   the loop. Its total of 34.4 ps belongs to that run. The ``jitter`` row above comes from the model bench.
+
+In this estimate the bias block's pump-current servo dominates, through the limiter's current sources.
+
+Integration notes
+-----------------
+
+Reference
+~~~~~~~~~
+
+Feed ``ref`` of ``nikel_ring`` and ``ref_clk`` of ``nikel_ctrl`` from the same 400 MHz clock. Every bench
+that drives ``ref`` (model, loop and pump) uses a full-swing pulse with 25 ps edges and 50 % duty through
+200 Ω, with an exact period and no jitter. The lock and relock times and the reference spur assume such a
+reference, and the jitter estimate adds a flat reference floor of -150 dBc/Hz. The lock detector samples
+the ``fb`` count on the falling edge of ``ref_clk``, half a period from the aligned edges. A reference duty
+far from 50 % moves that sample toward the ``fb`` edges, and the window counts can then be off by one.
+
+Supply and decoupling
+~~~~~~~~~~~~~~~~~~~~~
+
+The IP has one supply, vdd, and the ring runs from the regulated ``vreg`` inside. At 3.2 GHz the ring draws
+about 1.4 to 1.9 mA from ``vreg`` (1.37 mA at ss_0p665v_125c in the model bench's regulator run, and about
+1.9 mA in the ring's sizing). The regulator's pass device dropped 49 to 84 mV at 3 mA and 0.665 V in the
+runs of ``make crossings`` (schematic), which is over its 80 mV budget at ss and 125 °C. At the limiter's
+ceiling the limiter bench puts ``vreg`` 127 to 156 mV under vdd (schematic). The regulator contains its own decoupling (0.6 pF on
+``vreg`` and 0.2 pF of compensation from the pass gate to vdd), and ``vreg`` needs nothing outside. The IP
+contains no decoupling on vdd, and the benches drive vdd from an ideal source. The ring moves 0.58 to
+1.15 % for 1 % of supply (row ``supply_pushing``, a stretch row that is not met), so ripple on vdd reaches
+the output nearly in full. Place decoupling on vdd close to the IP and keep its IR drop inside the ±5 %
+window.
+
+Clock-tree load
+~~~~~~~~~~~~~~~
+
+Every bench loads ``clk_out`` with 50 fF, and the power row includes it. The output buffer drives the tree
+from vdd through a tapered driver, and the divider takes its clock from a separate tap (``clk_div``) off
+the first driver stage, so the tree does not load the divider's clock. A heavier tree slows the output edges
+and moves the duty and power rows, which then need a new run.
+
+Wire loads
+~~~~~~~~~~
+
+The figures assume 0.15 fF of wire on every block-to-block net (``cw_*`` in ``nikel_ring``) and on every
+internal net. With every wire load doubled, one row fails (``bandwidth_low`` at ss_0p665v_125c), because the
+ring's own wires slow it by 0.27 %. Layout must keep every net inside the ring (``stage1``, ``stage2``,
+``ring`` and the plate nets ``plate*_*``) at or below 0.15 fF of wire, or the trim table must be made again
+from the extracted ring. "Margins with doubled wire loads" gives every row at every corner.
+
+Trim table after layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim table ``rtl/trim_table.svh`` is generated from the ring survey, which runs the schematic ring at
+each process, at -40 and 125 °C and at both supply extremes. After layout, make the survey again from the
+extracted ring and regenerate the table:
+
+::
+
+    make survey
+    make trim
+
+Then run the sign-off again, because the model rows and the band plan (``search_margin``, ``band_drift``)
+depend on both.
+
+Open rows
+---------
+
+These items are not met or not built yet. ``signoff/pending`` is the live list, and this table copies it as
+it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - ``jitter``
+     - The model estimate is 33.7 ps rms, set by bias noise through the limiter. A limiter with a filtered bias
+       (4.9 ps in the estimate) waits on benches that start from a solved operating point.
+   * - ``model_agreement``
+     - 22.9 % at tt and 44 % at ss after three attempts. The ring in the loop runs about 0.2 % below the
+       tuning curve that the ring runs give, and the cause is not found yet.
+   * - ``flow_violations``, ``flow_setup``, ``flow_hold``, ``bench_flow``
+     - The stock OpenROAD flow script for the logic is not built yet.
+   * - ``fault_layout``
+     - A layout fault does not apply until a block is drawn, and nothing analog is drawn on ASAP7.
+   * - ``corner_crossings``
+     - Run once. The limiter gain, the regulator's bandwidth at 125 °C, the pump match at slow and cold and
+       the ring's cold operating point miss there and are not mended yet.
+   * - ``speed_grade_change``
+     - The transistor relock after a register write of a new divide ratio is not built yet.
+   * - ``datasheet``
+     - The datasheet of the finished IP is not written yet.
+   * - ``case_startup_bias``
+     - The sequencer waits 200 ns against a 34 ns bias start, but the model does not yet take the measured
+       start delay.

@@ -21,6 +21,9 @@ the floor, so the ring can neither stall nor outrun the divider, and its gain st
  The bias block feeds the pump, limiter and regulator, and makes vmid.
 ```
 
+The datasheet, `doc/datasheet.rst`, describes the IP for integration: pins, registers, sequences,
+electrical characteristics at every corner and the open rows.
+
 Every block is one hand-written ngspice subcircuit in `ip/`, and `ip/nikel_ring.sp` connects them. The
 control logic `nikel_ctrl` (`rtl/`) sets the bias and regulator enables, the preset, the resets, the band,
 the pump trim and the divide ratio. It searches the band of every ratio at start-up and takes the trim from
@@ -349,6 +352,7 @@ These targets run outside CI and write committed results:
 | `make plots` | `doc/lock_tt.png` and `doc/model_vs_schematic_tt.png` from the last typical loop bench |
 | `make crossings` | Each block's shortest deck at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make swap`, `make behavioural` | The first release's swap stages and behavioural loop |
+| `make datasheet` | `doc/datasheet_table.rst`, the datasheet's electrical table, from a `signoff run` (`DATASHEET_VALUES`, `DATASHEET_RUN`) |
 | `make sizing` | Device tables of the kit at tt and ss (gm/ID, current density and gm/gds against overdrive, inverter delay), and the ring, pump and regulator sizes from them beside the netlist |
 | `make wires`, then `make wires-report` | Every bench at every corner with `cwire` doubled to 0.30 fF, then `doc/wire_loads_table.rst` against a `signoff run` at 0.15 fF |
 
@@ -376,4 +380,4 @@ folder under `build/runs/`.
 | `sizing/` | Device sweeps of the kit and the block sizes taken from them (`make sizing`) |
 | `tests/` | Tests of the measures and scripts, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures, corner crossings, margins with doubled wire loads, and plots |
+| `doc/` | Datasheet, design review, design failures, corner crossings, margins with doubled wire loads, and plots |
