@@ -58,32 +58,38 @@ the model. Rows that are not met or not built yet stand in `signoff/pending` wit
 come from one run of `signoff run signoff/nikel-ring.toml` on a clean clone (`.ci/run`), and each bench
 prints its own at each corner.
 
-| Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Bench, source |
-|---|---|---|---|---|---|
-| `range_low`: lowest frequency of continuous cover | 1.19 GHz | 1.45 GHz | 1.10 GHz | at most 2.0 GHz | `ring`, schematic |
-| `range_high`: highest frequency of continuous cover | 4.48 GHz | 4.24 GHz | 4.69 GHz | at least 3.2 GHz | `ring`, schematic |
-| `band_overlap`: least overlap of adjacent bands | 88.7 % | 82.2 % | 90.4 % | at least 10 % | `ring`, schematic |
-| `band_reach`: least reach from vmid to 0.20 or 0.50 V | 26.9 % | 19.6 % | 27.3 % | at least 11 % | `ring`, schematic |
-| `supply_pushing` (stretch, missed) | 1.01 %/% | 0.58 %/% | 1.15 %/% | at most 0.2 %/% | `ring`, schematic |
-| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.48 | 1.90 | 1.47 | at least 1 | `ring`, schematic |
-| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 12.0 % | 9.2 % | 15.3 % | at least 0 % | `ring`, schematic |
-| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.55 GHz | 4.43 GHz | 4.49 GHz | at least 3.2 GHz | `limit`, schematic |
-| `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | `limit`, schematic |
-| `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | `limit`, schematic |
-| `bandwidth_low`: least crossing, N = 5 to 8 | 15.27 MHz | 10.08 MHz | 18.24 MHz | at least 10 MHz | `model`, model |
-| `bandwidth_high`: greatest crossing | 16.66 MHz | 12.74 MHz | 20.34 MHz | at most 22 MHz | `model`, model |
-| `phase_margin`: least margin | 65.9° | 67.1° | 64.1° | at least 55° | `model`, model |
-| `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | `model`, model |
-| `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 33.7 ps | | | at most 5 ps | `model`, model estimate (see below) |
-| `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | `loop`, schematic |
-| `static_phase_error` | 6.69 ps | 3.15 ps | 6.82 ps | at most 30 ps | `loop`, schematic |
-| `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | `loop`, schematic |
-| `model_agreement` (missed) | 23.4 % | 44.6 % | 7.6 % | at most 20 % | `loop`, model against schematic |
-| `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 13 cases, 0 unknown | | | 0, at least 6, 0 | `logic`, RTL in Icarus |
-| `reference_spur`, `duty_low`, `duty_high`, `flow_*` | not built yet | | | | |
+| Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
+|---|---|---|---|---|---|---|
+| `range_low`: lowest frequency of continuous cover | 1.19 GHz | 1.45 GHz | 1.10 GHz | at most 2.0 GHz | +27.7 % (ss) | `ring`, schematic |
+| `range_high`: highest frequency of continuous cover | 4.48 GHz | 4.24 GHz | 4.69 GHz | at least 3.2 GHz | +32.6 % (ss) | `ring`, schematic |
+| `band_overlap`: least overlap of adjacent bands | 88.7 % | 82.2 % | 90.4 % | at least 10 % | +722 % (ss) | `ring`, schematic |
+| `band_reach`: least reach from vmid to 0.20 or 0.50 V | 26.9 % | 19.6 % | 27.3 % | at least 11 % | +78.3 % (ss) | `ring`, schematic |
+| `supply_pushing` (stretch, missed) | 1.01 %/% | 0.58 %/% | 1.15 %/% | at most 0.2 %/% | -475 % (ff) | `ring`, schematic |
+| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.48 | 1.90 | 1.47 | at least 1 | +47 % (ff) | `ring`, schematic |
+| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 12.0 % | 9.2 % | 15.3 % | at least 0 % | +9.2 % of target (ss), limit 0 | `ring`, schematic |
+| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.55 GHz | 4.43 GHz | 4.49 GHz | at least 3.2 GHz | +38.6 % (ss) | `limit`, schematic |
+| `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
+| `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
+| `bandwidth_low`: least crossing, N = 5 to 8 | 15.27 MHz | 10.08 MHz | 18.24 MHz | at least 10 MHz | +0.8 % (ss) | `model`, model |
+| `bandwidth_high`: greatest crossing | 16.66 MHz | 12.74 MHz | 20.34 MHz | at most 22 MHz | +7.6 % (ff) | `model`, model |
+| `phase_margin`: least margin | 65.9° | 67.1° | 64.1° | at least 55° | +16.5 % (ff) | `model`, model |
+| `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | +55.4 % (ss) | `model`, model |
+| `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 33.7 ps | | | at most 5 ps | -573 % (tt) | `model`, model estimate (see below) |
+| `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
+| `static_phase_error` | 6.69 ps | 3.15 ps | 6.82 ps | at most 30 ps | +77.3 % (ff) | `loop`, schematic |
+| `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | +86.8 % (tt) | `loop`, schematic |
+| `model_agreement` (missed) | 23.4 % | 44.6 % | 7.6 % | at most 20 % | -123 % (ss) | `loop`, model against schematic |
+| `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 13 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -72.79 dBc | -73.93 dBc | -73.01 dBc | at most -35 dBc | +108 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 48.97 % | 48.59 % | 48.93 % | at least 45 % | +8.0 % (ss) | `duty`, schematic |
+| `duty_high`: greatest duty at clk_out | 51.43 % | 51.84 % | 51.16 % | at most 55 % | +5.8 % (ss) | `duty`, schematic |
+| `flow_violations`, `flow_setup`, `flow_hold` | not built yet | | | | | |
 
-The narrowest met row is `bandwidth_low` at ss (0.8 % over its limit), set by N = 7 in band 4, whose trim
+The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
+nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
+`doc/wire_loads.rst`. The narrowest met row is `bandwidth_low` at ss (0.8 % over its limit), set by N = 8
+in band 5, the band that the search can pick instead of band 6 when its count is off by one, whose trim
 entry must also serve -40 °C at 0.735 V. The loop bench picked band 6 with trim 7 at tt and ss (vctrl 0.346
 and 0.319 V) and band 5 with trim 8 at ff (0.389 V). Its transistor runs projected 14.0 (tt), 16.7 (ss)
 and 16.8 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic
