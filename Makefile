@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade clean
 
 all: model
 
@@ -75,6 +75,10 @@ trim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Relock from N = 7 to N = 8 on transistors at tt, from the model's state at the release (outside CI)
+speed-grade: model
+	$(PYTHON) -m nikel.speed_grade --corner $(TT) --plot doc/speed_grade_tt.png
 
 # Table of the datasheet's electrical characteristics from a signoff run
 DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv

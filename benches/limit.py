@@ -97,8 +97,8 @@ def divider_deck(setup, freq, swing, step_scale=1.0):
         f"vdiv1 div1 0 {levels['div1']}",
         f"vdiv0 div0 0 {levels['div0']}",
         "xdivider clk_div div1 div0 div_reset fb vdd 0 divider",
-        # The PFD's fb input, about 1 fF
-        "cfb fb 0 1f",
+        # The fb inputs of the PFD and of nikel_ctrl, about 1 fF each
+        "cfb fb 0 2f",
         RUN_SHUNT,
         ".control",
         f"tran 1p {stop:.9g} 0 {step_scale * min(MAX_STEP_PS * 1e-12, period / STEPS_PER_CYCLE):.4g} uic",

@@ -1,6 +1,6 @@
 * nikel-ring top
 .subckt nikel_ring ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0
-+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd vss
 
 xbias bias_en ibias_amp ibias_pump vmid vdd vss bias
 xpfd ref fb pfd_reset up upb dn dnb vdd vss pfd

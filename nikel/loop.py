@@ -256,8 +256,10 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
         # too small at a reference edge.
         "cref_wire ref 0 5f",
         "xdut ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0",
-        "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out vdd 0 nikel_ring",
+        "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd 0 nikel_ring",
         "cload clk_out 0 50f",
+        # nikel_ctrl's fb input, a clock buffer of the synthesised logic
+        "cfb_logic fb 0 1f",
     ]
 
 
@@ -278,11 +280,11 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
         RUN_SHUNT,
         ".control",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        f"meas tran first_fb when v({prefix}fb)={vdd / 2} rise=1 td={first_after_ns}n",
+        f"meas tran first_fb when v(fb)={vdd / 2} rise=1 td={first_after_ns}n",
     ]
     if record:
         lines += ["set wr_singlescale", "set wr_vecnames",
-                  f"wrdata loop.txt v(ref) v({prefix}fb) v({output}) v({prefix}vctrl) i(vdd)"]
+                  f"wrdata loop.txt v(ref) v(fb) v({output}) v({prefix}vctrl) i(vdd)"]
     lines += ["quit", ".endc"]
     return setup.deck("loop run", "\n".join(lines))
 

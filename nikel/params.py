@@ -441,6 +441,8 @@ def delay_circuit(setup, trim=16):
         "xfilter vctrl vdd 0 loop_filter",
         *[f"cw_{net} {net} 0 {{cwire}}" for net in
           ("ibias_pump", "vmid", "fb", "up", "upb", "dn", "dnb", "vctrl", "clk_div")],
+        # nikel_ctrl's fb input
+        "cfb_logic fb 0 1f",
     ]
 
 
