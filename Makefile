@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade flow clean
 
 all: model
 
@@ -75,6 +75,11 @@ trim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Stock OpenROAD flow on the control logic with both corners judged, then its picture (outside CI)
+flow:
+	$(PYTHON) benches/flow.py
+	flow/picture.sh
 
 # Relock from N = 7 to N = 8 on transistors at tt, from the model's state at the release (outside CI)
 speed-grade: model

@@ -87,6 +87,11 @@ Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd
      - out
      - 2.0 to 3.2 GHz, vdd swing
      - Output clock into the clock tree (50 fF)
+   * - ``fb``
+     - out
+     - 400 MHz in lock, vdd swing
+     - Divider output, the feedback clock of the PFD. It drives ``fb`` of ``nikel_ctrl``, and every bench
+       loads it with 1 fF for that input.
    * - ``vdd``
      - supply
      - 0.7 V ±5 %
@@ -149,8 +154,8 @@ Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``
      - Calibration failure of each ratio, bit 0 for N = 5
 
 Connect each output of ``nikel_ctrl`` to the port of ``nikel_ring`` with the same name (``band[2]`` to
-``band2`` and so on). Note that ``fb`` is not a port of ``nikel_ring`` today. It is the divider's output
-inside the top, and the top needs an ``fb`` port before ``nikel_ctrl`` can be connected.
+``band2`` and so on), and ``fb`` of ``nikel_ring`` to ``fb`` of ``nikel_ctrl``. Keep the ``fb`` wire short,
+because its load slows the divider's output (see the doubled wire loads in ``doc/wire_loads.rst``).
 
 Registers
 ---------

@@ -191,6 +191,28 @@ Limiter fault that stalled the floor
    lost its operating point, so every operating point that fails under 10 Gohm shunts is now solved once
    more under 1 Gohm, and that run measured 3.23 GHz.
 
+Logic flow
+----------
+
+Hold uncertainty on the logic
+   Cause: with 50 ps of hold uncertainty on every clock, the post-CTS repair added 346 hold buffers and then
+   stopped at its buffer limit (RSZ-0060), with ``fb_binary[0]`` and ``fb_gray[0]`` still about 12 ps short.
+   Fix: the constraints keep the 50 ps uncertainty for setup only, and the flow repairs hold with a 30 ps
+   margin (``HOLD_SLACK_MARGIN``). The routed block then met hold by 32 ps at the fast corner.
+
+Corner report written with report_units
+   Cause: the bench's corner script sent ``report_units`` to a file with ``>``, which OpenSTA rejects
+   (STA-0564). Fix: the script writes its report between ``sta::redirect_file_begin`` and
+   ``sta::redirect_file_end``.
+
+Layout fault that the flow rows did not catch
+   Cause: the first layout fault tried left the fast corner out of ``CORNERS``, so that hold is never
+   repaired there. The routed block still met hold at the fast corner by 27 ps (``gray_meta`` to
+   ``gray_sync``), because even before repair its shortest fast-corner path held by 27.7 ps, so no row
+   failed. It was not registered. Fix: the registered fault writes the Gray bus's bound in ns in the ps
+   constraint file, and ``flow_setup`` fails at both corners (-0.149 and -0.065 ns in a run before the fb
+   period was set to 860 ps).
+
 Swap stages
 -----------
 
