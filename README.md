@@ -172,6 +172,23 @@ The first release was closed on a behavioural model and moved to transistors one
 
 ![Lock transient](doc/lock_tt.png)
 
+`make speed-grade` runs the relock from N = 7 to N = 8 on transistors at tt_0p70v_25c, outside CI. It
+measures the model's parameters as the model bench does and runs the model's chained relock with C1
+recorded. The whole IP then starts on transistors from the model's state at the moment the logic releases
+the loop: band 6, trim 7, C1 at 0.354 V and C2 at 0.351 V, set 20 ns before the release, with `preset` and
+`pfd_reset` held through the kicked start and dropped 50 ps after a reference edge. The reference is placed
+so that the first `fb` edge falls where the model puts it, 2.11 ns ahead of the next reference edge. The
+run lasts the model's release-to-lock time plus 200 ns, and the command fails unless lock holds at its end.
+Lock is judged from the `ref` and `fb` edges by the rule in Lock detection and by the loop bench's rule.
+Both the model and the transistors lock at the end of the fourth window, 0.515 µs after the write, and the
+transistor loop then holds 3.2 GHz within 0.0006 % (static phase error 2.3 ps). The first 195 ns (preset
+wait and band check) come from the model. In the first reference cycle after the release, vctrl falls to
+about 0.07 V on transistors against 0.24 V in the model. The long down pulse draws about 55 µA where the
+trim gives 20.6 µA, which the model does not explain yet; lock time is not affected.
+`doc/speed_grade_tt.png` shows the run (schematic from the release, model dashed, from `make speed-grade`).
+
+![Relock from N = 7 to N = 8](doc/speed_grade_tt.png)
+
 ## Control logic
 
 The control logic `nikel_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It runs on the
@@ -331,6 +348,28 @@ ngspice vlnggen +incdir+../../../rtl ../../../rtl/nikel_ctrl_cosim.v ../../../rt
 This writes `nikel_ctrl_cosim.so`. Give the include folder as `+incdir+`, because ngspice takes `-I` as its
 own option. ngspice exits with 0 even when Verilator fails, so check that the library is there.
 
+### Place and route
+
+`nikel_ctrl` goes through the stock OpenROAD flow scripts (`$FLOW_HOME`) for asap7 with `flow/config.mk`
+and `flow/nikel_ctrl.sdc`. Synthesis reads the SystemVerilog with slang at the slow corner (`CORNER = WC`),
+and the flow repairs timing at the slow and fast Liberty corners (`CORNERS = slow fast`) with a 30 ps hold
+margin. The constraints are in ps. `ref_clk` runs at 2500 ps. `fb` is a second clock whose period, 860 ps,
+is five periods of the highest ceiling that the limit bench measured in the fastest band (5.81 GHz at tt,
+-40 °C, 0.735 V, `rscale` 1.2), so the Gray counter is timed as fast as the ring can ever run it at N = 5.
+Every cell and net is derated by 5 % early and late, and setup carries 50 ps of uncertainty. The Gray bus
+into `gray_meta` and the counter's reset release are the two crossings. Each keeps a bound of one `fb` period
+(`set_max_delay -ignore_clock_latency`) with its hold check removed, and the clock tree is built before the
+port delays are set from its mean arrival, as the post-CTS script (`flow/post_cts.tcl`) does.
+
+The `flow` bench (`benches/flow.py`) runs the flow from an empty run folder and then times the routed block
+itself, at the slow and at the fast Liberty corner in separate OpenSTA sessions, whatever `CORNERS` lists. It
+prints the violations after detailed routing and the worst setup and hold slack of the two corners. The run
+at the commit that set the 860 ps period gave 0 violations, setup slack 0.173 ns (slow; 0.426 ns fast) and hold
+slack 0.031 ns (fast; 0.068 ns slow), with 1396 cells and 186 µm² of cell area on a 23.9 µm square die, in 11
+CPU minutes. `make flow` runs the bench and draws `doc/flow_nikel_ctrl.png`.
+
+![nikel_ctrl after detailed routing (stock OpenROAD flow, make flow, 1396 cells)](doc/flow_nikel_ctrl.png)
+
 ## Setting up and testing
 
 The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Icarus Verilog, Verilator with g++, the ASAP7
@@ -358,6 +397,8 @@ These targets run outside CI and write committed results:
 | `make plots` | `doc/lock_tt.png` and `doc/model_vs_schematic_tt.png` from the last typical loop bench |
 | `make crossings` | Each block's shortest deck at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make swap`, `make behavioural` | The first release's swap stages and behavioural loop |
+| `make flow` | The control logic through the stock OpenROAD flow, judged at both corners, and `doc/flow_nikel_ctrl.png` |
+| `make speed-grade` | `doc/speed_grade_tt.png`, the relock from N = 7 to N = 8 on transistors at tt |
 | `make datasheet` | `doc/datasheet_table.rst`, the datasheet's electrical table, from a `signoff run` (`DATASHEET_VALUES`, `DATASHEET_RUN`) |
 | `make sizing` | Device tables of the kit at tt and ss (gm/ID, current density and gm/gds against overdrive, inverter delay), and the ring, pump and regulator sizes from them beside the netlist |
 | `make wires`, then `make wires-report` | Every bench at every corner with `cwire` doubled to 0.30 fF, then `doc/wire_loads_table.rst` against a `signoff run` at 0.15 fF |
@@ -379,7 +420,8 @@ folder under `build/runs/`.
 | `ip/` | One subcircuit a block, and the top `nikel_ring.sp` |
 | `rtl/` | The control logic, one module a file, its generated trim table and the co-simulation wrapper |
 | `tb/` | The logic bench, its behavioural analog model and the Icarus reset test |
-| `benches/` | The command benches `loop`, `ring`, `limit`, `pump`, `duty` and `model` |
+| `benches/` | The command benches `loop`, `ring`, `limit`, `pump`, `duty`, `model` and `flow` |
+| `flow/` | The OpenROAD flow configuration, constraints and scripts of the control logic |
 | `benches/blocks/` | Block decks used while designing each block |
 | `model/` | The Verilog-A oscillators, the relock driver and the first release's behavioural loop and swap |
 | `nikel/` | Python: ngspice runs, measures, ring sweep and survey, trim table, search rule, model parameters, loop analysis, jitter estimate, crossings and the doubled-wire report |
