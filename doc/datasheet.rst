@@ -376,6 +376,19 @@ they end. In the model, a ratio change relocked in 0.52 µs at every corner, wor
 ``relock``, limit 2 µs, same run as above). With a new search, the logic bench (RTL around a behavioural
 analog model, ring table of the survey at tt) relocked in 0.92 µs.
 
+The change from N = 7 to N = 8 was also run on transistors at tt_0p70v_25c (``make speed-grade``, schematic
+from the release, model before it). It started from the model's state at the release: band 6, trim 7 and
+vctrl near 0.351 V. The transistor loop met the lock detector's rule at the end of its fourth window, 0.515 µs
+after the write, as the model did, and held lock to the end of the run 200 ns later with the output period
+within 0.0006 % of 312.5 ps. The first 195 ns are the logic's preset wait and band check, taken from the
+model. ``STATUS.LOCK`` rises no sooner than four windows (320 ns) after the release.
+
+.. figure:: speed_grade_tt.png
+
+   Control voltage, output frequency and lock against time after the write of N = 8, from ``make
+   speed-grade`` at tt_0p70v_25c. The solid lines are the schematic from the release, and the dashed lines
+   are the model from the write.
+
 Electrical characteristics
 --------------------------
 
@@ -418,6 +431,21 @@ Phase noise by source
    the loop. Its total of 34.4 ps belongs to that run. The ``jitter`` row above comes from the model bench.
 
 In this estimate the bias block's pump-current servo dominates, through the limiter's current sources.
+
+Control logic implementation
+----------------------------
+
+``nikel_ctrl`` was placed and routed with the stock OpenROAD flow scripts for asap7 (``make flow``,
+``flow/``). Synthesis runs at the slow corner, and the flow repairs setup and hold at the slow and fast
+Liberty corners with 5 % derates and a 30 ps hold margin. ``ref_clk`` is constrained at 400 MHz and ``fb`` at
+1.163 GHz, five periods of the highest ceiling that the limiter lets the ring reach, so the Gray counter is
+timed as fast as the ring can ever clock it at N = 5. The routed block has 1396 cells and 186 µm² of cell
+area on a 23.9 µm square. Its timing at both corners and its routing violations are the ``flow`` rows of the
+electrical table.
+
+.. figure:: flow_nikel_ctrl.png
+
+   ``nikel_ctrl`` after detailed routing, from ``make flow`` (layout of the logic only).
 
 Integration notes
 -----------------
@@ -496,17 +524,6 @@ it stands.
    * - ``model_agreement``
      - 22.9 % at tt and 44 % at ss after three attempts. The ring in the loop runs about 0.2 % below the
        tuning curve that the ring runs give, and the cause is not found yet.
-   * - ``flow_violations``, ``flow_setup``, ``flow_hold``, ``bench_flow``
-     - The stock OpenROAD flow script for the logic is not built yet.
-   * - ``fault_layout``
-     - A layout fault does not apply until a block is drawn, and nothing analog is drawn on ASAP7.
    * - ``corner_crossings``
      - Run once. The limiter gain, the regulator's bandwidth at 125 °C, the pump match at slow and cold and
        the ring's cold operating point miss there and are not mended yet.
-   * - ``speed_grade_change``
-     - The transistor relock after a register write of a new divide ratio is not built yet.
-   * - ``datasheet``
-     - The datasheet of the finished IP is not written yet.
-   * - ``case_startup_bias``
-     - The sequencer waits 200 ns against a 34 ns bias start, but the model does not yet take the measured
-       start delay.
