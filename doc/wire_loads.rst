@@ -10,13 +10,15 @@ behavioural model with parameters that the model bench measures on the schematic
 Runs
 ----
 
-The figures at 0.15 fF are those of the clean-clone ``signoff run signoff/nikel-ring.toml`` that the README
-quotes. The figures at 0.30 fF come from ``make wires`` (``python3 -m nikel.wires run``, which calls
+The figures at 0.15 fF come from a clean-clone ``signoff run signoff/nikel-ring.toml`` (``.ci/run``) at
+commit f9a7fa0. The figures at 0.30 fF come from ``make wires`` (``python3 -m nikel.wires run``, which calls
 ``signoff sim signoff/nikel-ring.toml ring limit pump duty model loop --at cwire=0.30e-15``), run in two
 parts on snapshots of the repository: ``ring``, ``limit``, ``model`` and ``loop`` at commit 026ee61, and
-``pump`` and ``duty`` at commit bce0ca6. The circuits in ``ip/`` are the same in both snapshots and in the
-commit of the clean-clone run; later commits changed only comments there. The logic rows are RTL and
-were not run again. The table is written by ``make wires-report`` (``python3 -m nikel.wires report``).
+``pump`` and ``duty`` at commit bce0ca6. The circuits in ``ip/`` and the benches are the same in both
+snapshots and in the clean-clone run at commit f9a7fa0, so the two columns compare like with like. Later
+commits brought ``fb`` out of the analog top for the control logic and load it with 1 fF for the logic's
+input in every bench (commit 65ef1ed). That load is not in either column. The README's results come from
+the later clean-clone run and include it. The logic rows are RTL and were not run again. The table is written by ``make wires-report`` (``python3 -m nikel.wires report``).
 
 .. include:: wire_loads_table.rst
 
