@@ -55,8 +55,8 @@ tuning`, schematic).
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from one run of `signoff run signoff/nikel-ring.toml` on a clean clone (`.ci/run`), and each bench
-prints its own at each corner.
+come from one run of `signoff run signoff/nikel-ring.toml` on a clean clone (`.ci/run`) at commit 3bfa9b8,
+and each bench prints its own at each corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
 |---|---|---|---|---|---|---|
@@ -72,38 +72,42 @@ prints its own at each corner.
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
 | `bandwidth_low`: least crossing, N = 5 to 8 | 15.27 MHz | 10.08 MHz | 18.24 MHz | at least 10 MHz | +0.8 % (ss) | `model`, model |
 | `bandwidth_high`: greatest crossing | 16.66 MHz | 12.74 MHz | 20.34 MHz | at most 22 MHz | +7.6 % (ff) | `model`, model |
-| `phase_margin`: least margin | 65.9° | 67.1° | 64.1° | at least 55° | +16.5 % (ff) | `model`, model |
+| `phase_margin`: least margin | 65.8° | 67.0° | 64.0° | at least 55° | +16.3 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | +55.4 % (ss) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate, missed) | 33.7 ps | | | at most 5 ps | -573 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 6.69 ps | 3.15 ps | 6.82 ps | at most 30 ps | +77.3 % (ff) | `loop`, schematic |
+| `static_phase_error` | 2.26 ps | 2.30 ps | 3.74 ps | at most 30 ps | +87.5 % (ff) | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 1.59 mW | 1.15 mW | 2.65 mW | at most 12 mW at tt | +86.8 % (tt) | `loop`, schematic |
-| `model_agreement` (missed) | 23.4 % | 44.6 % | 7.6 % | at most 20 % | -123 % (ss) | `loop`, model against schematic |
+| `model_agreement` (missed) | 23.8 % | 44.5 % | 4.8 % | at most 20 % | -123 % (ss) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 13 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
 | `reference_spur`: worst sideband, harmonics 1 to 4 | -72.79 dBc | -73.93 dBc | -73.01 dBc | at most -35 dBc | +108 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
 | `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 48.97 % | 48.59 % | 48.93 % | at least 45 % | +8.0 % (ss) | `duty`, schematic |
 | `duty_high`: greatest duty at clk_out | 51.43 % | 51.84 % | 51.16 % | at most 55 % | +5.8 % (ss) | `duty`, schematic |
-| `flow_violations`, `flow_setup`, `flow_hold` | not built yet | | | | | |
+| `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
+| `flow_setup`: worst of the slow and fast Liberty corners | 0.173 ns (slow) | | | at least 0 | +0.173 ns, limit 0 | `flow`, routed logic |
+| `flow_hold`: worst of the slow and fast Liberty corners | 0.031 ns (fast) | | | at least 0 | +0.031 ns, limit 0 | `flow`, routed logic |
 
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met row is `bandwidth_low` at ss (0.8 % over its limit), set by N = 8
 in band 5, the band that the search can pick instead of band 6 when its count is off by one, whose trim
 entry must also serve -40 °C at 0.735 V. The loop bench picked band 6 with trim 7 at tt and ss (vctrl 0.346
-and 0.319 V) and band 5 with trim 8 at ff (0.389 V). Its transistor runs projected 14.0 (tt), 16.7 (ss)
-and 16.8 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic
+and 0.319 V) and band 5 with trim 8 at ff (0.389 V). Its transistor runs projected 11.5 (tt), 12.4 (ss)
+and 12.2 (ff) CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic
 picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt and ff, and 1, 2, 4 and 6 at ss.
 
-The jitter figure comes from `signoff sim signoff/nikel-ring.toml model --corner tt_0p70v_25c`, run after
-the first clean-clone run, once the estimate took the band and trim that the logic chose at N = 8 (band 6, trim 7)
-instead of a trim from its own formula (trim 3, 36.2 ps in that run). The second clean-clone run gave the same 33.7 ps, and the other model
-figures at tt were the same in both.
+The jitter figure is the model bench's estimate at tt, with the band and trim that the logic chose at N = 8
+(band 6, trim 7).
 
-Both planted faults are caught. With the loop filter's resistor written as 600 Ω
+All four planted faults are caught in the same run. With the loop filter's resistor written as 600 Ω
 (`tests/faults/filter_resistor_unit.patch`) the model's least crossing falls to 5.9 (tt), 4.0 (ss) and
-8.0 MHz (ff). With the lock detector declaring lock after one window
-(`tests/faults/logic_lock_one_window.patch`) the logic bench reports 96 failures.
+8.0 MHz (ff). With the limiter's tail feed written with 7 fins instead of 27
+(`tests/faults/limiter_feed_digit.patch`) the ceiling falls to 2.48 to 3.55 GHz over the limit bench's 24
+conditions, and row `ceiling` fails. With the Gray bus's bound written in ns in the ps constraints
+(`tests/faults/flow_gray_bound_unit.patch`, the layout fault) the routed logic's setup slack is -0.149 ns
+(slow) and -0.065 ns (fast), and row `flow_setup` fails. With the lock detector declaring lock after one
+window (`tests/faults/logic_lock_one_window.patch`) the logic bench reports 96 failures.
 
 The loop bench picks its band with the logic's search rule at `vmid` and its trim from the logic's table.
 It finds the control voltage for 3.2 GHz in that band with short ring runs, then starts the whole loop at
@@ -184,7 +188,7 @@ Both the model and the transistors lock at the end of the fourth window, 0.515 �
 transistor loop then holds 3.2 GHz within 0.0006 % (static phase error 2.3 ps). The first 195 ns (preset
 wait and band check) come from the model. In the first reference cycle after the release, vctrl falls to
 about 0.07 V on transistors against 0.24 V in the model. The long down pulse draws about 55 µA where the
-trim gives 20.6 µA, which the model does not explain yet; lock time is not affected.
+trim gives 20.6 µA, which the model does not explain yet. Lock time is not affected.
 `doc/speed_grade_tt.png` shows the run (schematic from the release, model dashed, from `make speed-grade`).
 
 ![Relock from N = 7 to N = 8](doc/speed_grade_tt.png)
@@ -385,7 +389,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` took 33 to 36 minutes wall in two runs, 25 to 28 minutes of it in the benches at three corners and 7 in the two faults. That is over the 30 minutes that CI aims at. The longest run is the loop bench (about 20 CPU minutes a corner, the transistor loop and the model comparison together), and the benches add up to about 190 CPU minutes.
+its reason. On this machine (8 cores) the whole of `.ci/run` took 35.6 minutes wall on a clean clone at commit 3bfa9b8: 24 minutes in the benches at three corners and 11 in the four faults. That is over the 30 minutes that CI aims at. The benches printed about 165 CPU minutes and the faults about 57. The longest are the loop bench (about 17 CPU minutes a corner, the transistor loop and the model comparison together) and the flow (13 CPU minutes on one thread, run once by the bench and once by the layout fault).
 
 These targets run outside CI and write committed results:
 
