@@ -205,3 +205,45 @@ comparison metric.
      - ``loop_two_run_route`` stood pending although every corner projects 12 to 14 CPU minutes.
      - Taken off the pending list.
      - The loop bench's ``projected_cpu_min``.
+
+Findings of the integration runs
+--------------------------------
+
+These came out of the runs that completed the specification: the sizing tables, the doubled wire loads, the
+datasheet's pin table and the transistor relock. They are findings of those runs, not of a separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - serious
+     - ``fb`` stayed inside ``nikel_ring``, so the control logic could not be connected to the analog top.
+     - ``fb`` is a port of ``nikel_ring``, and every bench loads it with 1 fF for the logic's input. The
+       static phase error fell from 6.7 to 2.3 ps at tt with that load.
+     - Rows ``static_phase_error``, ``lock_corners`` and ``model_agreement``; the datasheet's pin table.
+   * - 24
+     - serious
+     - With every wire load doubled, ``bandwidth_low`` at ss falls to 9.96 MHz in band 5 at N = 8, because the
+       ring's own wires slow it by 0.27 % and move vctrl into the limiter's compression.
+     - Not mended. Layout must keep each net inside the ring at or below 0.15 fF, or the survey and the trim
+       table must be made again from the extracted ring.
+     - ``doc/wire_loads.rst``; ``make wires``.
+   * - 25
+     - minor
+     - At ss the regulator's 960-fin pass device drops 84 mV at 3 mA with its gate at the amplifier's 340 mV
+       rail, over the 80 mV budget; the ss table asks 1172 fins.
+     - Not mended. The ceiling rows hold with 38 % margin at ss, because the ring draws less than 3 mA there.
+     - ``make sizing``; row ``ceiling``.
+   * - 26
+     - minor
+     - In the transistor relock from N = 7 to N = 8, the first down pulse after the release (2.1 ns) takes
+       vctrl to 0.07 V where the model reaches 0.24 V, which implies about 55 uA of down current against the
+       20.6 uA of trim 7.
+     - Not explained yet. Lock still came 0.515 us after the write, as in the model.
+     - ``make speed-grade``.
