@@ -418,8 +418,9 @@ Lock transient
 
 .. figure:: lock_tt.png
 
-   Control voltage and output frequency of the closed loop on transistors at N = 8, from the loop bench of a
-   sign-off run at tt_0p70v_25c, plotted by ``make plots`` (schematic).
+   Control voltage and output frequency of the closed loop on transistors at N = 8, from the loop bench run
+   by ``signoff sim`` at tt_0p70v_25c at commit 65ef1ed, whose circuits are those of the electrical table
+   (schematic).
 
 Phase noise by source
 ---------------------

@@ -117,7 +117,8 @@ of `fb`. The loop is locked when, over the last 20 reference cycles, the output 
 model's parameters (the band's ring curve with a point at the start voltage, the pump by trim, the filter
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
-100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt. The row is not met yet: the ring in the
+100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from `signoff sim ... loop --corner
+tt_0p70v_25c` at commit 65ef1ed, whose circuits and benches are those of the results above. The row is not met yet: the ring in the
 transistor loop runs about 0.2 % below the tuning curve that the ring runs give, which the model does not
 see (`doc/failures.rst`, Model agreement).
 
@@ -172,7 +173,8 @@ The first release was closed on a behavioural model and moved to transistors one
 | PFD, pump and bias | 0.2 ps | 5.1 min | model and schematic |
 | PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
 
-`doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run (schematic).
+`doc/lock_tt.png` shows the control voltage and the output frequency of the same typical loop run
+(schematic).
 
 ![Lock transient](doc/lock_tt.png)
 
