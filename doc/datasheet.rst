@@ -523,8 +523,8 @@ it stands.
      - The model estimate is 33.7 ps rms, set by bias noise through the limiter. A limiter with a filtered bias
        (4.9 ps in the estimate) waits on benches that start from a solved operating point.
    * - ``model_agreement``
-     - 22.9 % at tt and 44 % at ss after three attempts. The ring in the loop runs about 0.2 % below the
-       tuning curve that the ring runs give, and the cause is not found yet.
+     - 23.8 % at tt and 44.5 % at ss (4.8 % at ff) after three attempts. The ring in the loop runs about
+       0.2 % below the tuning curve that the ring runs give, and the cause is not found yet.
    * - ``corner_crossings``
      - Run once. The limiter gain, the regulator's bandwidth at 125 °C, the pump match at slow and cold and
        the ring's cold operating point miss there and are not mended yet.
