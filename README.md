@@ -408,7 +408,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` took 35.6 minutes wall on a clean clone at commit 3bfa9b8: 24 minutes in the benches at three corners and 11 in the four faults. That is over the 30 minutes that CI aims at. The benches printed about 165 CPU minutes and the faults about 57. The longest are the loop bench (about 17 CPU minutes a corner, the transistor loop and the model comparison together) and the flow (13 CPU minutes on one thread, run once by the bench and once by the layout fault).
+its reason. On this machine (8 cores) the whole of `.ci/run` took 35.6 minutes wall on a clean clone at commit 3bfa9b8 (24 minutes in the benches at three corners and 11 in the four faults) and 42.6 minutes at commit 65be74d, which changed only documents and pending reasons. That is over the 30 minutes that CI aims at. The benches printed about 165 CPU minutes and the faults about 57. The longest are the loop bench (about 17 CPU minutes a corner, the transistor loop and the model comparison together) and the flow (13 CPU minutes on one thread, run once by the bench and once by the layout fault).
 
 These targets run outside CI and write committed results:
 
