@@ -244,14 +244,9 @@ def duty_run(setup, point, seed, sigma_fin, folder, nominal=None):
     voltages = operating_state(setup, circuit, vctrl, folder, nominal)
 
     # Repeat a run stopped by timestep too small once at half the step, as the ring sweep does
-    try:
-        spice.run(duty_deck(setup, circuit, voltages, stop_ns, STEP_PS), folder, timeout=TIMEOUT_S)
-    except RuntimeError:
-        log = folder / "deck.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
-            raise
-        print(f"timestep too small in {folder}; repeating at {RETRY_STEP_PS} ps", flush=True)
-        spice.run(duty_deck(setup, circuit, voltages, stop_ns, RETRY_STEP_PS), folder, timeout=TIMEOUT_S)
+    spice.run_with_retry(duty_deck(setup, circuit, voltages, stop_ns, STEP_PS),
+                         lambda: duty_deck(setup, circuit, voltages, stop_ns, RETRY_STEP_PS), folder,
+                         timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
 
     duty, freq = record_duty(folder / "duty.txt", setup.vdd, START_NS * 1e-9, stop_ns * 1e-9)
     if abs(freq / target_hz - 1) > FREQUENCY_TOLERANCE:

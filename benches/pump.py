@@ -188,14 +188,9 @@ def pump_run(setup, trim, vctrl, offset_ps, folder):
     voltages = initial_state(setup, circuit, vctrl, folder / "op")
 
     # Repeat a run stopped by timestep too small once on another step, as the ring sweep does
-    try:
-        spice.run(pump_deck(setup, circuit, voltages, vctrl), folder, timeout=TIMEOUT_S)
-    except RuntimeError:
-        log = folder / "deck.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
-            raise
-        print(f"timestep too small in {folder}; repeating at {RETRY_STEP_PS} ps", flush=True)
-        spice.run(pump_deck(setup, circuit, voltages, vctrl, RETRY_STEP_PS), folder, timeout=TIMEOUT_S)
+    spice.run_with_retry(pump_deck(setup, circuit, voltages, vctrl),
+                         lambda: pump_deck(setup, circuit, voltages, vctrl, RETRY_STEP_PS), folder,
+                         timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
     data = measure.read_wrdata(folder / "pump.txt", ["ref", "fb", "vctrl", "nzero"])
     period = 1 / REF_HZ
     start = FIRST_EDGE_NS * 1e-9 + SETTLE_CYCLES * period - period / 2

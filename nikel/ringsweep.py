@@ -178,15 +178,9 @@ def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS,
     # The floating plates of switched-out MOS capacitors can stop a run with timestep too small in the
     # fastest bands; such a run is repeated once at half the step, and any other failure stands.
     data_file = "sweep.txt"
-    try:
-        spice.run(sweep_deck(setup, points, holds, voltages, record, data_file), folder, timeout=TIMEOUT_S)
-    except RuntimeError:
-        log = folder / "deck.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
-            raise
-        print(f"timestep too small in {folder}; repeating at {RETRY_STEP_PS} ps", flush=True)
-        spice.run(sweep_deck(setup, points, holds, voltages, record, data_file, RETRY_STEP_PS), folder,
-                  timeout=TIMEOUT_S)
+    spice.run_with_retry(sweep_deck(setup, points, holds, voltages, record, data_file),
+                         lambda: sweep_deck(setup, points, holds, voltages, record, data_file, RETRY_STEP_PS),
+                         folder, timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
     return figures_from_file(folder / data_file, holds, setup.vdd / 2, record)
 
 

@@ -108,6 +108,18 @@ def run(deck_text, folder, timeout=None, init=None):
     return log
 
 
+def run_with_retry(deck_text, retry_deck, folder, timeout=None, note="repeating on a finer step"):
+    """Run a deck, and once more as retry_deck() when ngspice stopped with timestep too small."""
+    try:
+        return run(deck_text, folder, timeout=timeout)
+    except RuntimeError:
+        log = Path(folder) / "deck.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"timestep too small in {folder}; {note}", flush=True)
+        return run(retry_deck(), folder, timeout=timeout)
+
+
 def child_cpu_minutes():
     """CPU minutes of every finished child process, ngspice runs included."""
     usage = os.times()

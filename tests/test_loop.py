@@ -140,3 +140,28 @@ def test_operating_point_with_no_voltages_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None, init=None: "no numbers here\n")
     with pytest.raises(RuntimeError, match="no operating point"):
         loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path)
+
+
+def test_run_with_retry_repeats_only_a_timestep_stop(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, timeout=None, init=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            (tmp_path / "deck.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise RuntimeError("ngspice failed")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert spice.run_with_retry("first", lambda: "second", tmp_path) == "done"
+    assert decks == ["first", "second"]
+
+
+def test_run_with_retry_lets_other_failures_stand(monkeypatch, tmp_path):
+    def run(deck, folder, timeout=None, init=None):
+        (tmp_path / "deck.log").write_text("Error: unknown model\n")
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(RuntimeError):
+        spice.run_with_retry("first", lambda: "second", tmp_path)
