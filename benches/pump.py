@@ -135,6 +135,8 @@ def pump_circuit(vdd, trim, offset_ps):
     lines = [
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
+        # settle low, as in lock
+        "vsettle settle 0 0",
         f"vreg_en reg_en 0 {vdd}",
         "vpreset preset 0 0",
         # Hold the PFD cleared until just before the first edge, because its latches have no unique
@@ -153,7 +155,7 @@ def pump_circuit(vdd, trim, offset_ps):
         "xpfd ref fb pfd_reset up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd 0 charge_pump",
         "xfilter vctrl vdd 0 loop_filter",
-        "xlimiter vctrl vmid vref ibias_pump vdd 0 limiter",
+        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
         # The regulator is the limiter's load. Its ring is left out, which lightens the pass device but
         # leaves the input pair that vref drives.
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",

@@ -1,34 +1,68 @@
 * Frequency limiter
-.subckt limiter vctrl vmid vref ibias_pump vdd vss
+.subckt limiter vctrl vmid vref ibias_pump settle vdd vss
 
-* Tail bias from the pump line
-* 27 fins give 24 uA at 0.9 uA a fin
-Nmfeed sinkbias ibias_pump vdd vdd pmos_rvt l=40n nfin=27
-Nmsinkdiode sinkbias sinkbias vss vss nmos_rvt l=40n nfin=20
+* Invert settle for the bypass gates
+Nsettlep settleb settle vdd vdd pmos_rvt l=20n nfin=2
+Nsettlen settleb settle vss vss nmos_rvt l=20n nfin=2
+
+* Copy the pump line
+* 16 fins match the bias block's pump diode, 14.4 uA
+Ncopyfeed copyn ibias_pump vdd vdd pmos_rvt l=40n nfin=16
+Ncopydiode copyn copyn vss vss nmos_rvt l=40n nfin=8
+* 16x into the copy diode, 230 uA, so that its 1/gm is small beside the switch
+Ncopymirror pcopy copyn vss vss nmos_rvt l=40n nfin=128
+* 256 fins at 0.9 uA a fin, the density of the pump diode, so pcopy sits at ibias_pump
+Ncopyload pcopy pcopy vdd vdd pmos_rvt l=40n nfin=253
+
+* Filter the source gate line
+* 150 kohm and 40 pF put its own noise near 1.3 nV/rtHz at 1 MHz, corner 27 kHz
+rgatefilter pcopy pgate {150k*rscale}
+cgatefilter pgate vdd {40p*cscale}
+Ngatebypassn pcopy settle pgate vss nmos_lvt l=20n nfin=64
+Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=64
+
+* Filter vmid to the pair
+* Returned to vss so that vref does not follow vdd above the corner, 40 kHz. 10 pF keeps the pair's
+* gate charge at a uic start to 0.25 mV here, since the bias divider's 250 kohm drains it only over us.
+rmidfilter vmid vmidquiet {400k*rscale}
+cmidfilter vmidquiet vss {10p*cscale}
+Nmidbypassn vmid settle vmidquiet vss nmos_lvt l=20n nfin=4
+Nmidbypassp vmid settleb vmidquiet vdd pmos_lvt l=20n nfin=4
+
+* Tail bias from the filtered line
+* Every current below is sixteen times the first release's, every resistor a sixteenth, so the
+* limiter's own current noise at vref is four times lower at the same transfer
+* 432 fins give 390 uA at 0.9 uA a fin
+Nmfeed sinkbias pgate vdd vdd pmos_rvt l=40n nfin=432
+Nmsinkdiode sinkbias sinkbias vss vss nmos_rvt l=40n nfin=320
 * Two half tails instead of one, so the sources sit 80 mV higher at balance
-Nmsinkctrl sourcectrl sinkbias vss vss nmos_rvt l=40n nfin=10
-Nmsinkmid sourcemid sinkbias vss vss nmos_rvt l=40n nfin=10
+Nmsinkctrl sourcectrl sinkbias vss vss nmos_rvt l=40n nfin=160
+Nmsinkmid sourcemid sinkbias vss vss nmos_rvt l=40n nfin=160
 
 * Degenerated input pair
 * slvt at 1.2 uA a fin leaves the half tails 0.13 V at vctrl = vmid
-Nmctrl fold vctrl sourcectrl vss nmos_slvt l=40n nfin=10
-Nmmid vdd vmid sourcemid vss nmos_slvt l=40n nfin=10
-* Gain is R_L/(R_D + 2/gm) = 0.45, with 2/gm near 10k at 12 uA a side
-rdegen sourcectrl sourcemid {13k*rscale}
+Nmctrl fold vctrl sourcectrl vss nmos_slvt l=40n nfin=160
+Nmmid vdd vmidquiet sourcemid vss nmos_slvt l=40n nfin=160
+* Gain is R_L/(R_D + 2/gm) = 0.45
+rdegen sourcectrl sourcemid {812.5*rscale}
 
 * Fold the steered current onto vref
-* slvt keeps the fold node near 0.47 V, clear of the pair's sources at vctrl = 0.55 V
-Nmfold fold fold vdd vdd pmos_slvt l=40n nfin=20
-Nmcopy vref fold vdd vdd pmos_slvt l=40n nfin=20
+Nmfold fold fold vdd vdd pmos_slvt l=40n nfin=320
+Nmcopy vref fold vdd vdd pmos_slvt l=40n nfin=320
 
 * Floor current
-* 44 fins put 39.5 uA through the load, a floor near 0.38 V
-Nmfloor vref ibias_pump vdd vdd pmos_rvt l=40n nfin=44
+* 704 fins put 632 uA through the load, a floor near 0.38 V
+Nmfloor vref pgate vdd vdd pmos_rvt l=40n nfin=704
 
 * Load
 * Floor and ceiling are currents of the form vdd/R_bias through this resistor, so both are ratios of vdd
-rload vref vss {9.6k*rscale}
+rload vref vss {600*rscale}
 
+cw_settleb settleb vss {cwire}
+cw_copyn copyn vss {cwire}
+cw_pcopy pcopy vss {cwire}
+cw_pgate pgate vss {cwire}
+cw_vmidquiet vmidquiet vss {cwire}
 cw_sinkbias sinkbias vss {cwire}
 cw_sourcectrl sourcectrl vss {cwire}
 cw_sourcemid sourcemid vss {cwire}

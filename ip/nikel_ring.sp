@@ -1,12 +1,12 @@
 * nikel-ring top
-.subckt nikel_ring ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0
+.subckt nikel_ring ref bias_en settle reg_en preset pfd_reset div_reset band2 band1 band0
 + trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd vss
 
 xbias bias_en ibias_amp ibias_pump vmid vdd vss bias
 xpfd ref fb pfd_reset up upb dn dnb vdd vss pfd
 xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd vss charge_pump
 xfilter vctrl vdd vss loop_filter
-xlimiter vctrl vmid vref ibias_pump vdd vss limiter
+xlimiter vctrl vmid vref ibias_pump settle vdd vss limiter
 xregulator vref reg_en ibias_amp vreg vdd vss regulator
 xring vreg band2 band1 band0 ring vdd vss ring
 xbuffer ring vreg clk_out clk_div vdd vss output_buffer

@@ -476,10 +476,12 @@ def supply_noise_run(setup, vctrl, vreg, load, folder):
     lines = [
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
+        # settle low, as in lock
+        "vsettle settle 0 0",
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
         "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump vdd 0 limiter",
+        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         # The ring is measured at this corner as it runs, so its load is not scaled again.
         f"rring vreg sink {ohms:.6g}",

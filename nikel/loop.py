@@ -29,6 +29,8 @@ C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
 # The PFD is released after the regulator has recovered from the kicked start, as the model's is.
 PFD_RELEASE_NS = 20.0
+# settle falls before the PFD's release, after the limiter's gate line has drained the start's kick
+SETTLE_FALL_NS = 16.0
 LOCK_CYCLES = 20
 SEARCH_TOLERANCE = 0.0008
 PARALLEL_RUNS = 2
@@ -99,9 +101,19 @@ def trim_code(gain):
     return min(63, max(0, round(current / PUMP_UNIT_A - 16)))
 
 
-def control_sources(vdd, band, trim=0, preset=0):
-    """Static levels that the control logic holds during a run."""
-    lines = [f"vbias_en bias_en 0 {vdd}", f"vreg_en reg_en 0 {vdd}", f"vpreset preset 0 {preset * vdd}"]
+def settle_source(vdd, fall_ns=math.inf):
+    """settle high from the start and falling at fall_ns with a 20 ps edge; held high by default."""
+    if math.isinf(fall_ns):
+        return f"vsettle settle 0 {vdd}"
+    if fall_ns <= 0:
+        return "vsettle settle 0 0"
+    return f"vsettle settle 0 pwl(0 {vdd} {fall_ns}n {vdd} {fall_ns + 0.02}n 0)"
+
+
+def control_sources(vdd, band, trim=0, preset=0, settle_fall_ns=math.inf):
+    """Levels that the control logic holds during a run."""
+    lines = [f"vbias_en bias_en 0 {vdd}", settle_source(vdd, settle_fall_ns), f"vreg_en reg_en 0 {vdd}",
+             f"vpreset preset 0 {preset * vdd}"]
     for index, level in zip((2, 1, 0), bits(band, 3)):
         lines.append(f"vband{index} band{index} 0 {level * vdd}")
     for index, level in zip(range(5, -1, -1), bits(trim, 6)):
@@ -121,7 +133,7 @@ def ring_circuit(vdd, band, vctrl):
         *control_sources(vdd, band),
         f"vdiv_reset div_reset 0 {vdd}",
         "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump vdd 0 limiter",
+        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         "xring vreg band2 band1 band0 ring vdd 0 ring",
         "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
@@ -246,7 +258,7 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
     return [
         f".include {TOP}",
         f"vdd vdd 0 {vdd}",
-        *control_sources(vdd, band, trim),
+        *control_sources(vdd, band, trim, settle_fall_ns=min(SETTLE_FALL_NS, pfd_release_ns - 2)),
         f"vdiv_reset div_reset 0 pwl(0 {vdd} {DIV_RELEASE_NS}n {vdd} {DIV_RELEASE_NS + 0.02}n 0)",
         f"vpfd_reset pfd_reset 0 pwl(0 {vdd} {pfd_release_ns}n {vdd} {pfd_release_ns + 0.02}n 0)",
         # reference with 25 ps edges through 200 ohm
@@ -255,7 +267,7 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
         # The reference's wire into the PFD. Without it the fast corner's loop run stopped with a time step
         # too small at a reference edge.
         "cref_wire ref 0 5f",
-        "xdut ref bias_en reg_en preset pfd_reset div_reset band2 band1 band0",
+        "xdut ref bias_en settle reg_en preset pfd_reset div_reset band2 band1 band0",
         "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd 0 nikel_ring",
         "cload clk_out 0 50f",
         # nikel_ctrl's fb input, a clock buffer of the synthesised logic

@@ -355,10 +355,12 @@ def regulator_deck(setup, vctrl, vreg, current, conductance):
     lines = [
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
+        # settle low, as in lock
+        "vsettle settle 0 0",
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:.6f} ac 1",
         "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump vdd 0 limiter",
+        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         # The ring stands as its incremental resistance to a held node, so that it draws its mean
         # current at the mean vreg of the ring run.

@@ -11,7 +11,8 @@ Nmampdiode ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=10
 
 * Limiter at the preset point into the regulator and a linearized 2 mA ring
 vctrl vctrl 0 {vdd/2} ac 1
-xlimiter vctrl vmid vref ibias_pump vdd 0 limiter
+vsettle settle 0 0
+xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter
 xregulator vref vdd ibias_amp vreg vdd 0 regulator
 rring vreg sink 52
 vsink sink 0 {0.4675 - 2m*52}

@@ -11,7 +11,8 @@ Nmampdiode ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=10
 
 * Limiter into the regulator, which carries a 2 mA ring load
 vctrl vctrl 0 0.35
-xlimiter vctrl vmid vref ibias_pump vdd 0 limiter
+vsettle settle 0 0
+xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter
 xregulator vref vdd ibias_amp vreg vdd 0 regulator
 iload vreg 0 2m
 
@@ -51,5 +52,21 @@ let input_current = abs(i(vctrl))
 meas dc input_max max input_current
 let input_pa = input_max*1e12
 echo input_pa = $&input_pa
+
+* Leakage drop across the filters
+op
+let gate_drop_mv = 1e3*(v(xlimiter.pcopy)-v(xlimiter.pgate))
+let mid_drop_mv = 1e3*(v(vmid)-v(xlimiter.vmidquiet))
+echo gate_drop_mv = $&gate_drop_mv
+echo mid_drop_mv = $&mid_drop_mv
+let vref_filtered = v(vref)
+let settle_high = v(vdd)
+set filtered_plot = $curplot
+
+* vref with the bypass closed
+alter vsettle dc = $&settle_high
+op
+let vref_bypass_mv = 1e3*(v(vref)-{$filtered_plot}.vref_filtered)
+echo vref_bypass_mv = $&vref_bypass_mv
 .endc
 .end
