@@ -15,7 +15,9 @@ NOTE = "estimate from .noise and simulated sensitivities"
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e6, 200e6)
 REFERENCE_FLOOR_DBC = -150.0
-SOURCES = ("ring", "regulator", "limiter", "bias", "filter", "pump", "reference")
+SOURCES = ("ring", "regulator", "limiter", "bias", "bias_filters", "filter", "pump", "reference")
+# The limiter's own low-pass resistors on its source gates and on vmid
+BIAS_FILTER_RESISTORS = ("rgatefilter", "rmidfilter")
 
 # Kick run
 KICKS = 20
@@ -224,7 +226,8 @@ def crossing_hz(freq, gain):
 def output_densities(freq, settings, sources):
     """Output phase density of each source (rad^2/Hz) through the closed loop.
 
-    sources holds the open-loop densities: 'ring' (phase), 'regulator', 'limiter' and 'bias' (V^2/Hz on vreg),
+    sources holds the open-loop densities: 'ring' (phase), 'regulator', 'limiter', 'bias' and 'bias_filters'
+    (V^2/Hz on vreg),
     'filter' (V^2/Hz of the resistor), 'pump' (A^2/Hz, already weighted by its on time) and 'reference'
     (phase at the reference).
     """
@@ -250,6 +253,7 @@ def output_densities(freq, settings, sources):
         "regulator": sources["regulator"] * per_volt_vreg * error,
         "limiter": sources["limiter"] * per_volt_vreg * error,
         "bias": sources["bias"] * per_volt_vreg * error,
+        "bias_filters": sources["bias_filters"] * per_volt_vreg * error,
         "filter": sources["filter"] * divider_c * per_volt_vctrl * error,
         "pump": sources["pump"] * (2 * math.pi / values["icp_a"]) ** 2 * divider * tracking,
         "reference": sources["reference"] * divider * tracking,
@@ -515,8 +519,8 @@ def supply_noise_run(setup, vctrl, vreg, load, folder):
 
 
 def supply_blocks(columns, load="rring"):
-    """Noise power on vreg (V^2/Hz) of bias, limiter and regulator, without the bench's load."""
-    blocks = {"bias": 0.0, "limiter": 0.0, "regulator": 0.0}
+    """Noise power on vreg (V^2/Hz) of bias, limiter, its bias filters and regulator, without the bench's load."""
+    blocks = {"bias": 0.0, "limiter": 0.0, "bias_filters": 0.0, "regulator": 0.0}
     for device, spectrum in device_totals(columns).items():
         path = device.split(".")
         if device == load:
@@ -527,6 +531,8 @@ def supply_blocks(columns, load="rring"):
         if block not in blocks:
             raise JitterError(f"supply noise has a contribution from {device}, outside bias, limiter "
                               "and regulator")
+        if block == "limiter" and path[-1] in BIAS_FILTER_RESISTORS:
+            block = "bias_filters"
         blocks[block] = blocks[block] + spectrum ** 2
     silent = [block for block, power in blocks.items() if np.ndim(power) == 0]
     if silent:

@@ -242,9 +242,19 @@ def test_supply_blocks_from_device_noise():
     blocks = jitter.supply_blocks(columns)
     np.testing.assert_allclose(blocks["bias"], np.array([3e-8, 2e-8, 1e-8]) ** 2, rtol=1e-6)
     np.testing.assert_allclose(blocks["limiter"], np.full(3, 4e-9) ** 2, rtol=1e-6)
+    np.testing.assert_allclose(blocks["bias_filters"], np.array([2e-9, 1e-9, 2e-10]) ** 2, rtol=1e-6)
     np.testing.assert_allclose(blocks["regulator"], np.array([1e-9, 1e-9, 5e-10]) ** 2, rtol=1e-6)
     gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
     np.testing.assert_allclose(gain, [0.44, 0.44, 0.43], rtol=1e-6)
+
+
+def test_missing_bias_filters_raise():
+    _, columns = jitter.read_contributions(CASES / "jitter_noise.txt")
+    filtered = columns.pop("onoise_r.xlimiter.rgatefilter")
+    columns.pop("onoise_r.xlimiter.rgatefilter_thermal")
+    columns["onoise_spectrum"] = np.sqrt(columns["onoise_spectrum"] ** 2 - filtered ** 2)
+    with pytest.raises(JitterError):
+        jitter.supply_blocks(columns)
 
 
 def test_unknown_block_raises():
