@@ -45,8 +45,8 @@ PRESET_LIMIT_A = 18e-6
 
 # Bit order of the wrapper's two vectors, MSB first.
 LOGIC_INPUTS = ["ref", "rst_n", "fb", "ratio1", "ratio0", "strobe"]
-LOGIC_OUTPUTS = ["bias_en", "reg_en", "preset", "pfd_reset", "div_reset", "band2", "band1", "band0",
-                 "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "div1", "div0", "lock",
+LOGIC_OUTPUTS = ["bias_en", "settle", "reg_en", "preset", "pfd_reset", "div_reset", "band2", "band1",
+                 "band0", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "div1", "div0", "lock",
                  "cal_fail3", "cal_fail2", "cal_fail1", "cal_fail0"]
 DRIVER_INPUTS = ["ref", "lock"]
 DRIVER_OUTPUTS = ["ratio1", "ratio0", "strobe", "done"]
@@ -384,9 +384,10 @@ def build(params, setup, *, stop_s, divide=8, chain=False, static=None, start=No
     # analog levels of the digital outputs
     analog = ["up", "dn", "preset", "bias_up", "enable", "div_reset", "band2", "band1", "band0",
               "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "div1_q", "div0_q"]
+    # The model has no bias filter, so settle only drives a load.
     if static is None:
-        analog.append("lock")
-        lines.append("rlock lock_a 0 1meg")
+        analog += ["lock", "settle"]
+        lines += ["rlock lock_a 0 1meg", "rsettle settle_a 0 1meg"]
     lines.append("abridge_levels [" + " ".join(name + "_d" if not name.endswith("_q") else name
                                                 for name in analog)
                  + "] [" + " ".join(name.removesuffix("_q") + "_a" for name in analog) + "] output_bridge")

@@ -1,10 +1,10 @@
 // nikel_ctrl for d_cosim
-// in_bits = {ref_clk, rst_n, fb, ratio[1:0], ratio_strobe}, out_bits = {bias_en, reg_en, preset, pfd_reset, div_reset, band[2:0], trim[5:0], div[1:0], lock, cal_fail[3:0]}
+// in_bits = {ref_clk, rst_n, fb, ratio[1:0], ratio_strobe}, out_bits = {bias_en, settle, reg_en, preset, pfd_reset, div_reset, band[2:0], trim[5:0], div[1:0], lock, cal_fail[3:0]}
 `timescale 1ns / 1ps
 
 module nikel_ctrl_cosim (
   input  wire [5:0]  in_bits,
-  output wire [20:0] out_bits
+  output wire [21:0] out_bits
 );
 
   wire        ref_clk      = in_bits[5];
@@ -14,6 +14,7 @@ module nikel_ctrl_cosim (
   wire        ratio_strobe = in_bits[0];
 
   wire        bias_en;
+  wire        settle;
   wire        reg_en;
   wire        preset;
   wire        pfd_reset;
@@ -68,6 +69,7 @@ module nikel_ctrl_cosim (
     .pready    (pready),
     .pslverr   (pslverr),
     .bias_en   (bias_en),
+    .settle    (settle),
     .reg_en    (reg_en),
     .preset    (preset),
     .pfd_reset (pfd_reset),
@@ -79,6 +81,6 @@ module nikel_ctrl_cosim (
     .cal_fail  (cal_fail)
   );
 
-  assign out_bits = {bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};
+  assign out_bits = {bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};
 
 endmodule

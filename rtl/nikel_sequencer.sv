@@ -11,6 +11,7 @@ module nikel_sequencer (
   input  logic            calibrate,
   input  logic [3:0][5:0] trim_table,
   output logic            bias_en,
+  output logic            settle,
   output logic            reg_en,
   output logic            preset,
   output logic            pfd_reset,
@@ -25,12 +26,20 @@ module nikel_sequencer (
   output logic [7:0]      count
 );
 
-  localparam int BIAS_CYCLES   = 80;
-  localparam int PRESET_CYCLES = 40;
-  localparam int SETTLE_CYCLES = 16;
-  localparam int COUNT_CYCLES  = 32;
-  localparam int TARGET        = 32;
-  localparam int ACCEPT        = 3;
+  localparam int SETTLE_CYCLES      = 64;
+  localparam int SETTLE_GAP         = 16;
+  localparam int BIAS_START_CYCLES  = 80;
+  localparam int PRESET_CYCLES      = 40;
+  localparam int BAND_SETTLE_CYCLES = 16;
+  localparam int COUNT_CYCLES       = 32;
+  localparam int TARGET             = 32;
+  localparam int ACCEPT             = 3;
+
+  // The bias wait grows with SETTLE_CYCLES, so settle always falls SETTLE_GAP cycles before reg_en
+  // rises. It never drops below the cycles that cover the bias start.
+  localparam int BIAS_CYCLES = (SETTLE_CYCLES + SETTLE_GAP > BIAS_START_CYCLES)
+                             ? SETTLE_CYCLES + SETTLE_GAP : BIAS_START_CYCLES;
+  localparam int TIMER_BITS  = (BIAS_CYCLES > 255) ? $clog2(BIAS_CYCLES + 1) : 8;
 
   typedef enum logic [3:0] {
     S_BIAS   = 4'd0,
@@ -53,7 +62,7 @@ module nikel_sequencer (
 
   state_t     state;
   kind_t      kind;
-  logic [7:0] timer;
+  logic [TIMER_BITS-1:0] timer;
   logic       sweep;
   logic [1:0] work_ratio;
   logic [1:0] trial;
@@ -96,7 +105,7 @@ module nikel_sequencer (
     if (!rst_n) begin
       state       <= S_BIAS;
       kind        <= K_TRIAL;
-      timer       <= 8'd0;
+      timer       <= '0;
       sweep       <= 1'b1;
       work_ratio  <= 2'd0;
       trial       <= 2'd0;
@@ -106,6 +115,7 @@ module nikel_sequencer (
       fb_start    <= 8'd0;
       count       <= 8'd0;
       bias_en     <= 1'b0;
+      settle      <= 1'b0;
       reg_en      <= 1'b0;
       preset      <= 1'b1;
       pfd_reset   <= 1'b1;
@@ -116,12 +126,12 @@ module nikel_sequencer (
       band_store  <= '0;
       cal_fail    <= 4'd0;
     end else begin
-      timer <= timer + 8'd1;
+      timer <= timer + TIMER_BITS'(1);
 
       // calibrate all four ratios on command
       if (calibrate && state != S_BIAS) begin
         state      <= S_PRESET;
-        timer      <= 8'd0;
+        timer      <= '0;
         preset     <= 1'b1;
         pfd_reset  <= 1'b1;
         sweep      <= 1'b1;
@@ -135,7 +145,7 @@ module nikel_sequencer (
       // park the loop on a new ratio and load its stored band and trim
       end else if (ratio_write && !sweep) begin
         state      <= S_RELOCK;
-        timer      <= 8'd0;
+        timer      <= '0;
         preset     <= 1'b1;
         pfd_reset  <= 1'b1;
         work_ratio <= ratio_next;
@@ -145,12 +155,13 @@ module nikel_sequencer (
 
       end else begin
         case (state)
-          // bias first, then the regulator with the pump parked
+          // bias first with its filters bypassed, then the regulator with the pump parked
           S_BIAS: begin
             bias_en <= 1'b1;
-            if (timer == 8'(BIAS_CYCLES)) begin
+            settle  <= (timer < TIMER_BITS'(SETTLE_CYCLES));
+            if (timer == TIMER_BITS'(BIAS_CYCLES)) begin
               state      <= S_PRESET;
-              timer      <= 8'd0;
+              timer      <= '0;
               reg_en     <= 1'b1;
               div_reset  <= 1'b0;
               work_ratio <= 2'd0;
@@ -164,39 +175,39 @@ module nikel_sequencer (
 
           // hold the preset before the first count
           S_PRESET: begin
-            if (timer == 8'(PRESET_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
               state    <= S_COUNT;
-              timer    <= 8'd0;
+              timer    <= '0;
               fb_start <= fb_count;
             end
           end
 
           S_RELOCK: begin
-            if (timer == 8'(PRESET_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
               state    <= S_COUNT;
-              timer    <= 8'd0;
+              timer    <= '0;
               kind     <= K_CHECK;
               fb_start <= fb_count;
             end
           end
 
           S_SETTLE: begin
-            if (timer == 8'(SETTLE_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(BAND_SETTLE_CYCLES - 1)) begin
               state    <= S_COUNT;
-              timer    <= 8'd0;
+              timer    <= '0;
               fb_start <= fb_count;
             end
           end
 
           S_COUNT: begin
-            if (timer == 8'(COUNT_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
               state <= S_PICK;
               count <= window_count;
             end
           end
 
           S_PICK: begin
-            timer <= 8'd0;
+            timer <= '0;
             case (kind)
               // search the band bits, MSB first
               K_TRIAL: begin
@@ -245,7 +256,7 @@ module nikel_sequencer (
 
           // store the pick, then the next ratio or the selected one
           S_DECIDE: begin
-            timer                  <= 8'd0;
+            timer                  <= '0;
             band_store[work_ratio] <= pick_band;
             cal_fail[work_ratio]   <= pick_fail;
             kind                   <= K_TRIAL;
@@ -264,12 +275,12 @@ module nikel_sequencer (
 
           // load the selected ratio and release the loop after the settling time
           S_LOAD: begin
-            if (timer == 8'd0) begin
+            if (timer == '0) begin
               work_ratio <= ratio;
               div        <= ratio;
               band       <= band_store[ratio];
               trim       <= trim_table[ratio];
-            end else if (timer == 8'(SETTLE_CYCLES)) begin
+            end else if (timer == TIMER_BITS'(BAND_SETTLE_CYCLES)) begin
               if (cal_fail[work_ratio]) begin
                 state <= S_PARK;
               end else begin
@@ -280,7 +291,7 @@ module nikel_sequencer (
             end
           end
 
-          default: timer <= 8'd0;
+          default: timer <= '0;
         endcase
       end
     end
