@@ -4,6 +4,7 @@
 module nikel_analog_model (
   input  logic       ref_clk,
   input  logic       bias_en,
+  input  logic       settle,
   input  logic       reg_en,
   input  logic       preset,
   input  logic       pfd_reset,
@@ -124,6 +125,14 @@ module nikel_analog_model (
     if (!bias_en || $realtime - bias_en_ps < BIAS_START_PS) begin
       bias_errors = bias_errors + 1;
       $display("FAIL %0t model: reg_en before the bias has started", $realtime);
+    end
+
+  // The limiter's bias filters may be bypassed only while the bias starts. Once the regulator runs, its
+  // reference must come through them.
+  always @(negedge ref_clk)
+    if (settle === 1'b1 && (bias_en !== 1'b1 || reg_en !== 1'b0)) begin
+      if (bias_errors < 5) $display("FAIL %0t model: settle high outside the bias start", $realtime);
+      bias_errors = bias_errors + 1;
     end
 
   // feedback to the PFD and, with the test skew, to the logic

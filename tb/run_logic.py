@@ -18,7 +18,8 @@ from nikel.search import TraceError, check_trace, read_trace  # noqa: E402
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 CASES = ["cold_n5", "cold_n6", "cold_n7", "cold_n8", "cal_fail", "skew", "drift", "slip",
-         "relock", "relock_search", "search_edges", "registers", "reset_search"]
+         "relock", "relock_search", "search_edges", "registers", "reset_search", "settle_order",
+         "reset_settle"]
 CASE_TIMEOUT_S = 300
 WORKERS = 2
 

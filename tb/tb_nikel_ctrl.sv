@@ -32,6 +32,7 @@ module tb_nikel_ctrl;
   logic        pready;
   logic        pslverr;
   logic        bias_en;
+  logic        settle;
   logic        reg_en;
   logic        preset;
   logic        pfd_reset;
@@ -54,6 +55,9 @@ module tb_nikel_ctrl;
   real    last_ref_ps = 0.0;
   real    loop_release_ps = 0.0;
   real    bias_rise_ps = 0.0;
+  real    settle_rise_ps = 0.0;
+  real    settle_fall_ps = 0.0;
+  integer settle_rises = 0;
   real    preset_rise_ps = 0.0;
   real    lock_fall_ps = -1.0;
   integer lock_rises  = 0;
@@ -75,6 +79,7 @@ module tb_nikel_ctrl;
     .pready    (pready),
     .pslverr   (pslverr),
     .bias_en   (bias_en),
+    .settle    (settle),
     .reg_en    (reg_en),
     .preset    (preset),
     .pfd_reset (pfd_reset),
@@ -89,6 +94,7 @@ module tb_nikel_ctrl;
   nikel_analog_model analog (
     .ref_clk   (ref_clk),
     .bias_en   (bias_en),
+    .settle    (settle),
     .reg_en    (reg_en),
     .preset    (preset),
     .pfd_reset (pfd_reset),
@@ -190,7 +196,10 @@ module tb_nikel_ctrl;
   // monitors
   always @(posedge ref_clk) last_ref_ps = $realtime;
 
-  always @(negedge rst_n) $display("reset");
+  always @(negedge rst_n) begin
+    $display("reset");
+    settle_rises = 0;
+  end
 
   always @(band or div) change_ps = $realtime;
 
@@ -200,8 +209,27 @@ module tb_nikel_ctrl;
 
   always @(posedge preset) preset_rise_ps = $realtime;
 
+  // settle once with bias_en after each reset, for exactly SETTLE_CYCLES
+  always @(posedge settle) begin
+    settle_rises   = settle_rises + 1;
+    settle_rise_ps = $realtime;
+    check(settle_rises == 1, "settle rose again after the start-up");
+    #1;
+    check(bias_en && bias_rise_ps == settle_rise_ps && !reg_en, "settle did not rise together with bias_en");
+  end
+
+  always @(negedge settle) begin
+    settle_fall_ps = $realtime;
+    if (rst_n)
+      check($realtime - settle_rise_ps > (dut.u_sequencer.SETTLE_CYCLES - 0.5) * REF_PS
+            && $realtime - settle_rise_ps < (dut.u_sequencer.SETTLE_CYCLES + 0.5) * REF_PS,
+            $sformatf("settle high for %0.1f ns, not SETTLE_CYCLES", ($realtime - settle_rise_ps) / 1000.0));
+  end
+
   always @(posedge reg_en) begin
     check(bias_en && ($realtime - bias_rise_ps) >= 200000.0 - 1.0, "reg_en less than 200 ns after bias_en");
+    check(!settle && settle_rises == 1 && ($realtime - settle_fall_ps) >= 16 * REF_PS - 1.0,
+          "reg_en less than 16 cycles after settle fell");
     check(preset && pfd_reset, "reg_en without preset and pfd_reset");
   end
 
@@ -225,8 +253,8 @@ module tb_nikel_ctrl;
   // every output known once out of reset
   always @(posedge ref_clk)
     if (rst_n && $realtime - release_ps > REF_PS)
-      if ((^{bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr}) === 1'bx)
-        check(1'b0, $sformatf("unknown output %b %b %b %b %b %b %b %b %b %b %b %b", bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr));
+      if ((^{bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr}) === 1'bx)
+        check(1'b0, $sformatf("unknown output %b %b %b %b %b %b %b %b %b %b %b %b %b", bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr));
 
   // phase error at the PFD while lock is shown
   always @(posedge analog.fb_pfd) begin
@@ -259,6 +287,11 @@ module tb_nikel_ctrl;
       $display("pick ratio=%0d band=%0d cal_fail=%0d",
                dut.u_sequencer.work_ratio, dut.u_sequencer.pick_band, dut.u_sequencer.pick_fail);
   end
+
+  task automatic check_reset_values;
+    check({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail}
+          === {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0}, "outputs not at their reset values");
+  endtask
 
   // cold start to lock at the selected ratio
   task automatic cold_start(input integer ratio, output real lock_us);
@@ -551,8 +584,7 @@ module tb_nikel_ctrl;
     $display("reset during the search of ratio 1");
     rst_n = 1'b0;
     #10;
-    check({bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail}
-          === {1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0}, "outputs not at their reset values");
+    check_reset_values();
     #(40000);
     @(negedge ref_clk);
     rst_n = 1'b1;
@@ -562,6 +594,99 @@ module tb_nikel_ctrl;
     check(lock_us > 0.0, "no lock after a reset during the search");
     check(div == 2, "div after a reset during the search");
     $display("cold ratio=2 lock_us=%0.3f", lock_us);
+  endtask
+
+  task automatic check_settle_low(input string where);
+    check(settle === 1'b0 && settle_rises == 1, {"settle not low ", where});
+  endtask
+
+  // wait for a sequencer state, failing after a limit
+  task automatic wait_state(input integer code, input real limit_us);
+    real start_ps;
+    start_ps = $realtime;
+    while (dut.u_sequencer.state != code && $realtime - start_ps < limit_us * 1.0e6) @(posedge ref_clk);
+    check(dut.u_sequencer.state == code, $sformatf("state %0d not reached within %0.1f us", code, limit_us));
+  endtask
+
+  task automatic case_settle_order;
+    logic [31:0] data;
+    bit          error;
+    real         lock_us;
+
+    // start-up, with STATE 0 shown while settle is high
+    reset_dut();
+    while (!settle && $realtime - release_ps < 10 * REF_PS) @(posedge ref_clk or posedge settle);
+    check(settle, "settle did not rise after the release");
+    apb_read(A_STATUS, data, error);
+    check(settle && data[11:8] == 4'd0, "STATUS.STATE is not 0 while settle is high");
+    while (settle && $realtime - release_ps < 1.0e6) @(posedge ref_clk or negedge settle);
+    check(!reg_en && preset && pfd_reset && div_reset, "settle fell after the bias wait");
+    while (!reg_en && $realtime - release_ps < 1.0e6) @(posedge ref_clk or posedge reg_en);
+    check_settle_low("when reg_en rose");
+    wait_state(S_COUNT, 1.0);
+    check_settle_low("in the start-up searches");
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, "no lock at N = 8");
+    check_settle_low("in lock");
+
+    // ratio change with the stored band, then one with a new search
+    wait_us(0.3);
+    change_ratio(1, RELOCK_US, lock_us);
+    check_settle_low("after a ratio change");
+    wait_us(0.3);
+    check_phase = 1'b0;
+    analog.freq_scale = 1.2;
+    change_ratio(2, RELOCK_US, lock_us);
+    check_settle_low("after a ratio change with a new search");
+
+    // calibrate on the nominal ring
+    lock_may_fall = 1'b1;
+    analog.freq_scale = 1.0;
+    apb_write(A_CONTROL, 32'h0000_0102, error);
+    wait_state(S_COUNT, 1.0);
+    check_settle_low("in the calibrate searches");
+    wait_lock($realtime, 4.0, lock_us);
+    check(lock_us > 0.0, "no lock after a calibrate command");
+    lock_may_fall = 1'b0;
+    check_phase   = 1'b1;
+    wait_us(0.5);
+    check(lock, "lock lost after the calibrate command");
+    check_settle_low("after a calibrate command");
+  endtask
+
+  task automatic case_reset_settle;
+    real lock_us;
+    real rise_delay_ps;
+    real rise_ps;
+
+    // reset in the middle of the first settle pulse
+    reset_dut();
+    while (!settle && $realtime - release_ps < 10 * REF_PS) @(posedge ref_clk or posedge settle);
+    rise_delay_ps = $realtime - release_ps;
+    repeat (20) @(posedge ref_clk);
+    #333;
+    check(settle && bias_en && !reg_en, "settle not high before the reset");
+    $display("reset while settle is high");
+    rst_n = 1'b0;
+    #10;
+    check_reset_values();
+    repeat (10) @(posedge ref_clk);
+    #100;
+    check_reset_values();
+
+    // the start-up runs again with the full settle pulse
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    release_ps = $realtime;
+    while (!settle && $realtime - release_ps < 10 * REF_PS) @(posedge ref_clk or posedge settle);
+    rise_ps = $realtime;
+    check(settle && rise_ps - release_ps == rise_delay_ps, "settle rose on another cycle after the second release");
+    while (settle && $realtime - release_ps < 1.0e6) @(posedge ref_clk or negedge settle);
+    check($realtime - rise_ps == dut.u_sequencer.SETTLE_CYCLES * REF_PS, "settle not high for SETTLE_CYCLES again");
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, "no lock after a reset while settle was high");
+    check_settle_low("in lock after the second start-up");
+    $display("cold ratio=3 lock_us=%0.3f", lock_us);
   endtask
 
   initial begin
@@ -580,6 +705,8 @@ module tb_nikel_ctrl;
     else if (case_name == "registers") case_registers();
     else if (case_name == "search_edges") case_search_edges();
     else if (case_name == "reset_search") case_reset_search();
+    else if (case_name == "settle_order") case_settle_order();
+    else if (case_name == "reset_settle") case_reset_settle();
     else begin
       $display("ERROR unknown case %s", case_name);
       $fatal(1);

@@ -18,6 +18,7 @@ module tb_reset;
   logic        pready;
   logic        pslverr;
   logic        bias_en;
+  logic        settle;
   logic        reg_en;
   logic        preset;
   logic        pfd_reset;
@@ -28,8 +29,8 @@ module tb_reset;
   logic        lock;
   logic [3:0]  cal_fail;
 
-  logic [54:0] outputs;
-  logic [54:0] unknown_mask = '0;
+  logic [55:0] outputs;
+  logic [55:0] unknown_mask = '0;
   integer      failures = 0;
   integer      samples  = 0;
   integer      unknown_outputs;
@@ -52,6 +53,7 @@ module tb_reset;
     .pready    (pready),
     .pslverr   (pslverr),
     .bias_en   (bias_en),
+    .settle    (settle),
     .reg_en    (reg_en),
     .preset    (preset),
     .pfd_reset (pfd_reset),
@@ -63,12 +65,12 @@ module tb_reset;
     .cal_fail  (cal_fail)
   );
 
-  assign outputs = {prdata, pready, pslverr, bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};
+  assign outputs = {prdata, pready, pslverr, bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};
 
   // mark every output bit that is X or Z
   task automatic sample(input string where);
     samples = samples + 1;
-    for (int index = 0; index < 55; index++)
+    for (int index = 0; index < 56; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
         if (!unknown_mask[index]) $display("unknown output bit %0d %s", index, where);
         unknown_mask[index] = 1'b1;
@@ -76,8 +78,8 @@ module tb_reset;
   endtask
 
   task automatic expect_reset_values(input string where);
-    if ({bias_en, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, prdata, pslverr}
-        !== {1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0, 32'd0, 1'b0}) begin
+    if ({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, prdata, pslverr}
+        !== {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0, 32'd0, 1'b0}) begin
       failures = failures + 1;
       $display("FAIL outputs not at their reset values %s", where);
     end
@@ -103,12 +105,12 @@ module tb_reset;
     rst_n = 1'b1;
     paddr  = 8'h00;
     pwdata = 32'd0;
-    repeat (400) begin
+    repeat (dut.u_sequencer.BIAS_CYCLES + 320) begin
       @(posedge ref_clk);
       #100;
       sample("after release");
     end
-    if (bias_en !== 1'b1 || reg_en !== 1'b1 || div_reset !== 1'b0) begin
+    if (bias_en !== 1'b1 || settle !== 1'b0 || reg_en !== 1'b1 || div_reset !== 1'b0) begin
       failures = failures + 1;
       $display("FAIL start-up did not reach the search");
     end
@@ -125,7 +127,7 @@ module tb_reset;
     expect_reset_values("in the second reset");
 
     unknown_outputs = 0;
-    for (int index = 0; index < 55; index++)
+    for (int index = 0; index < 56; index++)
       unknown_outputs = unknown_outputs + unknown_mask[index];
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
