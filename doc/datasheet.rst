@@ -55,6 +55,12 @@ Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd
      - in
      - ``ref_clk`` (static)
      - Bias enable, high to run
+   * - ``settle``
+     - in
+     - ``ref_clk`` (static)
+     - High closes the bypass switches across the resistors of the limiter's bias filters (on its
+       current-source gate line and on its ``vmid`` input), so the filters charge fast at start-up. Low puts
+       the filters in.
    * - ``reg_en``
      - in
      - ``ref_clk`` (static)
@@ -134,6 +140,10 @@ Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``
    * - ``bias_en``, ``reg_en``
      - out
      - Bias and regulator enables
+   * - ``settle``
+     - out
+     - Bypass of the limiter's bias filters, high for the first 64 cycles (160 ns) of the bias wait after every
+       reset and low from then on
    * - ``preset``
      - out
      - Pins ``vctrl`` to ``vmid`` and parks the pump
@@ -252,7 +262,7 @@ wanted ratio when you write ``CALIBRATE``. A ``CALIBRATE`` written during the bi
    * - ``STATE``
      - Sequencer step
    * - 0
-     - Bias wait
+     - Bias wait, with ``settle`` high for its first 64 cycles
    * - 1
      - Preset wait before the searches
    * - 2
@@ -330,12 +340,15 @@ Start-up
 
 The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
 
-#. Hold ``rst_n`` low while vdd and the reference come up. In reset, ``bias_en`` and ``reg_en`` are low,
-   ``preset``, ``pfd_reset`` and ``div_reset`` are high, and ``band``, ``trim``, ``div`` and ``lock`` are 0.
+#. Hold ``rst_n`` low while vdd and the reference come up. In reset, ``bias_en``, ``settle`` and ``reg_en``
+   are low, ``preset``, ``pfd_reset`` and ``div_reset`` are high, and ``band``, ``trim``, ``div`` and ``lock``
+   are 0.
 #. Release ``rst_n``. The internal reset follows on the second rising edge of ``ref_clk``.
-#. Bias wait (``STATE`` 0). ``bias_en`` rises on the first cycle. After 80 cycles (200 ns) ``reg_en`` rises
-   and ``div_reset`` falls, with ``div`` at N = 5 and band 4. The wait covers the bias start measured on
-   transistors (34 ns at slow and cold).
+#. Bias wait (``STATE`` 0). ``bias_en`` and ``settle`` rise on the first cycle, so the limiter's bias filters
+   charge through their bypass switches. After 64 cycles (160 ns) ``settle`` falls and puts the filters in.
+   After 80 cycles (200 ns) ``reg_en`` rises and ``div_reset`` falls, with ``div`` at N = 5 and band 4. The
+   wait covers the bias start measured on transistors (34 ns at slow and cold), and ``settle`` is low for
+   16 cycles before ``reg_en`` rises.
 #. Preset wait (``STATE`` 1). ``vctrl`` is held at ``vmid`` for 40 cycles (100 ns).
 #. Band search of every ratio, N = 5 first. Each search is a binary search over the three band bits, MSB
    first. A trial band is counted over a window of 32 cycles (80 ns) after 16 cycles (40 ns) of settling,
@@ -358,6 +371,9 @@ project README gives under Results.
 After lock, ``lock`` falls on the first cycle where the count difference has moved 2 from its value at lock,
 and ``STATUS.LOST`` is set. The loop stays released, and lock returns after four good windows. The logic
 does not search again on a loss, so write ``CALIBRATE`` if the loss persists.
+
+``settle`` stays low after the bias wait. A ratio change, ``CALIBRATE`` or a loss of lock does not raise it,
+so the filters stay in and only a reset bypasses them again.
 
 Speed-grade change
 ------------------

@@ -215,9 +215,9 @@ The project's own open item `corner_crossings` (the block decks' misses at the u
 ## Control logic
 
 The control logic `nikel_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. It runs on the
-400 MHz reference and drives the analog part's enables, resets, band, trim and divide ratio. The clock port
-is called `ref_clk` because `ref` is a SystemVerilog keyword. `rst_n` resets it asynchronously and is
-released through a two-stage synchroniser.
+400 MHz reference and drives the analog part's enables, filter bypass, resets, band, trim and divide ratio.
+The clock port is called `ref_clk` because `ref` is a SystemVerilog keyword. `rst_n` resets it
+asynchronously and is released through a two-stage synchroniser.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -227,6 +227,7 @@ released through a two-stage synchroniser.
 | `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB slave, clocked by `ref_clk` |
 | `prdata[31:0]`, `pready`, `pslverr` | out | APB read data and response (`pready` is always high) |
 | `bias_en`, `reg_en` | out | Bias and regulator enables |
+| `settle` | out | Closes the bypass switches across the limiter's bias filter resistors, high for the first 64 cycles after reset |
 | `preset` | out | Pins `vctrl` to `vmid` and parks the pump |
 | `pfd_reset` | out | Holds the PFD cleared |
 | `div_reset` | out | Holds the divider, separate from `pfd_reset` |
@@ -238,8 +239,15 @@ released through a two-stage synchroniser.
 After reset `bias_en` is raised, and `reg_en` follows 80 cycles (200 ns) later, which covers the 34 ns
 bias start measured on transistors at slow and cold. The model's runs from reset hold the core and the
 preset until the bias start that the model bench measures at its own corner (`bias_start_ns`, 27 ns at
-ss_0p665v_125c), so a sequencer that released too early would show in the cold-start rows. `preset` and `pfd_reset` stay high, `div_reset` is
-released together with `reg_en`, and the first count starts 40 cycles (100 ns) later.
+ss_0p665v_125c), so a sequencer that released too early would show in the cold-start rows. `preset` and
+`pfd_reset` stay high, `div_reset` is released together with `reg_en`, and the first count starts 40 cycles
+(100 ns) later.
+
+`settle` rises with `bias_en`, so the limiter's bias filters charge through their bypass switches, and falls
+after `SETTLE_CYCLES` = 64 cycles (160 ns), 16 cycles before `reg_en` rises. The bias wait is
+`SETTLE_CYCLES` + 16 cycles but never less than 80, and the sequencer's timer widens with it, so you can raise
+`SETTLE_CYCLES` in `rtl/nikel_sequencer.sv` alone and keep the order. `settle` then stays low until the next
+reset. A ratio change, `CALIBRATE` or a loss of lock leaves it alone.
 
 The band of every ratio is then searched in turn, N = 5 first. Each search is a binary search over the
 three band bits, MSB first, where band 7 is the fastest. A trial band is kept when `fb` gives at most 32
@@ -297,7 +305,7 @@ address is ignored with `pslverr`.
 
 | `STATE` | Sequencer step |
 |---|---|
-| 0 | Bias wait |
+| 0 | Bias wait, with `settle` high for its first 64 cycles |
 | 1 | Preset wait before the searches |
 | 2 | Settling after a band or ratio change |
 | 3 | Count window |
@@ -339,12 +347,18 @@ trace makes it exit non-zero.
 | `search_edges` | Exact counts at every edge of the pick rule (tie, exact 32, ±3 at both rails) |
 | `registers` | Every register, reserved addresses, `pslverr`, the `LOST` flag and `CALIBRATE` |
 | `reset_search` | A reset during a count returns every output to its reset value and the start-up runs again |
+| `settle_order` | `settle` is low before `reg_en` rises, `STATE` reads 0 while it is high, and it stays low through the searches, lock, a ratio change with and without a new search, and `CALIBRATE` |
+| `reset_settle` | A reset while `settle` is high returns every output to its reset value, and the start-up runs again with `settle` high for exactly 64 cycles from the same cycle after release |
 
 Every case checks that no output is unknown, that each count window is 32 cycles with its band and ratio
-settled for 16 cycles, and that lock rises no sooner than four windows after release or loss. While the
-loop is closed and the ring is free, the phase error at the PFD must stay within 100 ps whenever lock is
-shown. The trace of every search is compared with
-`pick_band` and with the count that the ring table gives.
+settled for 16 cycles, and that lock rises no sooner than four windows after release or loss. `settle` must
+rise once after each reset, together with `bias_en`, stay high for exactly `SETTLE_CYCLES` and fall at least
+16 cycles before `reg_en` rises. The analog model also fails a case when `settle` is high while `bias_en` is
+low or `reg_en` is high. While the loop is closed and the ring is free, the phase error at the PFD must stay
+within 100 ps whenever lock is shown. The trace of every search is compared with `pick_band` and with the
+count that the ring table gives.
+
+The figures below come from `python3 tb/run_logic.py` at commit e0a8f58 (15 cases, 0 failures).
 
 | Figure (logic bench, behavioural model, ring table of the survey at tt) | Value | Limit |
 |---|---|---|
@@ -352,8 +366,8 @@ shown. The trace of every search is compared with
 | Relock, worst of the ratio changes, new search included | 0.92 µs | 2 µs |
 | Unknown outputs after reset | 0 | 0 |
 
-Synthesis with Yosys (`read_slang -I rtl --top nikel_ctrl rtl/nikel_*.sv; synth -top nikel_ctrl`) gives
-1109 generic cells, 181 of them flip-flops, and no latches.
+Synthesis with Yosys 0.69 (`read_slang -I rtl --top nikel_ctrl rtl/nikel_*.sv; synth -top nikel_ctrl`)
+gives 1227 generic cells, 186 of them flip-flops, and no latches at commit 2229020.
 
 ### Co-simulation in ngspice
 
