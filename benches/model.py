@@ -59,11 +59,10 @@ def main():
     loop = loopgain.analyse(values, trims=trim.read_table())
     loopgain.print_cases(loop)
 
-    # Estimate the jitter at the typical corner, in the band and trim that the logic chose at N = 8
-    noise = None
-    if setup.name == TYPICAL:
-        noise = jitter.estimate(setup, values, folder / "jitter", band=cold[8]["band"], trim=cold[8]["trim"])
-        print(f"jitter is an {jitter.NOTE}, not from a transient", flush=True)
+    # Estimate the jitter in the band and trim that the logic chose at N = 8
+    # The row is judged at the typical corner only; the other corners print theirs beside it.
+    noise = jitter.estimate(setup, values, folder / "jitter", band=cold[8]["band"], trim=cold[8]["trim"])
+    print(f"jitter is an {jitter.NOTE}, not from a transient", flush=True)
 
     print(f"bandwidth_min_mhz = {loop['bandwidth_min_mhz']:.3f}")
     print(f"bandwidth_max_mhz = {loop['bandwidth_max_mhz']:.3f}")
@@ -71,8 +70,12 @@ def main():
     print(f"lock_cold_us = {max(result['lock_us'] for result in cold.values()):.4f}")
     print(f"relock_us = {relock['relock_us']:.4f}")
     print(f"bias_start_ns = {values['bias_start_s'] * 1e9:.2f}")
-    if noise is not None:
+    if setup.name == TYPICAL:
         print(f"jitter_rms_ps = {noise['jitter_rms_ps']:.4f}")
+    print(f"jitter_estimate_ps = {noise['jitter_rms_ps']:.4f}")
+    for name, share in noise["by_source"].items():
+        print(f"jitter_{name}_ps = {share:.4f}")
+    print(f"ring_fom_db = {noise['ring_fom_db']:.2f}")
     for divide, result in cold.items():
         print(f"band_n{divide} = {result['band']}")
         print(f"trim_n{divide} = {result['trim']}")

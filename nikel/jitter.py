@@ -102,6 +102,13 @@ def rms_jitter_s(freq, phase_density, f_out, band=BAND_HZ):
     return math.sqrt(integrate(freq, phase_density, *band)) / (2 * math.pi * f_out)
 
 
+def figure_of_merit(ssb_dbc_hz, f_out, offset, power_w):
+    """Oscillator figure of merit, -L + 20 log10(f0/offset) - 10 log10(P/1 mW), in dB."""
+    if f_out <= 0 or offset <= 0 or power_w <= 0:
+        raise JitterError("figure of merit needs a positive frequency, offset and power")
+    return float(-ssb_dbc_hz + 20 * math.log10(f_out / offset) - 10 * math.log10(power_w / 1e-3))
+
+
 def ssb_dbc(phase_density):
     """Single-sideband phase noise in dBc/Hz from a single-sided phase density."""
     return 10 * np.log10(np.asarray(phase_density, dtype=float) / 2)
@@ -785,6 +792,8 @@ def estimate(setup, params=None, folder=None, **values):
           f"{100 * (1 - white_open[near] / ring_open[near]):.1f} % of it flicker", flush=True)
     vreg = float(np.mean([point["vreg"] for point in points]))
     print(f"ring draws {ring_current * 1e3:.3f} mA from {vreg:.4f} V over the frozen cycle", flush=True)
+    fom = figure_of_merit(ssb_dbc(ring_open[near]), ring_hz, freq[near], ring_current * vreg)
+    print(f"ring figure of merit {fom:.1f} dB at {freq[near] / 1e6:.2g} MHz", flush=True)
 
     # Load the regulator as the ring
     load = settings.get("ring_load", (vreg / ring_current, 0.0))
@@ -828,7 +837,7 @@ def estimate(setup, params=None, folder=None, **values):
     cpu_min = (_child_cpu() - cpu_start) / 60
     print(f"jitter estimate took {time.time() - started:.0f} s, {cpu_min:.2f} CPU minutes", flush=True)
     return {"jitter_rms_ps": total * 1e12, "by_source": {name: each[name] * 1e12 for name in SOURCES},
-            "note": NOTE, "spectra": str(table), "cpu_min": cpu_min}
+            "note": NOTE, "spectra": str(table), "cpu_min": cpu_min, "ring_fom_db": fom}
 
 
 def _rms(values):

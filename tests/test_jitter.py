@@ -340,3 +340,16 @@ def test_ring_table_of_wrong_shape_raises():
 def test_bad_loop_values_raise(values):
     with pytest.raises(JitterError):
         jitter.loop_values(None, values)
+
+
+def test_figure_of_merit_of_a_known_ring():
+    # -96.8 dBc/Hz at 1 MHz from 3.2 GHz at 0.886 mW
+    assert jitter.figure_of_merit(-96.8, 3.2e9, 1e6, 0.886e-3) == pytest.approx(167.43, abs=0.01)
+    # Twice the power costs 3 dB, and a 6 dB lower noise gains 6 dB
+    assert jitter.figure_of_merit(-96.8, 3.2e9, 1e6, 1.772e-3) == pytest.approx(164.42, abs=0.01)
+    assert jitter.figure_of_merit(-102.8, 3.2e9, 1e6, 0.886e-3) == pytest.approx(173.43, abs=0.01)
+
+
+def test_figure_of_merit_needs_positive_inputs():
+    with pytest.raises(JitterError):
+        jitter.figure_of_merit(-96.8, 3.2e9, 1e6, 0.0)
