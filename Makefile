@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade flow clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade flow startup clean
 
 all: model
 
@@ -65,6 +65,11 @@ tuning:
 # Shortest deck of each block at the slow-cold and fast-hot crossings, outside CI
 crossings:
 	$(PYTHON) -m nikel.crossings
+
+# Start-up of the reference path on transistors at the slow and fast corners, both temperatures and both
+# supplies with cscale 1.2 (outside CI)
+startup:
+	$(PYTHON) -m nikel.startup
 
 # Ring survey over process, temperature and supply, then the trim table from it (outside CI)
 survey:

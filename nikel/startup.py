@@ -14,11 +14,11 @@ from nikel import loop, measure, ringsweep, spice
 from nikel import trim as trim_table
 
 REF_PERIOD_NS = 1e9 / loop.REF_HZ
-# Sequencer timing in reference cycles after the reset's release, as rtl/nikel_sequencer.sv counts them
-BIAS_CYCLES = 80
-FILTER_SETTLE_CYCLES = 64
-# The PFD's release at N = 8 from cold: the logic bench's reset to lock less the four lock windows
+SEQUENCER = loop.ROOT / "rtl" / "nikel_sequencer.sv"
+# The PFD's release at N = 8 from cold with an 80-cycle bias wait: the logic bench's reset to lock,
+# 2108.5 ns, less its four lock windows of 32 cycles
 RELEASE_NS = 1788.5
+RELEASE_BIAS_CYCLES = 80
 START_NS = 2.0
 EDGE_NS = 0.02
 STEP_PS = 5.0
@@ -33,11 +33,25 @@ class StartupError(RuntimeError):
     pass
 
 
-def timing(settle_cycles=FILTER_SETTLE_CYCLES, bias_cycles=BIAS_CYCLES, release_ns=RELEASE_NS):
+def sequencer_cycles(text):
+    """settle's length and the bias wait in reference cycles, worked out as the sequencer does."""
+    values = {}
+    for name in ("SETTLE_CYCLES", "SETTLE_GAP", "BIAS_START_CYCLES"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise StartupError(f"the sequencer sets {name} {len(found)} times, not once")
+        values[name] = int(found[0])
+    bias = max(values["SETTLE_CYCLES"] + values["SETTLE_GAP"], values["BIAS_START_CYCLES"])
+    return values["SETTLE_CYCLES"], bias
+
+
+def timing(settle_cycles, bias_cycles, release_ns=None):
     """Times in ns of bias_en and settle rising, settle falling, reg_en rising and the PFD's release."""
-    if settle_cycles + 16 > bias_cycles:
-        raise StartupError(f"settle falls {settle_cycles} cycles after bias_en, too close to reg_en at "
+    if settle_cycles >= bias_cycles:
+        raise StartupError(f"settle falls {settle_cycles} cycles after bias_en, not before reg_en at "
                            f"{bias_cycles}")
+    if release_ns is None:
+        release_ns = RELEASE_NS + (bias_cycles - RELEASE_BIAS_CYCLES) * REF_PERIOD_NS
     settle_ns = START_NS + settle_cycles * REF_PERIOD_NS
     regulator_ns = START_NS + bias_cycles * REF_PERIOD_NS
     if release_ns <= regulator_ns:
@@ -142,8 +156,7 @@ def with_parameter(header, name, value):
     return re.sub(pattern, line, header, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def run_condition(process, temp, vdd, root, band=BAND, times=None):
-    times = times or timing()
+def run_condition(process, temp, vdd, root, band, times):
     name = f"{process}_{temp}c_{vdd:.3f}v"
     folder = Path(root) / name
     setup = condition_setup(process, temp, vdd, folder)
@@ -184,7 +197,7 @@ def main():
     if args.only:
         process, temp, vdd = args.only.split(",")
         conditions = [(process, int(temp), float(vdd))]
-    times = timing()
+    times = timing(*sequencer_cycles(SEQUENCER.read_text()))
     print(f"bias_en and settle rise at {times['bias']} ns, settle falls at {times['settle']} ns, reg_en rises "
           f"at {times['regulator']} ns, the PFD is released at {times['release']} ns", flush=True)
     cpu_start = spice.child_cpu_minutes()
