@@ -11,11 +11,13 @@ Ncopyfeed copyn ibias_pump vdd vdd pmos_rvt l=40n nfin=16
 Ncopydiode copyn copyn vss vss nmos_rvt l=40n nfin=8
 * 16x into the copy diode, 230 uA, so that its 1/gm is small beside the switch
 Ncopymirror pcopy copyn vss vss nmos_rvt l=40n nfin=128
-* 256 fins at 0.9 uA a fin, the density of the pump diode, so pcopy sits at ibias_pump
+* 253 fins, near the pump diode's 0.9 uA a fin, put pcopy at ibias_pump despite the mirrors' 1 % loss
 Ncopyload pcopy pcopy vdd vdd pmos_rvt l=40n nfin=253
 
 * Filter the source gate line
-* 150 kohm and 40 pF put its own noise near 1.3 nV/rtHz at 1 MHz, corner 27 kHz
+* The 64-fin bypass and the copy diode drain the filter with about 3 ns (tt) and 6 ns (ss, 125 C)
+* 150 kohm and 40 pF put its own noise near 1.3 nV/rtHz at 1 MHz, corner 27 kHz. The sources' gate
+* leakage drops at most 0.08 mV across it at 125 C (ss, 0.735 V), 0.4 mV at vref (limiter_dc deck).
 rgatefilter pcopy pgate {150k*rscale}
 cgatefilter pgate vdd {40p*cscale}
 Ngatebypassn pcopy settle pgate vss nmos_lvt l=20n nfin=64
@@ -24,6 +26,7 @@ Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=64
 * Filter vmid to the pair
 * Returned to vss so that vref does not follow vdd above the corner, 40 kHz. 10 pF keeps the pair's
 * gate charge at a uic start to 0.25 mV here, since the bias divider's 250 kohm drains it only over us.
+* Leakage drops under 0.01 mV across it at 125 C.
 rmidfilter vmid vmidquiet {400k*rscale}
 cmidfilter vmidquiet vss {10p*cscale}
 Nmidbypassn vmid settle vmidquiet vss nmos_lvt l=20n nfin=4
