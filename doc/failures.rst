@@ -118,10 +118,34 @@ Filtered bias in a limiter of one eighth the impedance (4.91 ps rms, not adopted
    An 800 kohm and 5 pF low-pass on the limiter's own copy of ``ibias_pump``, with a start-up bypass, and every
    limiter current eight times larger with its resistors eight times smaller, left bias 1.1 ps, limiter 3.7 ps
    and regulator 2.5 ps, for 4.91 ps in all, with the transfer within 1.1 mV of today's at every corner and
-   the limiter and regulator at 0.56 mW. It is not in ``ip/`` yet: every transistor bench starts its
+   the limiter and regulator at 0.56 mW. It was not put in ``ip/`` then: every transistor bench starts its
    transient from ``uic``, whose inconsistent first step moves the filter node by 1.65 mV, and the 4 us filter
-   then holds ``vref`` about 13 mV low for the whole run (a ring run at 2.995 instead of 3.201 GHz). The block
-   can go in once the benches start from a solved operating point. The row stays pending at 38.1 ps.
+   then held ``vref`` about 13 mV low for the whole run (a ring run at 2.995 instead of 3.201 GHz). The
+   second release adds the ``settle`` bypass for this (below).
+
+Low-noise reference path
+   The second release puts the filtered limiter into ``ip/``. Its attempts, each measured with
+   ``benches/blocks/limiter_dc.sp`` or a transient of bias, limiter and regulator from a ``uic`` start:
+
+   Gate-line filter of 2 Mohm and 10 pF. Cause: the kit's devices model gate tunnelling (``igcmod = 1``), and
+   the 1136 source fins on the gate line leak about 0.5 nA at 125 C, which dropped 1.03 mV across the resistor
+   at ss and 8 mV at vref. Fix: 150 kohm and 40 pF, which keep the resistor's noise at 1 MHz (it falls as
+   1/(C·sqrt(R))) and leave 0.08 mV across it at 125 C and 0.735 V.
+
+   Bypass of 16 fins a side. Cause: a ``uic`` start sets node voltages but not the devices' charges, so the
+   first step injects the sources' gate charge into the gate line (0.34 mV at tt), and the weak switch
+   drained it over about 100 ns. Fix: 64-fin switches and a 230 uA copy diode, which drain it in about 3 ns
+   (tt) and 6 ns (ss, 125 C). Benches close the bypass from their start (``settle`` high).
+
+   vmid filter of 4 Mohm and 1 pF. Cause: the pair's gate charge at the ``uic`` start moved the filtered vmid
+   by 2.5 mV, and the bias block's 250 kohm divider drains it only over microseconds, bypass or not. Fix:
+   400 kohm and 10 pF, the same corner, which leave 0.25 mV (0.11 mV at vref).
+
+   Transients from a solved operating point instead of ``uic``. Cause: with the divider in the circuit
+   ngspice found no initial point (timestep too small at ``xbias.enb``). Not adopted; the bypass serves.
+
+   Start-up run at a 10 ps step. Cause: ngspice stopped with timestep too small on ``vpreset`` at 64 ns,
+   while the pump's preset buffer charged the loop filter. Fix: the 5 ps step of the loop bench.
 
 Model agreement
 ---------------

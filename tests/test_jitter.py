@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nikel import jitter  # noqa: E402
+from nikel import jitter, spice  # noqa: E402
 from nikel.jitter import JitterError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -353,3 +353,20 @@ def test_figure_of_merit_of_a_known_ring():
 def test_figure_of_merit_needs_positive_inputs():
     with pytest.raises(JitterError):
         jitter.figure_of_merit(-96.8, 3.2e9, 1e6, 0.0)
+
+
+def test_gate_filter_noise_from_ngspice(tmp_path):
+    # The estimate reads each resistor's noise on the node it reaches; for an RC low-pass that is
+    # sqrt(4kTR) above nothing and falls as 1/(2 pi f R C) above the corner.
+    deck = (CASES / "gate_filter_noise.sp").read_text()
+    spice.run(deck, tmp_path, timeout=60, init="set num_threads=1\n")
+    freq, columns = jitter.read_contributions(tmp_path / "gate_filter.txt")
+    totals = jitter.device_totals(columns)
+    assert set(totals) == {"r.xlimiter.rgatefilter"}
+    assert "rgatefilter" in jitter.BIAS_FILTER_RESISTORS
+    kelvin = 298.15
+    expected = np.sqrt(4 * jitter.BOLTZMANN * kelvin * 150e3) / np.abs(1 + 2j * np.pi * freq * 150e3 * 40e-12)
+    np.testing.assert_allclose(totals["r.xlimiter.rgatefilter"], expected, rtol=0.01)
+    # 1.3 nV/rtHz at 1 MHz, a factor of 30 under the resistor's own
+    at_1mhz = float(np.interp(1e6, freq, totals["r.xlimiter.rgatefilter"]))
+    assert at_1mhz == pytest.approx(1.31e-9, rel=0.02)
