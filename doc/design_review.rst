@@ -247,3 +247,54 @@ datasheet's pin table and the transistor relock. They are findings of those runs
        20.6 uA of trim 7.
      - Not explained yet. Lock still came 0.515 us after the write, as in the model.
      - ``make speed-grade``.
+
+Review of the second-release plan
+---------------------------------
+
+This review read the plan of the low-noise reference path against the first release's figures, with hand
+calculations and a small linear model of the loop, and simulated nothing. Its findings 27, 28, 31, 33 and 34
+concern that path. Findings 29, 30, 32 and 35 to 39 belong to the strobe line, the model's agreement and the
+crossings, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - serious
+     - The jitter budget left out the filter resistor's own noise. An 800 kohm, 5 pF gate filter puts about
+       1.2 ps on the output, and an eight-times limiter leaves 3.2 ps of its own, so the plan summed to 5.1 ps.
+     - Each filter is sized by its resistor's noise, which falls as 1/(C·sqrt(R)): the gate line has 150 kohm
+       and 40 pF (1.3 nV/rtHz at 1 MHz), vmid 400 kohm and 10 pF. The limiter runs at sixteen times the
+       current. The estimate lists the two resistors as their own source (``bias_filters``).
+     - Row ``jitter``; ``test_gate_filter_noise_from_ngspice`` checks the filter's noise as the estimate reads it.
+   * - 28
+     - serious
+     - Four time constants of the bypass leave 5.5 mV on the gate line, 43 mV at vref, which is 6 counts at
+       N = 8, and the loop then chases the residual through the filter for microseconds.
+     - ``settle`` falls 64 reference cycles after ``bias_en``, on a residual measured on transistors, and the
+       copy diode and 64-fin switches drain the filter in about 3 ns (tt) and 6 ns (ss, 125 C).
+     - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV); rows
+       ``search_margin``, ``static_phase_error`` and ``lock_cold``.
+   * - 31
+     - minor
+     - A vmid filter with its capacitor on vdd lets vref follow 0.45 of any supply step above its corner.
+     - The vmid filter's capacitor returns to vss.
+     - Row ``supply_pushing`` (stretch) and the estimate's bias line.
+   * - 33
+     - minor
+     - Holding the PFD until ``settle`` falls would lengthen the loop bench's run by about half.
+     - The loop bench drives ``settle`` high from its start and low at 16 ns, inside the run before the PFD's
+       release at 20 ns, so the run is as long as before.
+     - The loop bench's printed CPU minutes and the README's CI time.
+   * - 34
+     - minor
+     - A new limiter within 2 mV of the old transfer can still move its local gain by about 1.3 %, while
+       ``bandwidth_low`` at ss had 0.8 % margin.
+     - The ring survey and the trim table were made again from the circuits in ``ip/``.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``.
