@@ -48,7 +48,7 @@ the nearest corner and the check of each against its budget, and writes the same
 before the failure marked as partial, and the command then exits non-zero. It does so today, because of the
 ring and pump failures listed below.
 
-The run takes about 16 minutes on two ngspice processes (27.2 CPU minutes).
+The last run took about 10 minutes on two ngspice processes (18.6 CPU minutes).
 
 Decks and budgets
 -----------------
@@ -96,8 +96,8 @@ clock that ``divider_ratio`` checks, over the band-7 frequency at the ceiling.
 Results
 -------
 
-Every figure below is from the schematic, made by one run of ``make crossings``. The deck of each row is
-named in the second column, and each column is the condition the deck ran at.
+Every figure below is from the schematic, made by one run of ``make crossings`` at commit e13c7e5. The deck
+of each row is named in the second column, and each column is the condition the deck ran at.
 
 .. list-table::
    :header-rows: 1
@@ -186,26 +186,26 @@ named in the second column, and each column is the condition the deck ran at.
    * - Regulator
      - ``regulator_loop``
      - Closed-loop bandwidth, light, mid and heavy load
-     - 1753, 610, 402 MHz
-     - 590, 195, 124 MHz
-     - 806, 288, 194 MHz
-     - 2282, 937, 800 MHz
+     - 4634, 1823, 1162 MHz
+     - 1663, 535, 351 MHz
+     - 2358, 796, 535 MHz
+     - 6574, 3260, 2510 MHz
      - at least 300 MHz
    * - Regulator
      - ``regulator_loop``
      - Loop crossing, light, mid and heavy load
-     - 1090, 548, 365 MHz
-     - 407, 176, 94 MHz
-     - 526, 258, 168 MHz
-     - 1394, 808, 721 MHz
+     - 3222, 2178, 1320 MHz
+     - 1377, 634, 304 MHz
+     - 1827, 1069, 596 MHz
+     - 4262, 3791, 3436 MHz
      -
    * - Regulator
      - ``regulator_loop``
      - Least phase margin of the three loads
-     - 62.9°
-     - 74.2°
-     - 70.7°
-     - 59.0°
+     - 67.5°
+     - 82.7°
+     - 80.2°
+     - 65.0°
      - at least 60°
    * - Regulator
      - ``regulator_dc``
@@ -281,8 +281,7 @@ Verdicts
      - Misses the gain by -11.2 % (0.400). The ceiling is met.
    * - Regulator
      - Works.
-     - Misses the bandwidth at the mid load by 4 % (288 MHz) and at the heavy load by 35 % (194 MHz). Phase
-       margin and dropout are met.
+     - Works.
    * - Ring with output buffer
      - Covers 2.0 to 3.2 GHz between band 0 at the floor and band 7 at the ceiling, and runs from power-up.
        The start from balance fails to simulate, so self-start is not shown.
@@ -298,8 +297,6 @@ Misses at the crossings
   ``vctrl`` 0.20 V), and the other three trims give a worst match of 3.45 %, above the 3 % budget.
 - ``limiter_dc`` gain at ``vmid`` is 0.529 at ``ss_0p665v_m40c`` and 0.400 at ``ff_0p665v_125c``, outside
   0.405 to 0.495.
-- ``regulator_loop`` closed-loop bandwidth at ``ff_0p665v_125c`` is 288 MHz at the mid load and 194 MHz at
-  the heavy load, below 300 MHz.
 - ``ring_window`` gives ``divider_margin`` 0.95 at ``ss_0p665v_m40c`` and 1.02 at ``ff_0p665v_125c``. The
   divider is not checked above 4.5 GHz, so it is not shown to work at 1.1 times the ring's ceiling, and at
   ``ss_0p665v_m40c`` the ceiling itself is above the highest checked clock.
@@ -310,9 +307,6 @@ Misses at the standard corners
 The comparison runs at the standard corners also miss budgets, and these are listed here because they are
 not limited to the crossings.
 
-- ``regulator_loop`` at ``ss_0p665v_125c``: closed-loop bandwidth 195 MHz at the mid load and 124 MHz at the
-  heavy load.
-- ``regulator_loop`` at ``ff_0p735v_m40c``: phase margin 59.0° at the light load.
 - ``regulator_dc`` at ``ss_0p665v_125c``: dropout 84 mV at 3 mA.
 - ``pfd_offset``: reset pulse 42.9 ps at ``ss_0p665v_125c`` and 24.9 ps at ``ff_0p735v_m40c``.
 - ``limiter_dc`` at ``ss_0p665v_125c``: gain 0.399 at ``vmid``.

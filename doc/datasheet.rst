@@ -468,12 +468,12 @@ The IP has one supply, vdd, and the ring runs from the regulated ``vreg`` inside
 about 1.4 to 1.9 mA from ``vreg`` (1.37 mA at ss_0p665v_125c in the model bench's regulator run, and about
 1.9 mA in the ring's sizing). The regulator's pass device dropped 49 to 84 mV at 3 mA and 0.665 V in the
 runs of ``make crossings`` (schematic), which is over its 80 mV budget at ss and 125 °C. At the limiter's
-ceiling the limiter bench puts ``vreg`` 127 to 156 mV under vdd (schematic). The regulator contains its own decoupling (0.6 pF on
-``vreg`` and 0.2 pF of compensation from the pass gate to vdd), and ``vreg`` needs nothing outside. The IP
-contains no decoupling on vdd, and the benches drive vdd from an ideal source. The ring moves 0.58 to
-1.15 % for 1 % of supply (row ``supply_pushing``, a stretch row that is not met), so ripple on vdd reaches
-the output nearly in full. Place decoupling on vdd close to the IP and keep its IR drop inside the ±5 %
-window.
+ceiling the limiter bench puts ``vreg`` 127 to 156 mV under vdd (schematic). The regulator contains its
+own decoupling (0.6 pF on ``vreg``, and 0.25 pF in series with 350 Ω from the pass gate to vdd as
+compensation), and ``vreg`` needs nothing outside. The IP contains no decoupling on vdd, and the benches
+drive vdd from an ideal source. The ring moves 0.58 to 1.15 % for 1 % of supply (row ``supply_pushing``, a
+stretch row that is not met), so ripple on vdd reaches the output nearly in full. Place decoupling on vdd
+close to the IP and keep its IR drop inside the ±5 % window.
 
 Clock-tree load
 ~~~~~~~~~~~~~~~
@@ -526,5 +526,5 @@ it stands.
      - 23.8 % at tt and 44.5 % at ss (4.8 % at ff) after three attempts. The ring in the loop runs about
        0.2 % below the tuning curve that the ring runs give, and the cause is not found yet.
    * - ``corner_crossings``
-     - Run once. The limiter gain, the regulator's bandwidth at 125 °C, the pump match at slow and cold and
-       the ring's cold operating point miss there and are not mended yet.
+     - Run once. The limiter gain, the pump match at slow and cold and the ring's cold operating point miss
+       there and are not mended yet.

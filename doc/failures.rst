@@ -33,6 +33,28 @@ Regulator leaking when disabled at 125 °C
    Cause: the amplifier tail held the pass gate below vdd with ``en`` low, so vreg stayed at 0.23 V at ss.
    Fix: a switch on the tail, driven by ``en``.
 
+Regulator noise with a larger amplifier alone
+   Cause: the jitter estimate gave the regulator 2.5 ps at tt (trim 3), and its ``.noise`` contributions
+   (``vreg.txt`` of the estimate's supply run) put the lead on the channel noise of the pair and the mirror,
+   4.6 and 4.1 nV/√Hz each on vreg at 10 MHz. Their flicker was under 0.6 nV/√Hz each. Four times the tail
+   current, with every amplifier fin count four times larger, halved that noise, but with 0.2 pF of
+   compensation the loop then crossed at 3.6 GHz at ff with the light 1 mA ring and kept only 30° of margin
+   (``regulator_loop``). At 1.2 pF the margin came back only to 56°, because the vreg pole of the light
+   ring (200 ohm and 0.6 pF) lies near 1.3 GHz, and the 3 mA ring at ss fell to 97 MHz of closed-loop
+   bandwidth. Fix: 350 ohm in series with 0.25 pF places a zero near 1.8 GHz, which gives at least 65° and
+   350 MHz at every corner and load.
+
+Fewer pair fins for the dropout at ss (not adopted)
+   With 48 or 32 pair fins instead of 80, the higher current density pulls the tail and the pass gate's low
+   rail down, and the dropout at 3 mA and 0.665 V at ss fell from 83.8 to 78.5 or 74.7 mV
+   (``regulator_dc``). The regulator's share, from the estimate's supply run at tt, rose to 1.42 or 1.61 ps,
+   so the pair keeps 80 fins and the dropout stays with the pass device.
+
+Larger pass device for the bandwidth at ss (not adopted)
+   Cause: with 1.2 pF of plain compensation, the 3 mA ring at ss reached only 97 MHz because the loop gain
+   there is about 4. A pass device of 1200 or 1600 fins took the dropout at ss to 69.4 or 54.0 mV but the
+   bandwidth only to 105 or 121 MHz. Fix: the compensation zero above.
+
 Pump up and down currents 18 % apart
    Cause: the down sinks mirrored from a plain diode, whose drain voltage differs from vctrl. Fix: a replica
    path with a small amplifier that sets the sinks' gate (``pump_match``, worst 2.5 % at ss).
