@@ -151,11 +151,11 @@ def pump_circuit(vdd, trim, offset_ps):
         f"rref_source ref_source ref {SOURCE_OHMS}",
         f"vfb_source fb_source 0 pulse(0 {vdd} {fb_ns:.6f}n {edge_ns}n {edge_ns}n {width_ns}n {period_ns}n)",
         f"rfb_source fb_source fb {SOURCE_OHMS}",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
         "xpfd ref fb pfd_reset up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd 0 charge_pump",
         "xfilter vctrl vdd 0 loop_filter",
-        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
+        "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
         # The regulator is the limiter's load. Its ring is left out, which lightens the pass device but
         # leaves the input pair that vref drives.
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",

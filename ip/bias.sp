@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias en ibias_amp ibias_pump vmid vdd vss
+.subckt bias en ibias_amp ibias_pump vmid vpump vdd vss
 
 * Invert the enable
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1
@@ -42,7 +42,7 @@ cfrac vfrac vss {0.2p*cscale}
 * pmos inputs for a 0.14 V common mode, 1.7 uA tail from pgate
 Namp1 tail pgate vdd vdd pmos_rvt l=40n nfin=2
 Namp2 nload vfrac tail vdd pmos_rvt l=40n nfin=2
-Namp3 ngate sense tail vdd pmos_rvt l=40n nfin=2
+Namp3 ngate vpump tail vdd pmos_rvt l=40n nfin=2
 * one-fin loads sit near the follower gate voltage, low offset
 Namp4 nload nload vss vss nmos_rvt l=40n nfin=1
 Namp5 ngate nload vss vss nmos_rvt l=40n nfin=1
@@ -50,8 +50,8 @@ ccomp ngate vss {50f*cscale}
 
 * Force vdd/5 across rpump
 * slvt follower keeps ngate inside the amplifier output range
-Nfollow ibias_pump ngate sense vss nmos_slvt l=40n nfin=16
-rpump sense vss {9.65k*rscale}
+Nfollow ibias_pump ngate vpump vss nmos_slvt l=40n nfin=16
+rpump vpump vss {9.65k*rscale}
 * ibias_pump diode, 14.4 uA at 0.9 uA per fin
 Npump ibias_pump ibias_pump vdd vdd pmos_rvt l=40n nfin=16
 
@@ -64,5 +64,4 @@ cw_ngate ngate vss {cwire}
 cw_vfrac vfrac vss {cwire}
 cw_tail tail vss {cwire}
 cw_nload nload vss {cwire}
-cw_sense sense vss {cwire}
 .ends bias

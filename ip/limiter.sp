@@ -1,27 +1,41 @@
 * Frequency limiter
-.subckt limiter vctrl vmid vref ibias_pump settle vdd vss
+.subckt limiter vctrl vmid vref ibias_pump vpump settle vdd vss
 
 * Invert settle for the bypass gates
 Nsettlep settleb settle vdd vdd pmos_rvt l=20n nfin=2
 Nsettlen settleb settle vss vss nmos_rvt l=20n nfin=2
 
-* Copy the pump line
-* 16 fins match the bias block's pump diode, 14.4 uA
-Ncopyfeed copyn ibias_pump vdd vdd pmos_rvt l=40n nfin=16
-Ncopydiode copyn copyn vss vss nmos_rvt l=40n nfin=8
-* 16x into the copy diode, 230 uA, so that its 1/gm is small beside the switch
-Ncopymirror pcopy copyn vss vss nmos_rvt l=40n nfin=128
-* 253 fins, near the pump diode's 0.9 uA a fin, put pcopy at ibias_pump despite the mirrors' 1 % loss
-Ncopyload pcopy pcopy vdd vdd pmos_rvt l=40n nfin=253
+* Copy the pump current
+* A mirror chain from ibias_pump lost up to 5 % of its ratio over temperature and supply, because its
+* pmos and nmos cannot both see their reference's drain voltage at 0.665 V. The copy instead forces the
+* bias block's own rpump voltage across a thirty-second of rpump, so it is a ratio of resistors.
+
+* Servo the copy follower
+* 14 uA from the pump line gives the loop about 0.5 ns, so it recovers before the bypass does
+Ncopytail copytail ibias_pump vdd vdd pmos_rvt l=40n nfin=16
+Ncopyref copyload vpump copytail vdd pmos_rvt l=40n nfin=8
+Ncopysense copygate sensecopy copytail vdd pmos_rvt l=40n nfin=8
+Ncopyloaddiode copyload copyload vss vss nmos_rvt l=40n nfin=6
+Ncopyloadout copygate copyload vss vss nmos_rvt l=40n nfin=6
+ccopy copygate vss {100f*cscale}
+* Holds the follower off while the bias block is off
+rcopyhold copygate vss {1g*rscale}
+
+* Copy thirty-two times the pump current into the copy diode
+Ncopyfollow pcopy copygate sensecopy vss nmos_slvt l=40n nfin=512
+rcopy sensecopy vss {301.5625*rscale}
+* 512 fins at 0.9 uA a fin, the pump diode's density, so pcopy sits at ibias_pump; 460 uA keeps the
+* bypassed filter near 4 ns
+Ncopyload pcopy pcopy vdd vdd pmos_rvt l=40n nfin=512
 
 * Filter the source gate line
 * The 64-fin bypass and the copy diode drain the filter with about 3 ns (tt) and 6 ns (ss, 125 C)
 * 150 kohm and 40 pF put its own noise near 1.3 nV/rtHz at 1 MHz, corner 27 kHz. The sources' gate
 * leakage drops at most 0.08 mV across it at 125 C (ss, 0.735 V), 0.4 mV at vref (limiter_dc deck).
 rgatefilter pcopy pgate {150k*rscale}
-cgatefilter pgate vdd {40p*cscale}
-Ngatebypassn pcopy settle pgate vss nmos_lvt l=20n nfin=64
-Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=64
+cgatefilter pgate vdd {20p*cscale}
+Ngatebypassn pcopy settle pgate vss nmos_lvt l=20n nfin=256
+Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=256
 
 * Filter vmid to the pair
 * Returned to vss so that vref does not follow vdd above the corner, 40 kHz. 10 pF keeps the pair's
@@ -62,7 +76,10 @@ Nmfloor vref pgate vdd vdd pmos_rvt l=40n nfin=704
 rload vref vss {600*rscale}
 
 cw_settleb settleb vss {cwire}
-cw_copyn copyn vss {cwire}
+cw_copytail copytail vss {cwire}
+cw_copyload copyload vss {cwire}
+cw_copygate copygate vss {cwire}
+cw_sensecopy sensecopy vss {cwire}
 cw_pcopy pcopy vss {cwire}
 cw_pgate pgate vss {cwire}
 cw_vmidquiet vmidquiet vss {cwire}

@@ -2,11 +2,11 @@
 .subckt nikel_ring ref bias_en settle reg_en preset pfd_reset div_reset band2 band1 band0
 + trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd vss
 
-xbias bias_en ibias_amp ibias_pump vmid vdd vss bias
+xbias bias_en ibias_amp ibias_pump vmid vpump vdd vss bias
 xpfd ref fb pfd_reset up upb dn dnb vdd vss pfd
 xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd vss charge_pump
 xfilter vctrl vdd vss loop_filter
-xlimiter vctrl vmid vref ibias_pump settle vdd vss limiter
+xlimiter vctrl vmid vref ibias_pump vpump settle vdd vss limiter
 xregulator vref reg_en ibias_amp vreg vdd vss regulator
 xring vreg band2 band1 band0 ring vdd vss ring
 xbuffer ring vreg clk_out clk_div vdd vss output_buffer
@@ -16,6 +16,7 @@ xdivider clk_div div1 div0 div_reset fb vdd vss divider
 cw_ibias_amp ibias_amp vss {cwire}
 cw_ibias_pump ibias_pump vss {cwire}
 cw_vmid vmid vss {cwire}
+cw_vpump vpump vss {cwire}
 cw_fb fb vss {cwire}
 cw_up up vss {cwire}
 cw_upb upb vss {cwire}

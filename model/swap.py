@@ -39,7 +39,7 @@ def stage_circuit(setup, transistors, band, trim, vctrl, gain, ref_delay_ns, pfd
 
     # pump
     if "charge_pump" in transistors:
-        lines += ["xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
+        lines += ["xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
                   "xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd 0 "
                   "charge_pump"]
     else:

@@ -27,7 +27,7 @@ KICK_CHARGE_C = 5e-15
 # Spread each kick over 10 ps so that its peak current stays well under the node's own slewing
 # current. A 2 ps kick of 10 fC reversed a falling edge and counted an extra rising edge.
 KICK_WIDTH_S = 10e-12
-START_NS = 6.0
+START_NS = 30.0
 KICK_STEP_PS = 1.5
 GOLDEN = (math.sqrt(5) - 1) / 2
 
@@ -491,8 +491,8 @@ def supply_noise_run(setup, vctrl, vreg, load, folder):
         "vsettle settle 0 0",
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         # The ring is measured at this corner as it runs, so its load is not scaled again.
         f"rring vreg sink {ohms:.6g}",
@@ -600,7 +600,7 @@ def pump_noise_run(setup, trim, vctrl, folder):
         "vupb upb 0 0",
         f"vdn dn 0 {vdd}",
         "vdnb dnb 0 0",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
         "xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd 0 "
         "charge_pump",
         f"vhold_vctrl vctrl 0 dc {vctrl:.6f} ac 1",

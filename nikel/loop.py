@@ -20,17 +20,20 @@ FILTER_OHMS = 6e3
 PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
-RUN_NS = 400.0
+RUN_NS = 420.0
+# Ring runs measure after the limiter's bypassed gate line has recovered from the kicked start
+RING_START_NS = 30.0
 STEP_PS = 5.0
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
 PHASE_ERROR_PS = 100.0
 C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
-# The PFD is released after the regulator has recovered from the kicked start, as the model's is.
-PFD_RELEASE_NS = 20.0
-# settle falls before the PFD's release, after the limiter's gate line has drained the start's kick
-SETTLE_FALL_NS = 16.0
+# The PFD is released after the regulator and the limiter's bypassed gate line have recovered from the
+# kicked start, as the model's is. The gate line needs about 30 ns at ss.
+PFD_RELEASE_NS = 40.0
+# settle falls before the PFD's release
+SETTLE_FALL_NS = 36.0
 LOCK_CYCLES = 20
 SEARCH_TOLERANCE = 0.0008
 PARALLEL_RUNS = 2
@@ -132,8 +135,8 @@ def ring_circuit(vdd, band, vctrl):
         f"vctrl vctrl 0 {vctrl}",
         *control_sources(vdd, band),
         f"vdiv_reset div_reset 0 {vdd}",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         "xring vreg band2 band1 band0 ring vdd 0 ring",
         "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
@@ -173,7 +176,7 @@ def ic_lines(voltages, overrides):
 
 def ring_deck(setup, band, vctrl, folder):
     vdd = setup.vdd
-    stop_ns = 6.0 + 24 / 1.2
+    stop_ns = RING_START_NS + 24 / 1.2
     circuit = ring_circuit(vdd, band, vctrl)
     voltages = initial_state(setup, circuit, vctrl, folder / "op")
     body = "\n".join([
@@ -181,8 +184,8 @@ def ring_deck(setup, band, vctrl, folder):
         *ic_lines(voltages, {"ring": 0}),
         RUN_SHUNT,
         f".tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td=6n",
-        f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td=6n",
+        f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td={RING_START_NS}n",
+        f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td={RING_START_NS}n",
         ".meas tran freq param='20/(edge_b-edge_a)'",
     ])
     return setup.deck(f"ring run band {band} vctrl {vctrl:.4f}", body)
@@ -258,7 +261,7 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
     return [
         f".include {TOP}",
         f"vdd vdd 0 {vdd}",
-        *control_sources(vdd, band, trim, settle_fall_ns=min(SETTLE_FALL_NS, pfd_release_ns - 2)),
+        *control_sources(vdd, band, trim, settle_fall_ns=min(SETTLE_FALL_NS, pfd_release_ns - 4)),
         f"vdiv_reset div_reset 0 pwl(0 {vdd} {DIV_RELEASE_NS}n {vdd} {DIV_RELEASE_NS + 0.02}n 0)",
         f"vpfd_reset pfd_reset 0 pwl(0 {vdd} {pfd_release_ns}n {vdd} {pfd_release_ns + 0.02}n 0)",
         # reference with 25 ps edges through 200 ohm

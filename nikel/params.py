@@ -238,7 +238,7 @@ def pump_circuit(vdd, vmid):
     # Give every code its own bias and a sourcing and a sinking pump
     for code in PUMP_CODES:
         lines += [
-            f"xbias_{code} high ibias_amp_{code} ibias_pump_{code} vmid_{code} vdd 0 bias",
+            f"xbias_{code} high ibias_amp_{code} ibias_pump_{code} vmid_{code} vpump_{code} vdd 0 bias",
             *[f"vtrim_{code}_{bit} trim_{code}_{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)],
         ]
         trims = " ".join(f"trim_{code}_{bit}" for bit in range(5, -1, -1))
@@ -359,8 +359,8 @@ def regulator_deck(setup, vctrl, vreg, current, conductance):
         "vsettle settle 0 0",
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:.6f} ac 1",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
-        "xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         # The ring stands as its incremental resistance to a held node, so that it draws its mean
         # current at the mean vreg of the ring run.
@@ -436,7 +436,7 @@ def delay_circuit(setup, trim=16):
         f"rclock clock_source clk_div {SOURCE_OHMS}",
         f"vref_source ref_source 0 pulse(0 {vdd} 0.6n {edge} {edge} {ref_period / 2 - edge} {ref_period})",
         f"rref_source ref_source ref {SOURCE_OHMS}",
-        "xbias bias_en ibias_amp ibias_pump vmid vdd 0 bias",
+        "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
         "xdivider clk_div div1 div0 div_reset fb vdd 0 divider",
         "xpfd ref fb pfd_reset up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd 0 charge_pump",

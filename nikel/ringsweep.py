@@ -10,7 +10,7 @@ import numpy as np
 from nikel import measure, spice
 from nikel.loop import RUN_SHUNT, bits, ic_lines, initial_state, ring_circuit
 
-START_NS = 8.0
+START_NS = 30.0
 SETTLE_NS = 2.5
 WINDOW_NS = 3.0
 EDGE_NS = 0.025
@@ -54,7 +54,8 @@ def schedule(count, settle_ns=SETTLE_NS, window_ns=WINDOW_NS, start_ns=START_NS)
     """(step, measure from, end) of each hold in ns; window_ns is one length or one a point.
 
     The first hold is longer by start_ns, because the kick out of the stalled operating point disturbs
-    the bias, and vref creeps back for several ns (about 1 % of frequency at 4 ns).
+    the bias, and the limiter's copy of the pump current and its bypassed gate line creep back for tens
+    of ns (0.5 mV on the gate line at ss after 15 ns, 0.03 mV after 30 ns).
     """
     windows = [float(window_ns)] * count if np.isscalar(window_ns) else [float(w) for w in window_ns]
     if len(windows) != count:

@@ -2,7 +2,7 @@ Bias currents against supply and temperature
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vmeter_bias vdd vddbias 0
-xbias en ibias_amp ibias_pump vmid vddbias 0 bias
+xbias en ibias_amp ibias_pump vmid vpump vddbias 0 bias
 
 * Load the lines like the pump, limiter and regulator
 vload dload 0 0.35

@@ -2,7 +2,7 @@ Bias start-up and shutdown
 vsupply vdd 0 {vdd}
 ven enraw 0 pulse(0 {vdd} 20n 25p 25p 1u 2u)
 ren enraw en 200
-xbias en ibias_amp ibias_pump vmid vdd 0 bias
+xbias en ibias_amp ibias_pump vmid vpump vdd 0 bias
 
 * Load the lines like the pump, limiter and regulator
 vload dload 0 0.35

@@ -1,18 +1,14 @@
 Limiter transfer from vctrl to vref
 
-* Supply, mid-rail divider and stand-in bias
+* Supply and bias
 vsupply vdd 0 {vdd}
-rmidtop vdd vmid 200k
-rmidbottom vmid 0 200k
-ipump ibias_pump 0 {14.4u*vdd/0.7/rscale}
-Nmpumpdiode ibias_pump ibias_pump vdd vdd pmos_rvt l=40n nfin=16
-ibias vdd ibias_amp 10u
-Nmampdiode ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=10
+xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias
+.nodeset v(ibias_amp)=0.35 v(ibias_pump)=0.35 v(xbias.pgate)=0.35
 
 * Limiter into the regulator, which carries a 2 mA ring load
 vctrl vctrl 0 0.35
 vsettle settle 0 0
-xlimiter vctrl vmid vref ibias_pump settle vdd 0 limiter
+xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter
 xregulator vref vdd ibias_amp vreg vdd 0 regulator
 iload vreg 0 2m
 

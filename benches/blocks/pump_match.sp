@@ -1,6 +1,6 @@
 Pump current against trim and up/down match against vctrl
 vsupply vdd 0 {vdd}
-xbias vdd ibias_amp ibias_pump vmid vdd 0 bias
+xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias
 
 * Hold one pump sourcing and one sinking
 vhigh high 0 {vdd}

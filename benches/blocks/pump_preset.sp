@@ -1,6 +1,6 @@
 Pump preset from both ends of the vctrl range
 vsupply vdd 0 {vdd}
-xbias vdd ibias_amp ibias_pump vmid vdd 0 bias
+xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias
 
 * Hold the PFD in reset and preset from 5 ns
 vpreset preset 0 pulse(0 {vdd} 5n 25p 25p 2u 4u)

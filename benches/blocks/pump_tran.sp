@@ -1,6 +1,6 @@
 Pump in lock with a PFD stand-in and the loop filter
 vsupply vdd 0 {vdd}
-xbias vdd ibias_amp ibias_pump vmid vdd 0 bias
+xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias
 
 * Drive aligned 30 ps up and down pulses at 400 MHz from 70 ns
 vup upraw 0 pulse(0 {vdd} 70n 25p 25p 30p 2.5n)
