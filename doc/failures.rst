@@ -151,13 +151,30 @@ Low-noise reference path
 
    Gate-line filter of 2 Mohm and 10 pF. Cause: the kit's devices model gate tunnelling (``igcmod = 1``), and
    the 1136 source fins on the gate line leak about 0.5 nA at 125 C, which dropped 1.03 mV across the resistor
-   at ss and 8 mV at vref. Fix: 150 kohm and 40 pF, which keep the resistor's noise at 1 MHz (it falls as
-   1/(C·sqrt(R))) and leave 0.08 mV across it at 125 C and 0.735 V.
+   at ss and 8 mV at vref. Fix: 150 kohm, which leaves 0.08 mV across it at 125 C and 0.735 V, with 40 pF
+   and then 20 pF (below).
 
    Bypass of 16 fins a side. Cause: a ``uic`` start sets node voltages but not the devices' charges, so the
    first step injects the sources' gate charge into the gate line (0.34 mV at tt), and the weak switch
-   drained it over about 100 ns. Fix: 64-fin switches and a 230 uA copy diode, which drain it in about 3 ns
-   (tt) and 6 ns (ss, 125 C). Benches close the bypass from their start (``settle`` high).
+   drained it over about 100 ns. Fix: 64-fin and then 256-fin switches with a strong copy diode. Benches
+   close the bypass from their start (``settle`` high).
+
+   Copy of ``ibias_pump`` through a pmos, nmos and pmos mirror chain. Cause: at 0.665 V the copy's pmos and
+   nmos cannot both see their references' drain voltages, and the kit's short devices follow drain voltage
+   strongly, so the copy's gate voltage moved -2.95 to +1.96 mV from ``ibias_pump`` over temperature and
+   supply (``copy_err`` deck, ss). That is 5 % of the limiter's currents and 15 mV at vref at ss, -40 C,
+   0.665 V, where band 7 would then count under the search's acceptance at N = 8. lvt or slvt nmos, or
+   200 nm nmos, moved the error but did not remove it. Fix: a follower copy (below).
+
+   Follower copy on the bias block's servo gate. A sixteen-times twin of the bias block's pump follower
+   copied the current within 0.35 mV of transfer at every corner, but its 256 fins on the servo's gate took
+   the injected charge of a ``uic`` start, and the bias servo's 1.7 uA amplifier needed tens of ns to
+   recover (the gate line 0.3 mV off at 20 ns, vref 2 mV). A four-times faster servo amplifier halved that.
+   Fix: the limiter's own servo, an amplifier of 14 uA that forces the bias block's rpump voltage
+   (``vpump``) across a thirty-second of rpump, so the copy is a ratio of resistors and the bias servo
+   carries no extra gate. The copy then sits within 0.11 mV of ``ibias_pump`` except at 125 C and 0.665 V
+   (-0.8 mV at ss), and the gate line is 0.03 to 0.06 mV from its level 30 ns after a ``uic`` start. The
+   benches therefore measure ring runs from 30 ns and release the loop bench's PFD at 40 ns.
 
    vmid filter of 4 Mohm and 1 pF. Cause: the pair's gate charge at the ``uic`` start moved the filtered vmid
    by 2.5 mV, and the bias block's 250 kohm divider drains it only over microseconds, bypass or not. Fix:

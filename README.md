@@ -55,27 +55,35 @@ tuning`, schematic).
 
 The limiter is the quiet end of the loop. Its pmos sources (the tail feed and the floor) and its input
 pair would otherwise pass the bias block's current noise to `vref`, which the ring sees at about 15 GHz/V.
-The limiter therefore makes its own copy of `ibias_pump` in a 253-fin diode and feeds the sources' gate
-line through 150 kΩ with 40 pF to `vdd`, and it takes `vmid` through 400 kΩ with 10 pF to `vss`. Both
-filters carry no DC current, so their outputs sit at the bias levels less the gate leakage of the sources,
-at most 0.08 mV on the gate line (0.4 mV at `vref`) at 125 °C. Every limiter current is sixteen times that
-of the first release, with every resistor a sixteenth (a 600 Ω load), which lowers the limiter's own noise
-at `vref` four times at the same transfer from `vctrl`. The filter resistors were sized by their own noise,
-which falls as 1/(C·sqrt(R)), rather than by their corner alone.
+The limiter therefore makes its own copy of the pump current and feeds the sources' gate line from it
+through 150 kΩ with 20 pF to `vdd`, and it takes `vmid` through 400 kΩ with 10 pF to `vss`. The copy is a
+servo of its own that forces the bias block's `rpump` voltage (`vpump`) across a thirty-second of `rpump`
+into a 512-fin diode at the pump diode's current density, so it is a ratio of resistors at every corner
+and leaves the bias block's servo unloaded. Neither filter carries DC current, so the gate line sits at
+the copy's level less the sources' gate leakage, and `vref` moves at most 0.3 mV between the bypass open
+and closed at 125 °C. Every limiter current is sixteen times that of the first release, with every
+resistor a sixteenth (a 600 Ω load), which lowers the limiter's own noise at `vref` four times at the same
+transfer from `vctrl`. The filter resistors were sized by their own noise, which falls as 1/(C·sqrt(R)),
+and by their leakage drop, rather than by their corner alone.
 
-| Input or node | Function |
+| Part | Function |
 |---|---|
-| `settle` | High closes 64-fin transmission gates across the gate-line filter and 4-fin ones across the vmid filter |
-| Gate line | 150 kΩ and 40 pF, corner 27 kHz, 1.3 nV/√Hz of its own at 1 MHz; bypassed, it follows the copy diode within about 3 ns (tt) and 6 ns (ss, 125 °C) |
+| `settle` | High closes 256-fin transmission gates across the gate-line filter and 4-fin ones across the vmid filter |
+| Copy | 460 µA in a 512-fin diode, within 0.11 mV of `ibias_pump` over process, -40 to 125 °C and 0.665 to 0.735 V, except -0.8 mV at 125 °C and 0.665 V (ss) |
+| Gate line | 150 kΩ and 20 pF, corner 53 kHz, 2.6 nV/√Hz of its own at 1 MHz |
 | `vmid` into the pair | 400 kΩ and 10 pF, corner 40 kHz; the bias block's 250 kΩ divider drives it, so the bypass helps little and the capacitor keeps kicks small |
+
+The transfer from `vctrl` to `vref` is that of the first release within 0.1 mV at tt, 1 mV at ff and
+3.7 mV at ss (`benches/blocks/limiter_dc.sp` at each corner, schematic).
 
 `nikel_ctrl` raises `settle` with `bias_en` and drops it 64 reference cycles (160 ns) later, 16 cycles
 before `reg_en`. A transient that starts from `uic` sets node voltages but not the devices' charges, so
-its first step injects the sources' gate charge into the gate line (about 0.3 mV). Every bench that drives
-the limiter therefore starts with `settle` high. The loop bench drops it at 16 ns, before the PFD's
-release at 20 ns, and the ring sweeps, the duty and limit benches and the survey hold it high, where the
-gate line follows the bias block as it recovers from the start. Runs of the pump and the `.noise` runs of
-the jitter estimate hold it low, as in lock.
+its first step disturbs the copy and injects the sources' gate charge into the gate line. With `settle`
+high the gate line is back within 0.03 mV (tt) and 0.06 mV (ss) of its level after 30 ns. Every bench that
+drives the limiter therefore starts with `settle` high and measures from 30 ns: the ring sweeps, the duty
+and limit benches and the survey hold it high, and the loop bench drops it at 36 ns and releases the PFD at
+40 ns, 20 ns later than before, with its run 20 ns longer. Runs of the pump and the `.noise` runs of the
+jitter estimate hold it low, as in lock.
 
 ## Results
 
