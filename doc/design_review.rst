@@ -269,16 +269,18 @@ crossings, and are not in this table yet.
      - serious
      - The jitter budget left out the filter resistor's own noise. An 800 kohm, 5 pF gate filter puts about
        1.2 ps on the output, and an eight-times limiter leaves 3.2 ps of its own, so the plan summed to 5.1 ps.
-     - Each filter is sized by its resistor's noise, which falls as 1/(C·sqrt(R)): the gate line has 150 kohm
-       and 40 pF (1.3 nV/rtHz at 1 MHz), vmid 400 kohm and 10 pF. The limiter runs at sixteen times the
-       current. The estimate lists the two resistors as their own source (``bias_filters``).
+     - Each filter is sized by its resistor's noise, which falls as 1/(C·sqrt(R)), and by its leakage drop:
+       the gate line has 150 kohm and 20 pF (2.6 nV/rtHz at 1 MHz), vmid 400 kohm and 10 pF. The limiter runs
+       at sixteen times the current. The estimate lists the two resistors as their own source
+       (``bias_filters``).
      - Row ``jitter``; ``test_gate_filter_noise_from_ngspice`` checks the filter's noise as the estimate reads it.
    * - 28
      - serious
      - Four time constants of the bypass leave 5.5 mV on the gate line, 43 mV at vref, which is 6 counts at
        N = 8, and the loop then chases the residual through the filter for microseconds.
-     - ``settle`` falls 64 reference cycles after ``bias_en``, on a residual measured on transistors, and the
-       copy diode and 64-fin switches drain the filter in about 3 ns (tt) and 6 ns (ss, 125 C).
+     - ``settle`` falls 64 reference cycles after ``bias_en``, on a residual measured on transistors. The
+       limiter's own copy of the pump current (460 uA in a 512-fin diode, servoed on the bias block's rpump
+       voltage) and 256-fin switches drain the filter.
      - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV); rows
        ``search_margin``, ``static_phase_error`` and ``lock_cold``.
    * - 31
@@ -289,8 +291,9 @@ crossings, and are not in this table yet.
    * - 33
      - minor
      - Holding the PFD until ``settle`` falls would lengthen the loop bench's run by about half.
-     - The loop bench drives ``settle`` high from its start and low at 16 ns, inside the run before the PFD's
-       release at 20 ns, so the run is as long as before.
+     - The loop bench drives ``settle`` high from its start and low at 36 ns, inside the run before the PFD's
+       release at 40 ns. The release moved from 20 to 40 ns, because the bypassed gate line needs about 30 ns
+       to recover from the ``uic`` start, so the run is 20 ns (5 %) longer than before.
      - The loop bench's printed CPU minutes and the README's CI time.
    * - 34
      - minor

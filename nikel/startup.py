@@ -192,6 +192,7 @@ def main():
     parser.add_argument("--out", default=str(loop.ROOT / "build" / "startup"))
     parser.add_argument("--only", help="one condition, as PROCESS,TEMP,VDD")
     parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="conditions run side by side")
     args = parser.parse_args()
     conditions = CONDITIONS
     if args.only:
@@ -201,13 +202,16 @@ def main():
     print(f"bias_en and settle rise at {times['bias']} ns, settle falls at {times['settle']} ns, reg_en rises "
           f"at {times['regulator']} ns, the PFD is released at {times['release']} ns", flush=True)
     cpu_start = spice.child_cpu_minutes()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda c: run_condition(*c, args.out, args.band, times), conditions))
     worst = 0.0
-    print("condition            vref at settle  vref at release  gate line at settle  vctrl at release (mV)")
+    print("offsets from the final level in mV, over the reference cycle before each moment")
+    print("condition            vref at settle  vref at release  gate line at settle  gate line at release  "
+          "vctrl at settle  vctrl at release")
     for name, figures in results:
         print(f"{name:20s} {figures['vref_settle_mv']:+14.3f} {figures['vref_release_mv']:+16.3f} "
-              f"{figures['pgate_settle_mv']:+20.4f} {figures['vctrl_release_mv']:+17.3f}")
+              f"{figures['pgate_settle_mv']:+20.4f} {figures['pgate_release_mv']:+21.4f} "
+              f"{figures['vctrl_settle_mv']:+16.3f} {figures['vctrl_release_mv']:+17.3f}")
         worst = max(worst, abs(figures["vref_settle_mv"]), abs(figures["vref_release_mv"]))
     print(f"worst_vref_offset_mv = {worst:.4f}")
     print(f"cpu_min = {spice.child_cpu_minutes() - cpu_start:.2f}")
