@@ -387,6 +387,21 @@ def kick_run(setup, band, vctrl, folder, f_out_hz):
     return data, times, nets
 
 
+def ring_sensitivity(setup, band, vctrl, folder, f_out_hz):
+    """Kick run on the ring node, with the phase step per charge (rad/C) at each kick's phase.
+
+    Returns the run's waveforms, kick times and chain nets, the phases and steps per charge, and
+    the ring frequency over the kicked edges.
+    """
+    data, kicks, nets = kick_run(setup, band, vctrl, folder, f_out_hz)
+    level = _mid_level(data, kicks[0])
+    edges = measure.crossings(data["time"], data["ring"], level, "rise")
+    edges = edges[edges > kicks[0] - (KICK_SPACING - 1) / f_out_hz]
+    phases, steps = kick_response(edges, kicks)
+    ring_hz = 1 / float(np.median(np.diff(edges)))
+    return data, kicks, nets, phases, steps / KICK_CHARGE_C, ring_hz
+
+
 def bias_points(data, nets, before, count=BIAS_POINTS):
     """Node voltages at count phases of the last whole cycle that ends before a time."""
     time_axis = data["time"]
@@ -748,13 +763,8 @@ def estimate(setup, params=None, folder=None, **values):
           f"{settings['trim']}, Icp {settings['icp_a'] * 1e6:.2f} uA, N = {divide}", flush=True)
 
     # Kick the running ring
-    data, kicks, nets = kick_run(setup, settings["band"], settings["vctrl"], folder / "kicks", f_out)
-    level = _mid_level(data, kicks[0])
-    edges = measure.crossings(data["time"], data["ring"], level, "rise")
-    edges = edges[edges > kicks[0] - (KICK_SPACING - 1) / f_out]
-    phases, steps = kick_response(edges, kicks)
-    sensitivity = steps / KICK_CHARGE_C
-    ring_hz = 1 / float(np.median(np.diff(edges)))
+    data, kicks, nets, phases, sensitivity, ring_hz = ring_sensitivity(
+        setup, settings["band"], settings["vctrl"], folder / "kicks", f_out)
     print(f"ring at {ring_hz / 1e9:.4f} GHz; phase step per charge: rms {_rms(sensitivity) / 1e15:.4f}, "
           f"mean {np.mean(sensitivity) / 1e15:.4f} rad/fC over {len(kicks)} kicks", flush=True)
     if abs(ring_hz / f_out - 1) > 0.02:
