@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise tuning crossings signoff wires wires-report sizing datasheet speed-grade flow clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow clean
 
 all: model
 
@@ -57,6 +57,10 @@ plots:
 # Phase noise by source at the typical corner (model estimate); finds band and vctrl with ring runs
 phase-noise:
 	$(PYTHON) doc/plot_phase_noise.py doc/phase_noise_tt.png --run "make phase-noise"
+
+# Transient check of the estimate's impulse sensitivity with seeded white noise on the ring node, tt (outside CI)
+isf-check:
+	$(PYTHON) -m nikel.isf_check --corner $(TT) --plot doc/isf_check_tt.png
 
 # Ring frequency against vctrl for every band at tt, ss and ff
 tuning:

@@ -123,6 +123,41 @@ Filtered bias in a limiter of one eighth the impedance (4.91 ps rms, not adopted
    then holds ``vref`` about 13 mV low for the whole run (a ring run at 2.995 instead of 3.201 GHz). The block
    can go in once the benches start from a solved operating point. The row stays pending at 38.1 ps.
 
+Impulse-sensitivity check
+-------------------------
+
+``make isf-check`` (``nikel/isf_check.py``) injects a seeded white current on the ring node at tt, band 6,
+and compares the growth of the accumulated jitter with the prediction from the estimate's own kicks. The
+attempts below were made while the check was built.
+
+Seed set with ``rndseed``
+   Cause: ``set rndseed`` in ``.spiceinit`` or in the control block did not seed ``trrandom`` in ngspice 45,
+   and two runs of one deck gave different waveforms. Fix: ``setseed`` in the control block before ``tran``.
+   A repeat of the whole noise deck with one seed now gives the same file, and another seed a different one.
+
+Noise held for one sample interval
+   Cause: a 1.5 ps sample interval puts a breakpoint on every sample, after which ngspice restarts with a
+   tenth of the step, so a 40 ns run took 3.2 times the CPU of the kick run per ns. Fix: 20 ps samples,
+   which take 20 % fewer steps than 10 ps samples. Their roll-off costs 0.06 dB over the sensitivity's
+   harmonics.
+
+Noise started after the settling
+   Cause: ``trrandom`` with a delay stayed at zero for the whole run, and with a breakpoint placed at the
+   delay it drew one sample and held it, because its chain of breakpoints needs time points exactly on its
+   sample grid. Fix: the noise runs from the kicked start, so the
+   start-up leaves each seeded run part of a cycle off the noiseless one (43 ps in one run). Edges are
+   paired with the noiseless run read at the first edge's fractional count, which keeps its settling out of
+   the offsets.
+
+Four seeds of 125 ns at a 10 ps sample interval (+0.52 dB)
+   The measured slope was 9.41e-16 s^2/s against 8.35e-16 s^2/s predicted, but the run took 28 CPU minutes
+   on the loaded machine. Fix: three seeds of 110 ns at 20 ps.
+
+Fit from a lag of one cycle
+   Cause: weighted by the random walk's covariance, the fit rests on its first two lags, while the ring's
+   edges take about three periods to settle after a kick. Fix: the fit starts at four cycles, as the kick
+   fit does after its three periods.
+
 Model agreement
 ---------------
 

@@ -28,8 +28,8 @@ SEEDS = (1, 2, 3)
 NOISE_SOURCE = "inoise"
 
 # Noise runs
-# The noise runs from the kicked start, because trrandom in ngspice 45 holds its first sample for good
-# when given a delay. Edges are taken once the regulator has settled.
+# The noise runs from the kicked start, because trrandom in ngspice 45 draws no new samples after a
+# delay. Edges are taken once the regulator has settled.
 FIRST_EDGE_NS = 12.0
 STOP_NS = 110.0
 STEP_PS = jitter.KICK_STEP_PS

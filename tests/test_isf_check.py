@@ -123,6 +123,27 @@ def test_floor_residuals_remove_settling():
     assert np.max(np.abs(residuals)) < 20e-15
 
 
+def ring_waveform(phase, step_s=1e-12):
+    return {"time": np.arange(phase.size) * step_s, "ring": 0.25 + 0.22 * np.tanh(3 * np.sin(phase))}
+
+
+def test_growth_from_ring_waveforms():
+    rng = np.random.default_rng(9)
+    step, rate = 1e-12, 1e-15
+    time_axis = np.arange(300001) * step
+    omega = 2 * math.pi / PERIOD
+    settling = omega * time_axis + 2 * (1 - np.exp(-time_axis / 100e-9))
+    walk = math.sqrt(rate * omega ** 2 * step)
+    floor = ring_waveform(settling)
+    seeded = [ring_waveform(settling + 0.3 + np.cumsum(rng.normal(0, walk, time_axis.size)))
+              for _ in range(4)]
+    growth = isf_check.measure_growth(floor, seeded)
+    assert growth["measured"] == pytest.approx(rate, rel=0.2)
+    assert growth["late"] == pytest.approx(rate, rel=0.5)
+    assert growth["floor"] < 1e-2 * rate
+    assert growth["period"] == pytest.approx(PERIOD, rel=1e-3)
+
+
 # Noise source and prediction
 
 def test_held_samples_have_the_intended_density():
