@@ -195,6 +195,49 @@ trim gives 20.6 µA, which the model does not explain yet. Lock time is not affe
 
 ![Relock from N = 7 to N = 8](doc/speed_grade_tt.png)
 
+### Check of the impulse-sensitivity method
+
+The ring's share of the jitter estimate rests on the phase step per charge that the estimate takes from
+charge kicks on the ring node in one transient. `make isf-check` (`nikel/isf_check.py`, outside CI) checks
+that method once with a transient whose answer is known. It runs the estimate's own kicked circuit at tt
+(bias, limiter, regulator, ring in band 6 and output buffer, free running with `vctrl` held at 0.3469 V,
+3.201 GHz) and adds a seeded white current on the ring node from ngspice's `trrandom`. Its one-sided density
+is 100 times the node's own white noise in the estimate's `.noise` runs, averaged over the cycle. It is made
+of Gaussian samples of rms σ held for Ts = 20 ps, whose one-sided density is 2σ²·Ts at low frequency and
+loses 0.06 dB over the sensitivity's harmonics. Three seeds and a noiseless run of 110 ns are compared edge
+by edge from 12 ns on, so the regulator's settling after the kicked start drops out. Every run checks that a
+repeated seed gives the same source waveform and another seed a different one, and a 15 ns repeat of the
+whole deck with one seed gave the same file.
+
+The variance of t(k+m) − t(k) − m·T grows linearly with the delay m·T. Its slope, fitted over lags of 4 to
+150 cycles with the covariance that a random walk gives the estimates, is compared with the rate
+(S/2)·mean(h²)/ω0² that a one-sided density S gives through the kicks' phase step per charge h. The rate is
+read back from the estimate's own `ring_phase_density` at its 12 bias points, so the check covers both the
+sensitivity and the estimate's convention for one-sided densities. The agreement must be within 2 dB, and
+the noiseless run's slope must stay at least 15 dB below the measured one.
+
+| Figure (`make isf-check` at commit 5db4981, schematic) | Value |
+|---|---|
+| Ring node's own white noise, cycle average | 2.92e-22 A²/Hz |
+| Injected density, samples of 20 ps | 2.92e-20 A²/Hz, 27.0 µA rms |
+| Predicted slope | 8.35e-16 s²/s |
+| Measured slope, lags of 4 to 150 cycles (3 seeds, 312 edges each) | 8.52e-16 s²/s, standard error 1.2e-16 |
+| Measured against predicted | +0.09 dB |
+| Measured slope, lags of 16 to 150 cycles | 8.33e-16 s²/s, standard error 2.3e-16 (−0.01 dB) |
+| Noiseless run (numerical floor) | 1.33e-17 s²/s, 18.1 dB below the measured slope |
+| CPU time, two runs at a time | 17.9 min |
+
+The check passes. The measured slope is 0.52 ps rms of accumulated jitter a cycle at 100 times the node's
+noise, so the node's own white noise adds 52 fs a cycle. The seeds alone give 7.95e-16, 1.25e-15 and
+5.16e-16 s²/s. The mean square of the 20 kicks themselves, which fall unevenly over the cycle, would predict
+9.00e-16 s²/s (0.33 dB more than the 12 bias points). The check covers the ring alone with its own supply,
+free running, and the white noise only. It does not cover the flicker noise that the estimate folds in
+through the cycle average of h. `doc/failures.rst` records the attempts made while the check was built. You
+can repeat the check with `make isf-check`, which writes `doc/isf_check_tt.png` and its table in
+`build/isf_check/`.
+
+![Accumulated jitter against delay](doc/isf_check_tt.png)
+
 ### Release check
 
 `signoff run signoff/nikel-ring.toml --release` was run once, on the clean clone at commit 3bfa9b8 after its
