@@ -31,7 +31,7 @@ PROBE_V = 0.05
 STEP_PS = 6.25
 RETRY_STEP_PS = 3.125
 TIMEOUT_S = 900
-SWEEP_TIMING = {"start_ns": 4.0, "settle_ns": 1.5, "window_ns": 2.0}
+SWEEP_TIMING = {"start_ns": ringsweep.START_NS, "settle_ns": 1.5, "window_ns": 2.0}
 JOBS = int(os.environ.get("NIKEL_JOBS", str(PARALLEL_RUNS)))
 
 
@@ -177,8 +177,10 @@ def duty_circuit(vdd, band, vctrl, divide):
     The divider stays in reset, as in the ring runs. Its clock inputs load clk_div all the same, and at
     tt the nominal duty moved by 0.02 % when it counted.
     """
+    # settle is low, as in lock. Its filter then keeps the gate line off the copy's recovery from the
+    # kicked start, which the 4 ns start of these short runs would otherwise see as a 5 % faster ring.
     lines = []
-    for line in ringsweep.dc_circuit(vdd, band, vctrl):
+    for line in ringsweep.dc_circuit(vdd, band, vctrl, settle_fall_ns=0):
         name = line.split()[0]
         if name in ("vdiv1", "vdiv0"):
             level = bits(divide - 5, 2)[0 if name == "vdiv1" else 1]

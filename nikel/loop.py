@@ -128,12 +128,12 @@ def control_sources(vdd, band, trim=0, preset=0, settle_fall_ns=math.inf):
 
 # Ring runs
 
-def ring_circuit(vdd, band, vctrl):
+def ring_circuit(vdd, band, vctrl, settle_fall_ns=math.inf):
     """Bias, limiter, regulator, ring, buffer and divider with vctrl held by the bench."""
     return [
         f"vdd vdd 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
-        *control_sources(vdd, band),
+        *control_sources(vdd, band, settle_fall_ns=settle_fall_ns),
         f"vdiv_reset div_reset 0 {vdd}",
         "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
         "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import copy
+import math
 import re
 from pathlib import Path
 
@@ -79,10 +80,10 @@ def stepped_levels(values, holds):
 
 # Circuit
 
-def dc_circuit(vdd, band, vctrl):
+def dc_circuit(vdd, band, vctrl, settle_fall_ns=math.inf):
     """The ring circuit with vctrl fed through the pump's source impedance and the filter's shunt C2."""
     lines = []
-    for line in ring_circuit(vdd, band, vctrl):
+    for line in ring_circuit(vdd, band, vctrl, settle_fall_ns):
         if line.split()[0] == "vctrl":
             lines += [f"vctrl ctrl_source 0 {vctrl}",
                       f"rctrl ctrl_source vctrl {CTRL_SOURCE_OHMS}",
