@@ -13,6 +13,8 @@ SURVEY = ROOT / "nikel" / "ring_survey.csv"
 TEMPS = (-40, 125)
 SUPPLIES = (0.665, 0.735)
 VCTRL_POINTS = (0.20, 0.275, None, 0.425, 0.50)
+# Band 0 at 0.20 V runs near 0.9 GHz at slow and cold, so its window must hold three whole periods
+LOW_WINDOW_NS = 4.0
 RUNS = 4
 FIELDS = ["process", "temp", "vdd", "band", "vctrl", "freq_hz"]
 
@@ -39,7 +41,8 @@ def survey_condition(corner, temp, vdd, folder):
     setup.folder = folder
     folder.mkdir(parents=True, exist_ok=True)
     points = survey_points(vdd)
-    frequencies = ringsweep.sweep(setup, points, folder, temp=temp, runs=RUNS)
+    windows = [LOW_WINDOW_NS if vctrl == VCTRL_POINTS[0] else ringsweep.WINDOW_NS for _, vctrl in points]
+    frequencies = ringsweep.sweep(setup, points, folder, temp=temp, runs=RUNS, window_ns=windows)
     return points, frequencies
 
 
