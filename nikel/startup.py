@@ -25,7 +25,9 @@ STEP_PS = 5.0
 LIMIT_MV = 1.0
 CONDITIONS = [(process, temp, vdd) for process in ("ss", "ff") for temp in (-40, 125) for vdd in (0.665, 0.735)]
 CSCALE = 1.2
-BAND = 6
+# The band search's first trial. The band the ring runs in moves vref only through the regulator's load,
+# so the run holds it there rather than following the search.
+BAND = 4
 WORKERS = 2
 
 
