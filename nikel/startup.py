@@ -22,6 +22,7 @@ RELEASE_BIAS_CYCLES = 80
 START_NS = 2.0
 EDGE_NS = 0.02
 STEP_PS = 5.0
+RETRY_STEP_PS = 2.5
 LIMIT_MV = 1.0
 CONDITIONS = [(process, temp, vdd) for process in ("ss", "ff") for temp in (-40, 125) for vdd in (0.665, 0.735)]
 CSCALE = 1.2
@@ -106,7 +107,7 @@ def dc_levels(setup, lines, folder):
 NETS = {"vref": "xdut.vref", "pgate": "xdut.xlimiter.pgate", "vctrl": "xdut.vctrl"}
 
 
-def startup_deck(setup, lines, voltages, times):
+def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):
     stop_ns = times["release"]
     probes = " ".join(f"v({net})" for net in NETS.values())
     body = "\n".join([
@@ -114,7 +115,7 @@ def startup_deck(setup, lines, voltages, times):
         *loop.ic_lines(voltages, {}),
         loop.RUN_SHUNT,
         ".control",
-        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
+        f"tran 1p {stop_ns}n 0 {step_ps}p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata startup.txt {probes}",
@@ -173,8 +174,10 @@ def run_condition(process, temp, vdd, root, band, times):
 
     # Run the start-up
     started = time.time()
-    log = spice.run(startup_deck(setup, lines, start, times), folder, timeout=7200)
-    if "startup.txt" not in log and not (folder / "startup.txt").exists():
+    spice.run_with_retry(startup_deck(setup, lines, start, times),
+                         lambda: startup_deck(setup, lines, start, times, RETRY_STEP_PS), folder, timeout=10800,
+                         note=f"repeating at a {RETRY_STEP_PS} ps step")
+    if not (folder / "startup.txt").exists():
         raise StartupError(f"the start-up run wrote no waveform; see {folder}")
     data = measure.read_wrdata(folder / "startup.txt", list(NETS))
     if data["time"][-1] < times["release"] * 1e-9 * 0.999:
