@@ -6,41 +6,44 @@ Nsettlep settleb settle vdd vdd pmos_rvt l=20n nfin=2
 Nsettlen settleb settle vss vss nmos_rvt l=20n nfin=2
 
 * Copy the pump current
-* A mirror chain from ibias_pump lost up to 5 % of its ratio over temperature and supply, because its
-* pmos and nmos cannot both see their reference's drain voltage at 0.665 V. The copy instead forces the
-* bias block's own rpump voltage across a thirty-second of rpump, so it is a ratio of resistors.
+* A mirror chain from ibias_pump moved its ratio by up to 5 % over temperature and supply, because at
+* 0.665 V its pmos and nmos cannot both sit at their references' drain voltages. This copy forces the bias
+* block's own rpump voltage across a thirty-second of rpump instead, so it holds a ratio of resistors.
 
 * Servo the copy follower
-* 14 uA from the pump line gives the loop about 0.5 ns, so it recovers before the bypass does
+* 14 uA from the pump line lets the copy recover from a kick within a few ns
 Ncopytail copytail ibias_pump vdd vdd pmos_rvt l=40n nfin=16
 Ncopyref copyload vpump copytail vdd pmos_rvt l=40n nfin=8
 Ncopysense copygate sensecopy copytail vdd pmos_rvt l=40n nfin=8
+* 6 fins put copyload near copygate, which keeps the offset under 0.1 mV at the gate line except at
+* 125 C and 0.665 V (-0.8 mV at ss)
 Ncopyloaddiode copyload copyload vss vss nmos_rvt l=40n nfin=6
 Ncopyloadout copygate copyload vss vss nmos_rvt l=40n nfin=6
 ccopy copygate vss {100f*cscale}
-* Holds the follower off while the bias block is off
+* Defines the follower's gate while the bias block is off
 rcopyhold copygate vss {1g*rscale}
 
-* Copy thirty-two times the pump current into the copy diode
+* Copy thirty-two times the pump current
 Ncopyfollow pcopy copygate sensecopy vss nmos_slvt l=40n nfin=512
 rcopy sensecopy vss {301.5625*rscale}
-* 512 fins at 0.9 uA a fin, the pump diode's density, so pcopy sits at ibias_pump; 460 uA keeps the
-* bypassed filter near 4 ns
+* 512 fins at 0.9 uA a fin, the pump diode's density, so pcopy sits at ibias_pump; its 460 uA drains the
+* bypassed gate line
 Ncopyload pcopy pcopy vdd vdd pmos_rvt l=40n nfin=512
 
 * Filter the source gate line
-* The 64-fin bypass and the copy diode drain the filter with about 3 ns (tt) and 6 ns (ss, 125 C)
-* 150 kohm and 40 pF put its own noise near 1.3 nV/rtHz at 1 MHz, corner 27 kHz. The sources' gate
-* leakage drops at most 0.08 mV across it at 125 C (ss, 0.735 V), 0.4 mV at vref (limiter_dc deck).
+* 150 kohm and 20 pF, corner 53 kHz, put 2.6 nV/rtHz of their own on the line at 1 MHz. The resistor is
+* held to 150 kohm by the sources' gate leakage: vref moves at most 0.3 mV between the bypass open and
+* closed at 125 C (limiter_dc deck).
 rgatefilter pcopy pgate {150k*rscale}
 cgatefilter pgate vdd {20p*cscale}
+* 256 fins keep the switch small beside the copy diode's 1/gm
 Ngatebypassn pcopy settle pgate vss nmos_lvt l=20n nfin=256
 Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=256
 
 * Filter vmid to the pair
-* Returned to vss so that vref does not follow vdd above the corner, 40 kHz. 10 pF keeps the pair's
+* Returned to vss so that vref does not follow vdd above the 40 kHz corner. 10 pF keeps the pair's
 * gate charge at a uic start to 0.25 mV here, since the bias divider's 250 kohm drains it only over us.
-* Leakage drops under 0.01 mV across it at 125 C.
+* Leakage drops under 0.01 mV across the resistor at 125 C.
 rmidfilter vmid vmidquiet {400k*rscale}
 cmidfilter vmidquiet vss {10p*cscale}
 Nmidbypassn vmid settle vmidquiet vss nmos_lvt l=20n nfin=4
