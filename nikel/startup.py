@@ -20,7 +20,9 @@ SEQUENCER = loop.ROOT / "rtl" / "nikel_sequencer.sv"
 RELEASE_NS = 1788.5
 RELEASE_BIAS_CYCLES = 80
 START_NS = 2.0
-EDGE_NS = 0.02
+# Logic outputs switch in 50 ps, as a standard cell driving the analog top does. With 20 ps edges the
+# regulator's enable stopped ngspice with timestep too small at slow and cold.
+EDGE_NS = 0.05
 STEP_PS = 5.0
 RETRY_STEP_PS = 2.5
 LIMIT_MV = 1.0

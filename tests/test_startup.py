@@ -47,7 +47,7 @@ def test_settle_after_the_regulator_fails():
 
 def test_step_rises_then_falls():
     levels = startup.step(0.7, 2.0, 162.0).split()
-    assert levels == ["0.0000n", "0", "2.0000n", "0", "2.0200n", "0.7", "162.0000n", "0.7", "162.0200n", "0"]
+    assert levels == ["0.0000n", "0", "2.0000n", "0", "2.0500n", "0.7", "162.0000n", "0.7", "162.0500n", "0"]
     # Released from high: only a fall
     assert startup.step(0.7, None, 10.0).split()[:2] == ["0.0000n", "0.7"]
 
