@@ -35,6 +35,9 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 BIAS_POINTS = 12
 NOISE_SWEEP = (20, 1e5, 1e10)
 NOISE_SHUNT = ".options rshunt=1e12"
+# At ff and -40 C the held ring's band decode found no operating point under 1 Tohm. The noise of 1 Gohm on
+# a node is seven decades under the ring's own.
+NOISE_RETRY_SHUNT = ".options rshunt=1e9"
 BIAS_NETS = ("ibias_amp", "ibias_pump", "vmid", "vref", "vreg")
 
 # Loop values used when the parameters do not carry them
@@ -469,8 +472,15 @@ def ring_noise_run(setup, band, nets, points, folder):
         ]
     lines += ["quit", ".endc"]
     print(f"ring noise: {len(points)} bias points over one cycle", flush=True)
-    log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
-                    timeout=600)
+    try:
+        log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
+                        timeout=600)
+    except RuntimeError:
+        print(f"no operating point under {NOISE_SHUNT.split()[-1]}; running again under "
+              f"{NOISE_RETRY_SHUNT.split()[-1]}", flush=True)
+        lines = [NOISE_RETRY_SHUNT if line == NOISE_SHUNT else line for line in lines]
+        log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
+                        timeout=600)
     values = spice.measures(log)
     spectra, supply = [], []
     freq = None

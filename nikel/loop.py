@@ -21,8 +21,6 @@ PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
 RUN_NS = 420.0
-# Ring runs measure after the limiter's bypassed gate line has recovered from the kicked start
-RING_START_NS = 30.0
 STEP_PS = 5.0
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
@@ -34,6 +32,9 @@ DIV_RELEASE_NS = 2.0
 PFD_RELEASE_NS = 40.0
 # settle falls before the PFD's release
 SETTLE_FALL_NS = 36.0
+# Ring runs drop settle and measure from the PFD's release as the loop bench does, so that their tuning
+# point is the state the loop starts from
+RING_START_NS = PFD_RELEASE_NS
 LOCK_CYCLES = 20
 SEARCH_TOLERANCE = 0.0008
 PARALLEL_RUNS = 2
@@ -177,7 +178,7 @@ def ic_lines(voltages, overrides):
 def ring_deck(setup, band, vctrl, folder):
     vdd = setup.vdd
     stop_ns = RING_START_NS + 24 / 1.2
-    circuit = ring_circuit(vdd, band, vctrl)
+    circuit = ring_circuit(vdd, band, vctrl, settle_fall_ns=SETTLE_FALL_NS)
     voltages = initial_state(setup, circuit, vctrl, folder / "op")
     body = "\n".join([
         *circuit,
