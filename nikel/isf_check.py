@@ -29,9 +29,10 @@ NOISE_SOURCE = "inoise"
 
 # Noise runs
 # The noise runs from the kicked start, because trrandom in ngspice 45 draws no new samples after a
-# delay. Edges are taken once the regulator has settled.
-FIRST_EDGE_NS = 12.0
-STOP_NS = 110.0
+# delay. Edges are taken once the regulator and the limiter's bypassed gate line have settled, which
+# takes about 30 ns.
+FIRST_EDGE_NS = 40.0
+STOP_NS = 140.0
 STEP_PS = jitter.KICK_STEP_PS
 PARALLEL_RUNS = 2
 
