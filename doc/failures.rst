@@ -221,6 +221,12 @@ Fit from a lag of one cycle
    edges take about three periods to settle after a kick. Fix: the fit starts at four cycles, as the kick
    fit does after its three periods.
 
+Noise runs read from 12 ns with the filtered limiter
+   Cause: the limiter's copy of the pump current and its bypassed gate line recover from the kicked start
+   over about 30 ns, so the noiseless run's edges drifted by as much as the noise, and the floor stood 1.3 dB
+   under the measured slope. Fix: edges from 40 ns, with runs of 140 ns.
+
+
 Model agreement
 ---------------
 

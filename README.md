@@ -250,24 +250,27 @@ read back from the estimate's own `ring_phase_density` at its 12 bias points, so
 sensitivity and the estimate's convention for one-sided densities. The agreement must be within 2 dB, and
 the noiseless run's slope must stay at least 15 dB below the measured one.
 
-| Figure (`make isf-check` at commit 5db4981, schematic) | Value |
+| Figure (`make isf-check` at commit e395c9d, schematic) | Value |
 |---|---|
-| Ring node's own white noise, cycle average | 2.92e-22 A²/Hz |
-| Injected density, samples of 20 ps | 2.92e-20 A²/Hz, 27.0 µA rms |
-| Predicted slope | 8.35e-16 s²/s |
-| Measured slope, lags of 4 to 150 cycles (3 seeds, 312 edges each) | 8.52e-16 s²/s, standard error 1.2e-16 |
-| Measured against predicted | +0.09 dB |
-| Measured slope, lags of 16 to 150 cycles | 8.33e-16 s²/s, standard error 2.3e-16 (−0.01 dB) |
-| Noiseless run (numerical floor) | 1.33e-17 s²/s, 18.1 dB below the measured slope |
-| CPU time, two runs at a time | 17.9 min |
+| Ring node's own white noise, cycle average | 2.91e-22 A²/Hz |
+| Injected density, samples of 20 ps | 2.91e-20 A²/Hz, 27.0 µA rms |
+| Predicted slope | 8.44e-16 s²/s |
+| Measured slope, lags of 4 to 150 cycles (3 seeds, 319 edges each from 40 ns) | 7.62e-16 s²/s, standard error 1.1e-16 |
+| Measured against predicted | -0.44 dB |
+| Measured slope, lags of 16 to 150 cycles | 6.12e-16 s²/s, standard error 1.7e-16 (-1.40 dB) |
+| Noiseless run (numerical floor) | 6.0e-23 s²/s, 71 dB below the measured slope |
+| CPU time, two runs at a time | 18.7 min |
 
-The check passes. The measured slope is 0.52 ps rms of accumulated jitter a cycle at 100 times the node's
-noise, so the node's own white noise adds 52 fs a cycle. The seeds alone give 7.95e-16, 1.25e-15 and
-5.16e-16 s²/s. The mean square of the 20 kicks themselves, which fall unevenly over the cycle, would predict
-9.00e-16 s²/s (0.33 dB more than the 12 bias points). The check covers the ring alone with its own supply,
-free running, and the white noise only. It does not cover the flicker noise that the estimate folds in
-through the cycle average of h. `doc/failures.rst` records the attempts made while the check was built. You
-can repeat the check with `make isf-check`, which writes `doc/isf_check_tt.png` and its table in
+The check passes. The measured slope is 0.49 ps rms of accumulated jitter a cycle at 100 times the node's
+noise, so the node's own white noise adds 49 fs a cycle. The seeds alone give 8.43e-16, 9.19e-16 and
+5.25e-16 s²/s. The mean square of the 20 kicks themselves, which fall unevenly over the cycle, would predict
+9.10e-16 s²/s (0.33 dB more than the 12 bias points). The noise runs start from the kicked start, and their
+edges are taken from 40 ns, after the limiter's bypassed gate line has recovered. Taken from 12 ns, as
+before the filtered limiter, the noiseless run drifted by as much as the noise and the floor stood only
+1.3 dB under the measured slope. The check covers the ring with the real bias, limiter and regulator, free
+running, and the white noise of one node only. It does not cover the flicker noise that the estimate folds
+in through the cycle average of h. `doc/failures.rst` records the attempts made while the check was built.
+You can repeat the check with `make isf-check`, which writes `doc/isf_check_tt.png` and its table in
 `build/isf_check/`.
 
 ![Accumulated jitter against delay](doc/isf_check_tt.png)
