@@ -445,9 +445,12 @@ Phase noise by source
 
    Phase noise by source at tt_0p70v_25c, band 6, N = 8, made by ``make phase-noise``. It is a model
    estimate from the schematic's ``.noise`` spectra and simulated sensitivities, not a noise simulation of
-   the loop. Its total of 34.4 ps belongs to that run. The ``jitter`` row above comes from the model bench.
+   the loop. Its total of 3.17 ps belongs to that run, whose control voltage and gain come from its own
+   ring runs. The ``jitter`` row above comes from the model bench.
 
-In this estimate the bias block's pump-current servo dominates, through the limiter's current sources.
+The limiter's own devices lead this estimate, followed by the regulator, the loop filter's resistor and the
+pump. The bias block's pump-current servo, which led the first release's estimate at 32 ps, now reaches
+``vref`` only through the limiter's filtered copy of the pump current.
 
 Control logic implementation
 ----------------------------
@@ -535,12 +538,6 @@ it stands.
 
    * - Item
      - Reason
-   * - ``jitter``
-     - The model estimate is 33.7 ps rms, set by bias noise through the limiter. A limiter with a filtered bias
-       (4.9 ps in the estimate) waits on benches that start from a solved operating point.
-   * - ``model_agreement``
-     - 23.8 % at tt and 44.5 % at ss (4.8 % at ff) after three attempts. The ring in the loop runs about
-       0.2 % below the tuning curve that the ring runs give, and the cause is not found yet.
    * - ``corner_crossings``
      - Run once. The limiter gain, the pump match at slow and cold and the ring's cold operating point miss
        there and are not mended yet.

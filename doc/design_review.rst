@@ -281,7 +281,9 @@ crossings, and are not in this table yet.
      - ``settle`` falls 64 reference cycles after ``bias_en``, on a residual measured on transistors. The
        limiter's own copy of the pump current (460 uA in a 512-fin diode, servoed on the bias block's rpump
        voltage) and 256-fin switches drain the filter.
-     - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV); rows
+     - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV). The
+       gate line meets its 0.1 mV and vref its 1 mV at the release, but vref is 25 to 51 mV off when
+       ``settle`` falls, because ``vctrl`` is still charging from 0 V (*pending*, ``startup_preset``). Rows
        ``search_margin``, ``static_phase_error`` and ``lock_cold``.
    * - 31
      - minor

@@ -184,7 +184,15 @@ Low-noise reference path
    ngspice found no initial point (timestep too small at ``xbias.enb``). Not adopted; the bypass serves.
 
    Start-up run at a 10 ps step. Cause: ngspice stopped with timestep too small on ``vpreset`` at 64 ns,
-   while the pump's preset buffer charged the loop filter. Fix: the 5 ps step of the loop bench.
+   while the pump's preset buffer charged the loop filter. Fix: the 5 ps step of the loop bench. With 20 ps
+   edges on the logic outputs it then stopped at ``reg_en``'s rise at ss and -40 C. Fix: 50 ps edges, as a
+   standard cell gives, and a repeat at 2.5 ps.
+
+   ``vref`` when ``settle`` falls (25 to 51 mV off, not mended). Cause: from reset, ``vctrl`` starts at
+   0 V, and the pump's preset buffer charges the loop filter toward ``vmid`` with about 200 ns, so ``vctrl``
+   is 51 to 93 mV low when ``settle`` falls at 162 ns and 12 to 39 mV low when the N = 5 search starts
+   counting. The filters themselves settle in time (gate line within 0.07 mV). Fix not made yet: a
+   ``settle`` of about 400 cycles, or a faster preset, and a new start-up run.
 
 Impulse-sensitivity check
 -------------------------
@@ -252,6 +260,15 @@ PFD released at 60 ns (no figure, tt)
    gave no agreement figure. The offset between the loop's ring and the ring runs is the open cause. Both
    this row and the jitter row's filtered limiter call for transients that start from a solved operating
    point.
+
+Ring runs with the loop's own settle timing (7.4 % at tt, 7.4 % at ss, 8.6 % at ff; met)
+   With the filtered limiter, the loop bench's ring runs drop ``settle`` at 36 ns as the loop does and
+   measure from the PFD's release at 40 ns, so the tuning point that sets C1 and the model's start
+   frequency is the state the loop starts from. The loops then settled within 0.1 to 0.5 mV of their
+   start voltage (1.7 to 2.9 mV before), and the row was met at every corner (``signoff sim ... loop`` at
+   commit bed0e4a). The offset of the first release came from ring runs that measured 6 to 26 ns after
+   the ``uic`` start, while the bias block and the limiter's unfiltered sources were still recovering, and a
+   loop that ran on after that recovery.
 
 Integration
 -----------

@@ -16,7 +16,7 @@ from nikel import jitter, loop, trim  # noqa: E402
 
 PLOT_HZ = (1e6, 1e9)
 COLORS = {"ring": "tab:blue", "regulator": "tab:orange", "limiter": "tab:green", "bias": "tab:red",
-          "filter": "tab:purple", "pump": "tab:brown", "reference": "tab:gray"}
+          "bias_filters": "tab:pink", "filter": "tab:purple", "pump": "tab:brown", "reference": "tab:gray"}
 
 
 def read_table(path):

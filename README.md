@@ -85,6 +85,38 @@ and limit benches and the survey hold it high, and the loop bench drops it at 36
 40 ns, 20 ns later than before, with its run 20 ns longer. Runs of the pump and the `.noise` runs of the
 jitter estimate hold it low, as in lock.
 
+### Start-up run
+
+`make startup` (`nikel/startup.py`, outside CI) runs the whole analog top on transistors from `uic`, with
+the sequencer's own timing read from `rtl/nikel_sequencer.sv`: from the state in reset (bias off, `vctrl`
+at 0 V), `bias_en` and `settle` rise at 2 ns, `settle` falls at 162 ns, `reg_en` rises and `div_reset` falls
+at 202 ns, and the run ends at the PFD's release at 1788.5 ns (the logic bench's cold start at N = 8 less
+its four lock windows). `preset` and `pfd_reset` stay high, the ring runs in band 4, the search's first
+trial, and logic outputs switch in 50 ps. It runs at ss and ff, -40 and 125 °C, 0.665 and 0.735 V, with
+`cscale` 1.2, and prints each offset from the final operating point (settle low, bias and regulator on,
+`preset` holding `vctrl`) as the mean over the reference cycle before each moment. The figures below are
+from `make startup` at commit fcee2a0 (schematic, about 38 CPU minutes a condition).
+
+| Condition | `vref` when `settle` falls | `vref` at the PFD's release | Gate line when `settle` falls | Gate line at the release | `vctrl` when `settle` falls | `vctrl` at the release |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V | -50.6 mV | +0.21 mV | -0.016 mV | -0.026 mV | -84.2 mV | +0.08 mV |
+| ss, -40 °C, 0.735 V | -46.4 mV | +0.21 mV | -0.008 mV | -0.026 mV | -84.0 mV | +0.11 mV |
+| ss, 125 °C, 0.665 V | -38.9 mV | +0.17 mV | -0.061 mV | -0.042 mV | -90.1 mV | +0.05 mV |
+| ss, 125 °C, 0.735 V | -40.5 mV | +0.09 mV | -0.045 mV | -0.023 mV | -92.9 mV | +0.09 mV |
+| ff, -40 °C, 0.665 V | -27.4 mV | +0.30 mV | -0.018 mV | -0.037 mV | -52.0 mV | +0.11 mV |
+| ff, -40 °C, 0.735 V | -25.6 mV | +0.30 mV | -0.009 mV | -0.034 mV | -51.0 mV | +0.13 mV |
+| ff, 125 °C, 0.665 V | -24.7 mV | +0.11 mV | -0.041 mV | -0.027 mV | -60.9 mV | +0.12 mV |
+| ff, 125 °C, 0.735 V | -25.5 mV | -0.01 mV | -0.023 mV | -0.006 mV | -61.6 mV | +0.14 mV |
+
+The filters meet their part. The gate line is within 0.07 mV of its level when `settle` falls (0.1 mV is its
+budget) and `vref` is within 0.3 mV at the PFD's release at every condition. `vref` misses its 1 mV limit
+when `settle` falls, by 25 to 51 mV, and the cause is `vctrl`, not the filters: the pump's preset buffer
+charges the loop filter from 0 V with a time constant of about 200 ns, so `vctrl` is still 51 to 93 mV low
+when `settle` falls and 12 to 39 mV low (`vref` 5 to 17 mV) when the first count of the N = 5 search starts
+at 342 ns. That first search then counts a ring up to 9 % slow. The miss stands in `signoff/pending`
+(`startup_preset`). Raising `SETTLE_CYCLES` to about 400 (1 µs) would let `vctrl` settle before `settle`
+falls and before the first count, for about 0.84 µs more cold lock, which `lock_cold` has room for.
+
 ## Results
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
@@ -190,10 +222,35 @@ ring's own wires slow it by 0.27 %. Layout must keep each net inside the ring at
 or the ring survey and the trim table must be made again from the extracted ring.
 
 The jitter is an estimate from `.noise` and simulated sensitivities (`nikel/jitter.py`), not a noise
-simulation. `doc/phase_noise_tt.png` shows its phase noise by source (`make phase-noise`, model estimate
-from schematic noise and sensitivities). The bias block's pump-current servo dominates it through the
-limiter's current sources. `doc/failures.rst` records three attempts on it, among them a limiter with a
-filtered bias that brings the estimate to 4.9 ps but is not adopted yet.
+simulation. The model bench runs it at every corner in the band and trim that the logic picked at N = 8
+(band 6, trim 6 at all three), and the row judges tt. Its sources, in ps rms from 1 to 200 MHz:
+
+| Source | Budget | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|---|
+| Limiter's own devices, its copy servo included | 2.2 | 2.24 | 2.23 | 1.84 |
+| Regulator | 1.5 | 1.14 | 1.43 | 0.81 |
+| Loop filter resistor | 1.2 | 1.14 | 1.24 | 0.82 |
+| Pump | 1.1 | 0.96 | 1.29 | 0.66 |
+| Resistors of the limiter's bias filters (`bias_filters`) | 0.5 | 0.68 | 0.51 | 0.74 |
+| Bias, through the copy and `vmid` | 0.7 | 0.36 | 0.82 | 0.26 |
+| Ring, thermal and flicker | 1.0 | 0.36 | 0.57 | 0.22 |
+| Reference, -150 dBc/Hz floor assumed | 0.1 | 0.10 | 0.08 | 0.12 |
+| Total | 3.4 | 3.04 | 3.39 | 2.41 |
+| Ring's free-running figure of merit at 1 MHz | | 167.5 dB | 166.2 dB | 168.3 dB |
+
+The total at tt meets the budget's 3.4 ps and the 5 ps limit. Two lines of the budget are missed. The bias
+filters give 0.68 ps against 0.5, because the gate line's capacitor was halved to 20 pF so that the bypass
+drains a bench's `uic` start within 30 ns, and the limiter gives 2.24 against 2.2, because it now carries
+its own copy servo. The regulator's error amplifier was resized from its own `.noise` contributions, which
+showed the thermal noise of its input pair and mirror leading, so it runs four times the current at the
+same current density (1.24 ps at the trim of the first release's estimate, from 2.49). The ring's figure of
+merit, -L(1 MHz) + 20·log10(f0/1 MHz) - 10·log10(P/1 mW) with P the ring's current from `vreg` over the
+cycle, is at the 165 to 167 dB that published analyses of ring oscillators give, and the check below
+confirms the impulse-sensitivity method behind it. These figures are from `signoff sim
+signoff/nikel-ring.toml model` at commit dbbc051 (tt and ss) and at commit bed0e4a (ff, whose held-ring
+noise run needed the 1 GΩ retry that commit added), model estimate from the schematic.
+`doc/phase_noise_tt.png` shows the phase noise by source at tt (`make phase-noise`, model estimate from
+schematic noise and sensitivities).
 
 ![Phase noise by source](doc/phase_noise_tt.png)
 
