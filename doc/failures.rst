@@ -355,6 +355,14 @@ Loop at the fast corner with the new ring
    edges each let the run pass 120 ns. Fix: the loop bench loads ``ref`` with 5 fF of wire, and the whole
    400 ns run then locked at ff (static phase error 6.8 ps).
 
+Loop at the fast corner in band 6
+   Cause: with the new survey the search picks band 6 at ``ff_0p735v_m40c``, and the loop run at a 5 ps
+   step ended with the ref-to-fb offset alternating by about 1.5 ps from one reference cycle to the next
+   (offset drift 1.77 ps over the last 20 cycles), so the lock rule failed. The same run with the first
+   release's regulator, or with the limiter's copy servo fed through an RC, wandered alike, while band 5 at
+   the same corner locked (0.001 ps). At a 2.5 ps step band 6 locked with a drift of 0.006 ps, so the
+   wander was numerical. Fix: the loop bench and its ring runs use a 2.5 ps step.
+
 Logic bench calibration-failure case
    Cause: the case slowed the ring table to half speed, which was meant to fail N = 8 alone. With the
    measured table, half speed also fails N = 6 and 7, as the search rule says, so the case's expectation

@@ -21,7 +21,9 @@ PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
 RUN_NS = 420.0
-STEP_PS = 5.0
+# At 5 ps, trap left a numerical wander of 1.5 ps from one reference cycle to the next at ff in band 6,
+# and the lock rule failed; at 2.5 ps the same run held its offset within 0.01 ps.
+STEP_PS = 2.5
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
 PHASE_ERROR_PS = 100.0
