@@ -435,7 +435,7 @@ Lock transient
 .. figure:: lock_tt.png
 
    Control voltage and output frequency of the closed loop on transistors at N = 8, from the loop bench run
-   by ``signoff sim`` at tt_0p70v_25c at commit 65ef1ed, whose circuits are those of the electrical table
+   by ``signoff sim`` at tt_0p70v_25c at commit bed0e4a, whose circuits are those of the electrical table
    (schematic).
 
 Phase noise by source
@@ -490,7 +490,7 @@ runs of ``make crossings`` (schematic), which is over its 80 mV budget at ss and
 ceiling the limiter bench puts ``vreg`` 127 to 156 mV under vdd (schematic). The regulator contains its
 own decoupling (0.6 pF on ``vreg``, and 0.25 pF in series with 350 Ω from the pass gate to vdd as
 compensation), and ``vreg`` needs nothing outside. The IP contains no decoupling on vdd, and the benches
-drive vdd from an ideal source. The ring moves 0.58 to 1.15 % for 1 % of supply (row ``supply_pushing``, a
+drive vdd from an ideal source. The ring moves 0.43 to 1.09 % for 1 % of supply (row ``supply_pushing``, a
 stretch row that is not met), so ripple on vdd reaches the output nearly in full. Place decoupling on vdd
 close to the IP and keep its IR drop inside the ±5 % window.
 
@@ -502,12 +502,27 @@ from vdd through a tapered driver, and the divider takes its clock from a separa
 the first driver stage, so the tree does not load the divider's clock. A heavier tree slows the output edges
 and moves the duty and power rows, which then need a new run.
 
+Start-up and the limiter's filters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limiter feeds its current sources from a 150 kΩ, 20 pF low-pass and its input pair from a 400 kΩ,
+10 pF low-pass on ``vmid``. ``settle`` bypasses both for the first 64 cycles of the bias wait. Drive it from
+``nikel_ctrl`` only. A ``settle`` that stays low at start-up leaves the gate line to charge through 150 kΩ
+over tens of microseconds, and one raised after start-up disturbs ``vref`` by the difference between the
+bypassed and filtered levels (at most 0.3 mV at 125 °C). In a transistor start-up from reset, the gate line
+is within 0.07 mV of its level when ``settle`` falls and ``vref`` within 0.3 mV at the PFD's release, at ss
+and ff, both temperatures and both supplies. ``vctrl`` itself starts at 0 V and reaches ``vmid`` through the
+pump's preset buffer with about 200 ns, so the first counts of the N = 5 search see ``vctrl`` 12 to 39 mV
+low (open row ``startup_preset``).
+
 Wire loads
 ~~~~~~~~~~
 
 The figures assume 0.15 fF of wire on every block-to-block net (``cw_*`` in ``nikel_ring``) and on every
-internal net. With every wire load doubled, one row fails (``bandwidth_low`` at ss_0p665v_125c), because the
-ring's own wires slow it by 0.27 %. Layout must keep every net inside the ring (``stage1``, ``stage2``,
+internal net. With every wire load doubled, the first release failed one row (``bandwidth_low`` at
+ss_0p665v_125c, from 10.08 to 9.96 MHz), because the ring's own wires slow it by 0.27 %. The second release
+has 11.8 % of margin on that row at 0.15 fF, and its doubled-wire runs have not been made yet (open row
+``wire_loads_second_release``). Layout must keep every net inside the ring (``stage1``, ``stage2``,
 ``ring`` and the plate nets ``plate*_*``) at or below 0.15 fF of wire, or the trim table must be made again
 from the extracted ring. "Margins with doubled wire loads" gives every row at every corner.
 
@@ -541,3 +556,8 @@ it stands.
    * - ``corner_crossings``
      - Run once. The limiter gain, the pump match at slow and cold and the ring's cold operating point miss
        there and are not mended yet.
+   * - ``startup_preset``
+     - In the transistor start-up, ``vref`` is 25 to 51 mV from its final level when ``settle`` falls, because
+       the pump's preset buffer is still charging ``vctrl`` from 0 V. The filters meet their part.
+   * - ``wire_loads_second_release``
+     - The doubled-wire runs predate the second release's limiter, regulator and trim table.

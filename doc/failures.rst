@@ -191,7 +191,8 @@ Low-noise reference path
    ``vref`` when ``settle`` falls (25 to 51 mV off, not mended). Cause: from reset, ``vctrl`` starts at
    0 V, and the pump's preset buffer charges the loop filter toward ``vmid`` with about 200 ns, so ``vctrl``
    is 51 to 93 mV low when ``settle`` falls at 162 ns and 12 to 39 mV low when the N = 5 search starts
-   counting. The filters themselves settle in time (gate line within 0.07 mV). Fix not made yet: a
+   counting. The filters themselves settle in time (gate line within 0.07 mV). The logic bench's
+   behavioural model pulls ``vctrl`` to the preset with 5 ns, so it does not show this. Fix not made yet: a
    ``settle`` of about 400 cycles, or a faster preset, and a new start-up run.
 
 Impulse-sensitivity check

@@ -101,3 +101,17 @@ binding rows have less than 20 % there at 0.15 fF:
 
 ``lock_typical``, ``lock_corners`` and the logic rows are pass-or-fail figures (1 for locked, 0 failures),
 and a margin does not apply to them.
+
+Second release
+--------------
+
+The second release replaced the limiter (filtered source gates and ``vmid``, its own copy of the pump
+current, a sixteenth of the impedance), resized the regulator's error amplifier, and made the ring survey
+and the trim table again. The table above predates it, and the doubled-wire runs (``make wires``) have not
+been repeated on the new circuits. That is an open item in ``signoff/pending`` (``wire_loads_second_release``).
+The rows that moved most at 0.15 fF between the two releases are ``jitter`` (33.7 to 3.04 ps at tt),
+``model_agreement`` (44.5 to 7.4 % at ss), ``power`` (1.59 to 2.98 mW at tt, from the limiter's sixteen-times
+currents and its copy) and ``bandwidth_low`` at ss (10.08 to 11.18 MHz, from the new trim table). The
+README's results name the runs behind these figures. The limiter and the regulator carry wire on every
+internal net as before, and the new nets of the limiter (the copy servo and the two filters) are DC nodes,
+so the second release should move with doubled loads about as the first did, but this has not been run.

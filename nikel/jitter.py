@@ -3,6 +3,7 @@
 import argparse
 import math
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -35,9 +36,11 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 BIAS_POINTS = 12
 NOISE_SWEEP = (20, 1e5, 1e10)
 NOISE_SHUNT = ".options rshunt=1e12"
-# At ff and -40 C the held ring's band decode found no operating point under 1 Tohm. The noise of 1 Gohm on
-# a node is seven decades under the ring's own.
+# At ff and -40 C the held ring's band decode found no operating point under 1 Tohm, and on a loaded
+# machine the search for one outran the run's time limit. The noise of 1 Gohm on a node is seven decades
+# under the ring's own.
 NOISE_RETRY_SHUNT = ".options rshunt=1e9"
+NOISE_FIRST_TIMEOUT_S = 180
 BIAS_NETS = ("ibias_amp", "ibias_pump", "vmid", "vref", "vreg")
 
 # Loop values used when the parameters do not carry them
@@ -474,8 +477,8 @@ def ring_noise_run(setup, band, nets, points, folder):
     print(f"ring noise: {len(points)} bias points over one cycle", flush=True)
     try:
         log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
-                        timeout=600)
-    except RuntimeError:
+                        timeout=NOISE_FIRST_TIMEOUT_S)
+    except (RuntimeError, subprocess.TimeoutExpired):
         print(f"no operating point under {NOISE_SHUNT.split()[-1]}; running again under "
               f"{NOISE_RETRY_SHUNT.split()[-1]}", flush=True)
         lines = [NOISE_RETRY_SHUNT if line == NOISE_SHUNT else line for line in lines]

@@ -80,10 +80,12 @@ The transfer from `vctrl` to `vref` is that of the first release within 0.1 mV a
 before `reg_en`. A transient that starts from `uic` sets node voltages but not the devices' charges, so
 its first step disturbs the copy and injects the sources' gate charge into the gate line. With `settle`
 high the gate line is back within 0.03 mV (tt) and 0.06 mV (ss) of its level after 30 ns. Every bench that
-drives the limiter therefore starts with `settle` high and measures from 30 ns: the ring sweeps, the duty
-and limit benches and the survey hold it high, and the loop bench drops it at 36 ns and releases the PFD at
-40 ns, 20 ns later than before, with its run 20 ns longer. Runs of the pump and the `.noise` runs of the
-jitter estimate hold it low, as in lock.
+drives the limiter therefore starts with `settle` high. The stepped ring sweeps of the ring, limit and duty
+benches, the model's parameters and the survey hold it high and measure from 30 ns. The loop bench drops it
+at 36 ns and releases the PFD at 40 ns, 20 ns later than before, with its run 20 ns longer, and its own ring
+runs drop it at 36 ns too and measure from 40 ns, so that they find the control voltage in the state the
+loop starts from. The duty bench's short runs, the pump bench and the `.noise` runs of the jitter estimate
+hold it low, as in lock.
 
 ### Start-up run
 
