@@ -364,6 +364,12 @@ Loop at the fast corner in band 6
    the same corner locked (0.001 ps). At a 2.5 ps step band 6 locked with a drift of 0.006 ps, so the
    wander was numerical. Fix: the loop bench and its ring runs use a 2.5 ps step.
 
+Held-ring noise run timing out at ff in CI
+   Cause: at ``ff_0p735v_m40c`` the estimate's held-ring ``.noise`` run finds no operating point under
+   1 Tohm shunts. Alone it failed within seconds and was run again under 1 Gohm, but in the clean-clone CI
+   run, with every bench sharing the machine, the search for the point outran the run's 600 s limit, and the
+   model bench at ff gave no figures. Fix: a first try limited to 180 s, then 1 Gohm.
+
 Logic bench calibration-failure case
    Cause: the case slowed the ring table to half speed, which was meant to fail N = 8 alone. With the
    measured table, half speed also fails N = 6 and 7, as the search rule says, so the case's expectation

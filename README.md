@@ -123,9 +123,10 @@ falls and before the first count, for about 0.84 µs more cold lock, which `lock
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from `signoff sim signoff/nikel-ring.toml` runs of each bench at every corner: `ring`, `limit`, `pump`,
-`duty` and `model` (tt and ss) at commit dbbc051, `model` at ff at commit bed0e4a, `loop` at commit bed0e4a,
-and `logic` and `flow` at commit dbbc051. Each bench prints its own figures at each corner.
+come from the clean-clone `.ci/run` at commit 8054455 (`signoff run signoff/nikel-ring.toml`), except the
+model rows at ff, whose bench timed out there in the estimate's held-ring noise run. Those come from
+`signoff sim signoff/nikel-ring.toml model --corner ff_0p735v_m40c` at commit e6cac5c, which mends the timeout
+and gave the same figures as a run at commit bed0e4a. Each bench prints its own figures at each corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
 |---|---|---|---|---|---|---|
@@ -146,11 +147,11 @@ and `logic` and `flow` at commit dbbc051. Each bench prints its own figures at e
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.39 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 2.27 ps | 2.96 ps | 3.85 ps | at most 30 ps | +87.2 % (ff) | `loop`, schematic |
+| `static_phase_error` | 1.08 ps | 3.64 ps | 5.25 ps | at most 30 ps | +82.5 % (ff) | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 2.98 mW | 2.24 mW | 4.25 mW | at most 12 mW at tt | +75.2 % (tt) | `loop`, schematic |
-| `model_agreement` | 7.4 % | 7.4 % | 8.6 % | at most 20 % | +57.1 % (ff) | `loop`, model against schematic |
+| `model_agreement` | 7.3 % | 6.0 % | 17.5 % | at most 20 % | +12.7 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
-| `reference_spur`: worst sideband, harmonics 1 to 4 | -72.93 dBc | -74.37 dBc | -75.81 dBc | at most -35 dBc | +108 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -72.98 dBc | -74.42 dBc | -75.89 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
 | `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.06 % | 48.61 % | 49.04 % | at least 45 % | +8.0 % (ss) | `duty`, schematic |
 | `duty_high`: greatest duty at clk_out | 51.57 % | 51.88 % | 51.17 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
@@ -161,9 +162,8 @@ The margin is the spare to the limit as a share of the limit, at the corner wher
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.0 %). `bandwidth_low` at
 ss, the narrowest row of the first release at 0.8 %, now has 11.8 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner (vctrl 0.347, 0.311 and 0.348 V).
-Its transistor runs projected 6.5 (tt), 8.1 (ss) and 9.2 (ff) CPU minutes on the loaded machine, against a
-30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 2.5 ps step its transistor runs projected
+22 to 25 CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
@@ -565,7 +565,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` took 35.6 minutes wall on a clean clone at commit 3bfa9b8 (24 minutes in the benches at three corners and 11 in the four faults) and 42.6 minutes at commit 65be74d, which changed only documents and pending reasons. That is over the 30 minutes that CI aims at. The benches printed about 165 CPU minutes and the faults about 57. The longest are the loop bench (about 17 CPU minutes a corner, the transistor loop and the model comparison together) and the flow (13 CPU minutes on one thread, run once by the bench and once by the layout fault).
+its reason. On this machine (8 cores) the whole of `.ci/run` took CIWALL minutes wall on a clean clone at commit 8054455, while other runs shared the machine, and it failed: the model bench at ff timed out in the estimate's held-ring noise run (mended since, see Results). That is over the 30 minutes that CI aims at. The benches printed about 239 CPU minutes (loop 98 at its 2.5 ps step, limit 31, pump 30, duty 23, model 23 without ff, ring 22, flow 11, logic 1) and the faults about CIFAULTS, over the 200 CPU minutes that a two-core machine allows. The loop bench's finer step and the jitter fault, which reruns the model bench at every corner, are the increases of this release.
 
 These targets run outside CI and write committed results:
 
