@@ -168,11 +168,13 @@ ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at 
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the CI run at commit 8054455 the faults gave the following, where they had finished when this was
-written. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) row
-`bandwidth_low` must fail; that run had not finished. With the limiter's tail feed written with 42 fins instead of 432
+In the CI run at commit 8054455 every fault failed its row. With the loop filter's resistor written as
+600 Ω (`tests/faults/filter_resistor_unit.patch`) the least crossing falls to 4.2 to 7.8 MHz over the
+corners; sign-off did not count this fault as caught in that run, because the same row had no value at ff
+without the fault (the timeout above). With the limiter's tail feed written with 42 fins instead of 432
 (`tests/faults/limiter_feed_digit.patch`) the limiter's ceiling falls to within 23 mV of its floor at tt
-(`benches/blocks/limiter_dc.sp`), and row `ceiling` must fail; that run had not finished either. With the limiter's gate-line filter resistor
+(`benches/blocks/limiter_dc.sp`), and the limit bench's ceiling is 1.94 to 3.08 GHz over its 24 conditions,
+so row `ceiling` fails. With the limiter's gate-line filter resistor
 written as 150 Ω instead of 150 kΩ (`tests/faults/limiter_filter_unit.patch`) the model bench's estimate at
 tt rises to 26.1 ps, and row `jitter` fails (29.4 ps in `python3 -m nikel.jitter` on a patched copy at commit
 e71ca80). With the Gray bus's bound written in ns in the ps constraints
@@ -566,7 +568,7 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` on a clean clone at commit 8054455 ran for more than 69 minutes wall, while other runs shared the machine, and its spec check failed: the model bench at ff timed out in the estimate's held-ring noise run (mended since, see Results). That is over the 30 minutes that CI aims at. The benches printed about 239 CPU minutes (loop 98 at its 2.5 ps step, limit 31, pump 30, duty 23, model 23 without ff, ring 22, flow 11, logic 1) and the faults ran after them, over the 200 CPU minutes that a two-core machine allows. The loop bench's finer step and the jitter fault, which reruns the model bench at every corner, are the increases of this release.
+its reason. On this machine (8 cores) the whole of `.ci/run` on a clean clone at commit 8054455 took about 72 minutes wall (40 in the benches, 31 in the faults), while other runs shared the machine, and its spec check failed: the model bench at ff timed out in the estimate's held-ring noise run (mended since, see Results). That is over the 30 minutes that CI aims at. The benches printed about 239 CPU minutes (loop 98 at its 2.5 ps step, limit 31, pump 30, duty 23, model 23 without ff, ring 22, flow 11, logic 1) and the faults ran after them, over the 200 CPU minutes that a two-core machine allows. The loop bench's finer step and the jitter fault, which reruns the model bench at every corner, are the increases of this release.
 
 These targets run outside CI and write committed results:
 
