@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nikel import measure, spice  # noqa: E402
 from nikel.loop import (REF_HZ, ROOT, RUN_SHUNT, Setup, bits, ic_lines, initial_state,  # noqa: E402
-                        locate_target)
+                        locate_target, settle_source)
 from nikel import trim as trim_table  # noqa: E402
 
 DIVIDE = 8
@@ -136,7 +136,7 @@ def pump_circuit(vdd, trim, offset_ps):
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
         # settle low, as in lock
-        "vsettle settle 0 0",
+        settle_source(vdd, 0),
         f"vreg_en reg_en 0 {vdd}",
         "vpreset preset 0 0",
         # Hold the PFD cleared until just before the first edge, because its latches have no unique

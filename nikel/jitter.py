@@ -516,7 +516,7 @@ def supply_noise_run(setup, vctrl, vreg, load, folder):
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
         # settle low, as in lock
-        "vsettle settle 0 0",
+        loop.settle_source(vdd, 0),
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
         "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",

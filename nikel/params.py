@@ -12,7 +12,7 @@ import numpy as np
 
 from nikel import measure as waveform
 from nikel import ringsweep, search, spice
-from nikel.loop import RUN_SHUNT, control_sources, ic_lines, initial_state
+from nikel.loop import RUN_SHUNT, control_sources, ic_lines, initial_state, settle_source
 
 REF_HZ = 400e6
 TARGET_HZ = 3.2e9
@@ -356,7 +356,7 @@ def regulator_deck(setup, vctrl, vreg, current, conductance):
         f"vdd vdd 0 {vdd}",
         f"vbias_en bias_en 0 {vdd}",
         # settle low, as in lock
-        "vsettle settle 0 0",
+        settle_source(vdd, 0),
         f"vreg_en reg_en 0 {vdd}",
         f"vctrl vctrl 0 {vctrl:.6f} ac 1",
         "xbias bias_en ibias_amp ibias_pump vmid vpump vdd 0 bias",
