@@ -5,20 +5,18 @@ import concurrent.futures
 import math
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from nikel import loop, measure, ringsweep, spice
+from nikel import loop, measure, ringsweep, search, spice
 from nikel import trim as trim_table
 
 REF_PERIOD_NS = 1e9 / loop.REF_HZ
 SEQUENCER = loop.ROOT / "rtl" / "nikel_sequencer.sv"
-# The PFD's release at N = 8 from cold with an 80-cycle bias wait: the logic bench's reset to lock,
-# 2108.5 ns, less its four lock windows of 32 cycles
-RELEASE_NS = 1788.5
-RELEASE_BIAS_CYCLES = 80
+CONSTANTS = ("SETTLE_CYCLES", "SETTLE_GAP", "BIAS_START_CYCLES", "PRESET_CYCLES", "BAND_SETTLE_CYCLES",
+             "COUNT_CYCLES")
+DIVIDES = (5, 6, 7, 8)
 START_NS = 2.0
 # Logic outputs switch in 50 ps, as a standard cell driving the analog top does. With 20 ps edges the
 # regulator's enable stopped ngspice with timestep too small at slow and cold.
@@ -38,30 +36,73 @@ class StartupError(RuntimeError):
     pass
 
 
-def sequencer_cycles(text):
-    """settle's length and the bias wait in reference cycles, worked out as the sequencer does."""
+def sequencer_constants(text):
+    """The sequencer's timing constants in reference cycles, each set exactly once."""
     values = {}
-    for name in ("SETTLE_CYCLES", "SETTLE_GAP", "BIAS_START_CYCLES"):
+    for name in CONSTANTS:
         found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
         if len(found) != 1:
             raise StartupError(f"the sequencer sets {name} {len(found)} times, not once")
         values[name] = int(found[0])
-    bias = max(values["SETTLE_CYCLES"] + values["SETTLE_GAP"], values["BIAS_START_CYCLES"])
-    return values["SETTLE_CYCLES"], bias
+    values["BIAS_CYCLES"] = max(values["SETTLE_CYCLES"] + values["SETTLE_GAP"], values["BIAS_START_CYCLES"])
+    return values
 
 
-def timing(settle_cycles, bias_cycles, release_ns=None):
-    """Times in ns of bias_en and settle rising, settle falling, reg_en rising and the PFD's release."""
-    if settle_cycles >= bias_cycles:
-        raise StartupError(f"settle falls {settle_cycles} cycles after bias_en, not before reg_en at "
-                           f"{bias_cycles}")
-    if release_ns is None:
-        release_ns = RELEASE_NS + (bias_cycles - RELEASE_BIAS_CYCLES) * REF_PERIOD_NS
-    settle_ns = START_NS + settle_cycles * REF_PERIOD_NS
-    regulator_ns = START_NS + bias_cycles * REF_PERIOD_NS
-    if release_ns <= regulator_ns:
-        raise StartupError(f"the PFD's release at {release_ns} ns comes before reg_en at {regulator_ns} ns")
-    return {"bias": START_NS, "settle": settle_ns, "regulator": regulator_ns, "release": release_ns}
+def sequencer_cycles(text):
+    """settle's length and the bias wait in reference cycles, worked out as the sequencer does."""
+    values = sequencer_constants(text)
+    return values["SETTLE_CYCLES"], values["BIAS_CYCLES"]
+
+
+def count_windows(constants, counts_per_ratio):
+    """Count windows of the start-up searches and the PFD's release, in cycles after reg_en rises.
+
+    counts_per_ratio gives the windows of each search in turn (3 trials, or 4 when band 0 is counted
+    too). The cycles between windows follow the sequencer's states: a count ends in one cycle of band
+    decision, a new ratio takes one more, and every count follows its band's settling.
+    """
+    if len(counts_per_ratio) != len(DIVIDES) or any(count not in (3, 4) for count in counts_per_ratio):
+        raise StartupError(f"each of the four searches counts 3 or 4 windows, not {counts_per_ratio}")
+    count, settle = constants["COUNT_CYCLES"], constants["BAND_SETTLE_CYCLES"]
+    windows = []
+    start = constants["PRESET_CYCLES"]
+    for divide, counts in zip(DIVIDES, counts_per_ratio):
+        for index in range(counts):
+            windows.append((divide, index, start, start + count))
+            last = index == counts - 1
+            start += count + (2 if last else 1) + settle
+    release = windows[-1][3] + 3 + settle
+    return windows, release
+
+
+def search_counts(process, temp, vdd, survey=None):
+    """Windows of each search at a condition, from the ring survey's bands at vmid and the pick rule."""
+    curves = (survey or trim_table.read_survey())
+    key = next((known for known in curves if known[0] == process and known[1] == temp
+                and abs(known[2] - vdd) < 1e-6), None)
+    if key is None:
+        raise StartupError(f"the ring survey has no condition {process}, {temp} C, {vdd} V")
+    counts = []
+    for divide in DIVIDES:
+        table = {band: search.expected_count(trim_table.frequency_at(curve, vdd / 2), divide)
+                 for band, curve in curves[key].items()}
+        _, seen, _ = search.pick_band(lambda trial: table[trial])
+        counts.append(len(seen))
+    return counts
+
+
+def timing(constants, counts_per_ratio=(3, 3, 3, 3)):
+    """Times in ns of bias_en and settle rising, settle falling, reg_en rising, each count window and
+    the PFD's release."""
+    if constants["SETTLE_CYCLES"] >= constants["BIAS_CYCLES"]:
+        raise StartupError(f"settle falls {constants['SETTLE_CYCLES']} cycles after bias_en, not before reg_en "
+                           f"at {constants['BIAS_CYCLES']}")
+    regulator_ns = START_NS + constants["BIAS_CYCLES"] * REF_PERIOD_NS
+    windows, release = count_windows(constants, counts_per_ratio)
+    return {"bias": START_NS, "settle": START_NS + constants["SETTLE_CYCLES"] * REF_PERIOD_NS,
+            "regulator": regulator_ns, "release": regulator_ns + release * REF_PERIOD_NS,
+            "windows": [(divide, index, regulator_ns + begin * REF_PERIOD_NS, regulator_ns + end * REF_PERIOD_NS)
+                        for divide, index, begin, end in windows]}
 
 
 def step(vdd, rise_ns=None, fall_ns=None, name="v"):
@@ -127,19 +168,26 @@ def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):
     return setup.deck("start-up from the bias's enable to the PFD's release", body)
 
 
+def mean_offset(data, final, name, begin_ns, end_ns):
+    """Mean of one probe over a span less its final level, in mV."""
+    inside = (data["time"] >= begin_ns * 1e-9) & (data["time"] < end_ns * 1e-9)
+    if inside.sum() < 3:
+        raise StartupError(f"fewer than 3 points from {begin_ns} to {end_ns} ns")
+    span = data["time"][inside]
+    return 1e3 * (np.trapezoid(data[name][inside], span) / (span[-1] - span[0]) - final[name])
+
+
 def offsets(data, final, times, window_ns=REF_PERIOD_NS):
     """Mean offset of each probe from its final level over the reference cycle before settle falls and
-    before the PFD's release, in mV."""
+    before the PFD's release, and over every count window, in mV."""
     result = {}
     for moment in ("settle", "release"):
-        end = times[moment] * 1e-9
-        inside = (data["time"] >= end - window_ns * 1e-9) & (data["time"] < end)
-        if inside.sum() < 3:
-            raise StartupError(f"fewer than 3 points in the cycle before {moment} at {times[moment]} ns")
+        end = times[moment]
         for name in NETS:
-            span = data["time"][inside]
-            mean = np.trapezoid(data[name][inside], span) / (span[-1] - span[0])
-            result[f"{name}_{moment}_mv"] = 1e3 * (mean - final[name])
+            result[f"{name}_{moment}_mv"] = mean_offset(data, final, name, end - window_ns, end)
+    result["windows"] = [(divide, index, begin, end, mean_offset(data, final, "vctrl", begin, end),
+                          mean_offset(data, final, "vref", begin, end))
+                         for divide, index, begin, end in times.get("windows", [])]
     return result
 
 
@@ -161,12 +209,15 @@ def with_parameter(header, name, value):
     return re.sub(pattern, line, header, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def run_condition(process, temp, vdd, root, band, times):
+def run_condition(process, temp, vdd, root, band, constants):
     name = f"{process}_{temp}c_{vdd:.3f}v"
     folder = Path(root) / name
     setup = condition_setup(process, temp, vdd, folder)
     trim = trim_table.read_table()[(8, band)]
-    print(f"{name}: band {band}, trim {trim}, cscale {CSCALE}", flush=True)
+    counts = search_counts(process, temp, vdd)
+    times = timing(constants, counts)
+    print(f"{name}: band {band}, trim {trim}, cscale {CSCALE}, windows {counts} for N = 5 to 8, "
+          f"PFD released at {times['release']:.1f} ns", flush=True)
 
     # Solve the state after start-up, then the state before it
     final_nodes = dc_levels(setup, circuit(vdd, band, trim, times, "on"), folder / "final")
@@ -175,7 +226,6 @@ def run_condition(process, temp, vdd, root, band, times):
     start = loop.initial_state(setup, circuit(vdd, band, trim, times, "off"), 0.0, folder / "start")
 
     # Run the start-up
-    started = time.time()
     spice.run_with_retry(startup_deck(setup, lines, start, times),
                          lambda: startup_deck(setup, lines, start, times, RETRY_STEP_PS), folder, timeout=10800,
                          note=f"repeating at a {RETRY_STEP_PS} ps step")
@@ -187,9 +237,8 @@ def run_condition(process, temp, vdd, root, band, times):
     figures = offsets(data, final, times)
     figures["final_vref_v"] = final["vref"]
     figures["final_vctrl_v"] = final["vctrl"]
-    figures["seconds"] = time.time() - started
     print(f"{name}: vref {figures['vref_settle_mv']:+.3f} mV when settle falls, "
-          f"{figures['vref_release_mv']:+.3f} mV at the PFD's release ({figures['seconds']:.0f} s)", flush=True)
+          f"{figures['vref_release_mv']:+.3f} mV at the PFD's release", flush=True)
     return name, figures
 
 
@@ -205,12 +254,13 @@ def main():
     if args.only:
         process, temp, vdd = args.only.split(",")
         conditions = [(process, int(temp), float(vdd))]
-    times = timing(*sequencer_cycles(SEQUENCER.read_text()))
+    constants = sequencer_constants(SEQUENCER.read_text())
+    times = timing(constants)
     print(f"bias_en and settle rise at {times['bias']} ns, settle falls at {times['settle']} ns, reg_en rises "
-          f"at {times['regulator']} ns, the PFD is released at {times['release']} ns", flush=True)
+          f"at {times['regulator']} ns, the first count starts at {times['windows'][0][2]} ns", flush=True)
     cpu_start = spice.child_cpu_minutes()
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda c: run_condition(*c, args.out, args.band, times), conditions))
+        results = list(pool.map(lambda c: run_condition(*c, args.out, args.band, constants), conditions))
     worst = 0.0
     print("offsets from the final level in mV, over the reference cycle before each moment")
     print("condition            vref at settle  vref at release  gate line at settle  gate line at release  "
@@ -220,9 +270,17 @@ def main():
               f"{figures['pgate_settle_mv']:+20.4f} {figures['pgate_release_mv']:+21.4f} "
               f"{figures['vctrl_settle_mv']:+16.3f} {figures['vctrl_release_mv']:+17.3f}")
         worst = max(worst, abs(figures["vref_settle_mv"]), abs(figures["vref_release_mv"]))
+    print("mean offsets over each count window of the searches in mV")
+    print("condition             N  window  from (ns)  to (ns)    vctrl      vref")
+    worst_window = 0.0
+    for name, figures in results:
+        for divide, index, begin, end, vctrl, vref in figures["windows"]:
+            print(f"{name:20s} {divide:2d} {index + 1:7d} {begin:10.1f} {end:8.1f} {vctrl:+9.3f} {vref:+9.3f}")
+            worst_window = max(worst_window, abs(vref))
     print(f"worst_vref_offset_mv = {worst:.4f}")
+    print(f"worst_window_vref_offset_mv = {worst_window:.4f}")
     print(f"cpu_min = {spice.child_cpu_minutes() - cpu_start:.2f}")
-    return 0 if worst <= LIMIT_MV else 1
+    return 0 if max(worst, worst_window) <= LIMIT_MV else 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,14 @@ SEQUENCER = """
   localparam int SETTLE_CYCLES      = {settle};
   localparam int SETTLE_GAP         = 16;
   localparam int BIAS_START_CYCLES  = 80;
+  localparam int PRESET_CYCLES      = 40;
+  localparam int BAND_SETTLE_CYCLES = 16;
+  localparam int COUNT_CYCLES       = 32;
 """
+
+
+def constants(settle=64):
+    return startup.sequencer_constants(SEQUENCER.format(settle=settle))
 
 
 def test_cycles_follow_the_sequencer():
@@ -32,17 +39,53 @@ def test_missing_or_repeated_constant_fails():
 
 
 def test_timing_in_ns():
-    times = startup.timing(64, 80)
+    times = startup.timing(constants())
     assert times["settle"] == pytest.approx(2.0 + 160.0)
     assert times["regulator"] == pytest.approx(2.0 + 200.0)
-    assert times["release"] == pytest.approx(1788.5)
+    # The first count starts after the 40-cycle preset wait
+    assert times["windows"][0][2:] == pytest.approx((302.0, 382.0))
+    # Three trials a ratio: 49 cycles between windows of a search, 50 between searches, and the release
+    # 51 cycles after the last window's start
+    assert times["windows"][1][2] == pytest.approx(302.0 + 49 * 2.5)
+    assert times["windows"][3][2] == pytest.approx(302.0 + 98 * 2.5 + 50 * 2.5)
+    assert times["release"] == pytest.approx(202.0 + 633 * 2.5)
     # The release moves with the bias wait
-    assert startup.timing(100, 116)["release"] == pytest.approx(1788.5 + 36 * 2.5)
+    assert startup.timing(constants(100))["release"] == pytest.approx(202.0 + 36 * 2.5 + 633 * 2.5)
+
+
+def test_band_zero_count_adds_a_window():
+    plain = startup.timing(constants())
+    zero = startup.timing(constants(), (4, 3, 3, 3))
+    assert len(zero["windows"]) == len(plain["windows"]) + 1
+    assert zero["release"] - plain["release"] == pytest.approx(49 * 2.5)
+    # The extra count belongs to N = 5 and delays every later search
+    assert [window[0] for window in zero["windows"][:5]] == [5, 5, 5, 5, 6]
+    assert zero["windows"][4][2] - plain["windows"][3][2] == pytest.approx(49 * 2.5)
+
+
+def test_wrong_window_counts_fail():
+    with pytest.raises(StartupError):
+        startup.timing(constants(), (3, 3, 3))
+    with pytest.raises(StartupError):
+        startup.timing(constants(), (3, 2, 3, 3))
+
+
+def test_survey_gives_the_search_path():
+    curve = (np.array([0.2, 0.35, 0.5]), np.array([1.0e9, 1.2e9, 1.4e9]))
+    fast = (np.array([0.2, 0.35, 0.5]), np.array([5.0e9, 6.0e9, 7.0e9]))
+    # Every band far too fast at vmid: each search ends counting band 0 as well
+    survey = {("ss", -40.0, 0.70): {band: fast for band in range(8)}}
+    assert startup.search_counts("ss", -40, 0.70, survey) == [4, 4, 4, 4]
+    # Every band slow: the trials climb to band 7 and no extra count is needed
+    survey = {("ss", -40.0, 0.70): {band: curve for band in range(8)}}
+    assert startup.search_counts("ss", -40, 0.70, survey) == [3, 3, 3, 3]
+    with pytest.raises(StartupError):
+        startup.search_counts("ff", -40, 0.70, survey)
 
 
 def test_settle_after_the_regulator_fails():
     with pytest.raises(StartupError):
-        startup.timing(80, 80)
+        startup.timing({**constants(), "SETTLE_CYCLES": 80, "BIAS_CYCLES": 80})
 
 
 def test_step_rises_then_falls():
@@ -53,7 +96,7 @@ def test_step_rises_then_falls():
 
 
 def test_offsets_take_the_cycle_before_each_moment():
-    times = {"settle": 10.0, "release": 20.0}
+    times = {"settle": 10.0, "release": 20.0, "windows": [(5, 0, 12.0, 18.0)]}
     time = np.linspace(0, 21e-9, 2101)
     # vref sits 2 mV high before settle falls and 0.5 mV low before the release
     vref = np.where(time < 10e-9, 0.452, np.where(time < 20e-9, 0.4495, 0.6))
@@ -65,6 +108,11 @@ def test_offsets_take_the_cycle_before_each_moment():
     assert result["vref_release_mv"] == pytest.approx(-0.5, abs=0.02)
     assert result["pgate_settle_mv"] == pytest.approx(-0.1, abs=1e-3)
     assert result["vctrl_release_mv"] == pytest.approx(-50.0, abs=1e-3)
+    # The count window lies wholly after settle falls
+    divide, index, begin, end, vctrl, vref = result["windows"][0]
+    assert (divide, index, begin, end) == (5, 0, 12.0, 18.0)
+    assert vref == pytest.approx(-0.5, abs=0.02)
+    assert vctrl == pytest.approx(-50.0, abs=1e-3)
 
 
 def test_offsets_of_a_short_waveform_fail():
