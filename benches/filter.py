@@ -16,8 +16,7 @@ from nikel import measure, spice  # noqa: E402
 START_HZ = 10e3
 STOP_HZ = 10e9
 POINTS_PER_DECADE = 100
-TIMEOUT_S = 300
-
+TIMEOUT_S = 90
 
 
 def deck(header, cells, vdd):

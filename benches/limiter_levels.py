@@ -14,7 +14,7 @@ from nikel import measure, spice  # noqa: E402
 
 STEP_V = 0.005
 RING_LOAD_A = 2e-3
-TIMEOUT_S = 300
+TIMEOUT_S = 90
 
 
 def deck(header, cells, vdd):
