@@ -21,15 +21,17 @@ START_NS = 2.0
 # Logic outputs switch in 50 ps, as a standard cell driving the analog top does. With 20 ps edges the
 # regulator's enable stopped ngspice with timestep too small at slow and cold.
 EDGE_NS = 0.05
-STEP_PS = 5.0
-RETRY_STEP_PS = 2.5
+# The run measures slow levels, not the ring's timing, and ngspice's error control still shortens the
+# step at every ring edge, so 10 ps serves. The bias wait before reg_en is half the run.
+STEP_PS = 10.0
+RETRY_STEP_PS = 5.0
+WORKERS = 4
 LIMIT_MV = 1.0
 CONDITIONS = [(process, temp, vdd) for process in ("ss", "ff") for temp in (-40, 125) for vdd in (0.665, 0.735)]
 CSCALE = 1.2
 # The band search's first trial. The band the ring runs in moves vref only through the regulator's load,
 # so the run holds it there rather than following the search.
 BAND = 4
-WORKERS = 2
 
 
 class StartupError(RuntimeError):

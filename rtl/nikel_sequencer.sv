@@ -26,7 +26,9 @@ module nikel_sequencer (
   output logic [7:0]      count
 );
 
-  localparam int SETTLE_CYCLES      = 64;
+  // settle stays high until the preset buffer has charged the loop filter to vmid (about 1 us at ss with
+  // the capacitors 20 % high), so vref has settled when the filters go in and before the first count.
+  localparam int SETTLE_CYCLES      = 512;
   localparam int SETTLE_GAP         = 16;
   localparam int BIAS_START_CYCLES  = 80;
   localparam int PRESET_CYCLES      = 40;
