@@ -142,8 +142,8 @@ Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``
      - Bias and regulator enables
    * - ``settle``
      - out
-     - Bypass of the limiter's bias filters, high for the first 64 cycles (160 ns) of the bias wait after every
-       reset and low from then on
+     - Bypass of the limiter's bias filters, high for the first 512 cycles (1.28 µs) of the bias wait after
+       every reset and low from then on
    * - ``preset``
      - out
      - Pins ``vctrl`` to ``vmid`` and parks the pump
@@ -262,7 +262,7 @@ wanted ratio when you write ``CALIBRATE``. A ``CALIBRATE`` written during the bi
    * - ``STATE``
      - Sequencer step
    * - 0
-     - Bias wait, with ``settle`` high for its first 64 cycles
+     - Bias wait, with ``settle`` high for its first 512 cycles
    * - 1
      - Preset wait before the searches
    * - 2
@@ -345,10 +345,10 @@ The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
    are 0.
 #. Release ``rst_n``. The internal reset follows on the second rising edge of ``ref_clk``.
 #. Bias wait (``STATE`` 0). ``bias_en`` and ``settle`` rise on the first cycle, so the limiter's bias filters
-   charge through their bypass switches. After 64 cycles (160 ns) ``settle`` falls and puts the filters in.
-   After 80 cycles (200 ns) ``reg_en`` rises and ``div_reset`` falls, with ``div`` at N = 5 and band 4. The
-   wait covers the bias start measured on transistors (34 ns at slow and cold), and ``settle`` is low for
-   16 cycles before ``reg_en`` rises.
+   charge through their bypass switches and the pump's preset buffer charges the loop filter from 0 V to
+   ``vmid``. After 512 cycles (1.28 µs) ``settle`` falls and puts the filters in. After 528 cycles (1.32 µs)
+   ``reg_en`` rises and ``div_reset`` falls, with ``div`` at N = 5 and band 4. ``settle`` is low for 16
+   cycles before ``reg_en`` rises.
 #. Preset wait (``STATE`` 1). ``vctrl`` is held at ``vmid`` for 40 cycles (100 ns).
 #. Band search of every ratio, N = 5 first. Each search is a binary search over the three band bits, MSB
    first. A trial band is counted over a window of 32 cycles (80 ns) after 16 cycles (40 ns) of settling,
@@ -510,7 +510,7 @@ Start-up and the limiter's filters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The limiter feeds its current sources from a 150 kΩ, 20 pF low-pass and its input pair from a 400 kΩ,
-10 pF low-pass on ``vmid``. ``settle`` bypasses both for the first 64 cycles of the bias wait. Drive it from
+10 pF low-pass on ``vmid``. ``settle`` bypasses both for the first 512 cycles of the bias wait. Drive it from
 ``nikel_ctrl`` only. A ``settle`` that stays low at start-up leaves the gate line to charge through 150 kΩ
 over tens of microseconds, and one raised after start-up disturbs ``vref`` by the difference between the
 bypassed and filtered levels (at most 0.3 mV at 125 °C). In a transistor start-up from reset, the gate line

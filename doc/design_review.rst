@@ -303,3 +303,45 @@ crossings, and are not in this table yet.
        ``bandwidth_low`` at ss had 0.8 % margin.
      - The ring survey and the trim table were made again from the circuits in ``ip/``.
      - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``.
+
+Review of the low-noise reference path
+--------------------------------------
+
+This review read the netlists, the sequencer and the start-up, jitter and loop scripts of the low-noise
+reference path with short block runs, and recomputed the limiter's and the regulator's lines of the jitter
+estimate by its own route. Findings 41, 42 and 44 concern CI and the start-up. Findings 40 and 43 belong
+to the matching of the reference path and the regulator's gain, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 41
+     - serious
+     - The held-ring noise run of the jitter estimate got 180 s under a 1 Tohm node shunt and then ran again
+       under 1 Gohm, so on a loaded machine the same commit reported the row from another circuit.
+     - Every held-ring noise run uses one shunt at every corner, and no time-out chooses a circuit, an option
+       or a retry. A time-out only stops a hung run, which then fails.
+     - A test that the noise run's deck does not depend on elapsed time, and two model bench runs at
+       ff_0p735v_m40c with the same printed figures (README, Results).
+   * - 42
+     - serious
+     - The start-up run extrapolated the first count's offset, and for the wrong moment. The first count
+       starts 40 cycles after ``reg_en``, where ``vctrl`` was still 15 to 48 mV low because the preset
+       buffer charges the loop filter from 0 V.
+     - ``settle`` stays high for 512 cycles, so the preset has charged the filter before the filters go in
+       and before the first count. ``make startup`` takes every count window of the searches from the
+       sequencer's constants and prints the mean offsets of ``vctrl`` and ``vref`` over each.
+     - ``make startup`` (README, Start-up run); rows ``search_margin`` and ``lock_cold``.
+   * - 44
+     - minor
+     - The README put the limiter's miss of its 2.2 ps line on its copy servo, which gives 0.09 ps, and quoted
+       the ring's figure of merit (167.3 to 168.3 dB) as inside 165 to 167 dB.
+     - The README's jitter table gives the limiter's line by device group and quotes the figure of merit as
+       measured.
+     - README, Results.

@@ -76,8 +76,9 @@ and by their leakage drop, rather than by their corner alone.
 The transfer from `vctrl` to `vref` is that of the first release within 0.1 mV at tt, 1 mV at ff and
 3.7 mV at ss (`benches/blocks/limiter_dc.sp` at each corner, schematic).
 
-`nikel_ctrl` raises `settle` with `bias_en` and drops it 64 reference cycles (160 ns) later, 16 cycles
-before `reg_en`. A transient that starts from `uic` sets node voltages but not the devices' charges, so
+`nikel_ctrl` raises `settle` with `bias_en` and drops it 512 reference cycles (1.28 µs) later, 16 cycles
+before `reg_en`. The pump's preset buffer charges the loop filter from 0 V to `vmid` in that time, so `vref`
+has settled when the filters go in and before the first count (Start-up run below). A transient that starts from `uic` sets node voltages but not the devices' charges, so
 its first step disturbs the copy and injects the sources' gate charge into the gate line. With `settle`
 high the gate line is back within 0.03 mV (tt) and 0.06 mV (ss) of its level after 30 ns. Every bench that
 drives the limiter therefore starts with `settle` high. The stepped ring sweeps of the ring, limit and duty
@@ -373,7 +374,7 @@ asynchronously and is released through a two-stage synchroniser.
 | `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB slave, clocked by `ref_clk` |
 | `prdata[31:0]`, `pready`, `pslverr` | out | APB read data and response (`pready` is always high) |
 | `bias_en`, `reg_en` | out | Bias and regulator enables |
-| `settle` | out | Closes the bypass switches across the limiter's bias filter resistors, high for the first 64 cycles after reset |
+| `settle` | out | Closes the bypass switches across the limiter's bias filter resistors, high for the first 512 cycles after reset |
 | `preset` | out | Pins `vctrl` to `vmid` and parks the pump |
 | `pfd_reset` | out | Holds the PFD cleared |
 | `div_reset` | out | Holds the divider, separate from `pfd_reset` |
@@ -382,15 +383,18 @@ asynchronously and is released through a two-stage synchroniser.
 
 ### Start-up
 
-After reset `bias_en` is raised, and `reg_en` follows 80 cycles (200 ns) later, which covers the 34 ns
-bias start measured on transistors at slow and cold. The model's runs from reset hold the core and the
+After reset `bias_en` is raised, and `reg_en` follows 528 cycles (1.32 µs) later. The wait is set by
+`settle` (below) and is far longer than the 34 ns bias start measured on transistors at slow and cold. The model's runs from reset hold the core and the
 preset until the bias start that the model bench measures at its own corner (`bias_start_ns`, 27 ns at
 ss_0p665v_125c), so a sequencer that released too early would show in the cold-start rows. `preset` and
 `pfd_reset` stay high, `div_reset` is released together with `reg_en`, and the first count starts 40 cycles
 (100 ns) later.
 
 `settle` rises with `bias_en`, so the limiter's bias filters charge through their bypass switches, and falls
-after `SETTLE_CYCLES` = 64 cycles (160 ns), 16 cycles before `reg_en` rises. The bias wait is
+after `SETTLE_CYCLES` = 512 cycles (1.28 µs), 16 cycles before `reg_en` rises. The length is set by the loop
+filter rather than by the bias filters: the pump's preset buffer slews the filter from 0 V on its 18 µA tail
+and then settles with the filter's own R·C1 (104 ns at ss with both 20 % high), and `vctrl` must be within
+about 2 mV of `vmid` when the filters go in. The bias wait is
 `SETTLE_CYCLES` + 16 cycles but never less than 80, and the sequencer's timer widens with it, so you can raise
 `SETTLE_CYCLES` in `rtl/nikel_sequencer.sv` alone and keep the order. `settle` then stays low until the next
 reset. A ratio change, `CALIBRATE` or a loss of lock leaves it alone.
@@ -451,7 +455,7 @@ address is ignored with `pslverr`.
 
 | `STATE` | Sequencer step |
 |---|---|
-| 0 | Bias wait, with `settle` high for its first 64 cycles |
+| 0 | Bias wait, with `settle` high for its first 512 cycles |
 | 1 | Preset wait before the searches |
 | 2 | Settling after a band or ratio change |
 | 3 | Count window |
@@ -494,7 +498,7 @@ trace makes it exit non-zero.
 | `registers` | Every register, reserved addresses, `pslverr`, the `LOST` flag and `CALIBRATE` |
 | `reset_search` | A reset during a count returns every output to its reset value and the start-up runs again |
 | `settle_order` | `settle` is low before `reg_en` rises, `STATE` reads 0 while it is high, and it stays low through the searches, lock, a ratio change with and without a new search, and `CALIBRATE` |
-| `reset_settle` | A reset while `settle` is high returns every output to its reset value, and the start-up runs again with `settle` high for exactly 64 cycles from the same cycle after release |
+| `reset_settle` | A reset while `settle` is high returns every output to its reset value, and the start-up runs again with `settle` high for exactly 512 cycles from the same cycle after release |
 
 Every case checks that no output is unknown, that each count window is 32 cycles with its band and ratio
 settled for 16 cycles, and that lock rises no sooner than four windows after release or loss. `settle` must
@@ -504,11 +508,12 @@ low or `reg_en` is high. While the loop is closed and the ring is free, the phas
 within 100 ps whenever lock is shown. The trace of every search is compared with `pick_band` and with the
 count that the ring table gives.
 
-The figures below come from `python3 tb/run_logic.py` at commit e0a8f58 (15 cases, 0 failures).
+The figures below come from `signoff sim signoff/nikel-ring.toml logic --corner tt_0p70v_25c` at commit
+b2160af (15 cases, 0 failures), the first with `settle` 512 cycles long.
 
 | Figure (logic bench, behavioural model, ring table of the survey at tt) | Value | Limit |
 |---|---|---|
-| Reset to lock, worst N | 2.11 µs | 5 µs |
+| Reset to lock, worst N | 3.23 µs | 5 µs |
 | Relock, worst of the ratio changes, new search included | 0.92 µs | 2 µs |
 | Unknown outputs after reset | 0 | 0 |
 
