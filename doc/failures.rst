@@ -375,3 +375,45 @@ Logic bench calibration-failure case
    measured table, half speed also fails N = 6 and 7, as the search rule says, so the case's expectation
    (only N = 8 fails) no longer described its stimulus. Fix: the case now slows the table to 0.76, inside
    the 0.72 to 0.81 band where only N = 8 fails, and keeps its checks.
+
+CI time
+-------
+
+The whole of CI must fit 180 CPU minutes as the benches print them, so that a two-core machine finishes
+it. Each attempt below was measured with ``signoff sim`` at one corner while other runs shared the
+machine, so its CPU minutes read higher than a clean-clone run's and only their ratios carry over.
+
+Pump bench gain taken as a chord
+   Cause: the pump bench took its band, control voltage and Kvco from the loop bench's target search, 60 ns
+   ring runs at a 2.5 ps step (about 15 CPU minutes a corner), and Kvco was the chord of the secant's last
+   two points. At tt they were 0.300 and 0.346 V, where the tuning curve bends from 7.33 to 6.52 GHz/V, so
+   Kvco read 4 % high and the spur 0.3 dB high. Fix: one stepped run counts every band at ``vmid``, one
+   more holds four levels 35 mV apart in the picked band, and Kvco is the slope at 3.2 GHz of the quadratic
+   through the points that bracket it. The band and trim are the same at every corner, the spur moved by
+   at most 0.3 dB, and the bench takes about a third of its CPU time.
+
+Divider runs of the limit bench at a coarser step
+   Cause: with the divider deck at a 7.5 to 20 ps maximum step, ngspice stopped with timestep too small at
+   the clock node ``ring`` (at 0.1 to 30 ns). Each condition already ends both searches after one divider
+   run, and a 15 ns start of the ring run would read the floor 1.2 % high at ss while it still creeps.
+   Fix: none. The limit bench keeps its 5 ps step and its 30 ns start.
+
+Limit bench ceiling read 2.5 ns after the floor
+   Cause: the bench's ring run steps from the floor (band 0, ``vctrl`` 0) to the ceiling (band 7, ``vctrl``
+   at vdd) and measures 2.5 ns later. At tt, -40 °C, 0.735 V and ``rscale`` 0.8 the ceiling reads
+   5.6293 GHz against 5.6551 GHz when settled, 0.46 % low. That is on the safe side for row ``ceiling`` and
+   0.46 % optimistic for ``ceiling_below_divider``, which has at least 200 % of margin. At ss the two orders
+   agree within 0.01 %. Fix: not made, because a longer settle costs CPU time.
+
+Loop filter zero from a least-squares fit
+   Cause: the first ``filter`` bench fitted one zero and one pole to the AC sweep of the filter's impedance
+   by linear least squares. In a test, a small extra pole at 20 GHz moved the fitted zero from 2.2 to
+   200 MHz. Fix: the bench finds the two frequencies where the impedance's phase crosses -45 degrees and
+   solves the zero and the pole from them (their sum is fp - fz and their product fz·fp), which is exact
+   for one zero and one pole. The same 20 GHz pole then moves them by 0.02 % and 1.3 %.
+
+Start-up run at a 10 ps step
+   Cause: the start-up run is half bias wait with the ring stopped, so a coarser step was tried to halve its
+   cost. At 10 ps every condition stopped at 64 ns with timestep too small on the PFD reset source's
+   branch, during the bias start. Fix: the run repeats on that message at 5 ps, the step of the earlier
+   start-up runs.

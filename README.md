@@ -206,8 +206,10 @@ its highest and lowest working input frequencies. The divider still divided at e
 the ring's ceiling and at 1/1.25 of the ring's floor, which are the ends of the search, so the two headroom
 figures are lower bounds.
 
-The pump bench gives the reference spur. It takes the band, the control voltage for 3.2 GHz and the gain
-Kvco from its own ring runs, as the loop bench does, and the trim from the logic's table. It then runs the
+The pump bench gives the reference spur. It counts every band at `vmid` in one stepped ring run and picks
+the band by the logic's rule. A second stepped run holds `vctrl` at four levels 35 mV apart in that band,
+and the control voltage for 3.2 GHz and the gain Kvco come from the quadratic through the points that
+bracket 3.2 GHz, Kvco as its slope there. The trim comes from the logic's table. It then runs the
 bias, PFD, pump, loop filter, limiter and regulator with `ref` and `fb` from 200 Ω sources with 25 ps
 edges. Short runs find the `fb` offset at which the pump's net charge per reference cycle is zero, which is
 where the closed loop settles (`fb` 4.0 ps late at tt). The ripple on `vctrl` is taken over four whole
