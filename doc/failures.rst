@@ -417,3 +417,21 @@ Start-up run at a 10 ps step
    cost. At 10 ps every condition stopped at 64 ns with timestep too small on the PFD reset source's
    branch, during the bias start. Fix: the run repeats on that message at 5 ps, the step of the earlier
    start-up runs.
+
+Loop at the fast corner in band 6 at 5 ps
+   Cause: at a 5 ps step, the charge that the pump put on ``vctrl`` in each reference cycle grew with the
+   ref-to-fb offset 8 to 10 times faster than the pump current gives (0.8 to 1.2 mV/ps for offsets of 3 to
+   7 ps, where the up and dn pulses overlap), while the PFD's pulse widths moved as they should. The loop
+   gain per reference cycle was then about 1.9 against 0.23 by design, close to the discrete limit of 2,
+   and the offset wandered in two- to five-cycle patterns (drift 1.77 ps). Trap damping (``xmu=0.45``, drift
+   2.18 ps) and a 5.03 ps step (1.84 ps) did not change it. ``trtol=1`` locked with 0.43 ps of drift but the
+   same gain, so it holds by a small margin and was not adopted. Gear and ``xmu=0.4`` stopped with timestep
+   too small at node ``ref``. Fix: none at 5 ps. The loop bench keeps its 2.5 ps step, where the offset holds
+   within 0.01 ps. These runs used the bench's own decks at ff with only the step and options changed.
+
+Loop run stopped by its CPU projection under load
+   Cause: with a load average of 8 to 9 on 8 cores, the loop run at ff at the 2.5 ps step projected 35.5
+   CPU minutes from its first 20 ns and stopped at the bench's 30-minute limit, where CI runs had projected
+   22 to 25. The CPU time of one ngspice process grows with the machine's load, so the limit can fail the
+   bench from load alone. Fix: none yet. The limit stands as the specification's guard for the two-run
+   route.

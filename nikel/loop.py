@@ -21,12 +21,9 @@ PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
 RUN_NS = 420.0
-# Keep 2.5 ps. At 5 ps the charge put on vctrl in one reference cycle at ff in band 6 changes eight to ten
-# times faster with the ref-to-fb offset than the pump current alone gives (0.8 to 1.2 mV/ps for 3 to
-# 7 ps of offset), so the loop gain per reference cycle reaches about 1.9 (0.23 by design) and the offset
-# wanders by 1.8 ps in a two- to five-cycle pattern. Trap damping (xmu=0.45) and a 5.03 ps step left it
-# so. trtol=1 locked with 0.43 ps of drift, but with the same gain, so it holds by a small margin. Gear
-# and xmu=0.4 stopped with timestep too small at node ref. At 2.5 ps the offset holds within 0.01 ps.
+# Keep 2.5 ps. At 5 ps the pump's charge per reference cycle at ff in band 6 grows eight to ten times
+# too fast with the ref-to-fb offset, the loop gain per cycle nears 2 and the offset wanders by 1.8 ps.
+# Trap damping, trtol and gear did not cure it (doc/failures.rst, CI time).
 STEP_PS = 2.5
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
