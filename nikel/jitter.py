@@ -3,7 +3,6 @@
 import argparse
 import math
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -36,11 +35,11 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 BIAS_POINTS = 12
 NOISE_SWEEP = (20, 1e5, 1e10)
 NOISE_SHUNT = ".options rshunt=1e12"
-# At ff and -40 C the held ring's band decode found no operating point under 1 Tohm, and on a loaded
-# machine the search for one outran the run's time limit. The noise of 1 Gohm on a node is seven decades
-# under the ring's own.
-NOISE_RETRY_SHUNT = ".options rshunt=1e9"
-NOISE_FIRST_TIMEOUT_S = 180
+# The held ring takes 1 Gohm at every corner, because at ff and -40 C its band decode finds no operating
+# point under 1 Tohm. The shunts carry no noise, and 1 nS is six decades under the held nodes' own
+# conductance.
+RING_NOISE_SHUNT = ".options rshunt=1e9"
+NOISE_TIMEOUT_S = 600
 BIAS_NETS = ("ibias_amp", "ibias_pump", "vmid", "vref", "vreg")
 
 # Loop values used when the parameters do not carry them
@@ -445,8 +444,8 @@ def noise_sweep():
     return f"dec {per_decade} {start:g} {stop:g}"
 
 
-def ring_noise_run(setup, band, nets, points, folder):
-    """Noise current into the ring's output node with every chain node held at each bias point."""
+def ring_noise_deck(setup, band, nets, points):
+    """Deck of the held ring's node noise at every bias point."""
     vdd = setup.vdd
     first = points[0]
     lines = [
@@ -457,7 +456,7 @@ def ring_noise_run(setup, band, nets, points, folder):
         f"vhold_0 {nets[0]} 0 dc {first[nets[0]]:.6f} ac 1",
         *[f"vhold_{index} {net} 0 dc {first[net]:.6f}" for index, net in enumerate(nets[1:], 1)],
         "hsense sense 0 vhold_0 1",
-        NOISE_SHUNT,
+        RING_NOISE_SHUNT,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -474,16 +473,14 @@ def ring_noise_run(setup, band, nets, points, folder):
             f"wrdata point_{index}.txt onoise_spectrum",
         ]
     lines += ["quit", ".endc"]
-    print(f"ring noise: {len(points)} bias points over one cycle", flush=True)
-    try:
-        log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
-                        timeout=NOISE_FIRST_TIMEOUT_S)
-    except (RuntimeError, subprocess.TimeoutExpired):
-        print(f"no operating point under {NOISE_SHUNT.split()[-1]}; running again under "
-              f"{NOISE_RETRY_SHUNT.split()[-1]}", flush=True)
-        lines = [NOISE_RETRY_SHUNT if line == NOISE_SHUNT else line for line in lines]
-        log = spice.run(setup.deck("ring node noise at frozen bias points", "\n".join(lines)), folder,
-                        timeout=600)
+    return setup.deck("ring node noise at frozen bias points", "\n".join(lines))
+
+
+def ring_noise_run(setup, band, nets, points, folder):
+    """Noise current into the ring's output node with every chain node held at each bias point."""
+    print(f"ring noise: {len(points)} bias points over one cycle under {RING_NOISE_SHUNT.split()[-1]}",
+          flush=True)
+    log = spice.run(ring_noise_deck(setup, band, nets, points), folder, timeout=NOISE_TIMEOUT_S)
     values = spice.measures(log)
     spectra, supply = [], []
     freq = None
@@ -492,7 +489,7 @@ def ring_noise_run(setup, band, nets, points, folder):
         if key not in values:
             raise JitterError(f"ring noise run gave no supply current at point {index}; see {folder}")
         supply.append(values[key])
-        data = measure.read_wrdata(folder / f"point_{index}.txt", ["onoise_spectrum"])
+        data = measure.read_wrdata(Path(folder) / f"point_{index}.txt", ["onoise_spectrum"])
         freq = _same_grid(freq, data["time"], folder)
         spectra.append(data["onoise_spectrum"] ** 2)
     return freq, np.array(spectra), float(np.mean(supply))
@@ -541,7 +538,8 @@ def supply_noise_run(setup, vctrl, vreg, load, folder):
         ".endc",
     ]
     print(f"supply noise: bias, limiter and regulator into {ohms:.1f} ohm", flush=True)
-    log = spice.run(setup.deck("noise on vreg with the ring load", "\n".join(lines)), folder, timeout=600)
+    log = spice.run(setup.deck("noise on vreg with the ring load", "\n".join(lines)), folder,
+                    timeout=NOISE_TIMEOUT_S)
     values = spice.measures(log)
     if "vreg_dc_v" not in values:
         raise JitterError(f"supply noise run gave no operating point; see {folder}")
@@ -649,7 +647,8 @@ def pump_noise_run(setup, trim, vctrl, folder):
         ".endc",
     ]
     print(f"pump noise: trim {trim}, both sources on, vctrl {vctrl:.4f} V", flush=True)
-    log = spice.run(setup.deck("pump output noise in its on state", "\n".join(lines)), folder, timeout=600)
+    log = spice.run(setup.deck("pump output noise in its on state", "\n".join(lines)), folder,
+                    timeout=NOISE_TIMEOUT_S)
     if "pump_net_a" not in spice.measures(log):
         raise JitterError(f"pump noise run gave no operating point; see {folder}")
     data = measure.read_wrdata(folder / "pump.txt", ["onoise_spectrum"])

@@ -1,6 +1,7 @@
 """Jitter estimate tests"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nikel import jitter, spice  # noqa: E402
+from nikel import jitter, measure, spice  # noqa: E402
 from nikel.jitter import JitterError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -370,3 +371,100 @@ def test_gate_filter_noise_from_ngspice(tmp_path):
     # 1.3 nV/rtHz at 1 MHz, a factor of 30 under the resistor's own
     at_1mhz = float(np.interp(1e6, freq, totals["r.xlimiter.rgatefilter"]))
     assert at_1mhz == pytest.approx(1.31e-9, rel=0.02)
+
+
+# Held-ring noise run
+
+class HeldSetup:
+    vdd = 0.7
+
+    def deck(self, title, body):
+        return f"{title}\n{body}\n.end\n"
+
+
+HELD_NETS = ["ring", "xring.n1", "xring.n2"]
+HELD_POINTS = [{"vreg": 0.45 + 0.01 * index, "ring": 0.1 * index, "xring.n1": 0.6 - 0.1 * index,
+                "xring.n2": 0.3} for index in range(3)]
+
+
+class HeldRunner:
+    """Stands in for spice.run: writes each point's spectrum, and lets a fake clock run on.
+
+    A run that takes longer than its time-out raises as subprocess.run does.
+    """
+
+    def __init__(self, clock, seconds, supply=True, fail=None):
+        self.clock, self.seconds, self.supply, self.fail = clock, seconds, supply, fail
+        self.calls = []
+
+    def __call__(self, deck, folder, timeout=None, init=None):
+        self.calls.append((deck, timeout))
+        self.clock[0] += self.seconds
+        if timeout is not None and self.seconds > timeout:
+            raise subprocess.TimeoutExpired("ngspice", timeout)
+        if self.fail is not None:
+            raise self.fail
+        log = []
+        for index in range(len(HELD_POINTS)):
+            grid = np.logspace(5, 10, 5)
+            spectrum = np.full(grid.size, (index + 1) * 1e-12)
+            np.savetxt(Path(folder) / f"point_{index}.txt", np.column_stack((grid, spectrum)),
+                       header="frequency onoise_spectrum", comments="")
+            if self.supply:
+                log.append(f"ring_supply_{index} = {(index + 1) * 1e-3}")
+        return "\n".join(log) + "\n"
+
+
+def held_run(monkeypatch, tmp_path, runner):
+    monkeypatch.setattr(spice, "run", runner)
+    monkeypatch.setattr(jitter.time, "time", lambda: runner.clock[0])
+    monkeypatch.setattr(jitter.time, "monotonic", lambda: runner.clock[0])
+    return jitter.ring_noise_run(HeldSetup(), 6, HELD_NETS, HELD_POINTS, tmp_path)
+
+
+def test_held_ring_noise_reads_every_point(monkeypatch, tmp_path):
+    freq, spectra, current = held_run(monkeypatch, tmp_path, HeldRunner([0.0], 1.0))
+    assert freq.size == 5
+    np.testing.assert_allclose(spectra[:, 0], [1e-24, 4e-24, 9e-24], rtol=1e-9)
+    assert current == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_held_ring_deck_does_not_depend_on_elapsed_time(monkeypatch, tmp_path):
+    print("running the held-ring noise run on a fast and on a slow fake runner", flush=True)
+    fast = HeldRunner([0.0], 1.0)
+    slow = HeldRunner([0.0], 300.0)
+    for name, runner in (("fast", fast), ("slow", slow)):
+        (tmp_path / name).mkdir()
+        held_run(monkeypatch, tmp_path / name, runner)
+    assert len(fast.calls) == len(slow.calls) == 1
+    assert fast.calls == slow.calls
+    deck, timeout = slow.calls[0]
+    assert deck.count("rshunt") == 1 and jitter.RING_NOISE_SHUNT in deck.splitlines()
+    assert timeout == jitter.NOISE_TIMEOUT_S
+
+
+@pytest.mark.parametrize("fail", [subprocess.TimeoutExpired("ngspice", 600),
+                                  RuntimeError("ngspice failed in the held ring")])
+def test_held_ring_run_that_fails_is_not_run_again(monkeypatch, tmp_path, fail):
+    runner = HeldRunner([0.0], 1.0, fail=fail)
+    with pytest.raises(type(fail)):
+        held_run(monkeypatch, tmp_path, runner)
+    assert len(runner.calls) == 1
+
+
+def test_held_ring_run_without_its_supply_current_raises(monkeypatch, tmp_path):
+    with pytest.raises(JitterError):
+        held_run(monkeypatch, tmp_path, HeldRunner([0.0], 1.0, supply=False))
+
+
+def test_held_ring_run_with_a_garbled_spectrum_raises(monkeypatch, tmp_path):
+    runner = HeldRunner([0.0], 1.0)
+
+    def garbled(deck, folder, timeout=None, init=None):
+        log = runner(deck, folder, timeout, init)
+        (Path(folder) / "point_1.txt").write_text("frequency onoise_spectrum\n1e5 1e-1x2\n")
+        return log
+
+    garbled.clock = runner.clock
+    with pytest.raises(measure.MeasureError):
+        held_run(monkeypatch, tmp_path, garbled)
