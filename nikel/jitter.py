@@ -36,8 +36,7 @@ BIAS_POINTS = 12
 NOISE_SWEEP = (20, 1e5, 1e10)
 NOISE_SHUNT = ".options rshunt=1e12"
 # The held ring takes 1 Gohm at every corner, because at ff and -40 C its band decode finds no operating
-# point under 1 Tohm. The shunts carry no noise, and 1 nS is six decades under the held nodes' own
-# conductance.
+# point under 1 Tohm. The noise of 1 Gohm on a node is seven decades under the ring's own.
 RING_NOISE_SHUNT = ".options rshunt=1e9"
 NOISE_TIMEOUT_S = 600
 BIAS_NETS = ("ibias_amp", "ibias_pump", "vmid", "vref", "vreg")

@@ -13,6 +13,7 @@ import numpy as np
 from nikel import measure as waveform
 from nikel import ringsweep, search, spice
 from nikel.loop import RUN_SHUNT, control_sources, ic_lines, initial_state, settle_source
+from nikel.ringsweep import cycle_mean, metered
 
 REF_HZ = 400e6
 TARGET_HZ = 3.2e9
@@ -27,6 +28,7 @@ SLOW_WINDOW_NS = 5.0
 LOAD_STEP_V = 0.015
 RING_RUNS = 2
 TIMEOUT_S = 900
+LOAD_VECTORS = ("vreg", "ring_current")
 
 
 class ParamsError(RuntimeError):
@@ -204,16 +206,43 @@ def hold_window_ns(band, vctrl):
 
 
 def ring_table(setup, folder, vmid, extra=(), runs=RING_RUNS):
+    """Frequency table, and the mean vreg and ring current of every point over whole output cycles."""
     voltages = vctrl_points(vmid, extra)
     points = [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
     windows = [hold_window_ns(band, vctrl) for band, vctrl in points]
-    freqs = ringsweep.sweep(setup, points, folder, runs=runs, window_ns=windows)
-    if len(freqs) != len(points):
-        raise ParamsError(f"ring sweep gave {len(freqs)} frequencies for {len(points)} points")
-    table = np.array(freqs, dtype=float).reshape(BANDS, len(voltages))
+    figures = ringsweep.measure_points(setup, points, folder, record=LOAD_VECTORS, runs=runs,
+                                       window_ns=windows, meter=True)
+    if len(figures) != len(points):
+        raise ParamsError(f"ring sweep gave {len(figures)} points for {len(points)}")
+    table = np.array([figure["freq"] for figure in figures], dtype=float).reshape(BANDS, len(voltages))
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ParamsError("ring sweep gave a frequency that is not a positive number")
-    return {"vctrl_v": voltages, "freq_hz": table.tolist()}
+    loads = {name: np.array([figure[f"{name}_cycles"] for figure in figures], dtype=float)
+             .reshape(BANDS, len(voltages)).tolist() for name in LOAD_VECTORS}
+    return {"vctrl_v": voltages, "freq_hz": table.tolist()}, loads
+
+
+def table_load(table, loads, band, vctrl):
+    """Mean vreg, ring current and the ring's conductance at vctrl in one band, from the table's holds.
+
+    A parabola through the three points nearest vctrl gives each level and its slope there.
+    """
+    voltages = np.array(table["vctrl_v"], dtype=float)
+    nearest = np.sort(np.argsort(np.abs(voltages - vctrl))[:3])
+    if nearest.size < 3 or not voltages[nearest[0]] <= vctrl <= voltages[nearest[-1]]:
+        raise ParamsError(f"the ring table does not hold vctrl {vctrl:.4f} V between three of its points")
+    levels = []
+    for name in LOAD_VECTORS:
+        row = np.array(loads[name][band], dtype=float)[nearest]
+        if not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise ParamsError(f"band {band}: {name} of the table's holds is not positive")
+        fit = np.polyfit(voltages[nearest], row, 2)
+        levels.append((float(np.polyval(fit, vctrl)), float(np.polyval(np.polyder(fit), vctrl))))
+    (vreg, vreg_slope), (current, current_slope) = levels
+    if vreg_slope <= 0 or current_slope <= 0:
+        raise ParamsError(f"band {band}: ring load does not rise with vreg at vctrl {vctrl:.4f} V "
+                          f"(vreg slope {vreg_slope:.4g}, current slope {current_slope:.4g})")
+    return vreg, current, current_slope / vreg_slope
 
 
 def operating_band(table, vmid):
@@ -295,19 +324,6 @@ def fit_pump(codes, up, down):
 
 # Regulator
 
-def metered(circuit):
-    """Circuit lines with an ammeter between the regulator's output and the ring."""
-    lines = []
-    for line in circuit:
-        words = line.split()
-        if words[0] == "xregulator":
-            words[4] = "vreg_pass"
-            lines += [" ".join(words), "vmeter_ring vreg_pass vreg 0"]
-        else:
-            lines.append(line)
-    return lines
-
-
 def load_transient(setup, folder, band, vctrl):
     """Mean vreg and ring current at two control voltages, over whole output cycles."""
     points = [(band, vctrl - LOAD_STEP_V), (band, vctrl + LOAD_STEP_V)]
@@ -340,13 +356,6 @@ def load_transient(setup, folder, band, vctrl):
         figures.append((cycle_mean(data["time"], data["vreg"], inside[0], inside[-1]),
                         cycle_mean(data["time"], data["current"], inside[0], inside[-1])))
     return figures
-
-
-def cycle_mean(times, value, start, stop):
-    """Time average of value from start to stop, by the trapezoid rule on the run's own steps."""
-    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
-    samples = np.interp(grid, times, value)
-    return float(np.trapezoid(samples, grid) / (stop - start))
 
 
 def regulator_deck(setup, vctrl, vreg, current, conductance):
@@ -387,17 +396,21 @@ def regulator_deck(setup, vctrl, vreg, current, conductance):
     return setup.deck("limiter and regulator response with the ring load", "\n".join(lines))
 
 
-def regulator_response(setup, folder, band, vctrl):
-    """Pole of vreg against vctrl through limiter and regulator, loaded as the ring at the target."""
+def regulator_response(setup, folder, band, vctrl, load=None):
+    """Pole of vreg against vctrl through limiter and regulator, loaded as the ring at the target.
+
+    load is (vreg, current, conductance) of the ring at the target; without it a ring run measures it.
+    """
     folder = Path(folder)
 
     # Size the ring load from a ring run
-    (low_v, low_a), (high_v, high_a) = load_transient(setup, folder / "load", band, vctrl)
-    if high_v <= low_v or high_a <= low_a:
-        raise ParamsError(f"ring load does not rise with vreg: {low_v:.4f} V {low_a:.4e} A, "
-                          f"{high_v:.4f} V {high_a:.4e} A")
-    conductance = (high_a - low_a) / (high_v - low_v)
-    vreg, current = (low_v + high_v) / 2, (low_a + high_a) / 2
+    if load is None:
+        (low_v, low_a), (high_v, high_a) = load_transient(setup, folder / "load", band, vctrl)
+        if high_v <= low_v or high_a <= low_a:
+            raise ParamsError(f"ring load does not rise with vreg: {low_v:.4f} V {low_a:.4e} A, "
+                              f"{high_v:.4f} V {high_a:.4e} A")
+        load = ((low_v + high_v) / 2, (low_a + high_a) / 2, (high_a - low_a) / (high_v - low_v))
+    vreg, current, conductance = load
 
     # Run the small-signal response
     log = spice.run(regulator_deck(setup, vctrl, vreg, current, conductance), folder / "ac",
@@ -571,7 +584,7 @@ def measure(setup, folder, extra_vctrl=(), ring_runs=RING_RUNS):
         result.update(timing.result())
         print(f"delays: divider {result['divider_delay_s'] * 1e12:.1f} ps, PFD {result['pfd_delay_s'] * 1e12:.1f} ps,"
               f" reset {result['pfd_reset_width_s'] * 1e12:.1f} ps", flush=True)
-        result["ring_table"] = ring.result()
+        result["ring_table"], loads = ring.result()
         for band, row in enumerate(result["ring_table"]["freq_hz"]):
             print(f"band {band}: " + " ".join(f"{freq / 1e9:.3f}" for freq in row) + " GHz", flush=True)
 
@@ -579,11 +592,13 @@ def measure(setup, folder, extra_vctrl=(), ring_runs=RING_RUNS):
     print(f"bias start: {result['bias_start_s'] * 1e9:.1f} ns", flush=True)
 
     # Load the regulator as the ring at the target
+    # The table's own holds give the ring's load, so no ring runs again for it.
     band, vctrl = operating_band(result["ring_table"], vmid)
-    result.update(regulator_response(setup, folder / "regulator", band, vctrl))
+    load = table_load(result["ring_table"], loads, band, vctrl)
+    result.update(regulator_response(setup, folder / "regulator", band, vctrl, load))
     print(f"regulator: pole {result['regulator_pole_hz'] / 1e6:.0f} MHz with band {band} at "
-          f"vctrl {vctrl:.4f} V, {result['ring_load_a'] * 1e3:.2f} mA, {result['ring_load_ohm']:.1f} ohm",
-          flush=True)
+          f"vctrl {vctrl:.4f} V, {result['ring_load_a'] * 1e3:.2f} mA, {result['ring_load_ohm']:.1f} ohm "
+          "from the ring table's holds", flush=True)
     print(f"parameters took {time.time() - started:.0f} s", flush=True)
     return result
 

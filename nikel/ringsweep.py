@@ -110,11 +110,30 @@ def stepped_circuit(vdd, points, holds):
     return lines
 
 
-def sweep_deck(setup, points, holds, voltages, record, data_file, step_ps=STEP_PS):
+def metered(circuit, sensed=False):
+    """Circuit lines with an ammeter between the regulator's output and the ring.
+
+    With sensed, node ring_current carries the ammeter's current in volts, so that a sweep can record it.
+    """
+    lines = []
+    for line in circuit:
+        words = line.split()
+        if words[0] == "xregulator":
+            words[4] = "vreg_pass"
+            lines += [" ".join(words), "vmeter_ring vreg_pass vreg 0"]
+            if sensed:
+                lines.append("hmeter_ring ring_current 0 vmeter_ring 1")
+        else:
+            lines.append(line)
+    return lines
+
+
+def sweep_deck(setup, points, holds, voltages, record, data_file, step_ps=STEP_PS, meter=False):
     stop_ns = holds[-1][2]
     vectors = " ".join(f"v({name})" for name in ("clk_out", *record))
+    circuit = stepped_circuit(setup.vdd, points, holds)
     body = "\n".join([
-        *stepped_circuit(setup.vdd, points, holds),
+        *(metered(circuit, sensed=True) if meter else circuit),
         *ic_lines(voltages, {"ring": 0}),
         RUN_SHUNT,
         ".control",
@@ -148,8 +167,16 @@ def hold_figures(time, clk_out, level, holds, record=None, min_edges=MIN_EDGES):
         for name, values in (record or {}).items():
             span = time[window]
             result[name] = float(np.trapezoid(values[window], span) / (span[-1] - span[0]))
+            result[f"{name}_cycles"] = cycle_mean(time, values, inside[0], inside[-1])
         figures.append(result)
     return figures
+
+
+def cycle_mean(times, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule on the run's own steps."""
+    grid = np.concatenate(([start], times[(times > start) & (times < stop)], [stop]))
+    samples = np.interp(grid, times, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
 
 
 def figures_from_file(path, holds, level, record=()):
@@ -160,8 +187,11 @@ def figures_from_file(path, holds, level, record=()):
 # Runs
 
 def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS, window_ns=WINDOW_NS,
-               start_ns=START_NS):
-    """One stepped transient over points in the given order; one dict of figures per point."""
+               start_ns=START_NS, meter=False):
+    """One stepped transient over points in the given order; one dict of figures per point.
+
+    With meter, the ring's supply current can be recorded as ring_current.
+    """
     folder = Path(folder)
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
@@ -174,20 +204,23 @@ def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS,
     holds = schedule(len(points), settle_ns, window_ns, start_ns)
 
     # Find the operating point at the first point
-    voltages = initial_state(setup, dc_circuit(setup.vdd, *points[0]), points[0][1], folder / "op")
+    circuit = dc_circuit(setup.vdd, *points[0])
+    voltages = initial_state(setup, metered(circuit, sensed=True) if meter else circuit, points[0][1],
+                             folder / "op")
 
     # Step through the points
     # The floating plates of switched-out MOS capacitors can stop a run with timestep too small in the
     # fastest bands; such a run is repeated once at half the step, and any other failure stands.
     data_file = "sweep.txt"
-    spice.run_with_retry(sweep_deck(setup, points, holds, voltages, record, data_file),
-                         lambda: sweep_deck(setup, points, holds, voltages, record, data_file, RETRY_STEP_PS),
+    spice.run_with_retry(sweep_deck(setup, points, holds, voltages, record, data_file, meter=meter),
+                         lambda: sweep_deck(setup, points, holds, voltages, record, data_file, RETRY_STEP_PS,
+                                            meter),
                          folder, timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
     return figures_from_file(folder / data_file, holds, setup.vdd / 2, record)
 
 
 def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_ns=SETTLE_NS,
-                   window_ns=WINDOW_NS, start_ns=START_NS):
+                   window_ns=WINDOW_NS, start_ns=START_NS, meter=False):
     """Figures of every point, from runs transients side by side over the points sorted by band and vctrl."""
     order = sorted(range(len(points)), key=lambda index: (points[index][0], points[index][1]))
     if not order:
@@ -202,7 +235,7 @@ def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_n
     def one(number):
         chunk = chunks[number]
         return run_points(setup, [points[index] for index in chunk], folder / f"part{number}", temp,
-                          record, settle_ns, [windows[index] for index in chunk], start_ns)
+                          record, settle_ns, [windows[index] for index in chunk], start_ns, meter)
 
     with concurrent.futures.ThreadPoolExecutor(runs) as pool:
         results = list(pool.map(one, range(runs)))

@@ -151,6 +151,68 @@ def test_operating_band_out_of_reach_fails():
         params.operating_band(table, 0.35)
 
 
+# Ring load from the table
+
+def load_rows(voltages, scale=1.0):
+    """vreg rising 0.45 V/V with vctrl, ring current 12 mA/V^2 times vreg squared, in band 6 only."""
+    vreg = [0.30 + 0.45 * v for v in voltages]
+    current = [scale * 12e-3 * level ** 2 for level in vreg]
+    rows = {"vreg": [[0.4] * len(voltages)] * 8, "ring_current": [[1e-3] * len(voltages)] * 8}
+    rows["vreg"] = [vreg if band == 6 else row for band, row in enumerate(rows["vreg"])]
+    rows["ring_current"] = [current if band == 6 else row for band, row in enumerate(rows["ring_current"])]
+    return rows
+
+
+def test_table_load_known_answer():
+    table = ring([3e9] * 8)
+    vreg, current, conductance = params.table_load(table, load_rows(table["vctrl_v"]), 6, 0.37)
+    expected = 0.30 + 0.45 * 0.37
+    assert vreg == pytest.approx(expected, rel=1e-9)
+    assert current == pytest.approx(12e-3 * expected ** 2, rel=1e-9)
+    assert conductance == pytest.approx(2 * 12e-3 * expected, rel=1e-9)
+    _, _, doubled = params.table_load(table, load_rows(table["vctrl_v"], 2.0), 6, 0.37)
+    assert doubled == pytest.approx(2 * conductance, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["falling", "negative", "outside", "nan"])
+def test_table_load_bad_holds_fail(change):
+    table = ring([3e9] * 8)
+    rows = load_rows(table["vctrl_v"])
+    vctrl = 0.37
+    if change == "falling":
+        rows["ring_current"][6] = rows["ring_current"][6][::-1]
+    elif change == "negative":
+        rows["vreg"][6] = [-level for level in rows["vreg"][6]]
+    elif change == "outside":
+        vctrl = 0.65
+    else:
+        rows["ring_current"][6] = [float("nan")] * len(table["vctrl_v"])
+    with pytest.raises(params.ParamsError):
+        params.table_load(table, rows, 6, vctrl)
+
+
+def test_regulator_from_a_given_load_runs_no_ring(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, timeout=None, init=None):
+        decks.append(deck)
+        return "vreg_dc_v = 0.45\ngain_dc = 0.452\npole_hz = 2.6e9\nphase_20mhz_deg = -0.5\n"
+
+    monkeypatch.setattr(params.spice, "run", run)
+    monkeypatch.setattr(params, "load_transient", lambda *args: pytest.fail("the ring ran again"))
+
+    class Corner:
+        vdd = 0.7
+
+        def deck(self, title, body):
+            return f"{title}\n{body}\n.end\n"
+
+    figures = params.regulator_response(Corner(), tmp_path, 6, 0.35, (0.46, 2.5e-3, 1 / 58.0))
+    assert len(decks) == 1 and "rring vreg sink 58" in decks[0]
+    assert figures["ring_load_ohm"] == pytest.approx(58.0) and figures["ring_load_a"] == 2.5e-3
+    assert figures["regulator_phase_pole_hz"] == pytest.approx(20e6 / np.tan(np.radians(0.5)))
+
+
 # Waveform arithmetic
 
 def test_cycle_mean_whole_cycles():

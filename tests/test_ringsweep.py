@@ -97,6 +97,28 @@ def test_recorded_vector_mean_per_hold():
     assert [figure["vreg"] for figure in figures] == pytest.approx([0.45, 0.52], rel=1e-3)
 
 
+def test_recorded_vector_over_whole_cycles():
+    print("current with a ripple at the clock: the window mean keeps part of a cycle, whole cycles do not")
+    holds = schedule(2, settle_ns=1.0, window_ns=3.3, start_ns=0.0)
+    time, value = clock(holds, [2.5e9, 2.5e9])
+    level = np.where(time < holds[1][0] * 1e-9, 2e-3, 3e-3)
+    current = level * (1 + 0.5 * np.sin(2 * np.pi * 2.5e9 * time))
+    figures = hold_figures(time, value, VDD / 2, holds, {"ring_current": current})
+    assert [figure["ring_current_cycles"] for figure in figures] == pytest.approx([2e-3, 3e-3], rel=2e-3)
+    assert figures[0]["ring_current"] != pytest.approx(2e-3, rel=2e-3)
+
+
+def test_meter_sits_between_regulator_and_ring():
+    circuit = ["xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
+               "xring vreg band2 band1 band0 ring vdd 0 ring"]
+    plain = ringsweep.metered(circuit)
+    sensed = ringsweep.metered(circuit, sensed=True)
+    assert plain[:2] == ["xregulator vref reg_en ibias_amp vreg_pass vdd 0 regulator",
+                         "vmeter_ring vreg_pass vreg 0"]
+    assert "hmeter_ring ring_current 0 vmeter_ring 1" in sensed and len(sensed) == len(plain) + 1
+    assert circuit[1] in plain and circuit[1] in sensed
+
+
 def test_a_hold_without_edges_raises():
     holds = schedule(3, settle_ns=1.0, window_ns=3.0, start_ns=0.0)
     time, value = clock(holds, [2e9, 0.0, 2e9])
