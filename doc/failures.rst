@@ -435,3 +435,19 @@ Loop run stopped by its CPU projection under load
    22 to 25. The CPU time of one ngspice process grows with the machine's load, so the limit can fail the
    bench from load alone. Fix: none yet. The limit stands as the specification's guard for the two-run
    route.
+
+Held-ring noise run chosen by the clock
+   Cause: the mend above gave the estimate's held-ring ``.noise`` run 180 s under 1 Tohm shunts and then
+   ran it again under 1 Gohm, so the machine's load chose the circuit. At ``ff_0p735v_m40c`` the 1 Tohm deck
+   does not stop with a message but keeps searching for its operating point (alone it ran 5.6 CPU minutes
+   without finishing), so the clock always ended the first try there and cost about 2.6 CPU minutes. A
+   retry on ngspice's own message was therefore not possible. Fix: one 1 Gohm shunt for the held ring at
+   every corner, and a 600 s time-out that only stops a hung run and fails the bench. The jitter at tt is
+   unchanged (3.0409 ps), and two model bench runs at ff printed the same figures.
+
+Model bench ran the ring twice
+   Cause: the regulator's ring load came from a separate ring run (operating point, 30 ns start, two holds
+   at ``vctrl`` ±15 mV) after the ring table's own stepped run of the same circuit (77 CPU seconds at tt).
+   Fix: the table's run meters the ring's current over whole cycles in every hold, and the load comes from
+   a parabola through the three table points nearest the target. The load moved by under 0.5 % and every
+   printed figure by under 0.05 %.
