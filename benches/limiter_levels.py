@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nikel import measure, spice  # noqa: E402
 
 STEP_V = 0.005
-RING_LOAD_A = 2e-3
 TIMEOUT_S = 90
 
 
@@ -30,8 +29,8 @@ def deck(header, cells, vdd):
         # Hold settle low as in lock, so the gate and vmid filters stay in the path
         "vsettle settle 0 0",
         "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
+        # The regulator's amplifier is vref's only load; its own output needs no load at DC
         "xregulator vref vdd ibias_amp vreg vdd 0 regulator",
-        f"iload vreg 0 {RING_LOAD_A:g}",
         ".control",
         f"dc vctrl 0 {vdd} {STEP_V}",
         "set wr_singlescale",
