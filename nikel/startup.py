@@ -143,6 +143,10 @@ def dc_levels(setup, lines, folder):
     log = spice.run(setup.deck("start-up: final operating point",
                                "\n".join([*kept, loop.OP_SHUNT, ".control", "op", "print all", "quit",
                                           ".endc"])), folder, timeout=600)
+    return node_voltages(log, folder)
+
+
+def node_voltages(log, folder):
     voltages = {node: value for node, value in spice.measures(log).items() if not node.endswith("branch")}
     if not voltages or any(math.isnan(value) for value in voltages.values()):
         raise StartupError(f"no final operating point; see {folder}")
@@ -231,6 +235,12 @@ def run_condition(process, temp, vdd, root, band, constants):
     spice.run_with_retry(startup_deck(setup, lines, start, times),
                          lambda: startup_deck(setup, lines, start, times, RETRY_STEP_PS), folder, timeout=10800,
                          note=f"repeating at a {RETRY_STEP_PS} ps step")
+    return name, run_figures(folder, final, times)
+
+
+def run_figures(folder, final, times):
+    """Offsets of a finished start-up run from the waveform it wrote."""
+    name = folder.name
     if not (folder / "startup.txt").exists():
         raise StartupError(f"the start-up run wrote no waveform; see {folder}")
     data = measure.read_wrdata(folder / "startup.txt", list(NETS))
@@ -241,7 +251,19 @@ def run_condition(process, temp, vdd, root, band, constants):
     figures["final_vctrl_v"] = final["vctrl"]
     print(f"{name}: vref {figures['vref_settle_mv']:+.3f} mV when settle falls, "
           f"{figures['vref_release_mv']:+.3f} mV at the PFD's release", flush=True)
-    return name, figures
+    return figures
+
+
+def saved_condition(process, temp, vdd, root, constants):
+    """Figures of a condition from the final operating point and waveform that its run left in root."""
+    folder = Path(root) / f"{process}_{temp}c_{vdd:.3f}v"
+    times = timing(constants, search_counts(process, temp, vdd))
+    log = folder / "final" / "deck.log"
+    if not log.is_file():
+        raise StartupError(f"no final operating point in {folder}")
+    nodes = node_voltages(log.read_text(), folder / "final")
+    final = {name: nodes[net] for name, net in NETS.items()}
+    return folder.name, run_figures(folder, final, times)
 
 
 def main():
@@ -251,6 +273,8 @@ def main():
     parser.add_argument("--only", help="one condition, as PROCESS,TEMP,VDD")
     parser.add_argument("--band", type=int, default=BAND)
     parser.add_argument("--workers", type=int, default=WORKERS, help="conditions run side by side")
+    parser.add_argument("--table-only", action="store_true",
+                        help="print the tables from the runs already in --out, without simulating")
     args = parser.parse_args()
     conditions = CONDITIONS
     if args.only:
@@ -261,8 +285,11 @@ def main():
     print(f"bias_en and settle rise at {times['bias']} ns, settle falls at {times['settle']} ns, reg_en rises "
           f"at {times['regulator']} ns, the first count starts at {times['windows'][0][2]} ns", flush=True)
     cpu_start = spice.child_cpu_minutes()
-    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda c: run_condition(*c, args.out, args.band, constants), conditions))
+    if args.table_only:
+        results = [saved_condition(*condition, args.out, constants) for condition in conditions]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+            results = list(pool.map(lambda c: run_condition(*c, args.out, args.band, constants), conditions))
     worst = 0.0
     print("offsets from the final level in mV, over the reference cycle before each moment")
     print("condition            vref at settle  vref at release  gate line at settle  gate line at release  "

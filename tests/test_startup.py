@@ -121,3 +121,46 @@ def test_offsets_of_a_short_waveform_fail():
     data["time"] = time
     with pytest.raises(StartupError):
         startup.offsets(data, {"vref": 0, "pgate": 0, "vctrl": 0}, {"settle": 10.0, "release": 20.0})
+
+
+def saved_run(root, vref_after_settle):
+    """A finished condition's folder: its final operating point log and a flat waveform."""
+    folder = root / "ss_-40c_0.700v"
+    (folder / "final").mkdir(parents=True)
+    (folder / "final" / "deck.log").write_text(
+        "xdut.vref = 4.500000e-01\nxdut.xlimiter.pgate = 3.000000e-01\nxdut.vctrl = 3.500000e-01\n"
+        "vdd#branch = -1.0e-03\n")
+    times = startup.timing(constants(), (3, 3, 3, 3))
+    time = np.linspace(0, times["release"] * 1e-9 * 1.001, 40001)
+    vref = np.where(time < times["settle"] * 1e-9, 0.4400, vref_after_settle)
+    rows = ["time v(xdut.vref) v(xdut.xlimiter.pgate) v(xdut.vctrl)"]
+    rows += [f"{t:.6e} {v:.6e} 3.0e-01 3.5e-01" for t, v in zip(time, vref)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_saved_run_gives_its_figures(tmp_path, monkeypatch):
+    survey = {("ss", -40.0, 0.70): {band: (np.array([0.2, 0.35, 0.5]), np.array([1.0e9, 1.2e9, 1.4e9]))
+                                    for band in range(8)}}
+    monkeypatch.setattr(startup.trim_table, "read_survey", lambda: survey)
+    saved_run(tmp_path, 0.4502)
+    name, figures = startup.saved_condition("ss", -40, 0.70, tmp_path, constants())
+    assert name == "ss_-40c_0.700v"
+    # 10 mV low while settle is high, 0.2 mV high in every count window after it
+    assert figures["vref_settle_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["vref_release_mv"] == pytest.approx(0.2, abs=0.01)
+    assert len(figures["windows"]) == 12
+    assert all(window[5] == pytest.approx(0.2, abs=0.01) for window in figures["windows"])
+
+
+def test_saved_run_without_its_operating_point_fails(tmp_path, monkeypatch):
+    survey = {("ss", -40.0, 0.70): {band: (np.array([0.2, 0.35, 0.5]), np.array([1.0e9, 1.2e9, 1.4e9]))
+                                    for band in range(8)}}
+    monkeypatch.setattr(startup.trim_table, "read_survey", lambda: survey)
+    folder = saved_run(tmp_path, 0.45)
+    (folder / "final" / "deck.log").unlink()
+    with pytest.raises(StartupError):
+        startup.saved_condition("ss", -40, 0.70, tmp_path, constants())
+    (folder / "final" / "deck.log").write_text("no voltages here\n")
+    with pytest.raises(StartupError):
+        startup.saved_condition("ss", -40, 0.70, tmp_path, constants())
