@@ -200,6 +200,31 @@ about 0.2 % slower than their tuning point (`doc/failures.rst`, Model agreement)
 
 ![Model against schematic](doc/model_vs_schematic_tt.png)
 
+Two short block benches hold the loop filter and the limiter to the plan's block budgets, so that a slip
+in either is caught without a rerun of the model or limit bench. The `filter` bench runs an AC sweep of the
+impedance that the pump drives at `vctrl` and finds the two frequencies where its phase crosses -45°. For
+one zero and one pole their sum is fp - fz and their product fz·fp, which gives the zero and the C2 pole
+exactly. The plan's 6 kΩ, 12 pF and 0.2 pF put them at 2.21 and 135 MHz, and the passive spread (rscale
+times cscale 0.64 to 1.44) moves them to 1.54 to 3.45 MHz and 94 to 211 MHz, which the rows hold with about
+2 % to spare. The `limiter_levels` bench solves the bias, limiter and regulator at DC with `vctrl` swept from
+vss to vdd, at the `ceiling` row's 24 conditions, and prints `vref` at both ends, where the limit bench runs
+the ring at its floor and ceiling.
+
+| Row (project) | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Bench, source |
+|---|---|---|---|---|---|
+| `filter_zero` | 1.5 to 3.5 MHz | 2.21 MHz | 1.535 MHz | 3.454 MHz | `filter`, schematic |
+| `filter_pole` | 90 to 215 MHz | 134.8 MHz | 93.6 MHz | 210.7 MHz | `filter`, schematic |
+| `ceiling_level`: `vref` at the ceiling, at 0.665 V | at most 0.57 V | | worst 0.5421 V over 12 conditions | | `limiter_levels`, schematic |
+| `limiter_window`: ceiling less floor | at least 135 mV | | worst 146.5 mV over 24 conditions (ss, 125 °C, 0.665 V, `rscale` 0.8) | | `limiter_levels`, schematic |
+
+The window's limit is the span of the plan's `vref` operating range, 0.40 to 0.535 V. The levels
+themselves follow the supply as resistor ratios and miss that range at its ends: the floor reaches 0.403 to
+0.410 V at 0.735 V and 125 °C, and the ceiling only 0.518 to 0.533 V at 0.665 V at 10 of the 12 conditions.
+Measured at `vctrl` 0.15 and 0.55 V rather than at the rails, the window is 128.0 mV at its worst. These
+misses of the plan's budget are not rows, and they stand with the other block-budget misses under
+`corner_crossings` in `signoff/pending`. The figures above are from `signoff sim signoff/nikel-ring.toml
+filter` and `limiter_levels` at commit 49d2e85 at each corner.
+
 The limiter bench runs at each corner under every combination of -40 and 125 °C, 0.665 and 0.735 V and
 `rscale` 0.8 and 1.2. It clocks the transistor divider from the output buffer's `clk_div` tap and searches
 its highest and lowest working input frequencies. The divider still divided at every ratio at three times
@@ -252,15 +277,24 @@ simulation. The model bench runs it at every corner in the band and trim that th
 
 The total at tt meets the budget's 3.4 ps and the 5 ps limit. Two lines of the budget are missed. The bias
 filters give 0.68 ps against 0.5, because the gate line's capacitor was halved to 20 pF so that the bypass
-drains a bench's `uic` start within 30 ns, and the limiter gives 2.24 against 2.2, because it now carries
-its own copy servo. The regulator's error amplifier was resized from its own `.noise` contributions, which
-showed the thermal noise of its input pair and mirror leading, so it runs four times the current at the
-same current density (1.24 ps at the trim of the first release's estimate, from 2.49). The ring's figure of
-merit, -L(1 MHz) + 20·log10(f0/1 MHz) - 10·log10(P/1 mW) with P the ring's current from `vreg` over the
-cycle, is at the 165 to 167 dB that published analyses of ring oscillators give, and the check below
-confirms the impulse-sensitivity method behind it. These figures are from `signoff sim
-signoff/nikel-ring.toml model` at commit dbbc051 (tt and ss) and at commit bed0e4a (ff, whose held-ring
-noise run needed the 1 GΩ retry that commit added), model estimate from the schematic.
+drains a bench's `uic` start within 30 ns. The limiter gives 2.24 ps against 2.2. By device group, as the
+design review recomputed it by its own route (Design review of the architecture, Review of the low-noise
+reference path, finding 44), its line is made of the floor source (1.45 ps), the two halves of the fold
+mirror (0.83 and 0.82 ps), the load (0.69 ps), the sink (0.66 ps) and the copy servo (0.09 ps), so the floor
+source and not the copy servo is the term to shrink. The regulator's error amplifier was resized from its
+own `.noise` contributions, which showed the thermal noise of its input pair and mirror leading, so it runs
+four times the current at the same current density (1.24 ps at the trim of the first release's estimate,
+from 2.49). The ring's figure of merit, -L(1 MHz) + 20·log10(f0/1 MHz) - 10·log10(P/1 mW) with P the ring's
+current from `vreg` over the cycle, is 167.5 dB at tt, 166.2 dB at ss and 168.3 dB at ff. The tt and ff
+figures lie above the 165 to 167 dB that published analyses of ring oscillators give. The check below
+agrees with the impulse-sensitivity method within 0.44 dB for white noise on the ring node, but it does not
+cover flicker noise, so it does not explain the two figures above that bound. The ring's line is 0.36 ps at
+tt, and even at 165 dB it would be about 0.5 ps, inside its 1.0 ps budget line. The held-ring noise run now
+uses one 1 GΩ shunt at every corner, with no second try, so its figures no longer depend on the machine's
+load (design review finding 41). Two model bench runs at ff_0p735v_m40c printed the same figures, and the
+estimate did not move by more than 0.03 % from the figures below, which are from `signoff sim
+signoff/nikel-ring.toml model` at commit dbbc051 (tt and ss) and bed0e4a (ff), model estimate from the
+schematic.
 `doc/phase_noise_tt.png` shows the phase noise by source at tt (`make phase-noise`, model estimate from
 schematic noise and sensitivities).
 
