@@ -451,3 +451,17 @@ Model bench ran the ring twice
    Fix: the table's run meters the ring's current over whole cycles in every hold, and the load comes from
    a parabola through the three table points nearest the target. The load moved by under 0.5 % and every
    printed figure by under 0.05 %.
+
+Start-up run with the longer settle
+   Cause: with ``settle`` at 512 cycles the start-up run covers 3.03 µs of the whole top at a 5 ps step,
+   1.7 times the run with the 64-cycle settle (about 38 CPU minutes a condition). The four ss conditions ran
+   side by side with other runs (load 10 to 20 on 8 cores), each passed 100 CPU minutes without finishing,
+   and they were stopped to free the machine for CI. The ff conditions were started beside them and stopped
+   too. Fix: none in this release. The run must be made on an otherwise idle machine, and its bias wait,
+   where the ring is stopped and only slow nodes move, is the part to make cheaper.
+
+First CI run of the release stopped by the loop bench's CPU projection
+   Cause: the first clean-clone ``.ci/run`` of this release ran while the four start-up runs above shared
+   the machine, and the loop bench at tt projected 30.6 CPU minutes from its first 20 ns against its
+   30-minute limit, so the bench stopped with an error. Fix: the start-up runs were stopped and ``.ci/run``
+   was run again on a clean clone.

@@ -380,20 +380,12 @@ You can repeat the check with `make isf-check`, which writes `doc/isf_check_tt.p
 
 ### Release check
 
-`signoff run signoff/nikel-ring.toml --release` was run once, on the clean clone at commit 3bfa9b8 after its
-`.ci/run` (38 minutes wall). Its verdict is SIGNOFF FAIL: 27 of 29 spec rows passed, the four faults and the
-lock passed, and two rows failed because a release admits no open row. They are the two rows that stay
-pending after three recorded attempts each (`doc/failures.rst`):
-
-| Row | Best figure | Limit | Attempts |
-|---|---|---|---|
-| `jitter` | 33.7 ps rms at tt (model estimate) | at most 5 ps | bias noise through the limiter; larger compensation in the bias block; a limiter with a filtered bias (4.91 ps in the estimate, not adopted) |
-| `model_agreement` | 44.5 % at ss (23.8 % tt, 4.8 % ff) | at most 20 % | PFD released with the divider; PFD released at 20 ns; PFD released at 60 ns |
-
-A row that three recorded attempts show out of reach can stand at a release only with the `out_of_reach`
-record that the owner of the locked limits adds. Neither row has one yet, so the IP is not released.
-The project's own open item `corner_crossings` (the block decks' misses at the unpaired crossings,
-`doc/crossings.rst`) is not judged by sign-off and stays on `signoff/pending`.
+No release is cut while `signoff/pending` holds a row. `signoff run signoff/nikel-ring.toml --release` was
+last run on the clean clone at commit 3bfa9b8, the first release, and printed SIGNOFF FAIL with two rows
+failing, `jitter` (33.7 ps) and `model_agreement` (44.5 % at ss), which are both met now (Results). The
+release check has not been run again since, so it gives no verdict on the present design. The project's own
+open items (`corner_crossings`, `startup_preset`, `wire_loads_second_release`, `datasheet_table` and
+`strobe_dll`) are not judged by sign-off, and they keep the IP from a release until they leave the list.
 
 ## Control logic
 
