@@ -516,8 +516,9 @@ over tens of microseconds, and one raised after start-up disturbs ``vref`` by th
 bypassed and filtered levels (at most 0.3 mV at 125 °C). In a transistor start-up from reset, the gate line
 is within 0.07 mV of its level when ``settle`` falls and ``vref`` within 0.3 mV at the PFD's release, at ss
 and ff, both temperatures and both supplies. ``vctrl`` itself starts at 0 V and reaches ``vmid`` through the
-pump's preset buffer with about 200 ns, so the first counts of the N = 5 search see ``vctrl`` 12 to 39 mV
-low (open row ``startup_preset``).
+pump's preset buffer with a time constant of about 200 ns. With the first release's 64-cycle ``settle`` the
+first counts of the N = 5 search saw ``vctrl`` 15 to 48 mV low, so ``settle`` now lasts 512 cycles, and the
+start-up run that confirms the new timing has not finished yet (open item ``startup_preset``).
 
 Wire loads
 ~~~~~~~~~~

@@ -91,14 +91,27 @@ hold it low, as in lock.
 ### Start-up run
 
 `make startup` (`nikel/startup.py`, outside CI) runs the whole analog top on transistors from `uic`, with
-the sequencer's own timing read from `rtl/nikel_sequencer.sv`: from the state in reset (bias off, `vctrl`
-at 0 V), `bias_en` and `settle` rise at 2 ns, `settle` falls at 162 ns, `reg_en` rises and `div_reset` falls
-at 202 ns, and the run ends at the PFD's release at 1788.5 ns (the logic bench's cold start at N = 8 less
-its four lock windows). `preset` and `pfd_reset` stay high, the ring runs in band 4, the search's first
-trial, and logic outputs switch in 50 ps. It runs at ss and ff, -40 and 125 °C, 0.665 and 0.735 V, with
-`cscale` 1.2, and prints each offset from the final operating point (settle low, bias and regulator on,
-`preset` holding `vctrl`) as the mean over the reference cycle before each moment. The figures below are
-from `make startup` at commit fcee2a0 (ss) and `python3 -m nikel.startup --only` at commit bed0e4a (ff), whose circuits and start-up code are the same (schematic, about 38 CPU minutes a condition).
+the sequencer's own timing read from `rtl/nikel_sequencer.sv`. From the state in reset (bias off, `vctrl`
+at 0 V), `bias_en` and `settle` rise at 2 ns, `settle` falls after `SETTLE_CYCLES`, `reg_en` rises and
+`div_reset` falls 16 cycles later, and the run ends at the PFD's release. The release and every count
+window of the four band searches are worked out from the sequencer's constants: the first count starts
+`PRESET_CYCLES` (40) after `reg_en`, each count lasts 32 cycles, a count is followed by one cycle of decision
+and 16 of band settling (one more cycle between ratios), and the loop is released 51 cycles after the last
+count starts. The number of counts of each search (3 trials, or 4 where band 0 is counted too) comes from the
+ring survey at the same condition and the logic's pick rule. `preset` and `pfd_reset` stay high, the ring
+runs in band 4, the search's first trial, and logic outputs switch in 50 ps. It runs at ss and ff, -40 and
+125 °C, 0.665 and 0.735 V, with `cscale` 1.2, and prints each offset from the final operating point (settle
+low, bias and regulator on, `preset` holding `vctrl`) as the mean over the reference cycle before `settle`
+falls and before the release, and as the mean over every count window.
+
+With `settle` at 512 cycles, it falls at 1282 ns, `reg_en` rises at 1322 ns, the first count starts at
+1422 ns, and the PFD is released at 2904.5 ns (three counts in every search) or 3027 ns (band 0 counted for
+N = 5, at seven of the eight conditions). That run has not finished yet: its ss runs passed 100 CPU minutes
+a condition on a loaded machine and were stopped (`doc/failures.rst`, Start-up run with the longer settle),
+so `startup_preset` stays in `signoff/pending`. The table below is the run with the earlier 64-cycle settle,
+from `make startup` at commit fcee2a0 (ss) and `python3 -m nikel.startup --only` at commit bed0e4a (ff),
+whose circuits are those of today and whose timing had `settle` falling at 162 ns and the release at
+1788.5 ns (schematic, about 38 CPU minutes a condition). It shows why `settle` was lengthened.
 
 | Condition | `vref` when `settle` falls | `vref` at the PFD's release | Gate line when `settle` falls | Gate line at the release | `vctrl` when `settle` falls | `vctrl` at the release |
 |---|---|---|---|---|---|---|
@@ -112,13 +125,15 @@ from `make startup` at commit fcee2a0 (ss) and `python3 -m nikel.startup --only`
 | ff, 125 °C, 0.735 V | -25.5 mV | -0.01 mV | -0.023 mV | -0.006 mV | -61.6 mV | +0.14 mV |
 
 The filters meet their part. The gate line is within 0.07 mV of its level when `settle` falls (0.1 mV is its
-budget) and `vref` is within 0.3 mV at the PFD's release at every condition. `vref` misses its 1 mV limit
-when `settle` falls, by 25 to 51 mV, and the cause is `vctrl`, not the filters: the pump's preset buffer
-charges the loop filter from 0 V with a time constant of about 200 ns, so `vctrl` is still 51 to 93 mV low
-when `settle` falls and 12 to 39 mV low (`vref` 5 to 17 mV) when the first count of the N = 5 search starts
-at 342 ns. That first search then counts a ring up to 9 % slow. The miss stands in `signoff/pending`
-(`startup_preset`). Raising `SETTLE_CYCLES` to about 400 (1 µs) would let `vctrl` settle before `settle`
-falls and before the first count, for about 0.84 µs more cold lock, which `lock_cold` has room for.
+budget) and `vref` is within 0.3 mV at the PFD's release at every condition. With the 64-cycle settle `vref`
+missed its 1 mV limit when `settle` fell, by 25 to 51 mV, and the cause was `vctrl`, not the filters: the
+pump's preset buffer charges the loop filter from 0 V, first slewing on its 18 µA tail and then settling
+with a time constant of about 200 ns, so `vctrl` was still 51 to 93 mV low when `settle` fell and, by the
+decay between the two moments, about 15 to 48 mV low when the first count of the N = 5 search started at
+302 ns (design review finding 42). The 512-cycle settle falls 980 ns, about five of those time constants,
+after the first count's old start, where that decay alone would leave `vctrl` within about 0.4 mV and
+`vref` within about 0.2 mV. This is an extrapolation that the unfinished run must confirm. It costs 1.12 µs
+more cold lock (`lock_cold` below).
 
 ## Results
 
