@@ -97,10 +97,13 @@ def main():
     # Run the model beside the whole loop
     folder = setup.folder / "loop"
     circuit = loop_circuit(setup.vdd, band, trim, ref_delay_ns, PFD_RELEASE_NS)
+    # Start the model's runs once the loop run has timed its first 20 ns alone
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        model_run = pool.submit(model_step, setup, band, trim, vctrl, start_hz)
-        _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True))
-        model_offsets = model_run.result()
+        model_runs = []
+        _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True),
+                                 on_projected=lambda: model_runs.append(
+                                     pool.submit(model_step, setup, band, trim, vctrl, start_hz)))
+        model_offsets = model_runs[0].result()
     data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk_out", "vctrl", "ivdd"])
     level = setup.vdd / 2
     ref_edges = measure.crossings(data["time"], data["ref"], level, "rise")

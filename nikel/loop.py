@@ -322,8 +322,12 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def run_timed(folder, deck, init=None):
-    """Run the long deck, projecting its CPU time from the first TIMED_NS."""
+def run_timed(folder, deck, init=None, on_projected=None):
+    """Run the long deck, projecting its CPU time from the first TIMED_NS.
+
+    on_projected, when given, is called once the projection is within the limit, so that a caller can
+    hold its other runs until the loop run has been timed alone.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, init)
     (folder / "deck.sp").write_text(deck)
@@ -353,6 +357,8 @@ def run_timed(folder, deck, init=None):
                         raise RuntimeError(
                             f"projected run of {projected:.1f} CPU minutes passes the {CPU_LIMIT_MIN:.0f} "
                             "minute limit; the settling run must move to the model")
+                    if on_projected is not None:
+                        on_projected()
         code = process.wait()
     text = log_path.read_text()
     if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):

@@ -1,6 +1,7 @@
 """Tests of the loop procedure's own arithmetic and deck edits"""
 
 import math
+import os
 
 import pytest
 
@@ -165,3 +166,40 @@ def test_run_with_retry_lets_other_failures_stand(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(RuntimeError):
         spice.run_with_retry("first", lambda: "second", tmp_path)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# Stand-in for ngspice: reports simulated time as ngspice does, then ends
+for t in 1e-09 1.0e-08 2.5e-08 4.0e-08; do
+  echo "Reference value : $t "
+done
+"""
+
+
+def test_run_timed_calls_back_once_after_the_projection(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    calls = []
+    text, projected = loop.run_timed(tmp_path / "run", "* deck\n.end\n", on_projected=lambda: calls.append(1))
+    assert calls == [1]
+    assert projected < loop.CPU_LIMIT_MIN
+    assert "Reference value" in text
+
+
+def test_run_timed_without_progress_fails(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'no progress here'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    calls = []
+    with pytest.raises(RuntimeError):
+        loop.run_timed(tmp_path / "run", "* deck\n.end\n", on_projected=lambda: calls.append(1))
+    assert calls == []
