@@ -364,7 +364,7 @@ The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
    stayed within a spread of 1 over four consecutive windows of 32 cycles, so no sooner than 320 ns after
    release.
 
-In the model, reset to lock took 2.11 µs at tt_0p70v_25c and 2.23 µs at ss_0p665v_125c and ff_0p735v_m40c,
+In the model, reset to lock took 3.23 µs at tt_0p70v_25c and 3.35 µs at ss_0p665v_125c and ff_0p735v_m40c,
 worst N (row ``lock_cold``, limit 5 µs). These figures are from the clean-clone sign-off run that the
 project README gives under Results.
 

@@ -337,7 +337,8 @@ to the matching of the reference path and the regulator's gain, and are not in t
      - ``settle`` stays high for 512 cycles, so the preset has charged the filter before the filters go in
        and before the first count. ``make startup`` takes every count window of the searches from the
        sequencer's constants and prints the mean offsets of ``vctrl`` and ``vref`` over each.
-     - ``make startup`` (README, Start-up run); rows ``search_margin`` and ``lock_cold``.
+     - ``make startup`` (README, Start-up run), whose run with the 512-cycle ``settle`` has not finished
+       (*pending*, ``startup_preset``); rows ``search_margin`` and ``lock_cold``.
    * - 44
      - minor
      - The README put the limiter's miss of its 2.2 ps line on its copy servo, which gives 0.09 ps, and quoted

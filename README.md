@@ -142,7 +142,11 @@ the model. Rows that are not met or not built yet stand in `signoff/pending` wit
 come from the clean-clone `.ci/run` at commit 8054455 (`signoff run signoff/nikel-ring.toml`), except the
 model rows at ff, whose bench timed out there in the estimate's held-ring noise run. Those come from
 `signoff sim signoff/nikel-ring.toml model --corner ff_0p735v_m40c` at commit e6cac5c, which mends the timeout
-and gave the same figures as a run at commit bed0e4a. Each bench prints its own figures at each corner.
+and gave the same figures as a run at commit bed0e4a. Two rows moved with this release and come from the
+clean-clone `.ci/run` at commit 98abda2, whose ring, limit, pump, model, duty (tt and ss), logic and block
+benches ran to the end before its loop bench stopped (`doc/failures.rst`, CI time): `lock_cold`, with the
+512-cycle `settle`, and `reference_spur`, with the pump bench's stepped tuning runs. Every other figure that
+those benches printed there equals the one below. Each bench prints its own figures at each corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
 |---|---|---|---|---|---|---|
@@ -159,7 +163,7 @@ and gave the same figures as a run at commit bed0e4a. Each bench prints its own 
 | `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.18 MHz | 17.44 MHz | at least 10 MHz | +11.8 % (ss) | `model`, model |
 | `bandwidth_high`: greatest crossing | 15.71 MHz | 11.97 MHz | 19.51 MHz | at most 22 MHz | +11.3 % (ff) | `model`, model |
 | `phase_margin`: least margin | 67.4° | 68.9° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
-| `lock_cold`: reset to lock, worst N | 2.11 µs | 2.23 µs | 2.23 µs | at most 5 µs | +55.4 % (ss) | `model`, model |
+| `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.39 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
@@ -167,7 +171,7 @@ and gave the same figures as a run at commit bed0e4a. Each bench prints its own 
 | `power`, output buffer and 50 fF included | 2.98 mW | 2.24 mW | 4.25 mW | at most 12 mW at tt | +75.2 % (tt) | `loop`, schematic |
 | `model_agreement` | 7.3 % | 6.0 % | 17.5 % | at most 20 % | +12.7 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
-| `reference_spur`: worst sideband, harmonics 1 to 4 | -72.98 dBc | -74.42 dBc | -75.89 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.45 dBc | -75.77 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
 | `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.06 % | 48.61 % | 49.04 % | at least 45 % | +8.0 % (ss) | `duty`, schematic |
 | `duty_high`: greatest duty at clk_out | 51.57 % | 51.88 % | 51.17 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
@@ -252,12 +256,12 @@ and the control voltage for 3.2 GHz and the gain Kvco come from the quadratic th
 bracket 3.2 GHz, Kvco as its slope there. The trim comes from the logic's table. It then runs the
 bias, PFD, pump, loop filter, limiter and regulator with `ref` and `fb` from 200 Ω sources with 25 ps
 edges. Short runs find the `fb` offset at which the pump's net charge per reference cycle is zero, which is
-where the closed loop settles (`fb` 4.0 ps late at tt). The ripple on `vctrl` is taken over four whole
+where the closed loop settles (`fb` 4.4 ps late at tt). The ripple on `vctrl` is taken over four whole
 reference cycles of that run with its drift removed. In lock it is a dip of about 1.4 mV and 30 ps at each
 reference edge, while up and dn overlap, followed by a 45 µV tail that decays through the filter resistor
-and C2, so its first four harmonics are nearly equal (26.1 to 26.6 µV peak at tt). A ripple of peak V_k at
+and C2, so its first four harmonics are nearly equal (25.8 to 26.5 µV peak at tt). A ripple of peak V_k at
 k · 400 MHz modulates the ring by Kvco · V_k and puts sidebands at 20 log10(Kvco · V_k / (2 k f_ref)) dBc.
-With Kvco = 7.02 GHz/V at tt, the first harmonic gives -72.8 dBc. Kvco is the ring's low-frequency gain from
+With Kvco = 6.74 GHz/V at tt, the first harmonic gives -73.3 dBc. Kvco is the ring's low-frequency gain from
 `vctrl` through the limiter (gain about 0.45) and the regulator, and both attenuate at 400 MHz, so the figure
 is an upper bound.
 
@@ -616,7 +620,31 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. On this machine (8 cores) the whole of `.ci/run` on a clean clone at commit 8054455 took about 72 minutes wall (40 in the benches, 31 in the faults), while other runs shared the machine, and its spec check failed: the model bench at ff timed out in the estimate's held-ring noise run (mended since, see Results). That is over the 30 minutes that CI aims at. The benches printed about 239 CPU minutes (loop 98 at its 2.5 ps step, limit 31, pump 30, duty 23, model 23 without ff, ring 22, flow 11, logic 1) and the faults ran after them, over the 200 CPU minutes that a two-core machine allows. The loop bench's finer step and the jitter fault, which reruns the model bench at every corner, are the increases of this release.
+its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print them, so
+that a two-core machine finishes it within its 120 minutes. The last complete clean-clone run, at commit
+2e28122, took 72.5 minutes wall and 354 CPU minutes (benches 258, faults 93) and printed SIGNOFF PASS. In this
+release the two costly circuit faults were aimed at the new `filter` and `limiter_levels` benches, and the
+pump, model and loop benches dropped repeated work. The clean-clone run at commit 98abda2 stopped at the loop
+bench at tt, whose CPU projection reached 30.7 minutes against its 30-minute limit while the bench's own
+model runs shared the machine (`doc/failures.rst`, CI time), so it printed no verdict. The benches that had
+finished printed these CPU minutes (the machine carried a load of 10 to 20):
+
+| Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
+|---|---|---|---|---|
+| `limit` (8 conditions a corner) | 15.03 | 16.28 | 20.55 | 51.86 |
+| `model` | 14.26 | 13.97 | 14.58 | 42.81 |
+| `ring` | 12.23 | 11.28 | 11.80 | 35.31 |
+| `duty` | 9.79 | 9.52 | not finished | |
+| `pump` | 4.45 | 4.35 | 5.48 | 14.28 |
+| `logic` | 2.41 | | | 2.41 |
+| `limiter_levels` (8 conditions a corner) | 0.07 | 0.08 | 0.08 | 0.23 |
+| `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
+| `loop`, `flow` | not finished | | | |
+
+The loop bench (96 CPU minutes at 2e28122) is the item left. Its 2.5 ps step stays, because no ngspice option
+removed the numerical wander at 5 ps (`doc/failures.rst`, CI time), so the budget is not met yet. The loop
+bench now starts its model runs after the loop run has timed its first 20 ns. The run at commit eb8f197 that
+checks this is described in the closing part of Results, if it finished.
 
 These targets run outside CI and write committed results:
 
