@@ -188,13 +188,15 @@ ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at 
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the CI run at commit 8054455 every fault failed its row. With the loop filter's resistor written as
-600 Ω (`tests/faults/filter_resistor_unit.patch`) the least crossing falls to 4.2 to 7.8 MHz over the
-corners; sign-off did not count this fault as caught in that run, because the same row had no value at ff
-without the fault (the timeout above). With the limiter's tail feed written with 42 fins instead of 432
-(`tests/faults/limiter_feed_digit.patch`) the limiter's ceiling falls to within 23 mV of its floor at tt
-(`benches/blocks/limiter_dc.sp`), and the limit bench's ceiling is 1.94 to 3.08 GHz over its 24 conditions,
-so row `ceiling` fails. With the limiter's gate-line filter resistor
+In the CI run at commit 8054455 every fault failed its row. Two of them are now aimed at the short block
+benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
+`filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
+corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
+limiter's tail feed written with 42 fins instead of 432 (`tests/faults/limiter_feed_digit.patch`) the
+limiter's window falls to 20.6 to 26.5 mV at all 24 conditions, so row `limiter_window` fails. At commit
+8054455 the limit bench's ceiling fell to 1.94 to 3.08 GHz with it. Both figures come from the patches
+applied to a copy at commit 49d2e85 and the rows run as sign-off's fault check runs them, at 0.01 and 0.28
+CPU minutes a rerun, where the model and limit benches took about 35 and 33. With the limiter's gate-line filter resistor
 written as 150 Ω instead of 150 kΩ (`tests/faults/limiter_filter_unit.patch`) the model bench's estimate at
 tt rises to 26.1 ps, and row `jitter` fails (29.4 ps in `python3 -m nikel.jitter` on a patched copy at commit
 e71ca80). With the Gray bus's bound written in ns in the ps constraints
