@@ -463,5 +463,10 @@ Start-up run with the longer settle
 First CI run of the release stopped by the loop bench's CPU projection
    Cause: the first clean-clone ``.ci/run`` of this release ran while the four start-up runs above shared
    the machine, and the loop bench at tt projected 30.6 CPU minutes from its first 20 ns against its
-   30-minute limit, so the bench stopped with an error. Fix: the start-up runs were stopped and ``.ci/run``
-   was run again on a clean clone.
+   30-minute limit, so the bench stopped with an error. The start-up runs were stopped and ``.ci/run`` was
+   run again on a clean clone at commit 98abda2 with nothing else on the machine. The loop bench at tt still
+   projected 30.7 CPU minutes (ss 26.0, ff 29.6) and stopped, because each loop bench ran its model runs (a
+   ring sweep, the pump, delay and regulator runs) beside the loop run while it was timed, on top of the
+   other benches. Fix: the loop bench starts its model runs once the loop run has timed its first 20 ns. At
+   commit eb8f197 the projections were 28.6, 22.5 and 24.3 CPU minutes, so tt still has only 1.4 minutes to
+   spare, and the loop run's own cost is what must come down.

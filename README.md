@@ -645,8 +645,10 @@ finished printed these CPU minutes (the machine carried a load of 10 to 20):
 
 The loop bench (96 CPU minutes at 2e28122) is the item left. Its 2.5 ps step stays, because no ngspice option
 removed the numerical wander at 5 ps (`doc/failures.rst`, CI time), so the budget is not met yet. The loop
-bench now starts its model runs after the loop run has timed its first 20 ns. The run at commit eb8f197 that
-checks this is described in the closing part of Results, if it finished.
+bench now starts its model runs after the loop run has timed its first 20 ns. In the clean-clone `.ci/run` at
+commit eb8f197 its projections were 28.6 (tt), 22.5 (ss) and 24.3 (ff) CPU minutes, against 30.7, 26.0 and
+29.6 at 98abda2, so every corner passed the limit, tt with 1.4 minutes to spare. That run was still in its
+loop benches when this was written, so it gives no verdict and no CPU total here.
 
 These targets run outside CI and write committed results:
 
