@@ -628,20 +628,27 @@ that a two-core machine finishes it within its 120 minutes. The last complete cl
 release the two costly circuit faults were aimed at the new `filter` and `limiter_levels` benches, and the
 pump, model and loop benches dropped repeated work. The clean-clone run at commit 98abda2 stopped at the loop
 bench at tt, whose CPU projection reached 30.7 minutes against its 30-minute limit while the bench's own
-model runs shared the machine (`doc/failures.rst`, CI time), so it printed no verdict. The benches that had
-finished printed these CPU minutes (the machine carried a load of 10 to 20):
+model runs shared the machine (`doc/failures.rst`, CI time), so it printed no verdict. A second clean-clone
+run at commit eb8f197 passed the loop bench's projection at every corner (below), and its benches printed
+these CPU minutes while CI's own runs kept a load of 9 to 14 on the machine. Its loop and flow benches and
+its faults had not finished when this was written, so the run gives no total and no verdict here.
 
 | Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `limit` (8 conditions a corner) | 15.03 | 16.28 | 20.55 | 51.86 |
-| `model` | 14.26 | 13.97 | 14.58 | 42.81 |
-| `ring` | 12.23 | 11.28 | 11.80 | 35.31 |
-| `duty` | 9.79 | 9.52 | not finished | |
-| `pump` | 4.45 | 4.35 | 5.48 | 14.28 |
-| `logic` | 2.41 | | | 2.41 |
-| `limiter_levels` (8 conditions a corner) | 0.07 | 0.08 | 0.08 | 0.23 |
+| `limit` (8 conditions a corner) | 15.73 | 14.29 | 18.59 | 48.61 |
+| `model` | 14.20 | 13.73 | 14.28 | 42.21 |
+| `ring` | 11.88 | 11.25 | 11.50 | 34.63 |
+| `duty` | 8.72 | 8.16 | 9.50 | 26.38 |
+| `pump` | 4.60 | 4.41 | 4.96 | 13.97 |
+| `logic` | 2.51 | | | 2.51 |
+| `limiter_levels` (8 conditions a corner) | 0.08 | 0.08 | 0.07 | 0.23 |
 | `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
-| `loop`, `flow` | not finished | | | |
+| Benches above | | | | 168.55 |
+
+The same benches printed 160 CPU minutes at 2e28122 (limit 33, model 36, pump 30, ring 25, duty 21, logic 1,
+on a less loaded machine), so the limit, ring and duty figures here read about 1.4 times higher from the
+load alone, while the pump bench fell to about a half and the model bench held. The two faults that reran
+the model and limit benches (35 and 33 CPU minutes) now rerun the block benches in under a minute.
 
 The loop bench (96 CPU minutes at 2e28122) is the item left. Its 2.5 ps step stays, because no ngspice option
 removed the numerical wander at 5 ps (`doc/failures.rst`, CI time), so the budget is not met yet. The loop
