@@ -645,9 +645,9 @@ its faults had not finished when this was written, so the run gives no total and
 | `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
 | Benches above | | | | 168.55 |
 
-The same benches printed 160 CPU minutes at 2e28122 (limit 33, model 36, pump 30, ring 25, duty 21, logic 1,
-on a less loaded machine), so the limit, ring and duty figures here read about 1.4 times higher from the
-load alone, while the pump bench fell to about a half and the model bench held. The two faults that reran
+The same benches printed 146 CPU minutes at 2e28122 (limit 33, model 36, pump 30, ring 25, duty 21, logic 1).
+The limit bench did not change and reads about 1.45 times higher here, which is the load's share, while the
+pump bench fell to about a half. The two faults that reran
 the model and limit benches (35 and 33 CPU minutes) now rerun the block benches in under a minute.
 
 The loop bench (96 CPU minutes at 2e28122) is the item left. Its 2.5 ps step stays, because no ngspice option
