@@ -29,7 +29,9 @@ def model_parameters(setup, band, vctrl, start_hz, folder):
 
     vmid = setup.vdd / 2
     others = [level for level in MODEL_VCTRL if abs(level - vctrl) > 0.01]
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    # Run the parameter runs one at a time, because they hide behind the loop run anyway and the other
+    # corners' loop runs time their first 20 ns beside them
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
         ring = pool.submit(ringsweep.sweep, setup, [(band, level) for level in others], folder / "ring")
         pump = pool.submit(params.pump_currents, setup, folder / "pump", vmid)
         timing = pool.submit(params.delays, setup, folder / "delays")
