@@ -32,6 +32,7 @@ STEP_PS = 6.25
 RETRY_STEP_PS = 3.125
 TIMEOUT_S = 900
 SWEEP_TIMING = {"start_ns": ringsweep.START_NS, "settle_ns": 1.5, "window_ns": 2.0}
+SWEEP_RUNS = 1
 JOBS = int(os.environ.get("NIKEL_JOBS", str(PARALLEL_RUNS)))
 
 
@@ -264,8 +265,12 @@ def operating_points(setup):
     vmid and a probe 50 mV toward the target in that band.
     """
     vmid = setup.vdd / 2
+
+    # Sweep the preset in one run
+    # Every run starts with its own kick, so splitting the points over more runs would move the figures;
+    # the split is therefore fixed, and never follows the job count.
     frequencies = ringsweep.sweep(setup, [(band, vmid) for band in range(8)], setup.folder / "preset_sweep",
-                                  runs=JOBS, **SWEEP_TIMING)
+                                  runs=SWEEP_RUNS, **SWEEP_TIMING)
     table = dict(zip(range(8), frequencies))
     for band, freq in table.items():
         print(f"band {band} at vmid {vmid:.4f} V: {freq / 1e9:.4f} GHz", flush=True)
@@ -281,7 +286,7 @@ def operating_points(setup):
 
     # Probe each picked band
     probes = ringsweep.sweep(setup, [(band, probe) for _, _, band, probe in picks], setup.folder / "probe_sweep",
-                             runs=JOBS, **SWEEP_TIMING)
+                             runs=SWEEP_RUNS, **SWEEP_TIMING)
     points = []
     for (divide, target_hz, band, probe), at_probe in zip(picks, probes):
         slope = (at_probe - table[band]) / (probe - vmid)

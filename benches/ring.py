@@ -21,6 +21,8 @@ VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.50
 COLD_C = -40
 HOT_C = 125
+ENDS = {"cold": COLD_C, "hot": HOT_C}
+OTHER = {"cold": "hot", "hot": "cold"}
 SUPPLY_STEP = 0.01
 OUTPUT_RANGE_HZ = (2.0e9, 3.2e9)
 START_NS = ringsweep.START_NS
@@ -149,6 +151,25 @@ def pushing_pct(raised, lowered):
 
 # Bench
 
+def end_order(corner_temp):
+    """(end whose preset runs on its own first or None, end whose preset runs with the other's bands).
+
+    A corner at one end's temperature measures that end in its own sweep, and only the other end is run.
+    """
+    covered = [name for name, temp in ENDS.items() if temp == corner_temp]
+    if covered:
+        return None, OTHER[covered[0]]
+    return "hot", "cold"
+
+
+def presets_at(values, vmid):
+    return {band: values[(band, vmid)] for band in BANDS}
+
+
+def picks_at(at_preset):
+    return {divide: search.pick_band(preset_counter(at_preset, divide))[0] for divide in DIVIDES}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Ring and regulator bench.")
     parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff)")
@@ -158,22 +179,29 @@ def main():
         setup.folder = setup.folder.parent.parent / "ring" / setup.name
         setup.folder.mkdir(parents=True, exist_ok=True)
     vmid = setup.vdd / 2
+    corner_temp = ringsweep.header_temperature(setup.header)
     points = table_points(vmid)
     windows = table_windows(points)
-    print(f"ring bench at {setup.name}, vdd {setup.vdd} V, vmid {vmid:.4f} V", flush=True)
-
-    # Sweep every band at the corner, and the preset alone at both temperatures
-    print(f"sweeping {len(points)} points at the corner and the preset in every band at {COLD_C} C "
-          f"and {HOT_C} C", flush=True)
     presets = [(band, vmid) for band in BANDS]
-    ends = {"cold": COLD_C, "hot": HOT_C}
+    alone, joint = end_order(corner_temp)
+    print(f"ring bench at {setup.name}, vdd {setup.vdd} V, {corner_temp:g} C, vmid {vmid:.4f} V", flush=True)
+
+    # Sweep every band at the corner, and the preset alone at an end that the corner is not at
+    print(f"sweeping {len(points)} points at the corner"
+          + (f" and the preset in every band at {ENDS[alone]} C" if alone else ""), flush=True)
+    measured = {}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         main_run = pool.submit(ringsweep.sweep, setup, points, setup.folder / "main", **timing(windows))
-        preset_runs = {name: pool.submit(ringsweep.sweep, setup, presets, setup.folder / f"{name}_preset", temp,
-                                         **timing(WINDOW_NS))
-                       for name, temp in ends.items()}
-        table = band_table(vmid, points, main_run.result())
-        at_preset = {name: dict(zip(BANDS, run.result())) for name, run in preset_runs.items()}
+        if alone:
+            alone_run = pool.submit(ringsweep.sweep, setup, presets, setup.folder / f"{alone}_preset",
+                                    ENDS[alone], **timing(WINDOW_NS))
+        main_values = dict(zip(points, main_run.result()))
+        if alone:
+            measured[alone] = dict(zip(presets, alone_run.result()))
+    table = band_table(vmid, points, [main_values[point] for point in points])
+    if OTHER[joint] != alone:
+        measured[OTHER[joint]] = main_values
+        print(f"the corner's own sweep serves {ENDS[OTHER[joint]]} C", flush=True)
     print(f"first sweeps done, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
 
     # Print the frequency table
@@ -181,9 +209,6 @@ def main():
         print(f"band {band}: " + ", ".join(
             f"{freq / 1e9:.4f} GHz at {vctrl:.4f} V"
             for freq, vctrl in zip(freqs, (VCTRL_LOW, vmid, VCTRL_HIGH))), flush=True)
-    for name, freqs in at_preset.items():
-        print(f"at {ends[name]} C and vmid: " + ", ".join(
-            f"band {band} {freq / 1e9:.4f} GHz" for band, freq in freqs.items()), flush=True)
     for band, (low, middle, high) in table.items():
         print(f"f_b{band}_low_ghz = {low / 1e9:.4f}")
         print(f"f_b{band}_mid_ghz = {middle / 1e9:.4f}")
@@ -207,12 +232,7 @@ def main():
         print(f"cal_fail_n{divide} = {int(cal_fail)}")
     search_margin = min(margin for _, _, _, margin in chosen.values())
 
-    # Choose the points for drift and pushing
-    picked = {name: {divide: search.pick_band(preset_counter(freqs, divide))[0] for divide in DIVIDES}
-              for name, freqs in at_preset.items()}
-    other = {"cold": "hot", "hot": "cold"}
-    end_points = {name: table_points(None, sorted(set(picked[other[name]].values())), with_preset=False)
-                  for name in ends}
+    # Choose the points for pushing
     push_points = []
     for divide in DIVIDES:
         band = chosen[divide][0]
@@ -221,30 +241,47 @@ def main():
         print(f"pushing point for {divide * REF_HZ / 1e9:.1f} GHz: band {band}, vctrl {vctrl:.4f} V", flush=True)
     supplies = {"push_up": setup.vdd * (1 + SUPPLY_STEP), "push_down": setup.vdd * (1 - SUPPLY_STEP)}
 
-    # Tune the picked bands at the other end, and step the supply
-    print(f"tuning bands {sorted(set(picked['cold'].values()))} at {HOT_C} C and "
-          f"{sorted(set(picked['hot'].values()))} at {COLD_C} C; stepping the supply to "
-          f"{supplies['push_down']:.5f} and {supplies['push_up']:.5f} V", flush=True)
+    # Sweep the other end's preset with the bands picked at the first end, and step the supply
+    first = OTHER[joint]
+    first_bands = sorted(set(picks_at(presets_at(measured[first], vmid)).values()))
+    joint_ends = table_points(None, first_bands, with_preset=False)
+    joint_points = sorted(set(presets + joint_ends))
+    print(f"tuning bands {first_bands} and the preset in every band at {ENDS[joint]} C; stepping the supply "
+          f"to {supplies['push_down']:.5f} and {supplies['push_up']:.5f} V", flush=True)
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        end_runs = {name: pool.submit(ringsweep.sweep, setup, end_points[name], setup.folder / f"{name}_ends",
-                                      temp, **timing(table_windows(end_points[name], at_preset[name])))
-                    for name, temp in ends.items()}
+        joint_run = pool.submit(ringsweep.sweep, setup, joint_points, setup.folder / f"{joint}_sweep", ENDS[joint],
+                                **timing(table_windows(joint_points)))
         push_runs = {name: pool.submit(ringsweep.sweep, ringsweep.with_supply(setup, vdd), push_points,
                                        setup.folder / name, **timing(WINDOW_NS))
                      for name, vdd in supplies.items()}
-        tuned = {name: dict(zip(end_points[name], run.result())) for name, run in end_runs.items()}
+        measured[joint] = dict(zip(joint_points, joint_run.result()))
         pushed = {name: run.result() for name, run in push_runs.items()}
     print(f"second sweeps done, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
+    at_preset = {name: presets_at(values, vmid) for name, values in measured.items()}
+    picked = {name: picks_at(freqs) for name, freqs in at_preset.items()}
+    for name in ENDS:
+        print(f"at {ENDS[name]} C and vmid: " + ", ".join(
+            f"band {band} {freq / 1e9:.4f} GHz" for band, freq in at_preset[name].items()), flush=True)
+
+    # Tune the bands picked at the other end where the first sweeps held only the preset
+    if alone:
+        alone_bands = sorted(set(picked[joint].values()))
+        alone_ends = table_points(None, alone_bands, with_preset=False)
+        print(f"tuning bands {alone_bands} at {ENDS[alone]} C", flush=True)
+        freqs = ringsweep.sweep(setup, alone_ends, setup.folder / f"{alone}_ends", ENDS[alone],
+                                **timing(table_windows(alone_ends, at_preset[alone])))
+        measured[alone].update(zip(alone_ends, freqs))
+        print(f"third sweep done, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
 
     # Check drift between the temperature ends
     margins = []
     for divide in DIVIDES:
         for source, check in (("cold", "hot"), ("hot", "cold")):
             band = picked[source][divide]
-            margin = drift_margin_pct(tuned[check][(band, VCTRL_LOW)], tuned[check][(band, VCTRL_HIGH)],
+            margin = drift_margin_pct(measured[check][(band, VCTRL_LOW)], measured[check][(band, VCTRL_HIGH)],
                                       divide)
-            print(f"ratio {divide}: band {band} picked at {ends[source]} C, {margin:.2f} % spare at "
-                  f"{ends[check]} C", flush=True)
+            print(f"ratio {divide}: band {band} picked at {ENDS[source]} C, {margin:.2f} % spare at "
+                  f"{ENDS[check]} C", flush=True)
             margins.append(margin)
     drift_margin = min(margins)
 

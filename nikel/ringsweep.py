@@ -36,6 +36,14 @@ def with_temperature(header, temp):
     return header.rstrip("\n") + f"\n{line}\n"
 
 
+def header_temperature(header):
+    """Temperature in C of the one .temp line of a header."""
+    found = re.findall(r"^\.temp\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SweepError(f"{len(found)} .temp lines in the header, not one")
+    return float(found[0])
+
+
 def with_supply(setup, vdd):
     """Copy of a setup at another supply, with its .param vdd line to match."""
     changed = copy.copy(setup)

@@ -184,3 +184,43 @@ def test_circuit_sets_the_ratio_and_feeds_vctrl_through_200_ohm():
     lines = {line.split()[0]: line for line in duty.duty_circuit(VDD, 6, 0.35, 8)}
     assert lines["rctrl"] == "rctrl ctrl_source vctrl 200"
     assert lines["cload"] == "cload clk_out 0 50f"
+
+
+# sweep plan
+
+class FakeSetup:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = "* fake\n.temp 25\n.param vdd=0.7\n"
+        self.vdd = VDD
+        self.name = "fake"
+
+
+def planned_runs(monkeypatch, tmp_path, jobs):
+    runs = []
+
+    def run_points(setup, points, folder, temp=None, record=(), settle_ns=1.5, window_ns=2.0, start_ns=30.0):
+        runs.append((Path(folder).relative_to(tmp_path).as_posix(), list(points), list(window_ns), settle_ns,
+                     start_ns))
+        return [{"freq": 1.8e9 * 1.1 ** band * (1 + 2.0 * (vctrl - VDD / 2))} for band, vctrl in points]
+
+    monkeypatch.setattr(duty.ringsweep, "run_points", run_points)
+    monkeypatch.setattr(duty, "JOBS", jobs)
+    points = duty.operating_points(FakeSetup(tmp_path))
+    return runs, points
+
+
+def test_sweep_runs_do_not_follow_the_job_count(monkeypatch, tmp_path):
+    runs_one, points_one = planned_runs(monkeypatch, tmp_path, 1)
+    runs_four, points_four = planned_runs(monkeypatch, tmp_path, 4)
+    assert runs_one == runs_four
+    assert points_one == points_four
+    assert [len(points) for _, points, *_ in runs_one] == [8, 2]
+
+
+def test_operating_points_hit_the_targets(monkeypatch, tmp_path):
+    _, points = planned_runs(monkeypatch, tmp_path, 2)
+    for divide, target_hz, band, vctrl in points:
+        freq = 1.8e9 * 1.1 ** band * (1 + 2.0 * (vctrl - VDD / 2))
+        assert freq == pytest.approx(target_hz, rel=1e-9)
+    assert [point[:3] for point in points] == [(5, 2.0e9, 1), (8, 3.2e9, 6)]

@@ -159,3 +159,78 @@ def test_pushing_worst_point_in_both_orders():
 
 def test_pushing_sign_does_not_hide_a_fall():
     assert ring.pushing_pct([2.376 * GHZ], [2.424 * GHZ]) == pytest.approx(1.0, rel=1e-3)
+
+
+# sweep plan
+
+def model_frequency(band, vctrl, temp, vdd):
+    """Ladder that slows by 8 % from -40 to 125 C and speeds up by 0.5 % per % of supply."""
+    preset = 1.6 * GHZ * 1.16 ** band * (1 + 2.0 * (vctrl - VMID))
+    return preset * (1 - 0.08 * (temp + 40) / 165) * (1 + 0.5 * (vdd / 0.7 - 1))
+
+
+class FakeSetup:
+    def __init__(self, folder, temp, vdd=0.7):
+        self.folder = folder
+        self.header = f"* fake\n.temp {temp}\n.param vdd={vdd}\n"
+        self.vdd = vdd
+        self.name = f"fake_{temp}"
+
+
+def run_bench(monkeypatch, capsys, tmp_path, temp):
+    calls = []
+
+    def sweep(setup, points, folder, temp=None, runs=1, window_ns=2.0, settle_ns=1.5, start_ns=30.0):
+        at = ring.ringsweep.header_temperature(setup.header) if temp is None else temp
+        windows = [window_ns] * len(points) if isinstance(window_ns, float) else list(window_ns)
+        assert len(windows) == len(points)
+        calls.append((Path(folder).name, at, setup.vdd, list(points)))
+        return [model_frequency(band, vctrl, at, setup.vdd) for band, vctrl in points]
+
+    monkeypatch.setattr(ring, "Setup", lambda corner: FakeSetup(tmp_path, temp))
+    monkeypatch.setattr(ring.ringsweep, "sweep", sweep)
+    monkeypatch.setattr(ring.sys, "argv", ["ring.py"])
+    assert ring.main() == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return calls, figures
+
+
+def expected_drift(vdd=0.7):
+    margins = []
+    ends = {"cold": -40, "hot": 125}
+    for divide in ring.DIVIDES:
+        for source, check in (("cold", "hot"), ("hot", "cold")):
+            at_preset = {band: model_frequency(band, VMID, ends[source], vdd) for band in range(8)}
+            band = ring.search.pick_band(ring.preset_counter(at_preset, divide))[0]
+            low, high = (model_frequency(band, vctrl, ends[check], vdd) for vctrl in (0.2, 0.5))
+            margins.append(ring.drift_margin_pct(low, high, divide))
+    return min(margins)
+
+
+@pytest.mark.parametrize("temp, runs", [(25, 6), (125, 4), (-40, 4)])
+def test_sweep_plan_and_drift_at_each_corner_temperature(monkeypatch, capsys, tmp_path, temp, runs):
+    calls, figures = run_bench(monkeypatch, capsys, tmp_path, temp)
+    assert len(calls) == runs
+    assert figures["drift_reach_margin_min_pct"] == pytest.approx(expected_drift(), abs=0.006)
+    assert figures["pushing_pct_per_pct"] == pytest.approx(0.5, rel=1e-3)
+    for end in (-40, 125):
+        at_end = [call for call in calls if call[1] == end and call[2] == 0.7]
+        assert at_end
+        if end == temp:
+            assert [call[0] for call in at_end] == ["main"]
+
+
+def test_corner_drift_differs_between_end_temperatures():
+    cold = {band: model_frequency(band, VMID, -40, 0.7) for band in range(8)}
+    hot = {band: model_frequency(band, VMID, 125, 0.7) for band in range(8)}
+    assert ring.picks_at(cold) != ring.picks_at(hot)
+
+
+def test_end_order_follows_the_corner_temperature():
+    assert ring.end_order(25.0) == ("hot", "cold")
+    assert ring.end_order(125.0) == (None, "cold")
+    assert ring.end_order(-40.0) == (None, "hot")

@@ -185,3 +185,14 @@ def test_other_failure_is_not_repeated(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError):
         ringsweep.sweep(FakeSetup(), [(7, 0.5), (0, 0.2)], tmp_path)
     assert len(decks) == 1
+
+
+def test_header_temperature_reads_the_one_line():
+    assert ringsweep.header_temperature("* corner\n.temp -40\n.param vdd=0.7\n") == -40.0
+    assert ringsweep.header_temperature(".TEMP 125\n") == 125.0
+
+
+@pytest.mark.parametrize("header", [".param vdd=0.7\n", ".temp 25\n.temp 125\n", ".temp hot\n"])
+def test_header_temperature_missing_or_garbled_raises(header):
+    with pytest.raises((SweepError, ValueError)):
+        ringsweep.header_temperature(header)
