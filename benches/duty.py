@@ -22,6 +22,7 @@ SEEDS = range(1, 21)
 TARGETS = ((5, 2.0e9), (8, 3.2e9))
 MISMATCH_BLOCKS = ("ring", "output_buffer")
 START_NS = 4.0
+STEP_SETTLE_NS = 2.0
 WINDOW_CYCLES = 6
 MIN_PERIODS = 4
 SWING_SHARE = 0.1
@@ -113,8 +114,8 @@ def with_mismatch(netlist, seed, sigma_fin, blocks=MISMATCH_BLOCKS):
 
 # Measures
 
-def duty_cycle(time, value, level, start=0.0, min_periods=MIN_PERIODS):
-    """Duty in % over the whole periods after start, and the mean frequency in Hz.
+def duty_cycle(time, value, level, start=0.0, stop=math.inf, min_periods=MIN_PERIODS):
+    """Duty in % over the whole periods from start to stop, and the mean frequency in Hz.
 
     Each period runs from one rising crossing to the next, and its high time ends at the one falling
     crossing between them.
@@ -122,9 +123,9 @@ def duty_cycle(time, value, level, start=0.0, min_periods=MIN_PERIODS):
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     rises = measure.crossings(time, value, level, "rise")
     falls = measure.crossings(time, value, level, "fall")
-    rises = rises[rises >= start]
+    rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < min_periods + 1:
-        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole periods after {start:.6g} s, "
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole periods from {start:.6g} to {stop:.6g} s, "
                                    f"fewer than {min_periods}")
     periods = np.diff(rises)
     if np.any(np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD):
@@ -141,10 +142,11 @@ def duty_cycle(time, value, level, start=0.0, min_periods=MIN_PERIODS):
     return 100 * high / span, (rises.size - 1) / span
 
 
-def check_swing(time, value, vdd, start=0.0):
-    window = np.asarray(value)[np.asarray(time) >= start]
+def check_swing(time, value, vdd, start=0.0, stop=math.inf):
+    time = np.asarray(time)
+    window = np.asarray(value)[(time >= start) & (time <= stop)]
     if window.size == 0:
-        raise measure.MeasureError(f"no samples after {start:.6g} s")
+        raise measure.MeasureError(f"no samples from {start:.6g} to {stop:.6g} s")
     low, high = float(window.min()), float(window.max())
     if low > SWING_SHARE * vdd or high < (1 - SWING_SHARE) * vdd:
         raise measure.MeasureError(f"clk_out swings {low:.3f} to {high:.3f} V, short of "
@@ -157,8 +159,8 @@ def record_duty(path, vdd, start, stop):
     time, clk_out = data["time"], data["clk_out"]
     if time[-1] < stop * (1 - 1e-5):
         raise measure.MeasureError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    check_swing(time, clk_out, vdd, start)
-    return duty_cycle(time, clk_out, vdd / 2, start)
+    check_swing(time, clk_out, vdd, start, stop)
+    return duty_cycle(time, clk_out, vdd / 2, start, stop)
 
 
 def extremes(results):
@@ -186,6 +188,41 @@ def duty_circuit(vdd, band, vctrl, divide):
         if name in ("vdiv1", "vdiv0"):
             level = bits(divide - 5, 2)[0 if name == "vdiv1" else 1]
             lines.append(f"{name} {name[1:]} 0 {level * vdd}")
+        else:
+            lines.append(line)
+    return lines
+
+
+def duty_holds(points):
+    """(step, measure from, end) in ns of each point's hold; the first settles from the kick."""
+    holds = []
+    time = 0.0
+    for index, (_, target_hz, _, _) in enumerate(points):
+        settle = START_NS if index == 0 else STEP_SETTLE_NS
+        window = WINDOW_CYCLES * 1e9 / target_hz
+        holds.append((time, time + settle, time + settle + window))
+        time += settle + window
+    return holds
+
+
+def stepped_duty_circuit(vdd, points, holds):
+    """duty_circuit at the first point, with band, ratio and vctrl stepped to each point at its hold."""
+    def levels(values):
+        return f"pwl({ringsweep.stepped_levels(values, holds)})"
+
+    divide, _, band, vctrl = points[0]
+    lines = []
+    for line in duty_circuit(vdd, band, vctrl, divide):
+        name = line.split()[0]
+        if name == "vctrl":
+            lines.append(f"vctrl ctrl_source 0 {levels([point[3] for point in points])}")
+        elif name in ("vband2", "vband1", "vband0"):
+            position = 2 - int(name[-1])
+            lines.append(f"{name} {name[1:]} 0 {levels([vdd * bits(point[2], 3)[position] for point in points])}")
+        elif name in ("vdiv1", "vdiv0"):
+            position = 0 if name == "vdiv1" else 1
+            lines.append(f"{name} {name[1:]} 0 "
+                         f"{levels([vdd * bits(point[0] - 5, 2)[position] for point in points])}")
         else:
             lines.append(line)
     return lines
@@ -236,26 +273,33 @@ def duty_deck(setup, circuit, voltages, stop_ns, step_ps):
     return setup.deck("duty run", body)
 
 
-def duty_run(setup, point, seed, sigma_fin, folder, nominal=None):
-    """Duty and frequency at clk_out for one seed (None for no mismatch) at one operating point."""
-    divide, target_hz, band, vctrl = point
+def duty_run(setup, points, seed, sigma_fin, folder, nominal=None):
+    """Duty and frequency at clk_out for one seed (None for no mismatch) at every operating point, in one run.
+
+    The run starts from the operating point at the first point, and steps band, ratio and vctrl to the next.
+    """
     if seed is not None:
         setup = copy.copy(setup)
         setup.cells, _ = with_mismatch(setup.cells, seed, sigma_fin)
-    stop_ns = START_NS + WINDOW_CYCLES * 1e9 / target_hz
-    circuit = duty_circuit(setup.vdd, band, vctrl, divide)
-    voltages = operating_state(setup, circuit, vctrl, folder, nominal)
+    holds = duty_holds(points)
+    divide, _, band, vctrl = points[0]
+    voltages = operating_state(setup, duty_circuit(setup.vdd, band, vctrl, divide), vctrl, folder, nominal)
+    circuit = stepped_duty_circuit(setup.vdd, points, holds)
+    stop_ns = holds[-1][2]
 
     # Repeat a run stopped by timestep too small once at half the step, as the ring sweep does
     spice.run_with_retry(duty_deck(setup, circuit, voltages, stop_ns, STEP_PS),
                          lambda: duty_deck(setup, circuit, voltages, stop_ns, RETRY_STEP_PS), folder,
                          timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
 
-    duty, freq = record_duty(folder / "duty.txt", setup.vdd, START_NS * 1e-9, stop_ns * 1e-9)
-    if abs(freq / target_hz - 1) > FREQUENCY_TOLERANCE:
-        raise DutyError(f"clk_out runs at {freq / 1e9:.4f} GHz, more than {FREQUENCY_TOLERANCE:.0%} "
-                        f"off {target_hz / 1e9:.1f} GHz; see {folder}")
-    return {"seed": seed, "ghz": target_hz / 1e9, "duty": duty, "freq": freq, "voltages": voltages}
+    results = []
+    for (_, target_hz, _, _), (_, begin, end) in zip(points, holds):
+        duty, freq = record_duty(folder / "duty.txt", setup.vdd, begin * 1e-9, end * 1e-9)
+        if abs(freq / target_hz - 1) > FREQUENCY_TOLERANCE:
+            raise DutyError(f"clk_out runs at {freq / 1e9:.4f} GHz, more than {FREQUENCY_TOLERANCE:.0%} "
+                            f"off {target_hz / 1e9:.1f} GHz; see {folder}")
+        results.append({"seed": seed, "ghz": target_hz / 1e9, "duty": duty, "freq": freq, "voltages": voltages})
+    return results
 
 
 def operating_points(setup):
@@ -324,26 +368,28 @@ def main():
     print(f"operating points found, {spice.child_cpu_minutes():.2f} CPU minutes so far", flush=True)
 
     def one(job):
-        point, seed, nominal = job
-        tag = f"n{point[0]}_{'nominal' if seed is None else f'seed{seed:02d}'}"
+        seed, nominal = job
+        tag = "nominal" if seed is None else f"seed{seed:02d}"
         try:
-            result = duty_run(setup, point, seed, sigma_fin, setup.folder / tag, nominal)
+            found = duty_run(setup, points, seed, sigma_fin, setup.folder / tag, nominal)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
-            result = {"seed": seed, "ghz": point[1] / 1e9, "error": str(error)}
+            found = [{"seed": seed, "ghz": point[1] / 1e9, "error": str(error)} for point in points]
         label = "nominal" if seed is None else f"seed {seed}"
-        if "error" in result:
-            print(f"{label} at {result['ghz']:.1f} GHz failed: {result['error']}", flush=True)
-        else:
-            print(f"{label} at {result['ghz']:.1f} GHz: duty {result['duty']:.2f} %, "
-                  f"{result['freq'] / 1e9:.4f} GHz", flush=True)
-        return result
+        for result in found:
+            if "error" in result:
+                print(f"{label} at {result['ghz']:.1f} GHz failed: {result['error']}", flush=True)
+            else:
+                print(f"{label} at {result['ghz']:.1f} GHz: duty {result['duty']:.2f} %, "
+                      f"{result['freq'] / 1e9:.4f} GHz", flush=True)
+        return found
 
     # Run both points without mismatch, then every seed from there
+    results = one((None, None))
+    start = results[0].get("voltages")
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(one, [(point, None, None) for point in points]))
-        starts = [result.get("voltages") for result in results]
-        jobs = [(point, seed, start) for seed in SEEDS for point, start in zip(points, starts) if start]
-        results += list(pool.map(one, jobs))
+        if start:
+            for found in pool.map(one, [(seed, start) for seed in SEEDS]):
+                results += found
 
     failed = [result for result in results if "error" in result]
     if failed or len(results) != len(points) * (1 + len(SEEDS)):

@@ -224,3 +224,81 @@ def test_operating_points_hit_the_targets(monkeypatch, tmp_path):
         freq = 1.8e9 * 1.1 ** band * (1 + 2.0 * (vctrl - VDD / 2))
         assert freq == pytest.approx(target_hz, rel=1e-9)
     assert [point[:3] for point in points] == [(5, 2.0e9, 1), (8, 3.2e9, 6)]
+
+
+# one run over both points
+
+POINTS = [(5, 2.0e9, 1, 0.353), (8, 3.2e9, 6, 0.347)]
+
+
+def pwl_level(line, time_ns):
+    """Level of a pwl(...) source line at time_ns."""
+    words = line.split("pwl(", 1)[1].rstrip(")").split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    values = [float(word) for word in words[1::2]]
+    return float(np.interp(time_ns, times, values))
+
+
+def test_holds_start_from_the_kick_then_settle_after_the_step():
+    holds = duty.duty_holds(POINTS)
+    assert holds[0] == pytest.approx((0.0, 4.0, 7.0))
+    assert holds[1] == pytest.approx((7.0, 7.0 + duty.STEP_SETTLE_NS, 7.0 + duty.STEP_SETTLE_NS + 1.875))
+
+
+def test_stepped_circuit_holds_each_point_through_its_hold():
+    holds = duty.duty_holds(POINTS)
+    lines = {line.split()[0]: line for line in duty.stepped_duty_circuit(VDD, POINTS, holds)}
+    for (divide, _, band, vctrl), (_, begin, end) in zip(POINTS, holds):
+        for time_ns in (begin, end):
+            assert pwl_level(lines["vctrl"], time_ns) == pytest.approx(vctrl)
+            code = [pwl_level(lines[f"vband{index}"], time_ns) / VDD for index in (2, 1, 0)]
+            assert code == [float(bit) for bit in duty.bits(band, 3)]
+            ratio = [pwl_level(lines[f"vdiv{index}"], time_ns) / VDD for index in (1, 0)]
+            assert ratio == [float(bit) for bit in duty.bits(divide - 5, 2)]
+    assert lines["rctrl"] == "rctrl ctrl_source vctrl 200"
+
+
+def two_duty_train(first_pct, second_pct, period=500e-12, split=6, count=12, step=1e-12):
+    time = np.arange(0.0, count * period, step)
+    phase = (time % period) / period
+    share = np.where(time < split * period, first_pct, second_pct) / 100
+    return time, np.where(phase < share, VDD, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 60.0), (60.0, 30.0)])
+def test_each_hold_measures_its_own_duty(first, second):
+    time, value = two_duty_train(first, second)
+    assert duty.duty_cycle(time, value, VDD / 2, 0.0, 3.0e-9)[0] == pytest.approx(first, abs=0.3)
+    assert duty.duty_cycle(time, value, VDD / 2, 3.0e-9, 6.0e-9)[0] == pytest.approx(second, abs=0.3)
+
+
+def test_hold_with_too_few_periods_before_its_stop_raises():
+    time, value = two_duty_train(30.0, 30.0)
+    with pytest.raises(MeasureError, match="whole periods"):
+        duty.duty_cycle(time, value, VDD / 2, 0.0, 1.6e-9)
+
+
+def test_run_reports_each_point_from_its_own_hold(monkeypatch, tmp_path):
+    holds = duty.duty_holds(POINTS)
+    shares = (40.0, 55.0)
+
+    def run_with_retry(deck, retry, folder, timeout=None, note=""):
+        assert "pwl(" in deck
+        time = np.arange(4e-9, holds[-1][2] * NS + 2e-12, 1e-12)
+        value = np.zeros_like(time)
+        phase = np.zeros_like(time)
+        for (_, target_hz, _, _), (step, _, end), share in zip(POINTS, holds, shares):
+            inside = (time >= step * NS) & (time <= end * NS)
+            phase[inside] = ((time[inside] - step * NS) * target_hz) % 1
+            value[inside] = np.where(phase[inside] < share / 100, VDD, 0.0)
+        rows = "\n".join(f" {t:.8e}  {v:.8e}" for t, v in zip(time, value))
+        (Path(folder) / "duty.txt").write_text(" time            v(clk_out)\n" + rows + "\n")
+
+    monkeypatch.setattr(duty, "operating_state", lambda *args: {"vreg": 0.5})
+    monkeypatch.setattr(duty.spice, "run_with_retry", run_with_retry)
+    setup = FakeSetup(tmp_path)
+    setup.deck = lambda title, body: f"{title}\n{body}\n.end\n"
+    results = duty.duty_run(setup, POINTS, None, 0.03, tmp_path)
+    assert [result["ghz"] for result in results] == [2.0, 3.2]
+    assert [result["duty"] for result in results] == pytest.approx(list(shares), abs=0.3)
+    assert [result["freq"] for result in results] == pytest.approx([2.0e9, 3.2e9], rel=1e-3)
