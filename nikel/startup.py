@@ -164,6 +164,9 @@ def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):
         *loop.ic_lines(voltages, {}),
         loop.RUN_SHUNT,
         ".control",
+        # Keep only the probes, because ngspice holds every saved vector in memory and the whole top over
+        # 3 us at 5 ps needs about 4 GB a run
+        f"save {probes}",
         f"tran 1p {stop_ns}n 0 {step_ps}p uic",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nikel import startup
+from nikel import loop, startup
 from nikel.startup import StartupError
 
 SEQUENCER = """
@@ -164,3 +164,13 @@ def test_saved_run_without_its_operating_point_fails(tmp_path, monkeypatch):
     (folder / "final" / "deck.log").write_text("no voltages here\n")
     with pytest.raises(StartupError):
         startup.saved_condition("ss", -40, 0.70, tmp_path, constants())
+
+
+def test_deck_saves_only_the_probes():
+    setup = loop.Setup("tt")
+    times = startup.timing(startup.sequencer_constants(startup.SEQUENCER.read_text()))
+    deck = startup.startup_deck(setup, ["r1 a 0 1k"], {}, times)
+    lines = deck.splitlines()
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves == ["save " + " ".join(f"v({net})" for net in startup.NETS.values())]
+    assert lines.index(saves[0]) < next(index for index, line in enumerate(lines) if line.startswith("tran "))
