@@ -102,7 +102,7 @@ def main():
     # Start the model's runs once the loop run has timed its first 20 ns alone
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         model_runs = []
-        _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True),
+        _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True, timed=True),
                                  on_projected=lambda: model_runs.append(
                                      pool.submit(model_step, setup, band, trim, vctrl, start_hz)))
         model_offsets = model_runs[0].result()

@@ -65,7 +65,8 @@ First review
      - serious
      - A 20 mV start offset on C1 decays with R·C1 (104 ns at ss), and a long enough run passes 30 minutes a corner.
      - The loop bench finds the locked control voltage with short ring runs, presets C1 within 2 mV, puts the 20 mV
-       offset on C2 only, starts with a 100 ps phase error, and projects its CPU time from the first 20 ns.
+       offset on C2 only, starts with a 100 ps phase error, and projects its CPU time from the number of points
+       of its first 20 ns at a fixed cost per point, so that the machine's load does not decide it.
      - Rows ``lock_typical`` and ``static_phase_error`` in the loop bench, which prints ``projected_cpu_min``.
        Row ``lock_corners``.
    * - 8

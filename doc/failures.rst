@@ -428,13 +428,24 @@ Loop at the fast corner in band 6 at 5 ps
    same gain, so it holds by a small margin and was not adopted. Gear and ``xmu=0.4`` stopped with timestep
    too small at node ``ref``. Fix: none at 5 ps. The loop bench keeps its 2.5 ps step, where the offset holds
    within 0.01 ps. These runs used the bench's own decks at ff with only the step and options changed.
+   A later run at a 3.125 ps step (``benches/loop.py --corner ff`` with the bench's band, ``vctrl`` and gain)
+   locked with 0.378 ps of drift, a static phase error of 5.68 ps and a model error of 15.1 %, against
+   0.01 ps, 5.25 ps and 17.5 % at 2.5 ps. The wander is already visible there, so the step was not adopted
+   for a fifth of the run's CPU time.
 
 Loop run stopped by its CPU projection under load
    Cause: with a load average of 8 to 9 on 8 cores, the loop run at ff at the 2.5 ps step projected 35.5
    CPU minutes from its first 20 ns and stopped at the bench's 30-minute limit, where CI runs had projected
    22 to 25. The CPU time of one ngspice process grows with the machine's load, so the limit can fail the
-   bench from load alone. Fix: none yet. The limit stands as the specification's guard for the two-run
-   route.
+   bench from load alone. A clean-clone CI run later stopped the same way at tt (31.6 projected). At the
+   bench's step almost every accepted point is a maximum step (6425 points in the first 20 ns at 3.125 ps,
+   against 6400 steps), and one point cost 12.7 ms of CPU with nine runs on 8 cores against 9.87 ms with
+   five (the typical deck's first 20 ns, 8023 points in 78.8 s). Fix: the deck pauses after its first
+   20 ns, prints how many points it took and resumes, and the bench projects the run's CPU time from that
+   count at the fixed 9.87 ms a point. At tt the first 20 ns took 8024 points and the whole run 169856,
+   0.8 % more than the count projects. The limit still stops a run whose steps shrink, and the machine's
+   load no longer decides it. The CPU seconds that the first 20 ns took are printed beside the count and
+   decide nothing.
 
 Held-ring noise run chosen by the clock
    Cause: the mend above gave the estimate's held-ring ``.noise`` run 180 s under 1 Tohm shunts and then

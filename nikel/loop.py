@@ -27,6 +27,10 @@ RUN_NS = 420.0
 STEP_PS = 2.5
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
+# The projection counts the run's accepted time points, so that the machine's load cannot decide it. One
+# point of the typical loop deck's first 20 ns cost 9.87 ms of CPU on the 8-core machine with five other
+# runs beside it (8023 points in 78.8 s).
+CPU_SECONDS_PER_POINT = 9.87e-3
 PHASE_ERROR_PS = 100.0
 C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
@@ -290,15 +294,22 @@ def start_state(vctrl, prefix="xdut.", ring=True):
     return start
 
 
+def timed_lines(command):
+    """The transient command with a pause after TIMED_NS that prints how many points it took."""
+    return [f"stop when time > {TIMED_NS}n", command, "let timed_points = length(time)",
+            'echo "timed_points = $&timed_points"', "delete all", "resume"]
+
+
 def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out",
-              first_after_ns=DIV_RELEASE_NS):
+              first_after_ns=DIV_RELEASE_NS, timed=False):
     vdd = setup.vdd
+    command = f"tran 1p {stop_ns}n 0 {STEP_PS}p uic"
     lines = [
         *circuit,
         *ic_lines(voltages, start),
         RUN_SHUNT,
         ".control",
-        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
+        *(timed_lines(command) if timed else [command]),
         f"meas tran first_fb when v(fb)={vdd / 2} rise=1 td={first_after_ns}n",
     ]
     if record:
@@ -308,13 +319,17 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
     return setup.deck("loop run", "\n".join(lines))
 
 
-PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)\s")
+TIMED_POINTS = re.compile(r"^timed_points = (\d+)[ \t]*\r?\n", re.MULTILINE)
 
 
-def progress_time(text):
-    """Simulated time of the last complete progress report in ngspice's output, or None."""
-    reports = PROGRESS.findall(text)
-    return float(reports[-1]) if reports else None
+def timed_points(text):
+    """Accepted time points of the run's first TIMED_NS as the deck printed them, or None."""
+    found = TIMED_POINTS.findall(text)
+    return int(found[-1]) if found else None
+
+
+def projected_minutes(points):
+    return points * RUN_NS / TIMED_NS * CPU_SECONDS_PER_POINT / 60
 
 
 def cpu_seconds(pid):
@@ -323,11 +338,13 @@ def cpu_seconds(pid):
 
 
 def run_timed(folder, deck, init=None, on_projected=None):
-    """Run the long deck, projecting its CPU time from the first TIMED_NS.
+    """Run the long deck, projecting its CPU time from the points of its first TIMED_NS.
 
     on_projected, when given, is called once the projection is within the limit, so that a caller can
-    hold its other runs until the loop run has been timed alone.
+    hold its other runs until the loop run has passed its first TIMED_NS.
     """
+    if "echo \"timed_points" not in deck:
+        raise RuntimeError("the loop deck prints no timed_points; build it with timed=True")
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, init)
     (folder / "deck.sp").write_text(deck)
@@ -345,12 +362,11 @@ def run_timed(folder, deck, init=None, on_projected=None):
             log.write(chunk)
             buffer = (buffer + chunk)[-512:]
             if projected is None:
-                reached = progress_time(buffer)
-                if reached is not None and reached >= TIMED_NS * 1e-9:
-                    spent = cpu_seconds(process.pid)
-                    projected = spent * RUN_NS / (reached * 1e9) / 60
-                    print(f"first {reached * 1e9:.1f} ns took {spent:.1f} s of CPU; "
-                          f"projected run {projected:.1f} CPU minutes", flush=True)
+                points = timed_points(buffer)
+                if points is not None:
+                    projected = projected_minutes(points)
+                    print(f"first {TIMED_NS:.0f} ns took {points} points ({cpu_seconds(process.pid):.1f} s "
+                          f"of CPU on this machine now); projected run {projected:.1f} CPU minutes", flush=True)
                     if projected > CPU_LIMIT_MIN:
                         process.kill()
                         process.wait()
@@ -364,6 +380,6 @@ def run_timed(folder, deck, init=None, on_projected=None):
     if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
         raise RuntimeError(f"loop run failed; see {log_path}")
     if projected is None:
-        raise RuntimeError(f"loop run printed no progress past {TIMED_NS} ns; see {log_path}")
+        raise RuntimeError(f"loop run printed no timed_points after {TIMED_NS} ns; see {log_path}")
     print(f"loop run took {time.time() - start:.0f} s", flush=True)
     return text, projected

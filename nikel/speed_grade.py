@@ -269,7 +269,7 @@ def preset_circuit(vdd, band, trim, ref_delay_ns, release_ns):
 
 
 def recorded_deck(setup, circuit, voltages, start, stop_ns):
-    deck = loop_deck(setup, circuit, voltages, start, stop_ns, True)
+    deck = loop_deck(setup, circuit, voltages, start, stop_ns, True, timed=True)
     recorded = "v(xdut.vctrl) i(vdd)"
     if deck.count(recorded) != 1:
         raise SpeedGradeError("the loop deck's record line has changed")

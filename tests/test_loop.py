@@ -93,19 +93,34 @@ def test_unknown_corner_fails():
         spice.header("nokit_corner")
 
 
-def test_progress_time_takes_the_last_complete_report():
-    text = " Reference value :  4.25012e-09\n Reference value :  2.01012e-08\n"
-    assert loop.progress_time(text) == pytest.approx(20.1012e-9)
+def test_timed_points_reads_the_deck_echo():
+    text = "Doing analysis at TEMP = 25\ntimed_points = 8123\n Reference value :  2.01e-08\n"
+    assert loop.timed_points(text) == 8123
 
 
-def test_progress_time_ignores_a_report_cut_off_at_the_end():
-    # a chunk that ends inside the number must not read as 8 s
-    text = " Reference value :  4.25012e-09\n Reference value :  8"
-    assert loop.progress_time(text) == pytest.approx(4.25012e-9)
+def test_timed_points_ignores_a_line_cut_off_at_the_end():
+    # a chunk that ends inside the number must not read as 81 points
+    assert loop.timed_points("timed_points = 81") is None
 
 
-def test_progress_time_without_reports():
-    assert loop.progress_time("Circuit: loop run\nDoing analysis at TEMP = 25\n") is None
+def test_timed_points_without_the_echo():
+    assert loop.timed_points("Circuit: loop run\nReference value :  2.01e-08\n") is None
+
+
+def test_projection_scales_with_points_and_run_length(monkeypatch):
+    monkeypatch.setattr(loop, "CPU_SECONDS_PER_POINT", 0.01)
+    assert loop.projected_minutes(6000) == pytest.approx(6000 * loop.RUN_NS / loop.TIMED_NS * 0.01 / 60)
+    assert loop.projected_minutes(12000) == pytest.approx(2 * loop.projected_minutes(6000))
+
+
+def test_timed_deck_pauses_once_and_resumes():
+    setup = loop.Setup("tt")
+    deck = loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False, timed=True)
+    lines = deck.splitlines()
+    stop = lines.index(f"stop when time > {loop.TIMED_NS}n")
+    assert lines[stop + 1].startswith("tran ")
+    assert lines.index("resume") > stop + 1
+    assert "stop when" not in loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False)
 
 
 class FakeSetup:
@@ -169,11 +184,18 @@ def test_run_with_retry_lets_other_failures_stand(monkeypatch, tmp_path):
 
 
 FAKE_NGSPICE = """#!/bin/sh
-# Stand-in for ngspice: reports simulated time as ngspice does, then ends
-for t in 1e-09 1.0e-08 2.5e-08 4.0e-08; do
-  echo "Reference value : $t "
-done
+# Stand-in for ngspice: reports simulated time and the timed points as the loop deck does, then ends
+echo "Reference value : 1.0e-08 "
+echo "timed_points = 4000"
+echo "Reference value : 4.0e-08 "
 """
+
+TIMED_DECK = '* deck\n.control\necho "timed_points = $&timed_points"\n.endc\n.end\n'
+
+
+def test_run_timed_refuses_an_untimed_deck(tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.run_timed(tmp_path / "run", "* deck\n.end\n")
 
 
 def test_run_timed_calls_back_once_after_the_projection(tmp_path, monkeypatch):
@@ -185,8 +207,9 @@ def test_run_timed_calls_back_once_after_the_projection(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
     calls = []
-    text, projected = loop.run_timed(tmp_path / "run", "* deck\n.end\n", on_projected=lambda: calls.append(1))
+    text, projected = loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
     assert calls == [1]
+    assert projected == pytest.approx(loop.projected_minutes(4000))
     assert projected < loop.CPU_LIMIT_MIN
     assert "Reference value" in text
 
@@ -195,11 +218,28 @@ def test_run_timed_without_progress_fails(tmp_path, monkeypatch):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'no progress here'\n")
+    fake.write_text("#!/bin/sh\necho 'Reference value : 4.0e-08 '\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
     calls = []
     with pytest.raises(RuntimeError):
-        loop.run_timed(tmp_path / "run", "* deck\n.end\n", on_projected=lambda: calls.append(1))
+        loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
+    assert calls == []
+
+
+def test_run_timed_stops_a_run_projected_past_the_limit(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    # 4000 points at twice the cost per point that just meets the limit
+    limit_cost = loop.CPU_LIMIT_MIN * 60 / (4000 * loop.RUN_NS / loop.TIMED_NS)
+    monkeypatch.setattr(loop, "CPU_SECONDS_PER_POINT", 2 * limit_cost)
+    calls = []
+    with pytest.raises(RuntimeError, match="passes the 30 minute limit"):
+        loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
     assert calls == []
