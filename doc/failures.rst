@@ -471,6 +471,13 @@ Start-up run with the longer settle
    too. Fix: none in this release. The run must be made on an otherwise idle machine, and its bias wait,
    where the ring is stopped and only slow nodes move, is the part to make cheaper.
 
+Start-up runs out of memory
+   Cause: ngspice keeps every vector of a transient in memory, and the start-up run saved every node of the
+   whole top over 3 us at 5 ps, about 4 GB a run. With its eight conditions side by side on a machine of
+   24 GB, the kernel stopped the run at ff, -40 °C and 0.665 V at 2.24 us, after 68 CPU minutes. Fix: the
+   deck saves only its three probes (about 20 MB a run). The three other ff runs were stopped to let the
+   four ss runs finish, and the four ff conditions were run again with the fix.
+
 First CI run of the release stopped by the loop bench's CPU projection
    Cause: the first clean-clone ``.ci/run`` of this release ran while the four start-up runs above shared
    the machine, and the loop bench at tt projected 30.6 CPU minutes from its first 20 ns against its

@@ -193,19 +193,24 @@ echo "Reference value : 4.0e-08 "
 TIMED_DECK = '* deck\n.control\necho "timed_points = $&timed_points"\n.endc\n.end\n'
 
 
+def use_fake_ngspice(tmp_path, monkeypatch, script=FAKE_NGSPICE):
+    """Put a stand-in ngspice first on PATH."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(script)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+
+
 def test_run_timed_refuses_an_untimed_deck(tmp_path):
     with pytest.raises(RuntimeError):
         loop.run_timed(tmp_path / "run", "* deck\n.end\n")
 
 
 def test_run_timed_calls_back_once_after_the_projection(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
-    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    use_fake_ngspice(tmp_path, monkeypatch)
     calls = []
     text, projected = loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
     assert calls == [1]
@@ -215,13 +220,7 @@ def test_run_timed_calls_back_once_after_the_projection(tmp_path, monkeypatch):
 
 
 def test_run_timed_without_progress_fails(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Reference value : 4.0e-08 '\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
-    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    use_fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Reference value : 4.0e-08 '\n")
     calls = []
     with pytest.raises(RuntimeError):
         loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
@@ -229,13 +228,7 @@ def test_run_timed_without_progress_fails(tmp_path, monkeypatch):
 
 
 def test_run_timed_stops_a_run_projected_past_the_limit(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
-    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder, init=None: None)
+    use_fake_ngspice(tmp_path, monkeypatch)
     # 4000 points at twice the cost per point that just meets the limit
     limit_cost = loop.CPU_LIMIT_MIN * 60 / (4000 * loop.RUN_NS / loop.TIMED_NS)
     monkeypatch.setattr(loop, "CPU_SECONDS_PER_POINT", 2 * limit_cost)
