@@ -513,12 +513,11 @@ The limiter feeds its current sources from a 150 kΩ, 20 pF low-pass and its inp
 10 pF low-pass on ``vmid``. ``settle`` bypasses both for the first 512 cycles of the bias wait. Drive it from
 ``nikel_ctrl`` only. A ``settle`` that stays low at start-up leaves the gate line to charge through 150 kΩ
 over tens of microseconds, and one raised after start-up disturbs ``vref`` by the difference between the
-bypassed and filtered levels (at most 0.3 mV at 125 °C). In a transistor start-up from reset, the gate line
-is within 0.07 mV of its level when ``settle`` falls and ``vref`` within 0.3 mV at the PFD's release, at ss
-and ff, both temperatures and both supplies. ``vctrl`` itself starts at 0 V and reaches ``vmid`` through the
-pump's preset buffer with a time constant of about 200 ns. With the first release's 64-cycle ``settle`` the
-first counts of the N = 5 search saw ``vctrl`` 15 to 48 mV low, so ``settle`` now lasts 512 cycles, and the
-start-up run that confirms the new timing has not finished yet (open item ``startup_preset``).
+bypassed and filtered levels (at most 0.3 mV at 125 °C). ``vctrl`` starts at 0 V and reaches ``vmid``
+through the pump's preset buffer with a time constant of about 200 ns, so ``settle`` lasts 512 cycles. In a
+transistor start-up from reset at ss and ff, both temperatures and both supplies, the gate line is within
+0.06 mV of its level when ``settle`` falls, ``vref`` is within 0.33 mV then and at the PFD's release, and
+within 0.55 mV over every count window of the band searches (schematic, ``make startup``).
 
 Wire loads
 ~~~~~~~~~~
@@ -561,8 +560,5 @@ it stands.
    * - ``corner_crossings``
      - Run once. The limiter gain, the pump match at slow and cold and the ring's cold operating point miss
        there and are not mended yet.
-   * - ``startup_preset``
-     - In the transistor start-up, ``vref`` is 25 to 51 mV from its final level when ``settle`` falls, because
-       the pump's preset buffer is still charging ``vctrl`` from 0 V. The filters meet their part.
    * - ``wire_loads_second_release``
      - The doubled-wire runs predate the second release's limiter, regulator and trim table.

@@ -279,12 +279,12 @@ crossings, and are not in this table yet.
      - serious
      - Four time constants of the bypass leave 5.5 mV on the gate line, 43 mV at vref, which is 6 counts at
        N = 8, and the loop then chases the residual through the filter for microseconds.
-     - ``settle`` falls 64 reference cycles after ``bias_en``, on a residual measured on transistors. The
-       limiter's own copy of the pump current (460 uA in a 512-fin diode, servoed on the bias block's rpump
-       voltage) and 256-fin switches drain the filter.
-     - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV). The
-       gate line meets its 0.1 mV and vref its 1 mV at the release, but vref is 25 to 51 mV off when
-       ``settle`` falls, because ``vctrl`` is still charging from 0 V (*pending*, ``startup_preset``). Rows
+     - ``settle`` falls 64 reference cycles after ``bias_en`` (512 since finding 42), on a residual measured
+       on transistors. The limiter's own copy of the pump current (460 uA in a 512-fin diode, servoed on the
+       bias block's rpump voltage) and 256-fin switches drain the filter.
+     - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV). With
+       the 512-cycle ``settle`` of finding 42, vref is within 0.33 mV at both moments and the gate line
+       within 0.06 mV when ``settle`` falls, at every condition (README, Start-up run). Rows
        ``search_margin``, ``static_phase_error`` and ``lock_cold``.
    * - 31
      - minor
@@ -338,8 +338,9 @@ to the matching of the reference path and the regulator's gain, and are not in t
      - ``settle`` stays high for 512 cycles, so the preset has charged the filter before the filters go in
        and before the first count. ``make startup`` takes every count window of the searches from the
        sequencer's constants and prints the mean offsets of ``vctrl`` and ``vref`` over each.
-     - ``make startup`` (README, Start-up run), whose run with the 512-cycle ``settle`` has not finished
-       (*pending*, ``startup_preset``); rows ``search_margin`` and ``lock_cold``.
+     - ``make startup`` (README, Start-up run, and ``doc/startup_run.txt``): over every count window
+       ``vctrl`` is within 0.15 mV and ``vref`` within 0.55 mV of their levels at every condition; rows
+       ``search_margin`` and ``lock_cold``.
    * - 44
      - minor
      - The README put the limiter's miss of its 2.2 ps line on its copy servo, which gives 0.09 ps, and quoted

@@ -106,47 +106,38 @@ falls and before the release, and as the mean over every count window.
 
 With `settle` at 512 cycles, it falls at 1282 ns, `reg_en` rises at 1322 ns, the first count starts at
 1422 ns, and the PFD is released at 2904.5 ns (three counts in every search) or 3027 ns (band 0 counted for
-N = 5, at seven of the eight conditions). That run has not finished yet: its ss runs passed 100 CPU minutes
-a condition on a loaded machine and were stopped (`doc/failures.rst`, Start-up run with the longer settle),
-so `startup_preset` stays in `signoff/pending`. The table below is the run with the earlier 64-cycle settle,
-from `make startup` at commit fcee2a0 (ss) and `python3 -m nikel.startup --only` at commit bed0e4a (ff),
-whose circuits are those of today and whose timing had `settle` falling at 162 ns and the release at
-1788.5 ns (schematic, about 38 CPU minutes a condition). It shows why `settle` was lengthened.
+N = 5, at six of the eight conditions). The table gives the run of `make startup`, the ss conditions at commit
+b423c6f and the ff conditions again with the same circuits after the run's memory fix (`doc/failures.rst`,
+Start-up runs out of memory). It is a schematic run of about 100 CPU minutes a condition on a loaded machine.
+Every count window with its mean `vctrl` and `vref` offsets is in `doc/startup_run.txt`.
 
-| Condition | `vref` when `settle` falls | `vref` at the PFD's release | Gate line when `settle` falls | Gate line at the release | `vctrl` when `settle` falls | `vctrl` at the release |
-|---|---|---|---|---|---|---|
-| ss, -40 °C, 0.665 V | -50.6 mV | +0.21 mV | -0.016 mV | -0.026 mV | -84.2 mV | +0.08 mV |
-| ss, -40 °C, 0.735 V | -46.4 mV | +0.21 mV | -0.008 mV | -0.026 mV | -84.0 mV | +0.11 mV |
-| ss, 125 °C, 0.665 V | -38.9 mV | +0.17 mV | -0.061 mV | -0.042 mV | -90.1 mV | +0.05 mV |
-| ss, 125 °C, 0.735 V | -40.5 mV | +0.09 mV | -0.045 mV | -0.023 mV | -92.9 mV | +0.09 mV |
-| ff, -40 °C, 0.665 V | -27.4 mV | +0.30 mV | -0.018 mV | -0.037 mV | -52.0 mV | +0.11 mV |
-| ff, -40 °C, 0.735 V | -25.6 mV | +0.30 mV | -0.009 mV | -0.034 mV | -51.0 mV | +0.13 mV |
-| ff, 125 °C, 0.665 V | -24.7 mV | +0.11 mV | -0.041 mV | -0.027 mV | -60.9 mV | +0.12 mV |
-| ff, 125 °C, 0.735 V | -25.5 mV | -0.01 mV | -0.023 mV | -0.006 mV | -61.6 mV | +0.14 mV |
+| Condition | `vref` when `settle` falls | `vref` at the PFD's release | `vref`, worst count window | `vctrl`, worst count window | Gate line when `settle` falls |
+|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V | -0.018 mV | +0.307 mV | 0.395 mV | 0.103 mV | -0.016 mV |
+| ss, -40 °C, 0.735 V | -0.045 mV | +0.296 mV | 0.412 mV | 0.121 mV | -0.007 mV |
+| ss, 125 °C, 0.665 V | +0.066 mV | +0.228 mV | 0.291 mV | 0.141 mV | -0.060 mV |
+| ss, 125 °C, 0.735 V | +0.048 mV | +0.142 mV | 0.190 mV | 0.123 mV | -0.043 mV |
+| ff, -40 °C, 0.665 V | +0.117 mV | +0.324 mV | 0.542 mV | 0.113 mV | -0.013 mV |
+| ff, -40 °C, 0.735 V | +0.023 mV | +0.284 mV | 0.518 mV | 0.138 mV | -0.003 mV |
+| ff, 125 °C, 0.665 V | +0.171 mV | +0.118 mV | 0.211 mV | 0.121 mV | -0.034 mV |
+| ff, 125 °C, 0.735 V | +0.077 mV | -0.002 mV | 0.017 mV | 0.147 mV | -0.014 mV |
 
-The filters meet their part. The gate line is within 0.07 mV of its level when `settle` falls (0.1 mV is its
-budget) and `vref` is within 0.3 mV at the PFD's release at every condition. With the 64-cycle settle `vref`
-missed its 1 mV limit when `settle` fell, by 25 to 51 mV, and the cause was `vctrl`, not the filters: the
-pump's preset buffer charges the loop filter from 0 V, first slewing on its 18 µA tail and then settling
-with a time constant of about 200 ns, so `vctrl` was still 51 to 93 mV low when `settle` fell and, by the
-decay between the two moments, about 15 to 48 mV low when the first count of the N = 5 search started at
-302 ns (design review finding 42). The 512-cycle settle falls 980 ns, about five of those time constants,
-after the first count's old start, where that decay alone would leave `vctrl` within about 0.4 mV and
-`vref` within about 0.2 mV. This is an extrapolation that the unfinished run must confirm. It costs 1.12 µs
-more cold lock (`lock_cold` below).
+`vref` is within 0.33 mV of its level when `settle` falls and at the release, and within 0.55 mV over every
+count window, against its 1 mV limit, and the gate line is within 0.06 mV of its level (0.1 mV budget), so
+every band count is made on a settled ring. With the earlier 64-cycle settle (run at commits fcee2a0 and
+bed0e4a) `vref` was 25 to 51 mV low when `settle` fell. The cause was `vctrl`, not the filters: the pump's
+preset buffer charges the loop filter from 0 V, first slewing on its 18 µA tail and then settling with a time
+constant of about 200 ns, so `vctrl` was 51 to 93 mV low then and 15 to 48 mV low when the first count
+started (design review finding 42). The 512-cycle settle leaves `vctrl` within 0.46 mV when `settle` falls
+and within 0.15 mV over every count. It costs 1.12 µs more cold lock (`lock_cold` below).
 
 ## Results
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit 8054455 (`signoff run signoff/nikel-ring.toml`), except the
-model rows at ff, whose bench timed out there in the estimate's held-ring noise run. Those come from
-`signoff sim signoff/nikel-ring.toml model --corner ff_0p735v_m40c` at commit e6cac5c, which mends the timeout
-and gave the same figures as a run at commit bed0e4a. Two rows moved with this release and come from the
-clean-clone `.ci/run` at commit 98abda2, whose ring, limit, pump, model, duty (tt and ss), logic and block
-benches ran to the end before its loop bench stopped (`doc/failures.rst`, CI time): `lock_cold`, with the
-512-cycle `settle`, and `reference_spur`, with the pump bench's stepped tuning runs. Every other figure that
-those benches printed there equals the one below. Each bench prints its own figures at each corner.
+come from the clean-clone `.ci/run` at commit cb08e48 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
+and `doc/datasheet_table.rst` is generated from the same run. Each bench prints its own figures at each
+corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
 |---|---|---|---|---|---|---|
@@ -172,24 +163,24 @@ those benches printed there equals the one below. Each bench prints its own figu
 | `model_agreement` | 7.3 % | 6.0 % | 17.5 % | at most 20 % | +12.7 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
 | `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.45 dBc | -75.77 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
-| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.06 % | 48.61 % | 49.04 % | at least 45 % | +8.0 % (ss) | `duty`, schematic |
-| `duty_high`: greatest duty at clk_out | 51.57 % | 51.88 % | 51.17 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
+| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.04 % | 48.69 % | 49.04 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
+| `duty_high`: greatest duty at clk_out | 51.57 % | 51.88 % | 51.22 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
-| `flow_setup`: worst of the slow and fast Liberty corners | 0.211 ns (slow) | | | at least 0 | +0.211 ns, limit 0 | `flow`, routed logic |
-| `flow_hold`: worst of the slow and fast Liberty corners | 0.033 ns (fast) | | | at least 0 | +0.033 ns, limit 0 | `flow`, routed logic |
+| `flow_setup`: worst of the slow and fast Liberty corners | 0.209 ns (slow) | | | at least 0 | +0.209 ns, limit 0 | `flow`, routed logic |
+| `flow_hold`: worst of the slow and fast Liberty corners | 0.030 ns (fast) | | | at least 0 | +0.030 ns, limit 0 | `flow`, routed logic |
 
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
-`doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.0 %). `bandwidth_low` at
+`doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
 ss, the narrowest row of the first release at 0.8 %, now has 11.8 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 2.5 ps step its transistor runs projected
-22 to 25 CPU minutes on the loaded CI machine, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 2.5 ps step each transistor run took 8024
+points in its first 20 ns and projected 27.72 CPU minutes from that count, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the CI run at commit 8054455 every fault failed its row. Two of them are now aimed at the short block
-benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
+In the clean-clone CI run at commit cb08e48 every fault failed its row again (faults 5 of 5), as it did at
+commit 8054455. Two of them are now aimed at the short block benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
 `filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
 corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
 limiter's tail feed written with 42 fins instead of 432 (`tests/faults/limiter_feed_digit.patch`) the
@@ -405,8 +396,7 @@ No release is cut while `signoff/pending` holds a row. `signoff run signoff/nike
 last run on the clean clone at commit 3bfa9b8, the first release, and printed SIGNOFF FAIL with two rows
 failing, `jitter` (33.7 ps) and `model_agreement` (44.5 % at ss), which are both met now (Results). The
 release check has not been run again since, so it gives no verdict on the present design. The project's own
-open items (`corner_crossings`, `startup_preset`, `wire_loads_second_release`, `datasheet_table` and
-`strobe_dll`) are not judged by sign-off, and they keep the IP from a release until they leave the list.
+open items (`corner_crossings`, `wire_loads_second_release` and `strobe_dll`) are not judged by sign-off, and they keep the IP from a release until they leave the list.
 
 ## Control logic
 
@@ -622,40 +612,41 @@ make test
 runs the tests of the measures and scripts (pytest). The sign-off is `signoff run signoff/nikel-ring.toml`,
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
-its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print them, so
-that a two-core machine finishes it within its 120 minutes. The last complete clean-clone run, at commit
-2e28122, took 72.5 minutes wall and 354 CPU minutes (benches 258, faults 93) and printed SIGNOFF PASS. In this
-release the two costly circuit faults were aimed at the new `filter` and `limiter_levels` benches, and the
-pump, model and loop benches dropped repeated work. The clean-clone run at commit 98abda2 stopped at the loop
-bench at tt, whose CPU projection reached 30.7 minutes against its 30-minute limit while the bench's own
-model runs shared the machine (`doc/failures.rst`, CI time), so it printed no verdict. A second clean-clone
-run at commit eb8f197 passed the loop bench's projection at every corner (below), and its benches printed
-these CPU minutes while CI's own runs kept a load of 9 to 14 on the machine. Its loop and flow benches and
-its faults had not finished when this was written, so the run gives no total and no verdict here.
+its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print
+them, so that a two-core machine finishes it within its 120 minutes. That budget is not met yet. The last
+clean-clone run, at commit cb08e48, took 88.4 minutes wall and printed SIGNOFF PASS (spec 33 of 33, faults
+5 of 5). It shared the machine with the start-up runs of `make startup` (four of them through its whole
+spec part), so its load stayed at 12 to 19 on 8 cores and its CPU minutes read high: the loop bench printed
+52 to 55 a corner, where the same bench printed about 32 at commit 2e28122. The table gives what each bench
+and each fault printed in that run.
 
-| Bench | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
+| Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `limit` (8 conditions a corner) | 15.73 | 14.29 | 18.59 | 48.61 |
-| `model` | 14.20 | 13.73 | 14.28 | 42.21 |
-| `ring` | 11.88 | 11.25 | 11.50 | 34.63 |
-| `duty` | 8.72 | 8.16 | 9.50 | 26.38 |
-| `pump` | 4.60 | 4.41 | 4.96 | 13.97 |
-| `logic` | 2.51 | | | 2.51 |
-| `limiter_levels` (8 conditions a corner) | 0.08 | 0.08 | 0.07 | 0.23 |
+| `loop` | 52.16 | 54.18 | 55.25 | 161.59 |
+| `limit` (8 conditions a corner) | 16.81 | 16.01 | 19.77 | 52.59 |
+| `model` | 17.07 | 16.99 | 17.79 | 51.85 |
+| `ring` | 12.28 | 8.37 | 8.73 | 29.38 |
+| `duty` | 9.16 | 7.72 | 10.35 | 27.23 |
+| `pump` | 6.28 | 6.30 | 7.00 | 19.58 |
+| `flow` | 17.91 | | | 17.91 |
+| `logic` | 3.05 | | | 3.05 |
+| `limiter_levels` (8 conditions a corner) | 0.08 | 0.08 | 0.08 | 0.25 |
 | `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
-| Benches above | | | | 168.55 |
+| Benches | | | | 363.44 |
+| Fault `flow_gray_bound_unit` (flow) | | | | 15.45 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 13.08 |
+| Fault `lock_after_one_window` (logic) | | | | 1.48 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.15 |
+| Fault `filter_resistor_unit` (filter) | | | | 0.01 |
+| Whole run | | | | 393.61 |
 
-The same benches printed 146 CPU minutes at 2e28122 (limit 33, model 36, pump 30, ring 25, duty 21, logic 1).
-The limit bench did not change and reads about 1.45 times higher here, which is the load's share, while the
-pump bench fell to about a half. The two faults that reran
-the model and limit benches (35 and 33 CPU minutes) now rerun the block benches in under a minute.
-
-The loop bench (96 CPU minutes at 2e28122) is the item left. Its 2.5 ps step stays, because no ngspice option
-removed the numerical wander at 5 ps (`doc/failures.rst`, CI time), so the budget is not met yet. The loop
-bench now starts its model runs after the loop run has timed its first 20 ns. In the clean-clone `.ci/run` at
-commit eb8f197 its projections were 28.6 (tt), 22.5 (ss) and 24.3 (ff) CPU minutes, against 30.7, 26.0 and
-29.6 at 98abda2, so every corner passed the limit, tt with 1.4 minutes to spare. That run was still in its
-loop benches when this was written, so it gives no verdict and no CPU total here.
+The ring bench at ss and ff runs four sweeps instead of seven and the duty bench one transient a seed, which
+cut them by about a quarter and a fifth against the runs before. The two faults that reran the model and
+limit benches (35 and 33 CPU minutes at 2e28122) now rerun the block benches in under a minute. The loop bench
+is the item left. Its 2.5 ps step stays, because no ngspice option and no step up to 3.125 ps removed the
+numerical wander at 5 ps (`doc/failures.rst`, CI time). Its CPU projection now counts the points of the
+first 20 ns (8024 at every corner, 27.72 CPU minutes projected against the 30-minute limit), so the
+machine's load no longer decides it, as it did in the runs at commits 98abda2 and b423c6f.
 
 These targets run outside CI and write committed results:
 
@@ -665,7 +656,7 @@ These targets run outside CI and write committed results:
 | `make tuning` | `doc/tuning.png` |
 | `make phase-noise` | `doc/phase_noise_tt.png` |
 | `make isf-check` | The transient check of the impulse-sensitivity method and `doc/isf_check_tt.png` |
-| `make startup` | The start-up run of the analog top at ss and ff, both temperatures and both supplies |
+| `make startup` | The start-up run of the analog top at ss and ff, both temperatures and both supplies, recorded in `doc/startup_run.txt` |
 | `make plots` | `doc/lock_tt.png` and `doc/model_vs_schematic_tt.png` from the last typical loop bench |
 | `make crossings` | Each block's shortest deck at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make swap`, `make behavioural` | The first release's swap stages and behavioural loop |
