@@ -106,10 +106,11 @@ falls and before the release, and as the mean over every count window.
 
 With `settle` at 512 cycles, it falls at 1282 ns, `reg_en` rises at 1322 ns, the first count starts at
 1422 ns, and the PFD is released at 2904.5 ns (three counts in every search) or 3027 ns (band 0 counted for
-N = 5, at six of the eight conditions). The table gives the run of `make startup`, the ss conditions at commit
-b423c6f and the ff conditions again with the same circuits after the run's memory fix (`doc/failures.rst`,
-Start-up runs out of memory). It is a schematic run of about 100 CPU minutes a condition on a loaded machine.
-Every count window with its mean `vctrl` and `vref` offsets is in `doc/startup_run.txt`.
+N = 5, at six of the eight conditions). The table comes from `make startup`, with the ss conditions run at
+commit b423c6f and the ff conditions run again at commit 369f2bb, with the same circuits, after the run's
+memory fix (`doc/failures.rst`, Start-up runs out of memory). Each condition is a schematic run of about 100
+CPU minutes beside other runs. Every count window with its mean `vctrl` and `vref` offsets is in
+`doc/startup_run.txt`.
 
 | Condition | `vref` when `settle` falls | `vref` at the PFD's release | `vref`, worst count window | `vctrl`, worst count window | Gate line when `settle` falls |
 |---|---|---|---|---|---|
