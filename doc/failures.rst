@@ -445,7 +445,9 @@ Loop run stopped by its CPU projection under load
    count at the fixed 9.87 ms a point. At tt the first 20 ns took 8024 points and the whole run 169856,
    0.8 % more than the count projects. The limit still stops a run whose steps shrink, and the machine's
    load no longer decides it. The CPU seconds that the first 20 ns took are printed beside the count and
-   decide nothing.
+   decide nothing. Alone on the machine the same 8024 points took 58.4 s (7.28 ms a point), but the whole
+   run took 1668 s for its 169856 points (9.8 ms a point), because the points after the start cost more.
+   The fixed cost therefore projects the whole run alone within 1 % (27.72 against about 27.8 minutes).
 
 Held-ring noise run chosen by the clock
    Cause: the mend above gave the estimate's held-ring ``.noise`` run 180 s under 1 Tohm shunts and then

@@ -618,8 +618,9 @@ them, so that a two-core machine finishes it within its 120 minutes. That budget
 clean-clone run, at commit cb08e48, took 88.4 minutes wall and printed SIGNOFF PASS (spec 33 of 33, faults
 5 of 5). It shared the machine with the start-up runs of `make startup` (four of them through its whole
 spec part), so its load stayed at 12 to 19 on 8 cores and its CPU minutes read high: the loop bench printed
-52 to 55 a corner, where the same bench printed about 32 at commit 2e28122. The table gives what each bench
-and each fault printed in that run.
+52 to 55 a corner there, and 43.72 at tt alone on the machine (`signoff sim` at commit 2b7bc4d, of which
+27.8 minutes are the loop run and the rest its ring search and model runs). The table gives what each bench
+and each fault printed in the clean-clone run.
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
