@@ -294,10 +294,13 @@ def start_state(vctrl, prefix="xdut.", ring=True):
     return start
 
 
+TIMED_ECHO = 'echo "timed_points = $&timed_points"'
+
+
 def timed_lines(command):
     """The transient command with a pause after TIMED_NS that prints how many points it took."""
-    return [f"stop when time > {TIMED_NS}n", command, "let timed_points = length(time)",
-            'echo "timed_points = $&timed_points"', "delete all", "resume"]
+    return [f"stop when time > {TIMED_NS}n", command, "let timed_points = length(time)", TIMED_ECHO,
+            "delete all", "resume"]
 
 
 def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out",
@@ -343,7 +346,7 @@ def run_timed(folder, deck, init=None, on_projected=None):
     on_projected, when given, is called once the projection is within the limit, so that a caller can
     hold its other runs until the loop run has passed its first TIMED_NS.
     """
-    if "echo \"timed_points" not in deck:
+    if TIMED_ECHO not in deck:
         raise RuntimeError("the loop deck prints no timed_points; build it with timed=True")
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, init)
