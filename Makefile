@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow startup clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup clean
 
 all: model
 
@@ -89,6 +89,10 @@ signoff:
 flow:
 	$(PYTHON) benches/flow.py
 	flow/picture.sh
+
+# Synthesised logic timed against its constraints, the short check that CI's fault reruns
+synth-timing:
+	$(PYTHON) benches/synth_timing.py
 
 # Relock from N = 7 to N = 8 on transistors at tt, from the model's state at the release (outside CI)
 speed-grade: model
