@@ -1,6 +1,5 @@
 """Closed-loop runs on transistors: ring search, preset, timed run."""
 
-import concurrent.futures
 import math
 import os
 import re
@@ -39,11 +38,11 @@ DIV_RELEASE_NS = 2.0
 PFD_RELEASE_NS = 40.0
 # settle falls before the PFD's release
 SETTLE_FALL_NS = 36.0
-# Ring runs drop settle and measure from the PFD's release as the loop bench does, so that their tuning
-# point is the state the loop starts from
+# Tuning sweeps drop settle and measure from the PFD's release as the loop bench does, so that their
+# tuning point is the state the loop starts from
 RING_START_NS = PFD_RELEASE_NS
 LOCK_CYCLES = 20
-SEARCH_TOLERANCE = 0.0008
+TUNING_WINDOW_NS = 6.0
 PARALLEL_RUNS = 2
 
 # The OSDI devices add no gmin, so the divider's dynamic nodes leave the operating point singular.
@@ -182,45 +181,6 @@ def ic_lines(voltages, overrides):
     return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
 
 
-def ring_deck(setup, band, vctrl, folder):
-    vdd = setup.vdd
-    stop_ns = RING_START_NS + 24 / 1.2
-    circuit = ring_circuit(vdd, band, vctrl, settle_fall_ns=SETTLE_FALL_NS)
-    voltages = initial_state(setup, circuit, vctrl, folder / "op")
-    body = "\n".join([
-        *circuit,
-        *ic_lines(voltages, {"ring": 0}),
-        RUN_SHUNT,
-        f".tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        f".meas tran edge_a when v(clk_out)={vdd / 2} rise=1 td={RING_START_NS}n",
-        f".meas tran edge_b when v(clk_out)={vdd / 2} rise=21 td={RING_START_NS}n",
-        ".meas tran freq param='20/(edge_b-edge_a)'",
-    ])
-    return setup.deck(f"ring run band {band} vctrl {vctrl:.4f}", body)
-
-
-def ring_frequency(setup, band, vctrl):
-    tag = f"ring_b{band}_{vctrl:.4f}".replace(".", "p")
-    folder = setup.folder / tag
-    log = spice.run(ring_deck(setup, band, vctrl, folder), folder, timeout=600)
-    values = spice.measures(log)
-    if "freq" not in values:
-        raise RuntimeError(f"ring run {tag} gave no frequency; see {folder}")
-    return values["freq"]
-
-
-def preset_counts(setup, divide=DIVIDE):
-    """Ring frequency of every band at vmid and the count that the band search would see."""
-    from nikel import ringsweep, search
-
-    vmid = setup.vdd / 2
-    frequencies = ringsweep.sweep(setup, [(band, vmid) for band in range(8)], setup.folder / "preset_sweep",
-                                  runs=PARALLEL_RUNS)
-    table = dict(zip(range(8), frequencies))
-    counts = {band: search.expected_count(freq, divide) for band, freq in table.items()}
-    return table, counts
-
-
 def find_operating_point(setup):
     """Band that the logic's search picks at vmid, the control voltage for the target, and the gain."""
     band, vctrl, gain, _ = locate_target(setup)
@@ -228,38 +188,18 @@ def find_operating_point(setup):
 
 
 def locate_target(setup):
-    """Band that the logic's search picks at vmid, then the control voltage, gain and frequency there."""
-    from nikel import search
+    """Band that the logic's search picks at vmid, then the control voltage, gain and frequency there.
 
-    table, counts = preset_counts(setup)
-    for band, freq in table.items():
-        print(f"band {band} at vmid {setup.vdd / 2:.4f} V: {freq / 1e9:.4f} GHz, count {counts[band]:.2f}",
-              flush=True)
-    band, _, cal_fail = search.pick_band(lambda trial: counts[trial])
-    if cal_fail:
-        raise RuntimeError(f"the band search fails at N = {DIVIDE}: counts {counts}")
-    print(f"search picks band {band} (margin {search.search_margin(lambda trial: counts[trial], band):.2f} "
-          "counts)", flush=True)
+    The tuning sweeps in the picked band run at the loop run's step and drop settle as the loop run
+    does, and their first window opens at the PFD's release, so that the control voltage is the one
+    that the loop starts from.
+    """
+    from nikel import ringsweep, tuning
 
-    # Secant on vctrl within the band
-    start = setup.vdd / 2
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        first = pool.submit(ring_frequency, setup, band, start)
-        probe = start + (0.05 if table[band] < TARGET_HZ else -0.05)
-        second = pool.submit(ring_frequency, setup, band, probe)
-        points = [(start, first.result()), (probe, second.result())]
-    for _ in range(6):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        print(f"band {band}: {f1 / 1e9:.5f} GHz at vctrl {v1:.4f} V", flush=True)
-        if abs(f1 / TARGET_HZ - 1) < SEARCH_TOLERANCE:
-            return band, v1, (f1 - f0) / (v1 - v0), f1
-        if f1 == f0:
-            break
-        estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if not VCTRL_RANGE[0] <= estimate <= VCTRL_RANGE[1]:
-            raise RuntimeError(f"band {band} needs vctrl {estimate:.3f} V, outside {VCTRL_RANGE}")
-        points.append((estimate, ring_frequency(setup, band, estimate)))
-    raise RuntimeError(f"no control voltage within {SEARCH_TOLERANCE:.2%} of the target in band {band}")
+    band, vctrl, gain = tuning.locate_target(
+        setup, DIVIDE, setup.folder, step_ps=STEP_PS, settle_fall_ns=SETTLE_FALL_NS,
+        start_ns=RING_START_NS - ringsweep.SETTLE_NS, window_ns=TUNING_WINDOW_NS)
+    return band, vctrl, gain, TARGET_HZ
 
 
 # Loop runs

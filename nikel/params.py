@@ -25,6 +25,8 @@ SOURCE_OHMS = 200
 EDGE_PS = 25
 SLOW_VCTRL = 0.20
 SLOW_WINDOW_NS = 5.0
+TABLE_SETTLE_NS = 1.5
+TABLE_WINDOW_NS = 2.0
 LOAD_STEP_V = 0.015
 RING_RUNS = 2
 TIMEOUT_S = 900
@@ -202,7 +204,7 @@ def hold_window_ns(band, vctrl):
     """
     if band < BANDS // 2 and vctrl <= SLOW_VCTRL:
         return SLOW_WINDOW_NS
-    return ringsweep.WINDOW_NS
+    return TABLE_WINDOW_NS
 
 
 def ring_table(setup, folder, vmid, extra=(), runs=RING_RUNS):
@@ -211,7 +213,7 @@ def ring_table(setup, folder, vmid, extra=(), runs=RING_RUNS):
     points = [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
     windows = [hold_window_ns(band, vctrl) for band, vctrl in points]
     figures = ringsweep.measure_points(setup, points, folder, record=LOAD_VECTORS, runs=runs,
-                                       window_ns=windows, meter=True)
+                                       settle_ns=TABLE_SETTLE_NS, window_ns=windows, meter=True)
     if len(figures) != len(points):
         raise ParamsError(f"ring sweep gave {len(figures)} points for {len(points)}")
     table = np.array([figure["freq"] for figure in figures], dtype=float).reshape(BANDS, len(voltages))

@@ -101,10 +101,10 @@ def dc_circuit(vdd, band, vctrl, settle_fall_ns=math.inf):
     return lines
 
 
-def stepped_circuit(vdd, points, holds):
+def stepped_circuit(vdd, points, holds, settle_fall_ns=math.inf):
     bands = [band for band, _ in points]
     lines = []
-    for line in dc_circuit(vdd, *points[0]):
+    for line in dc_circuit(vdd, *points[0], settle_fall_ns):
         name = line.split()[0]
         if name == "vctrl":
             levels = stepped_levels([vctrl for _, vctrl in points], holds)
@@ -136,10 +136,11 @@ def metered(circuit, sensed=False):
     return lines
 
 
-def sweep_deck(setup, points, holds, voltages, record, data_file, step_ps=STEP_PS, meter=False):
+def sweep_deck(setup, points, holds, voltages, record, data_file, step_ps=STEP_PS, meter=False,
+               settle_fall_ns=math.inf):
     stop_ns = holds[-1][2]
     vectors = " ".join(f"v({name})" for name in ("clk_out", *record))
-    circuit = stepped_circuit(setup.vdd, points, holds)
+    circuit = stepped_circuit(setup.vdd, points, holds, settle_fall_ns)
     body = "\n".join([
         *(metered(circuit, sensed=True) if meter else circuit),
         *ic_lines(voltages, {"ring": 0}),
@@ -195,10 +196,11 @@ def figures_from_file(path, holds, level, record=()):
 # Runs
 
 def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS, window_ns=WINDOW_NS,
-               start_ns=START_NS, meter=False):
+               start_ns=START_NS, meter=False, step_ps=STEP_PS, settle_fall_ns=math.inf):
     """One stepped transient over points in the given order; one dict of figures per point.
 
-    With meter, the ring's supply current can be recorded as ring_current.
+    With meter, the ring's supply current can be recorded as ring_current. settle_fall_ns drops the
+    limiter's settle input during the run, as the sequencer does before the band search.
     """
     folder = Path(folder)
     points = [(int(band), float(vctrl)) for band, vctrl in points]
@@ -212,7 +214,7 @@ def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS,
     holds = schedule(len(points), settle_ns, window_ns, start_ns)
 
     # Find the operating point at the first point
-    circuit = dc_circuit(setup.vdd, *points[0])
+    circuit = dc_circuit(setup.vdd, *points[0], settle_fall_ns)
     voltages = initial_state(setup, metered(circuit, sensed=True) if meter else circuit, points[0][1],
                              folder / "op")
 
@@ -220,15 +222,18 @@ def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS,
     # The floating plates of switched-out MOS capacitors can stop a run with timestep too small in the
     # fastest bands; such a run is repeated once at half the step, and any other failure stands.
     data_file = "sweep.txt"
-    spice.run_with_retry(sweep_deck(setup, points, holds, voltages, record, data_file, meter=meter),
-                         lambda: sweep_deck(setup, points, holds, voltages, record, data_file, RETRY_STEP_PS,
-                                            meter),
-                         folder, timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
+    retry_ps = min(RETRY_STEP_PS, step_ps / 2)
+    spice.run_with_retry(sweep_deck(setup, points, holds, voltages, record, data_file, step_ps, meter,
+                                    settle_fall_ns),
+                         lambda: sweep_deck(setup, points, holds, voltages, record, data_file, retry_ps, meter,
+                                            settle_fall_ns),
+                         folder, timeout=TIMEOUT_S, note=f"repeating at {retry_ps} ps")
     return figures_from_file(folder / data_file, holds, setup.vdd / 2, record)
 
 
 def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_ns=SETTLE_NS,
-                   window_ns=WINDOW_NS, start_ns=START_NS, meter=False):
+                   window_ns=WINDOW_NS, start_ns=START_NS, meter=False, step_ps=STEP_PS,
+                   settle_fall_ns=math.inf):
     """Figures of every point, from runs transients side by side over the points sorted by band and vctrl."""
     order = sorted(range(len(points)), key=lambda index: (points[index][0], points[index][1]))
     if not order:
@@ -243,7 +248,8 @@ def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_n
     def one(number):
         chunk = chunks[number]
         return run_points(setup, [points[index] for index in chunk], folder / f"part{number}", temp,
-                          record, settle_ns, [windows[index] for index in chunk], start_ns, meter)
+                          record, settle_ns, [windows[index] for index in chunk], start_ns, meter, step_ps,
+                          settle_fall_ns)
 
     with concurrent.futures.ThreadPoolExecutor(runs) as pool:
         results = list(pool.map(one, range(runs)))
@@ -254,8 +260,9 @@ def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_n
     return figures
 
 
-def sweep(setup, points, folder, temp=None, runs=1, window_ns=WINDOW_NS, settle_ns=SETTLE_NS, start_ns=START_NS):
+def sweep(setup, points, folder, temp=None, runs=1, window_ns=WINDOW_NS, settle_ns=SETTLE_NS, start_ns=START_NS,
+          step_ps=STEP_PS, settle_fall_ns=math.inf):
     """Ring frequency in Hz at every (band, vctrl) point."""
     figures = measure_points(setup, points, folder, temp, runs=runs, settle_ns=settle_ns, window_ns=window_ns,
-                             start_ns=start_ns)
+                             start_ns=start_ns, step_ps=step_ps, settle_fall_ns=settle_fall_ns)
     return [figure["freq"] for figure in figures]

@@ -122,9 +122,9 @@ def test_vctrl_points_merge_and_sort():
 def test_hold_windows():
     assert params.hold_window_ns(0, 0.10) == params.SLOW_WINDOW_NS
     assert params.hold_window_ns(3, 0.20) == params.SLOW_WINDOW_NS
-    assert params.hold_window_ns(3, 0.30) == params.ringsweep.WINDOW_NS
-    assert params.hold_window_ns(4, 0.10) == params.ringsweep.WINDOW_NS
-    assert params.SLOW_WINDOW_NS > params.ringsweep.WINDOW_NS
+    assert params.hold_window_ns(3, 0.30) == params.TABLE_WINDOW_NS
+    assert params.hold_window_ns(4, 0.10) == params.TABLE_WINDOW_NS
+    assert params.SLOW_WINDOW_NS > params.TABLE_WINDOW_NS
 
 
 def ring(at_vmid):

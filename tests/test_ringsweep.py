@@ -60,6 +60,30 @@ def test_band_bits_follow_points_msb_first():
     assert lines["vctrl"].startswith("vctrl ctrl_source 0 pwl(0.0000n 0.3 ")
 
 
+
+def test_settle_falls_only_when_asked():
+    holds = schedule(2, settle_ns=1.0, window_ns=1.0, start_ns=0.0)
+    held = {line.split()[0]: line for line in stepped_circuit(VDD, [(1, 0.3), (6, 0.4)], holds)}
+    dropped = {line.split()[0]: line for line in stepped_circuit(VDD, [(1, 0.3), (6, 0.4)], holds, 36.0)}
+    assert held["vsettle"] == f"vsettle settle 0 {VDD}"
+    assert dropped["vsettle"] == f"vsettle settle 0 pwl(0 {VDD} 36.0n {VDD} 36.02n 0)"
+
+
+class DeckSetup:
+    vdd = VDD
+
+    def deck(self, title, body):
+        return f"{title}\n{body}\n.end\n"
+
+
+def test_sweep_deck_takes_its_step():
+    holds = schedule(2, settle_ns=1.0, window_ns=1.0, start_ns=0.0)
+    deck = ringsweep.sweep_deck(DeckSetup(), [(1, 0.3), (6, 0.4)], holds, {"ring": 0.1}, (), "sweep.txt",
+                                step_ps=2.5, settle_fall_ns=36.0)
+    assert "tran 1p 4.000000n 0 2.5p uic" in deck
+    assert f"vsettle settle 0 pwl(0 {VDD} 36.0n" in deck
+    assert "0 5.0p uic" in ringsweep.sweep_deck(DeckSetup(), [(1, 0.3)], holds[:1], {}, (), "sweep.txt")
+
 # header changes
 
 def test_temperature_replaces_the_header_line():
