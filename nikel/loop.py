@@ -20,16 +20,13 @@ PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
 RUN_NS = 420.0
-# Keep 2.5 ps. At 5 ps the pump's charge per reference cycle at ff in band 6 grows eight to ten times
-# too fast with the ref-to-fb offset, the loop gain per cycle nears 2 and the offset wanders by 1.8 ps.
-# Trap damping, trtol and gear did not cure it (doc/failures.rst, CI time).
-STEP_PS = 2.5
+STEP_PS = 5.0
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
-# The projection counts the run's accepted time points, so that the machine's load cannot decide it. One
-# point of the typical loop deck's first 20 ns cost 9.87 ms of CPU on the 8-core machine with five other
-# runs beside it (8023 points in 78.8 s).
-CPU_SECONDS_PER_POINT = 9.87e-3
+# The projection counts the run's accepted time points, so that the machine's load cannot decide it. The
+# typical loop run took 106025 points in 1334 s on the 8-core machine with up to six other runs beside it,
+# 12.6 ms a point. It takes 11 to 13 % more points than its first 20 ns scaled to the whole run.
+CPU_SECONDS_PER_POINT = 12.6e-3
 PHASE_ERROR_PS = 100.0
 C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
@@ -54,6 +51,12 @@ OP_RETRY_SHUNT = ".options rshunt=1e9"
 # Runs keep 1 Tohm on every node as the gmin that the OSDI devices leave out. Without it the fast corner's
 # loop run stopped with timestep too small at a reference edge.
 RUN_SHUNT = ".options method=trap rshunt=1e12"
+
+# Loop runs let the truncation error of the PFD's and pump's femtofarad nodes set the step near each edge.
+# Under the default charge tolerance of 10 fC their error never counted, every point was a maximum step,
+# and at 5 ps the pump's charge per reference cycle followed where the edges fell on the time grid: at ff in
+# band 6 the ref-to-fb offset alternated by 1.5 ps from cycle to cycle.
+LOOP_OPTIONS = ".options chgtol=5e-17"
 TOP = ROOT / "ip" / "nikel_ring.sp"
 
 
@@ -251,6 +254,7 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
         *circuit,
         *ic_lines(voltages, start),
         RUN_SHUNT,
+        LOOP_OPTIONS,
         ".control",
         *(timed_lines(command) if timed else [command]),
         f"meas tran first_fb when v(fb)={vdd / 2} rise=1 td={first_after_ns}n",

@@ -28,7 +28,10 @@ REF_OHMS = 200
 PFD_INPUT_F = 1e-15
 FINE_STEP = 0.5e-12
 MAX_STEP = 250e-12
-PHASE_STEP_MAX_STEP = 20e-12
+# The phase-step run compares the model with the transistor loop cycle by cycle. At a 20 ps maximum step the
+# pump's charge per cycle followed the time grid, and the trough of the step response at tt moved from
+# -10.9 to -14.3 ps between 20 and 2 ps; 1 and 0.5 ps stay within 0.7 ps of 2 ps.
+PHASE_STEP_MAX_STEP = 2e-12
 RESET_S = 20e-9
 REF_START_S = 1e-9
 RELEASE_S = 2e-9
