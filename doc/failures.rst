@@ -433,6 +433,28 @@ Loop at the fast corner in band 6 at 5 ps
    0.01 ps, 5.25 ps and 17.5 % at 2.5 ps. The wander is already visible there, so the step was not adopted
    for a fifth of the run's CPU time.
 
+Loop at 5 ps under the default charge tolerance
+   Cause: ngspice's truncation-error check weighs each capacitor's charge error against reltol times its
+   charge plus ``chgtol``, whose default is 10 fC. The PFD's and pump's nodes hold a few fF, about 1 fC of
+   charge, so their error never counted, almost every accepted point was a maximum step, and the pump's
+   charge in each cycle followed where the up and down edges fell on the grid. This is the wander of the two
+   entries above. On 140 ns runs at ff in band 6, started 5 ps from lock, the second difference of the
+   ref-to-fb offset over the last 20 cycles was 2.74 ps rms at 5 ps and 0.15 ps at 2.5 ps. With ``chgtol``
+   at 3e-16, 1e-16, 5e-17 and 1e-17 it was 0.74, 0.35, 0.18 and 0.12 ps, for 55, 62, 69 and 87 % of the
+   2.5 ps run's points. ``trtol=1`` alone gave 2.26 ps, ``chgtol`` 1e-16 at 4 ps 0.13 ps for 70 %, and
+   ``chgtol`` 1e-16 at 7 and 10 ps stopped in the prerun. Fix: the loop runs take a 5 ps maximum step with
+   ``chgtol`` at 5e-17 (``LOOP_OPTIONS`` in ``nikel/loop.py``). The whole loop bench then locked at every
+   corner with an offset drift of 0.31, 0.22 and 0.26 ps (tt, ss, ff) and took 56 to 71 % of the 2.5 ps run's
+   points, and its static phase error moved from 1.08, 3.64 and 5.25 ps to 1.53, 3.22 and 5.14 ps.
+
+Model's phase-step run at a 20 ps step
+   Cause: the model's phase-step run, the one that the loop bench compares with the transistor loop, took a
+   20 ps maximum step, and its own pump charge per cycle also followed the grid. Its response wandered by
+   about 1 ps from cycle to cycle, and from the same deck at tt the trough of the response was -10.9, -12.6,
+   -14.3, -14.1 and -14.7 ps at 20, 5, 2, 1 and 0.5 ps. Fix: the phase-step run takes a 2 ps step (about 12 CPU
+   seconds). Against the same transistor runs the model error at tt, ss and ff fell from 12.8, 9.0 and
+   14.6 % to 9.1, 4.9 and 11.0 %.
+
 Loop run stopped by its CPU projection under load
    Cause: with a load average of 8 to 9 on 8 cores, the loop run at ff at the 2.5 ps step projected 35.5
    CPU minutes from its first 20 ns and stopped at the bench's 30-minute limit, where CI runs had projected
