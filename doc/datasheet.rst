@@ -439,7 +439,7 @@ Lock transient
 .. figure:: lock_tt.png
 
    Control voltage and output frequency of the closed loop on transistors at N = 8, from the loop bench run
-   by ``signoff sim`` at tt_0p70v_25c at commit bed0e4a, whose circuits are those of the electrical table
+   in the clean-clone CI run at commit dfeb765 at tt_0p70v_25c, the run of the electrical table
    (schematic).
 
 Phase noise by source
@@ -525,7 +525,7 @@ Wire loads
 The figures assume 0.15 fF of wire on every block-to-block net (``cw_*`` in ``nikel_ring``) and on every
 internal net. With every wire load doubled, the first release failed one row (``bandwidth_low`` at
 ss_0p665v_125c, from 10.08 to 9.96 MHz), because the ring's own wires slow it by 0.27 %. The second release
-has 11.8 % of margin on that row at 0.15 fF, and its doubled-wire runs have not been made yet (open row
+has 11.7 % of margin on that row at 0.15 fF, and its doubled-wire runs have not been made yet (open row
 ``wire_loads_second_release``). Layout must keep every net inside the ring (``stage1``, ``stage2``,
 ``ring`` and the plate nets ``plate*_*``) at or below 0.15 fF of wire, or the trim table must be made again
 from the extracted ring. "Margins with doubled wire loads" gives every row at every corner.

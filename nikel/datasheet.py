@@ -64,6 +64,8 @@ def source(figure):
         return "RTL simulation"
     if bench == "flow":
         return "routed logic"
+    if bench == "synth_timing":
+        return "synthesised logic"
     return "schematic"
 
 

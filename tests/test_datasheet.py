@@ -52,6 +52,11 @@ def test_source_of_model_and_schematic_rows():
     assert lines[("jitter", "tt_0p70v_25c")]["source"] == "model estimate"
 
 
+
+def test_source_of_logic_timing_rows():
+    assert datasheet.source("flow.setup_slack_ns") == "routed logic"
+    assert datasheet.source("synth_timing.setup_slack_ns") == "synthesised logic"
+
 def test_rows_appear_only_at_their_own_corners():
     lines = judged("datasheet_first.csv")
     assert ("lock_typical", "ss_0p665v_125c") not in lines

@@ -136,7 +136,7 @@ and within 0.15 mV over every count. It costs 1.12 µs more cold lock (`lock_col
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit cb08e48 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
+come from the clean-clone `.ci/run` at commit dfeb765 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
 and `doc/datasheet_table.rst` is generated from the same run. Each bench prints its own figures at each
 corner.
 
@@ -152,16 +152,16 @@ corner.
 | `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.52 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
 | `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
-| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.18 MHz | 17.44 MHz | at least 10 MHz | +11.8 % (ss) | `model`, model |
-| `bandwidth_high`: greatest crossing | 15.71 MHz | 11.97 MHz | 19.51 MHz | at most 22 MHz | +11.3 % (ff) | `model`, model |
-| `phase_margin`: least margin | 67.4° | 68.9° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
+| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.17 MHz | 17.44 MHz | at least 10 MHz | +11.7 % (ss) | `model`, model |
+| `bandwidth_high`: greatest crossing | 15.71 MHz | 11.92 MHz | 19.51 MHz | at most 22 MHz | +11.3 % (ff) | `model`, model |
+| `phase_margin`: least margin | 67.4° | 69.0° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.39 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 1.08 ps | 3.64 ps | 5.25 ps | at most 30 ps | +82.5 % (ff) | `loop`, schematic |
+| `static_phase_error` | 1.53 ps | 3.22 ps | 5.14 ps | at most 30 ps | +82.9 % (ff) | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 2.98 mW | 2.24 mW | 4.25 mW | at most 12 mW at tt | +75.2 % (tt) | `loop`, schematic |
-| `model_agreement` | 7.3 % | 6.0 % | 17.5 % | at most 20 % | +12.7 % (ff) | `loop`, model against schematic |
+| `model_agreement` | 8.6 % | 4.3 % | 11.0 % | at most 20 % | +44.9 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
 | `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.45 dBc | -75.77 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
 | `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.04 % | 48.69 % | 49.04 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
@@ -169,19 +169,21 @@ corner.
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
 | `flow_setup`: worst of the slow and fast Liberty corners | 0.209 ns (slow) | | | at least 0 | +0.209 ns, limit 0 | `flow`, routed logic |
 | `flow_hold`: worst of the slow and fast Liberty corners | 0.030 ns (fast) | | | at least 0 | +0.030 ns, limit 0 | `flow`, routed logic |
+| `synth_setup`: synthesised logic, worst of the slow and fast Liberty corners | 0.277 ns (slow) | | | at least 0 | +0.277 ns, limit 0 | `synth_timing`, synthesised logic |
 
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
-ss, the narrowest row of the first release at 0.8 %, now has 11.8 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 2.5 ps step each transistor run took 8024
-points in its first 20 ns and projected 27.72 CPU minutes from that count, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+ss, the narrowest row of the first release at 0.8 %, now has 11.7 %, with the trim table made again from
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4504,
+4295 and 5060 points in its first 20 ns (tt, ss, ff) and projected 19.9, 18.9 and 22.3 CPU minutes from
+that count, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the clean-clone CI run at commit cb08e48 every fault failed its row again (faults 5 of 5), as it did at
-commit 8054455. Two of them are now aimed at the short block benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
+In the clean-clone CI run at commit dfeb765 every fault failed its row again (faults 5 of 5), as it did at
+commit 8054455. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
 `filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
 corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
 limiter's tail feed written with 42 fins instead of 432 (`tests/faults/limiter_feed_digit.patch`) the
@@ -192,21 +194,26 @@ CPU minutes a rerun, where the model and limit benches took about 35 and 33. Wit
 written as 150 Ω instead of 150 kΩ (`tests/faults/limiter_filter_unit.patch`) the model bench's estimate at
 tt rises to 26.1 ps, and row `jitter` fails (29.4 ps in `python3 -m nikel.jitter` on a patched copy at commit
 e71ca80). With the Gray bus's bound written in ns in the ps constraints
-(`tests/faults/flow_gray_bound_unit.patch`, the layout fault) the routed logic's worst setup slack is
--0.149 ns, and row `flow_setup` fails. With the lock detector declaring lock after one window
+(`tests/faults/flow_gray_bound_unit.patch`, the layout fault) the synthesised logic's worst setup slack is
+-0.158 ns, and row `synth_setup` fails in 0.58 CPU minutes (the routed logic's `flow_setup` gave -0.149 ns
+with the same patch, in a rerun of the whole flow). With the lock detector declaring lock after one window
 (`tests/faults/logic_lock_one_window.patch`) the logic bench reports 252 failures.
 
 The loop bench picks its band with the logic's search rule at `vmid` and its trim from the logic's table.
-It finds the control voltage for 3.2 GHz in that band with short ring runs, then starts the whole loop at
-N = 8 with C1 at that voltage, C2 20 mV above it, `settle` dropped at 36 ns, the PFD released at 40 ns and
-the reference 100 ps ahead of `fb`. Its ring runs drop `settle` and measure from 40 ns in the same way, so
-the voltage they find is the one the loop starts from. The loop is locked when, over the last 20 reference cycles, the output period is within 0.1 % of
+It finds the control voltage for 3.2 GHz in that band with one stepped ring sweep of four levels 35 mV
+apart, taking the crossing from the quadratic through the three levels nearest it (the pump bench finds its
+own in the same way). Then it starts the whole loop at N = 8 with C1 at that voltage, C2 20 mV above it,
+`settle` dropped at 36 ns, the PFD released at 40 ns and the reference 100 ps ahead of `fb`. The sweep runs
+at the loop run's 5 ps step, drops `settle` and opens its first window at 40 ns in the same way, so the
+voltage it finds is the one the loop starts from. The loop runs take ngspice's charge tolerance at 50 aC
+instead of its 10 fC default, so that the PFD's and pump's femtofarad nodes set the step near their edges
+(`doc/failures.rst`, CI time). The loop is locked when, over the last 20 reference cycles, the output period is within 0.1 % of
 312.5 ps and the ref-to-fb offset moves by less than 1 ps. Beside the transistor run, the bench measures the
 model's parameters (the band's ring curve with a point at the start voltage, the pump by trim, the filter
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
-100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from `signoff sim ... loop` at commit
-bed0e4a, whose circuits and benches are those of the results above. The row is met at every corner. The
+100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from the clean-clone CI run at commit
+dfeb765 that gave the results above. The row is met at every corner. The
 first release missed it (23.8 % at tt, 44.5 % at ss), because its ring runs measured 6 to 26 ns after the
 `uic` start, while the bias block and the limiter's sources were still recovering, and the loop then ran
 about 0.2 % slower than their tuning point (`doc/failures.rst`, Model agreement).
@@ -323,8 +330,8 @@ The first release was closed on a behavioural model and moved to transistors one
 | PFD, pump and bias | 0.2 ps | 5.1 min | model and schematic |
 | PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
 
-`doc/lock_tt.png` shows the control voltage and the output frequency of the same typical loop run
-(schematic).
+`doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run of the same
+CI run (schematic).
 
 ![Lock transient](doc/lock_tt.png)
 
@@ -598,6 +605,13 @@ CPU minutes. `make flow` runs the bench and draws `doc/flow_nikel_ctrl.png`.
 
 ![nikel_ctrl after detailed routing (stock OpenROAD flow, make flow, 1396 cells)](doc/flow_nikel_ctrl.png)
 
+The `synth_timing` bench (`benches/synth_timing.py`, `make synth-timing`) checks the constraints before
+layout in well under a CPU minute. It runs the flow's synthesis alone, repairs slew and load on the netlist
+as placement would (the reset synchroniser's output drives every counter flop unbuffered), and times the
+result against the same SDC at the slow and fast Liberty corners with ideal clocks. Row `synth_setup` takes
+the worst setup slack of the two. A constraint that no path can meet fails here as it fails the routed
+block, so the layout fault reruns this bench instead of the whole flow.
+
 ## Setting up and testing
 
 The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Icarus Verilog, Verilator with g++, the ASAP7
@@ -615,40 +629,39 @@ which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its la
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
 its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print
 them, so that a two-core machine finishes it within its 120 minutes. That budget is not met yet. The last
-clean-clone run, at commit cb08e48, took 88.4 minutes wall and printed SIGNOFF PASS (spec 33 of 33, faults
-5 of 5). It shared the machine with the start-up runs of `make startup` (four of them through its whole
-spec part), so its load stayed at 12 to 19 on 8 cores and its CPU minutes read high: the loop bench printed
-52 to 55 a corner there, and 43.72 at tt alone on the machine (`signoff sim` at commit 2b7bc4d, of which
-27.8 minutes are the loop run and the rest its ring search and model runs). The table gives what each bench
-and each fault printed in the clean-clone run.
+clean-clone run, at commit dfeb765, took 53.8 minutes wall on this 8-core machine with nothing else running,
+printed SIGNOFF PASS (spec 34 of 34, faults 5 of 5) and 292.1 CPU minutes in all, against 393.6 at commit
+cb08e48. The table gives what each bench and each fault printed in it.
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 52.16 | 54.18 | 55.25 | 161.59 |
-| `limit` (8 conditions a corner) | 16.81 | 16.01 | 19.77 | 52.59 |
-| `model` | 17.07 | 16.99 | 17.79 | 51.85 |
-| `ring` | 12.28 | 8.37 | 8.73 | 29.38 |
-| `duty` | 9.16 | 7.72 | 10.35 | 27.23 |
-| `pump` | 6.28 | 6.30 | 7.00 | 19.58 |
-| `flow` | 17.91 | | | 17.91 |
-| `logic` | 3.05 | | | 3.05 |
-| `limiter_levels` (8 conditions a corner) | 0.08 | 0.08 | 0.08 | 0.25 |
+| `loop` | 30.61 | 25.71 | 33.58 | 89.90 |
+| `limit` (8 conditions a corner) | 16.12 | 16.89 | 25.39 | 58.40 |
+| `model` | 15.14 | 15.04 | 16.27 | 46.45 |
+| `ring` | 12.36 | 8.32 | 8.58 | 29.26 |
+| `duty` | 6.67 | 6.07 | 7.85 | 20.59 |
+| `pump` | 6.09 | 6.06 | 5.37 | 17.52 |
+| `flow` | 15.36 | | | 15.36 |
+| `logic` | 2.03 | | | 2.03 |
+| `synth_timing` | 0.55 | | | 0.55 |
+| `limiter_levels` (8 conditions a corner) | 0.07 | 0.06 | 0.06 | 0.20 |
 | `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
-| Benches | | | | 363.44 |
-| Fault `flow_gray_bound_unit` (flow) | | | | 15.45 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 13.08 |
-| Fault `lock_after_one_window` (logic) | | | | 1.48 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.15 |
+| Benches | | | | 280.27 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 8.70 |
+| Fault `lock_after_one_window` (logic) | | | | 2.27 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.58 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.23 |
 | Fault `filter_resistor_unit` (filter) | | | | 0.01 |
-| Whole run | | | | 393.61 |
+| Whole run | | | | 292.06 |
 
-The ring bench at ss and ff runs four sweeps instead of seven and the duty bench one transient a seed, which
-cut them by about a quarter and a fifth against the runs before. The two faults that reran the model and
-limit benches (35 and 33 CPU minutes at 2e28122) now rerun the block benches in under a minute. The loop bench
-is the item left. Its 2.5 ps step stays, because no ngspice option and no step up to 3.125 ps removed the
-numerical wander at 5 ps (`doc/failures.rst`, CI time). Its CPU projection now counts the points of the
-first 20 ns (8024 at every corner, 27.72 CPU minutes projected against the 30-minute limit), so the
-machine's load no longer decides it, as it did in the runs at commits 98abda2 and b423c6f.
+Against the run at cb08e48 the loop bench fell from 161.6 to 89.9 CPU minutes. Its transistor run now takes
+a 5 ps step with ngspice's charge tolerance at 50 aC, which removed the numerical wander that had forced
+2.5 ps (56 to 71 % of the points), and its tuning in the picked band is one stepped sweep instead of three
+ring runs. The layout fault reruns the `synth_timing` bench instead of the whole flow (0.58 against 15.45
+CPU minutes). The model bench's ring table holds each point 1.5 ns and measures 2 ns, as the duty bench's
+sweeps do. The limit bench's decks did not change, yet at ff it printed 25.4 minutes against 19.8 before, because
+CPU time read this way grows with the machine's load, which varied over the run. What is
+left is mostly the 30 ns start of every ring sweep and the 400 ns loop run a corner.
 
 These targets run outside CI and write committed results:
 
