@@ -401,10 +401,11 @@ You can repeat the check with `make isf-check`, which writes `doc/isf_check_tt.p
 ### Release check
 
 No release is cut while `signoff/pending` holds a row. `signoff run signoff/nikel-ring.toml --release` was
-last run on the clean clone at commit 3bfa9b8, the first release, and printed SIGNOFF FAIL with two rows
-failing, `jitter` (33.7 ps) and `model_agreement` (44.5 % at ss), which are both met now (Results). The
-release check has not been run again since, so it gives no verdict on the present design. The project's own
-open items (`corner_crossings`, `wire_loads_second_release` and `strobe_dll`) are not judged by sign-off, and they keep the IP from a release until they leave the list.
+run on the clean clone at commit dfeb765, after its CI run, and printed SIGNOFF PASS (spec 34 of 34, faults
+5 of 5, lock passed). At the first release (commit 3bfa9b8) it printed SIGNOFF FAIL, with `jitter` (33.7 ps)
+and `model_agreement` (44.5 % at ss) failing. The project's own open items (`corner_crossings`,
+`wire_loads_second_release`, `strobe_dll` and `ci_cpu_budget`) are not judged by sign-off, and they keep the
+IP from a release until they leave the list.
 
 ## Control logic
 
