@@ -455,6 +455,19 @@ Model's phase-step run at a 20 ps step
    seconds). Against the same transistor runs the model error at tt, ss and ff fell from 12.8, 9.0 and
    14.6 % to 9.1, 4.9 and 11.0 %.
 
+Thirty nanoseconds at the start of every ring run
+   Cause: every ring sweep, limit run and loop run starts with ``uic`` from the node voltages of an operating
+   point solved with the ring stalled, and measures only after 30 to 40 ns. The operating point also solves
+   the kit's internal device nodes (names with ``#``, such as the drain, source and thermal nodes), but the
+   ``.ic`` lines carry only the circuit's nodes, so with ``uic`` those internal nodes start from 0 V. In a
+   band 6 run at ss with ``vctrl`` at vmid, ``vref`` started 14 mV high and the limiter's gate line 3 mV low,
+   and both crept back with a time constant of about 6 ns, so the ring was 0.07 % fast at 30 ns. The same
+   deck without ``uic``, where ngspice solves the start with the ``.ic`` nodes held, had ``vref`` and the gate
+   line flat from the first nanosecond and the ring within 0.03 % of its 60 ns frequency from 6 ns on. At
+   ff and -40 °C that start failed, singular at the divider's thermal node ``nout3#t`` and ``fb``, because
+   the operating point cuts the divider out and its nodes have no ``.ic``. Fix: not made yet. Starting from
+   a consistent state would let the sweeps and loop runs start after a few nanoseconds instead of 30 to 40.
+
 Loop run stopped by its CPU projection under load
    Cause: with a load average of 8 to 9 on 8 cores, the loop run at ff at the 2.5 ps step projected 35.5
    CPU minutes from its first 20 ns and stopped at the bench's 30-minute limit, where CI runs had projected
