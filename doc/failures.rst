@@ -463,7 +463,7 @@ Thirty nanoseconds at the start of every ring run
    band 6 run at ss with ``vctrl`` at vmid, ``vref`` started 14 mV high and the limiter's gate line 3 mV low,
    and both crept back with a time constant of about 6 ns, so the ring was 0.07 % fast at 30 ns. The same
    deck without ``uic``, where ngspice solves the start with the ``.ic`` nodes held, had ``vref`` and the gate
-   line flat from the first nanosecond and the ring within 0.03 % of its 60 ns frequency from 6 ns on. At
+   line flat from the first window (2 to 6 ns) and the ring within 0.04 % of its 60 ns frequency from 6 ns on. At
    ff and -40 °C that start failed, singular at the divider's thermal node ``nout3#t`` and ``fb``, because
    the operating point cuts the divider out and its nodes have no ``.ic``. Fix: not made yet. Starting from
    a consistent state would let the sweeps and loop runs start after a few nanoseconds instead of 30 to 40.
