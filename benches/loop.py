@@ -19,8 +19,8 @@ from nikel import trim as trim_table  # noqa: E402
 MODEL_VCTRL = (0.15, 0.25, 0.45, 0.55)
 
 
-def model_parameters(setup, band, vctrl, start_hz, folder):
-    """Model parameters measured in this run, with the start voltage as a point of the ring table.
+def model_parameters(setup, band, vctrl, folder):
+    """Model parameters measured in this run, with the start voltage at the target as a point of the ring table.
 
     The phase-step run never leaves its band, so the table holds that band alone, repeated in every
     row that the oscillator takes.
@@ -36,7 +36,7 @@ def model_parameters(setup, band, vctrl, start_hz, folder):
         pump = pool.submit(params.pump_currents, setup, folder / "pump", vmid)
         timing = pool.submit(params.delays, setup, folder / "delays")
         regulator = pool.submit(params.regulator_response, setup, folder / "regulator", band, vctrl)
-        points = sorted([*zip(others, ring.result()), (vctrl, start_hz)])
+        points = sorted([*zip(others, ring.result()), (vctrl, TARGET_HZ)])
         result = {"corner": setup.name, "vdd_v": setup.vdd, "vmid_v": vmid, "ref_hz": REF_HZ,
                   **params.filter_values(setup.cells, setup.header), "pump": pump.result(),
                   **timing.result(), **regulator.result()}
@@ -48,12 +48,12 @@ def model_parameters(setup, band, vctrl, start_hz, folder):
     return result
 
 
-def model_step(setup, band, trim, vctrl, start_hz):
+def model_step(setup, band, trim, vctrl):
     """The model's response to the loop bench's own start, from parameters measured here."""
     from nikel import model
 
     folder = setup.folder / "model"
-    values = model_parameters(setup, band, vctrl, start_hz, folder)
+    values = model_parameters(setup, band, vctrl, folder)
     step = model.phase_step(setup, values, folder / "step", band, trim, vctrl, vctrl + C2_OFFSET_V,
                             PHASE_ERROR_PS * 1e-12, RUN_NS * 1e-9, release_s=PFD_RELEASE_NS * 1e-9)
     return step["offsets_s"]
@@ -76,9 +76,8 @@ def main():
     # Find band and control voltage
     if args.start:
         band, vctrl, gain = int(args.start[0]), args.start[1], args.start[2]
-        start_hz = TARGET_HZ
     else:
-        band, vctrl, gain, start_hz = locate_target(setup)
+        band, vctrl, gain = locate_target(setup)
     trim = trim_table.read_table()[(8, band)]
     print(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}", flush=True)
 
@@ -104,7 +103,7 @@ def main():
         model_runs = []
         _, projected = run_timed(folder, loop_deck(setup, circuit, voltages, start, RUN_NS, True, timed=True),
                                  on_projected=lambda: model_runs.append(
-                                     pool.submit(model_step, setup, band, trim, vctrl, start_hz)))
+                                     pool.submit(model_step, setup, band, trim, vctrl)))
         model_offsets = model_runs[0].result()
     data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk_out", "vctrl", "ivdd"])
     level = setup.vdd / 2

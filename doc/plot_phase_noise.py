@@ -45,7 +45,7 @@ def main():
     if args.start:
         band, vctrl, gain = int(args.start[0]), args.start[1], args.start[2]
     else:
-        band, vctrl, gain = loop.find_operating_point(setup)
+        band, vctrl, gain = loop.locate_target(setup)
     folder = loop.ROOT / "build" / "jitter" / setup.name
 
     # Run the estimate

@@ -184,14 +184,8 @@ def ic_lines(voltages, overrides):
     return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
 
 
-def find_operating_point(setup):
-    """Band that the logic's search picks at vmid, the control voltage for the target, and the gain."""
-    band, vctrl, gain, _ = locate_target(setup)
-    return band, vctrl, gain
-
-
 def locate_target(setup):
-    """Band that the logic's search picks at vmid, then the control voltage, gain and frequency there.
+    """Band that the logic's search picks at vmid, then the control voltage for the target and the gain there.
 
     The tuning sweeps in the picked band run at the loop run's step and drop settle as the loop run
     does, and their first window opens at the PFD's release, so that the control voltage is the one
@@ -202,7 +196,7 @@ def locate_target(setup):
     band, vctrl, gain = tuning.locate_target(
         setup, DIVIDE, setup.folder, step_ps=STEP_PS, settle_fall_ns=SETTLE_FALL_NS,
         start_ns=RING_START_NS - ringsweep.SETTLE_NS, window_ns=TUNING_WINDOW_NS)
-    return band, vctrl, gain, TARGET_HZ
+    return band, vctrl, gain
 
 
 # Loop runs
