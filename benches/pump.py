@@ -127,8 +127,6 @@ def worst_sideband(sidebands):
     return harmonic, sidebands[harmonic]
 
 
-# Ring tuning
-
 # Circuit
 
 def pump_circuit(vdd, trim, offset_ps):
