@@ -123,13 +123,13 @@ def test_timed_deck_pauses_once_and_resumes():
     assert "stop when" not in loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False)
 
 
-
 def test_loop_deck_takes_the_charge_tolerance_and_its_step():
     setup = loop.Setup("tt")
     lines = loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False).splitlines()
     assert loop.LOOP_OPTIONS in lines
     assert lines.index(loop.LOOP_OPTIONS) < lines.index(".control")
     assert "tran 1p 100.0n 0 5.0p uic" in lines
+
 
 class FakeSetup:
     def deck(self, title, body):

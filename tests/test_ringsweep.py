@@ -60,7 +60,6 @@ def test_band_bits_follow_points_msb_first():
     assert lines["vctrl"].startswith("vctrl ctrl_source 0 pwl(0.0000n 0.3 ")
 
 
-
 def test_settle_falls_only_when_asked():
     holds = schedule(2, settle_ns=1.0, window_ns=1.0, start_ns=0.0)
     held = {line.split()[0]: line for line in stepped_circuit(VDD, [(1, 0.3), (6, 0.4)], holds)}
