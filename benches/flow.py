@@ -130,18 +130,36 @@ def platform_libs(name, work):
     return libs
 
 
+def empty_run(work):
+    """Results and judged folders of a run in work, emptied of any earlier run."""
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
+    judged = work / "judged"
+    shutil.rmtree(judged, ignore_errors=True)
+    judged.mkdir()
+    return work / "results" / PLATFORM / DESIGN / VARIANT, judged
+
+
+def time_corners(work, judged, script, env, what):
+    """Report of each judged corner, each timed by script in its own OpenSTA session."""
+    reports = {}
+    for corner, name in CORNER_LISTS.items():
+        libs = platform_libs(name, work)
+        reports[corner] = judged / f"{corner}.rpt"
+        print(f"timing the {what} block at the {corner} corner ({len(libs)} Liberty files)", flush=True)
+        corner_env = dict(os.environ, **env, CTRL_LIBS=" ".join(libs), CTRL_REPORT=str(reports[corner]))
+        run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+            judged / f"{corner}.log", STA_TIMEOUT_S, corner_env)
+    return reports
+
+
 def main():
     work = Path(os.environ.get("WORK_HOME") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    results = work / "results" / PLATFORM / DESIGN / VARIANT
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
-    judged = work / "judged"
 
     # start from an empty run
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
-    shutil.rmtree(judged, ignore_errors=True)
-    judged.mkdir()
+    results, judged = empty_run(work)
 
     print(f"running the flow in {work}", flush=True)
     env = dict(os.environ, WORK_HOME=str(work), FLOW_HOME=str(FLOW_HOME))
@@ -157,18 +175,12 @@ def main():
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
-    reports = {}
-    for corner, name in CORNER_LISTS.items():
-        libs = platform_libs(name, work)
-        reports[corner] = judged / f"{corner}.rpt"
-        print(f"timing the routed block at the {corner} corner ({len(libs)} Liberty files)", flush=True)
-        corner_env = dict(os.environ, CTRL_LIBS=" ".join(libs), CTRL_ODB=str(odb), CTRL_SPEF=str(spef),
-                          CTRL_SDC=str(FLOW / "nikel_ctrl.sdc"), CTRL_REPORT=str(reports[corner]))
-        run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "corners.tcl")],
-            judged / f"{corner}.log", STA_TIMEOUT_S, corner_env)
-        setup, hold = corner_slacks(reports[corner])
-        print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns", flush=True)
+    reports = time_corners(work, judged, FLOW / "corners.tcl",
+                           {"CTRL_ODB": str(odb), "CTRL_SPEF": str(spef), "CTRL_SDC": str(FLOW / "nikel_ctrl.sdc")},
+                           "routed")
     slacks, setup, hold, (cells, area) = judge_corners(reports)
+    for corner, (corner_setup, corner_hold) in slacks.items():
+        print(f"{corner}: setup {corner_setup:.4f} ns, hold {corner_hold:.4f} ns", flush=True)
 
     print(f"route_violations = {violations}")
     for corner, (corner_setup, corner_hold) in slacks.items():

@@ -3,7 +3,6 @@
 
 import importlib.util
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -18,14 +17,9 @@ SYNTH_TIMEOUT_S = 900
 def main():
     work = Path(os.environ.get("WORK_HOME") or ROOT / "build" / "synth_timing").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    results = work / "results" / flow.PLATFORM / flow.DESIGN / flow.VARIANT
-    judged = work / "judged"
 
     # start from an empty run
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder / flow.PLATFORM / flow.DESIGN / flow.VARIANT, ignore_errors=True)
-    shutil.rmtree(judged, ignore_errors=True)
-    judged.mkdir()
+    results, judged = flow.empty_run(work)
 
     # synthesise with the flow's own settings
     print(f"synthesising in {work}", flush=True)
@@ -36,19 +30,13 @@ def main():
         raise flow.BenchError(f"missing {odb}")
 
     # time both corners against the SDC as written
-    reports = {}
-    for corner, name in flow.CORNER_LISTS.items():
-        libs = flow.platform_libs(name, work)
-        reports[corner] = judged / f"{corner}.rpt"
-        print(f"timing the synthesised block at the {corner} corner ({len(libs)} Liberty files)", flush=True)
-        corner_env = dict(os.environ, CTRL_LIBS=" ".join(libs), CTRL_ODB=str(odb),
-                          CTRL_SDC=str(flow.FLOW / "nikel_ctrl.sdc"), CTRL_REPORT=str(reports[corner]),
-                          PLATFORM_DIR=str(flow.FLOW_HOME / "platforms" / flow.PLATFORM))
-        flow.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-                  str(flow.FLOW / "synth_timing.tcl")], judged / f"{corner}.log", flow.STA_TIMEOUT_S, corner_env)
-        setup, hold = flow.corner_slacks(reports[corner])
-        print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns with ideal clocks", flush=True)
+    reports = flow.time_corners(work, judged, flow.FLOW / "synth_timing.tcl",
+                                {"CTRL_ODB": str(odb), "CTRL_SDC": str(flow.FLOW / "nikel_ctrl.sdc"),
+                                 "PLATFORM_DIR": str(flow.FLOW_HOME / "platforms" / flow.PLATFORM)},
+                                "synthesised")
     slacks = {corner: flow.corner_slacks(path) for corner, path in reports.items()}
+    for corner, (setup, hold) in slacks.items():
+        print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns with ideal clocks", flush=True)
 
     for corner, (setup, _) in slacks.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
