@@ -664,8 +664,9 @@ sweeps do. The limit bench's decks did not change, yet at ff it printed 25.4 min
 CPU time read this way grows with the machine's load, which varied over the run. What is
 left is mostly the 30 ns start of every ring sweep and the 400 ns loop run a corner.
 
-A second clean-clone run, at commit 30edc0e, whose benches differ only in how the flow and `synth_timing`
-benches share their code, printed the same verdict and the same figure for every row. It took 44.3 minutes
+A second clean-clone run, at commit 30edc0e, whose benches differ from dfeb765 only in how the loop, pump,
+flow and `synth_timing` benches share their code, printed the same verdict and the same figure for every
+row. It took 44.3 minutes
 wall and 236.9 CPU minutes (benches 224.8, faults 12.1): loop 75.2, limit 43.5, model 35.4, ring 21.4,
 duty 20.4, pump 13.5 and flow 12.7. The same decks thus read about a fifth lower from one run to the next,
 as the machine's load moved.
