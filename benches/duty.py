@@ -15,8 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nikel import measure, ringsweep, search, spice  # noqa: E402
-from nikel.loop import (OP_SHUNT, PARALLEL_RUNS, RUN_SHUNT, VCTRL_RANGE, Setup, bits, ic_lines,  # noqa: E402
-                        operating_copy)
+from nikel.loop import (OP_SHUNT, PARALLEL_RUNS, RUN_SHUNT, VCTRL_RANGE, Setup, bits,  # noqa: E402
+                        operating_copy, start_lines)
 
 SEEDS = range(1, 21)
 TARGETS = ((5, 2.0e9), (8, 3.2e9))
@@ -261,11 +261,11 @@ def operating_state(setup, circuit, vctrl, folder, nominal=None):
 def duty_deck(setup, circuit, voltages, stop_ns, step_ps):
     body = "\n".join([
         *circuit,
-        *ic_lines(voltages, {"ring": 0}),
+        *start_lines(circuit, voltages, {"ring": 0}),
         RUN_SHUNT,
         ".control",
         "save clk_out",
-        f"tran 1p {stop_ns:.6f}n {START_NS:.6f}n {step_ps}p uic",
+        f"tran 1p {stop_ns:.6f}n {START_NS:.6f}n {step_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata duty.txt v(clk_out)",

@@ -14,8 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nikel import measure, spice, tuning  # noqa: E402
-from nikel.loop import (REF_HZ, ROOT, RUN_SHUNT, Setup, bits, ic_lines,  # noqa: E402
-                        initial_state, settle_source)
+from nikel.loop import (REF_HZ, ROOT, RUN_SHUNT, Setup, bits, initial_state,  # noqa: E402
+                        settle_source, start_lines)
 from nikel import trim as trim_table  # noqa: E402
 
 DIVIDE = 8
@@ -173,10 +173,10 @@ def pump_deck(setup, circuit, voltages, vctrl, step_ps=STEP_PS):
     stop_ns = FIRST_EDGE_NS + RUN_CYCLES * 1e9 / REF_HZ
     lines = [
         *circuit,
-        *ic_lines(voltages, {"xfilter.nzero": vctrl, "vctrl": vctrl}),
+        *start_lines(circuit, voltages, {"xfilter.nzero": vctrl, "vctrl": vctrl}),
         RUN_SHUNT,
         ".control",
-        f"tran 1p {stop_ns:.4f}n 0 {step_ps}p uic",
+        f"tran 1p {stop_ns:.4f}n 0 {step_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pump.txt v(ref) v(fb) v(vctrl) v(xfilter.nzero)",

@@ -526,3 +526,19 @@ First CI run of the release stopped by the loop bench's CPU projection
    other benches. Fix: the loop bench starts its model runs once the loop run has timed its first 20 ns. At
    commit eb8f197 the projections were 28.6, 22.5 and 24.3 CPU minutes, so tt still has only 1.4 minutes to
    spare, and the loop run's own cost is what must come down.
+
+Kicked start of every ring, limit, loop and pump run
+   Cause: every transient started from the operating point with ``uic``. That point's printout names the
+   OSDI devices' internal drain, source and thermal nodes with a ``#``, which ``.ic`` cannot reach, so
+   those nodes started at 0 V. The kick pushed ``vref`` 14 mV high at ss and the limiter's bypassed gate
+   line 3 mV low, and both crept back over about 30 ns; every ring sweep, limit run and jitter kick run
+   therefore waited 30 ns before its first window, and the loop released its PFD at 40 ns. At ff the
+   figures were still off after 30 ns: band 6 ran 3.7 MHz fast (0.12 %) against a settled start. A run
+   without ``uic`` failed at ff and -40 °C with a singular matrix in the divider, whose dynamic nodes
+   have no DC level and were cut out of the operating point. Fix: runs start without ``uic``, with every
+   node of the operating point held by ``.ic`` for the first point and the divider's own nodes held at 0 V
+   (``nikel.loop.start_lines``). ``vref`` and the gate line are within 0.1 mV of their settled levels from
+   0.5 ns at ss and ff, and a 3 ns start gives band 6 within 40 kHz of a 30 ns start. Ring sweeps now wait
+   2 ns, the jitter kick run 3 ns, and the loop releases its PFD at 10 ns and runs 380 ns after it as
+   before. The start-up run and the impulse-sensitivity check, which run outside CI, still start with
+   ``uic`` and were not run again.

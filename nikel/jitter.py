@@ -27,7 +27,7 @@ KICK_CHARGE_C = 5e-15
 # Spread each kick over 10 ps so that its peak current stays well under the node's own slewing
 # current. A 2 ps kick of 10 fC reversed a falling edge and counted an extra rising edge.
 KICK_WIDTH_S = 10e-12
-START_NS = 30.0
+START_NS = 3.0
 KICK_STEP_PS = 1.5
 GOLDEN = (math.sqrt(5) - 1) / 2
 
@@ -383,10 +383,10 @@ def kick_run(setup, band, vctrl, folder, f_out_hz):
     body = "\n".join([
         *circuit,
         *kick_source("ring", times),
-        *loop.ic_lines(voltages, {"ring": 0}),
+        *loop.start_lines(circuit, voltages, {"ring": 0}),
         loop.RUN_SHUNT,
         ".control",
-        f"tran 0.5p {stop_ns:.4f}n 0 {KICK_STEP_PS}p uic",
+        f"tran 0.5p {stop_ns:.4f}n 0 {KICK_STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata kick.txt " + " ".join(f"v({net})" for net in nets) + " v(vreg)",

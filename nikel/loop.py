@@ -19,7 +19,7 @@ FILTER_OHMS = 6e3
 PUMP_UNIT_A = 0.9e-6
 VCTRL_PRESET = 0.35
 VCTRL_RANGE = (0.15, 0.55)
-RUN_NS = 420.0
+RUN_NS = 390.0
 STEP_PS = 5.0
 TIMED_NS = 20.0
 CPU_LIMIT_MIN = 30.0
@@ -30,11 +30,12 @@ CPU_SECONDS_PER_POINT = 12.6e-3
 PHASE_ERROR_PS = 100.0
 C2_OFFSET_V = 0.020
 DIV_RELEASE_NS = 2.0
-# The PFD is released after the regulator and the limiter's bypassed gate line have recovered from the
-# kicked start, as the model's is. The gate line needs about 30 ns at ss.
-PFD_RELEASE_NS = 40.0
+# The PFD is released once the kicked ring has reached full swing and the divider has left its reset, as
+# the model's is. The run starts from the operating point (start_lines), so the bias, the limiter's gate
+# line and the regulator need no time to recover first. The loop runs 380 ns after the release.
+PFD_RELEASE_NS = 10.0
 # settle falls before the PFD's release
-SETTLE_FALL_NS = 36.0
+SETTLE_FALL_NS = 6.0
 # Tuning sweeps drop settle and measure from the PFD's release as the loop bench does, so that their
 # tuning point is the state the loop starts from
 RING_START_NS = PFD_RELEASE_NS
@@ -44,7 +45,7 @@ PARALLEL_RUNS = 2
 
 # The OSDI devices add no gmin, so the divider's dynamic nodes leave the operating point singular.
 # The operating point is therefore found with the divider cut out, vctrl held and 10 Gohm on every node,
-# and the transient starts from it with uic.
+# and the transient starts from it (start_lines).
 OP_SHUNT = ".options rshunt=1e10"
 OP_RETRY_SHUNT = ".options rshunt=1e9"
 
@@ -58,6 +59,7 @@ RUN_SHUNT = ".options method=trap rshunt=1e12"
 # band 6 the ref-to-fb offset alternated by 1.5 ps from cycle to cycle.
 LOOP_OPTIONS = ".options chgtol=5e-17"
 TOP = ROOT / "ip" / "nikel_ring.sp"
+DIVIDER = ROOT / "ip" / "divider.sp"
 
 
 def operating_copy(line, vctrl):
@@ -184,6 +186,75 @@ def ic_lines(voltages, overrides):
     return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
 
 
+# Start of a transient
+# A run with uic started every OSDI device's internal drain, source and thermal nodes at 0 V, because the
+# operating point's printout names them with '#' and .ic cannot. The kick disturbed the bias, and the
+# limiter's bypassed gate line and vref crept back over about 30 ns (14 mV on vref at ss). A run without
+# uic solves its first point with every node of the .ic held at its value, so those internal nodes start
+# where the held nodes put them: vref and the gate line stay within 0.1 mV of their settled levels from
+# 0.5 ns, and the divider's dynamic nodes need a value each for that first point to be solvable.
+
+DEVICE_TERMINALS = {"n": 4, "m": 4, "c": 2, "r": 2}
+
+
+def subcircuit_nodes(path, name):
+    """Nodes inside subcircuit name of a cell file, its ports and supplies left out."""
+    ports, nodes, inside = None, [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = set(words[2:]), True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if words[0].startswith("+"):
+                raise RuntimeError(f"{path}: a continued device line, which subcircuit_nodes does not read")
+            kind = words[0][0].lower()
+            if kind not in DEVICE_TERMINALS:
+                raise RuntimeError(f"{path}: device {words[0]} is of a kind that subcircuit_nodes does not read")
+            for node in words[1:1 + DEVICE_TERMINALS[kind]]:
+                if node not in ports and node not in nodes:
+                    nodes.append(node)
+    if ports is None:
+        raise RuntimeError(f"{path} has no subcircuit {name}")
+    return nodes
+
+
+def divider_paths(circuit):
+    """Hierarchical prefix of every divider in the circuit, inside the top cell too."""
+    top_divider = [words[0] for words in (line.split() for line in TOP.read_text().splitlines())
+                   if words and words[0].lower().startswith("x") and words[-1] == "divider"]
+    joined = []
+    for line in circuit:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    paths = []
+    for line in joined:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        if words[-1] == "divider":
+            paths.append(f"{words[0]}.")
+        elif words[-1] == "nikel_ring":
+            paths += [f"{words[0]}.{name}." for name in top_divider]
+    return paths
+
+
+def start_lines(circuit, voltages, overrides):
+    """.ic lines for a run without uic that starts from the operating point of initial_state.
+
+    The divider was cut out of that point. Its own nodes are held at 0 V for the first point, and take
+    their levels within a few ps, while reset holds the divider (its output is then low).
+    """
+    divider = {f"{path}{node}": 0.0 for path in divider_paths(circuit)
+               for node in subcircuit_nodes(DIVIDER, "divider")}
+    return ic_lines({**divider, **voltages}, overrides)
+
+
 def locate_target(setup):
     """Band that the logic's search picks at vmid, then the control voltage for the target and the gain there.
 
@@ -243,10 +314,10 @@ def timed_lines(command):
 def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out",
               first_after_ns=DIV_RELEASE_NS, timed=False):
     vdd = setup.vdd
-    command = f"tran 1p {stop_ns}n 0 {STEP_PS}p uic"
+    command = f"tran 1p {stop_ns}n 0 {STEP_PS}p"
     lines = [
         *circuit,
-        *ic_lines(voltages, start),
+        *start_lines(circuit, voltages, start),
         RUN_SHUNT,
         LOOP_OPTIONS,
         ".control",

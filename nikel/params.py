@@ -12,7 +12,7 @@ import numpy as np
 
 from nikel import measure as waveform
 from nikel import ringsweep, search, spice
-from nikel.loop import RUN_SHUNT, control_sources, ic_lines, initial_state, settle_source
+from nikel.loop import RUN_SHUNT, control_sources, initial_state, settle_source, start_lines
 from nikel.ringsweep import cycle_mean, metered
 
 REF_HZ = 400e6
@@ -335,10 +335,10 @@ def load_transient(setup, folder, band, vctrl):
                              Path(folder) / "op")
     body = "\n".join([
         *lines,
-        *ic_lines(voltages, {"ring": 0}),
+        *start_lines(lines, voltages, {"ring": 0}),
         RUN_SHUNT,
         ".control",
-        f"tran 1p {holds[-1][2]:.4f}n 0 {ringsweep.STEP_PS}p uic",
+        f"tran 1p {holds[-1][2]:.4f}n 0 {ringsweep.STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata load.txt v(clk_out) v(vreg) i(vmeter_ring)",
@@ -472,10 +472,10 @@ def delays(setup, folder, cycles=4):
     stop = (1.0 + cycles / REF_HZ * 1e9)
     body = "\n".join([
         *circuit,
-        *ic_lines(voltages, {"xfilter.nzero": vdd / 2, "vctrl": vdd / 2}),
+        *start_lines(circuit, voltages, {"xfilter.nzero": vdd / 2, "vctrl": vdd / 2}),
         RUN_SHUNT,
         ".control",
-        f"tran 1p {stop:.4f}n 0 2p uic",
+        f"tran 1p {stop:.4f}n 0 2p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata delay.txt v(clk_div) v(fb) v(ref) v(up) v(dn)",

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from nikel import measure, spice
-from nikel.loop import RUN_SHUNT, bits, ic_lines, initial_state, ring_circuit
+from nikel.loop import RUN_SHUNT, bits, initial_state, ring_circuit, start_lines
 
-START_NS = 30.0
+START_NS = 2.0
 SETTLE_NS = 2.5
 WINDOW_NS = 3.0
 EDGE_NS = 0.025
@@ -62,9 +62,8 @@ def with_supply(setup, vdd):
 def schedule(count, settle_ns=SETTLE_NS, window_ns=WINDOW_NS, start_ns=START_NS):
     """(step, measure from, end) of each hold in ns; window_ns is one length or one a point.
 
-    The first hold is longer by start_ns, because the kick out of the stalled operating point disturbs
-    the bias, and the limiter's copy of the pump current and its bypassed gate line creep back for tens
-    of ns (0.5 mV on the gate line at ss after 15 ns, 0.03 mV after 30 ns).
+    The first hold is longer by start_ns, while the ring kicked out of its stalled operating point
+    builds up to full swing and the divider's nodes leave the levels that the start held them at.
     """
     windows = [float(window_ns)] * count if np.isscalar(window_ns) else [float(w) for w in window_ns]
     if len(windows) != count:
@@ -143,10 +142,10 @@ def sweep_deck(setup, points, holds, voltages, record, data_file, step_ps=STEP_P
     circuit = stepped_circuit(setup.vdd, points, holds, settle_fall_ns)
     body = "\n".join([
         *(metered(circuit, sensed=True) if meter else circuit),
-        *ic_lines(voltages, {"ring": 0}),
+        *start_lines(circuit, voltages, {"ring": 0}),
         RUN_SHUNT,
         ".control",
-        f"tran 1p {stop_ns:.6f}n 0 {step_ps}p uic",
+        f"tran 1p {stop_ns:.6f}n 0 {step_ps}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} {vectors}",

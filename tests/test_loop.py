@@ -123,12 +123,53 @@ def test_timed_deck_pauses_once_and_resumes():
     assert "stop when" not in loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False)
 
 
+def test_subcircuit_nodes_leave_out_ports_and_supplies(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text("* a cell\n.subckt inv a y vdd vss\nNp y a vdd vdd pmos l=20n nfin=1\n"
+                    "Nn y a mid vss nmos l=20n nfin=1\nrmid mid vss 1k\ncw_y y vss 1f\n.ends inv\n")
+    assert loop.subcircuit_nodes(cell, "inv") == ["mid"]
+    with pytest.raises(RuntimeError, match="no subcircuit"):
+        loop.subcircuit_nodes(cell, "nand")
+
+
+def test_subcircuit_nodes_refuse_what_they_cannot_read(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text(".subckt one a vss\nxinner a vss two\n.ends one\n")
+    with pytest.raises(RuntimeError, match="kind"):
+        loop.subcircuit_nodes(cell, "one")
+    cell.write_text(".subckt one a vss\nNn a a mid\n+ vss nmos\n.ends one\n")
+    with pytest.raises(RuntimeError, match="continued"):
+        loop.subcircuit_nodes(cell, "one")
+
+
+def test_divider_nodes_are_its_flops_and_gates():
+    nodes = loop.subcircuit_nodes(loop.DIVIDER, "divider")
+    assert {"next", "qb0", "q1", "qb2", "q2", "q3", "fb_stack"} <= set(nodes)
+    assert not {"clk_div", "fb", "reset", "vdd", "vss"} & set(nodes)
+
+
+def test_divider_paths_in_a_bench_and_inside_the_top():
+    assert loop.divider_paths(["xdivider clk_div div1 div0 r fb vdd 0 divider", "r1 a 0 1k"]) == ["xdivider."]
+    assert loop.divider_paths(loop.loop_circuit(0.7, 6, 20, 10.0, 10.0)) == ["xdut.xdivider."]
+    assert loop.divider_paths(["xbias a b c d e vdd 0 bias"]) == []
+
+
+def test_start_lines_hold_the_divider_and_keep_the_overrides():
+    circuit = ["xdivider clk_div div1 div0 r fb vdd 0 divider"]
+    lines = loop.start_lines(circuit, {"vref": 0.45, "ring": 0.3}, {"ring": 0})
+    assert lines[0] == ".ic"
+    assert "+ v(vref)=0.45" in lines and "+ v(ring)=0" in lines and "+ v(ring)=0.3" not in lines
+    assert "+ v(xdivider.qb0)=0" in lines
+    assert loop.start_lines(["r1 a 0 1k"], {"a": 0.2}, {}) == [".ic", "+ v(a)=0.2"]
+
+
 def test_loop_deck_takes_the_charge_tolerance_and_its_step():
     setup = loop.Setup("tt")
     lines = loop.loop_deck(setup, ["r1 a 0 1k"], {}, {}, 100.0, False).splitlines()
     assert loop.LOOP_OPTIONS in lines
     assert lines.index(loop.LOOP_OPTIONS) < lines.index(".control")
-    assert "tran 1p 100.0n 0 5.0p uic" in lines
+    assert "tran 1p 100.0n 0 5.0p" in lines
+    assert not any(line.startswith("tran") and "uic" in line for line in lines)
 
 
 class FakeSetup:

@@ -79,9 +79,21 @@ def test_sweep_deck_takes_its_step():
     holds = schedule(2, settle_ns=1.0, window_ns=1.0, start_ns=0.0)
     deck = ringsweep.sweep_deck(DeckSetup(), [(1, 0.3), (6, 0.4)], holds, {"ring": 0.1}, (), "sweep.txt",
                                 step_ps=2.5, settle_fall_ns=36.0)
-    assert "tran 1p 4.000000n 0 2.5p uic" in deck
+    lines = deck.splitlines()
+    assert "tran 1p 4.000000n 0 2.5p" in lines
     assert f"vsettle settle 0 pwl(0 {VDD} 36.0n" in deck
-    assert "0 5.0p uic" in ringsweep.sweep_deck(DeckSetup(), [(1, 0.3)], holds[:1], {}, (), "sweep.txt")
+    assert "tran 1p 2.000000n 0 5.0p" in ringsweep.sweep_deck(DeckSetup(), [(1, 0.3)], holds[:1], {}, (),
+                                                              "sweep.txt").splitlines()
+
+
+def test_sweep_deck_starts_from_the_operating_point_with_the_divider_held():
+    holds = schedule(1, settle_ns=1.0, window_ns=1.0, start_ns=0.0)
+    lines = ringsweep.sweep_deck(DeckSetup(), [(1, 0.3)], holds, {"ring": 0.1, "vref": 0.45}, (),
+                                 "sweep.txt").splitlines()
+    assert not any(line.startswith("tran") and "uic" in line for line in lines)
+    assert "+ v(ring)=0" in lines and "+ v(vref)=0.45" in lines
+    assert "+ v(xdivider.next)=0" in lines and "+ v(xdivider.q3)=0" in lines
+    assert lines.index(".ic") < lines.index(".control")
 
 # header changes
 
@@ -221,7 +233,8 @@ def test_timestep_failure_repeats_at_half_step(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
     freqs = ringsweep.sweep(FakeSetup(), [(7, 0.5), (0, 0.2)], tmp_path)
     assert len(decks) == 2
-    assert " 5.0p uic" in decks[0] and " 2.5p uic" in decks[1]
+    assert "tran 1p 13.000000n 0 5.0p" in decks[0].splitlines()
+    assert "tran 1p 13.000000n 0 2.5p" in decks[1].splitlines()
     assert freqs == pytest.approx([3.0e9, 2.0e9], rel=1e-3)
 
 
