@@ -348,3 +348,30 @@ to the matching of the reference path and the regulator's gain, and are not in t
      - The README's jitter table gives the limiter's line by device group and quotes the figure of merit as
        measured.
      - README, Results.
+
+Review of the matching plan
+---------------------------
+
+This review read the plan for the matching of the reference path against the survey's own figures. Finding
+49 concerns CI time. Findings 45 to 48 belong to the matching of the reference path and are not in this
+table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 49
+     - serious
+     - A 150 CPU-minute CI budget could not hold: the loop bench took 96 CPU minutes at its 2.5 ps step and
+       the model bench about 36, and the fault reruns about 110 more.
+     - A budget of 180 CPU minutes in all. Each fault reruns the shortest bench that catches it, the loop
+       run is back at a 5 ps step with ngspice's charge tolerance at 50 aC, every transistor run starts from
+       the operating point without ``uic`` so that no sweep waits 30 ns for a kicked bias, and the loop
+       bench tunes its band with one stepped sweep instead of three ring runs. No row, corner, condition, seed or fault was dropped.
+     - The CPU minutes that each bench and fault prints, in the README's CI table: 94.2 in all (faults
+       5.7) and 19.1 minutes wall on eight cores in the clean-clone run at commit 58ce428.

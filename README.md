@@ -78,15 +78,23 @@ The transfer from `vctrl` to `vref` is that of the first release within 0.1 mV a
 
 `nikel_ctrl` raises `settle` with `bias_en` and drops it 512 reference cycles (1.28 µs) later, 16 cycles
 before `reg_en`. The pump's preset buffer charges the loop filter from 0 V to `vmid` in that time, so `vref`
-has settled when the filters go in and before the first count (Start-up run below). A transient that starts from `uic` sets node voltages but not the devices' charges, so
-its first step disturbs the copy and injects the sources' gate charge into the gate line. With `settle`
-high the gate line is back within 0.03 mV (tt) and 0.06 mV (ss) of its level after 30 ns. Every bench that
-drives the limiter therefore starts with `settle` high. The stepped ring sweeps of the ring, limit and duty
-benches, the model's parameters and the survey hold it high and measure from 30 ns. The loop bench drops it
-at 36 ns and releases the PFD at 40 ns, 20 ns later than before, with its run 20 ns longer, and its own ring
-runs drop it at 36 ns too and measure from 40 ns, so that they find the control voltage in the state the
-loop starts from. The duty bench's short runs, the pump bench and the `.noise` runs of the jitter estimate
-hold it low, as in lock.
+has settled when the filters go in and before the first count (Start-up run below).
+
+Every transistor transient of the CI benches starts from the operating point without `uic`: the point is
+found with the divider cut out, every node of it is held by `.ic` for the first time point, and the
+divider's own nodes are held at 0 V while its reset holds it (`nikel.loop.start_lines`). A start from `uic`
+set the nodes but left every device's internal drain, source and thermal nodes at 0 V, which `.ic` cannot
+name. That kicked the bias: `vref` started 14 mV high at ss and the gate line 3 mV low, and both took about
+30 ns to creep back (`doc/failures.rst`, Kicked start of every ring, limit, loop and pump run). From the
+operating point `vref` and the gate line are within 0.1 mV of their levels from 0.5 ns at ss and ff, and
+band 6 measured from 3 ns runs within 40 kHz of band 6 measured from 30 ns. Every bench that drives the
+limiter still starts with `settle` high. The stepped ring sweeps of the ring, limit and duty benches and the
+model's parameters hold it high and open their first window at 2 ns. The loop bench drops it at 6 ns and
+releases the PFD at 10 ns, and its own ring runs drop it at 6 ns and measure from 10 ns, so that they find
+the control voltage in the state the loop starts from. The duty bench's short runs, the pump bench and the
+`.noise` runs of the jitter estimate hold it low, as in lock. The ring survey and the trim table
+(`make survey`, `make trim`), the start-up run and the impulse-sensitivity check were made with the earlier
+30 ns start from `uic` and were not run again.
 
 ### Start-up run
 
@@ -136,7 +144,7 @@ and within 0.15 mV over every count. It costs 1.12 µs more cold lock (`lock_col
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit dfeb765 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
+come from the clean-clone `.ci/run` at commit 58ce428 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
 and `doc/datasheet_table.rst` is generated from the same run. Each bench prints its own figures at each
 corner.
 
@@ -146,26 +154,26 @@ corner.
 | `range_high`: highest frequency of continuous cover | 4.48 GHz | 4.29 GHz | 4.67 GHz | at least 3.2 GHz | +34.1 % (ss) | `ring`, schematic |
 | `band_overlap`: least overlap of adjacent bands | 88.7 % | 81.8 % | 90.4 % | at least 10 % | +718 % (ss) | `ring`, schematic |
 | `band_reach`: least reach from vmid to 0.20 or 0.50 V | 26.9 % | 19.2 % | 27.5 % | at least 11 % | +74.7 % (ss) | `ring`, schematic |
-| `supply_pushing` (stretch, missed) | 0.97 %/% | 0.43 %/% | 1.09 %/% | at most 0.2 %/% | -447 % (ff) | `ring`, schematic |
-| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.50 | 1.59 | 1.71 | at least 1 | +50 % (tt) | `ring`, schematic |
-| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 11.1 % | 7.5 % | 14.4 % | at least 0 % | +7.5 % of target (ss), limit 0 | `ring`, schematic |
-| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.52 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
+| `supply_pushing` (stretch, missed) | 0.89 %/% | 0.43 %/% | 1.16 %/% | at most 0.2 %/% | -481 % (ff) | `ring`, schematic |
+| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.52 | 1.58 | 1.74 | at least 1 | +52 % (tt) | `ring`, schematic |
+| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 11.2 % | 7.5 % | 14.3 % | at least 0 % | +7.5 % of target (ss), limit 0 | `ring`, schematic |
+| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.51 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
 | `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
-| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.17 MHz | 17.44 MHz | at least 10 MHz | +11.7 % (ss) | `model`, model |
-| `bandwidth_high`: greatest crossing | 15.71 MHz | 11.92 MHz | 19.51 MHz | at most 22 MHz | +11.3 % (ff) | `model`, model |
+| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.15 MHz | 17.42 MHz | at least 10 MHz | +11.5 % (ss) | `model`, model |
+| `bandwidth_high`: greatest crossing | 15.70 MHz | 11.95 MHz | 19.49 MHz | at most 22 MHz | +11.4 % (ff) | `model`, model |
 | `phase_margin`: least margin | 67.4° | 69.0° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.39 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.38 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 1.53 ps | 3.22 ps | 5.14 ps | at most 30 ps | +82.9 % (ff) | `loop`, schematic |
+| `static_phase_error` | 1.43 ps | 3.27 ps | 4.93 ps | at most 30 ps | +83.6 % (ff) | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 2.98 mW | 2.24 mW | 4.25 mW | at most 12 mW at tt | +75.2 % (tt) | `loop`, schematic |
-| `model_agreement` | 8.6 % | 4.3 % | 11.0 % | at most 20 % | +44.9 % (ff) | `loop`, model against schematic |
+| `model_agreement` | 4.6 % | 2.0 % | 7.1 % | at most 20 % | +64.6 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
-| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.45 dBc | -75.77 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
-| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.04 % | 48.69 % | 49.04 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
-| `duty_high`: greatest duty at clk_out | 51.57 % | 51.88 % | 51.22 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.44 dBc | -75.75 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.00 % | 48.67 % | 49.16 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
+| `duty_high`: greatest duty at clk_out | 51.58 % | 51.88 % | 51.26 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
 | `flow_setup`: worst of the slow and fast Liberty corners | 0.209 ns (slow) | | | at least 0 | +0.209 ns, limit 0 | `flow`, routed logic |
 | `flow_hold`: worst of the slow and fast Liberty corners | 0.030 ns (fast) | | | at least 0 | +0.030 ns, limit 0 | `flow`, routed logic |
@@ -174,16 +182,18 @@ corner.
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
-ss, the narrowest row of the first release at 0.8 %, now has 11.7 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4504,
-4295 and 5060 points in its first 20 ns (tt, ss, ff) and projected 19.9, 18.9 and 22.3 CPU minutes from
-that count, against a 30-minute limit. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+ss, the narrowest row of the first release at 0.8 %, now has 11.5 %, with the trim table made again from
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4934,
+4447 and 5588 points in its first 20 ns (tt, ss, ff) and projected 20.2, 18.2 and 22.9 CPU minutes from
+that count, against a 30-minute limit. That projection is a hang guard that fails the run, and it counts
+the first 20 ns, where the kicked ring builds up and the PFD's first pulses are denser in points than the
+locked loop: the whole benches, their other runs included, printed 10.95, 9.10 and 13.07 CPU minutes. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the clean-clone CI run at commit dfeb765 every fault failed its row again (faults 5 of 5), as it did at
-commit 8054455. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
+In the clean-clone CI run at commit 58ce428 every fault failed its row again (faults 5 of 5), as it did at
+commits 8054455 and dfeb765. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
 `filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
 corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
 limiter's tail feed written with 42 fins instead of 432 (`tests/faults/limiter_feed_digit.patch`) the
@@ -203,8 +213,9 @@ The loop bench picks its band with the logic's search rule at `vmid` and its tri
 It finds the control voltage for 3.2 GHz in that band with one stepped ring sweep of four levels 35 mV
 apart, taking the crossing from the quadratic through the three levels nearest it (the pump bench finds its
 own in the same way). Then it starts the whole loop at N = 8 with C1 at that voltage, C2 20 mV above it,
-`settle` dropped at 36 ns, the PFD released at 40 ns and the reference 100 ps ahead of `fb`. The sweep runs
-at the loop run's 5 ps step, drops `settle` and opens its first window at 40 ns in the same way, so the
+`settle` dropped at 6 ns, the PFD released at 10 ns and the reference 100 ps ahead of `fb`, and runs 380 ns
+after the release. The sweep runs at the loop run's 5 ps step, drops `settle` and opens its first window at
+10 ns in the same way, so the
 voltage it finds is the one the loop starts from. The loop runs take ngspice's charge tolerance at 50 aC
 instead of its 10 fC default, so that the PFD's and pump's femtofarad nodes set the step near their edges
 (`doc/failures.rst`, CI time). The loop is locked when, over the last 20 reference cycles, the output period is within 0.1 % of
@@ -213,7 +224,7 @@ model's parameters (the band's ring curve with a point at the start voltage, the
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
 100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from the clean-clone CI run at commit
-dfeb765 that gave the results above. The row is met at every corner. The
+58ce428 that gave the results above. The row is met at every corner. The
 first release missed it (23.8 % at tt, 44.5 % at ss), because its ring runs measured 6 to 26 ns after the
 `uic` start, while the bias block and the limiter's sources were still recovering, and the loop then ran
 about 0.2 % slower than their tuning point (`doc/failures.rst`, Model agreement).
@@ -280,24 +291,26 @@ or the ring survey and the trim table must be made again from the extracted ring
 
 The jitter is an estimate from `.noise` and simulated sensitivities (`nikel/jitter.py`), not a noise
 simulation. The model bench runs it at every corner in the band and trim that the logic picked at N = 8
-(band 6, trim 6 at all three), and the row judges tt. Its sources, in ps rms from 1 to 200 MHz:
+(band 6, trim 6 at all three), and the row judges tt. Its sources, in ps rms from 1 to 200 MHz, as the
+clean-clone CI run at commit 58ce428 printed them (model estimate from the schematic):
 
 | Source | Budget | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
-| Limiter's own devices, its copy servo included | 2.2 | 2.24 | 2.23 | 1.84 |
+| Limiter's own devices, its copy servo included | 2.2 | 2.24 | 2.22 | 1.84 |
 | Regulator | 1.5 | 1.14 | 1.43 | 0.81 |
 | Loop filter resistor | 1.2 | 1.14 | 1.24 | 0.82 |
-| Pump | 1.1 | 0.96 | 1.29 | 0.66 |
+| Pump | 1.1 | 0.96 | 1.28 | 0.66 |
 | Resistors of the limiter's bias filters (`bias_filters`) | 0.5 | 0.68 | 0.51 | 0.74 |
 | Bias, through the copy and `vmid` | 0.7 | 0.36 | 0.82 | 0.26 |
 | Ring, thermal and flicker | 1.0 | 0.36 | 0.57 | 0.22 |
 | Reference, -150 dBc/Hz floor assumed | 0.1 | 0.10 | 0.08 | 0.12 |
-| Total | 3.4 | 3.04 | 3.39 | 2.41 |
-| Ring's free-running figure of merit at 1 MHz | | 167.5 dB | 166.2 dB | 168.3 dB |
+| Total | 3.4 | 3.04 | 3.38 | 2.41 |
+| Ring's free-running figure of merit at 1 MHz | | 167.6 dB | 166.2 dB | 168.4 dB |
 
 The total at tt meets the budget's 3.4 ps and the 5 ps limit. Two lines of the budget are missed. The bias
 filters give 0.68 ps against 0.5, because the gate line's capacitor was halved to 20 pF so that the bypass
-drains a bench's `uic` start within 30 ns. The limiter gives 2.24 ps against 2.2. By device group, as the
+drained a bench's `uic` start within 30 ns. The benches no longer start from `uic`, and the capacitor has not
+been enlarged again. The limiter gives 2.24 ps against 2.2. By device group, as the
 design review recomputed it by its own route (Design review of the architecture, Review of the low-noise
 reference path, finding 44), its line is made of the floor source (1.45 ps), the two halves of the fold
 mirror (0.83 and 0.82 ps), the load (0.69 ps), the sink (0.66 ps) and the copy servo (0.09 ps), so the floor
@@ -305,16 +318,14 @@ source and not the copy servo is the term to shrink. The regulator's error ampli
 own `.noise` contributions, which showed the thermal noise of its input pair and mirror leading, so it runs
 four times the current at the same current density (1.24 ps at the trim of the first release's estimate,
 from 2.49). The ring's figure of merit, -L(1 MHz) + 20·log10(f0/1 MHz) - 10·log10(P/1 mW) with P the ring's
-current from `vreg` over the cycle, is 167.5 dB at tt, 166.2 dB at ss and 168.3 dB at ff. The tt and ff
+current from `vreg` over the cycle, is 167.6 dB at tt, 166.2 dB at ss and 168.4 dB at ff. The tt and ff
 figures lie above the 165 to 167 dB that published analyses of ring oscillators give. The check below
 agrees with the impulse-sensitivity method within 0.44 dB for white noise on the ring node, but it does not
 cover flicker noise, so it does not explain the two figures above that bound. The ring's line is 0.36 ps at
 tt, and even at 165 dB it would be about 0.5 ps, inside its 1.0 ps budget line. The held-ring noise run now
 uses one 1 GΩ shunt at every corner, with no second try, so its figures no longer depend on the machine's
-load (design review finding 41). Two model bench runs at ff_0p735v_m40c printed the same figures, and the
-estimate did not move by more than 0.03 % from the figures below, which are from `signoff sim
-signoff/nikel-ring.toml model` at commit dbbc051 (tt and ss) and bed0e4a (ff), model estimate from the
-schematic.
+load (design review finding 41). Two model bench runs at ff_0p735v_m40c (`signoff sim signoff/nikel-ring.toml model`)
+printed the same figures, before the change of start.
 `doc/phase_noise_tt.png` shows the phase noise by source at tt (`make phase-noise`, model estimate from
 schematic noise and sensitivities).
 
@@ -330,8 +341,9 @@ The first release was closed on a behavioural model and moved to transistors one
 | PFD, pump and bias | 0.2 ps | 5.1 min | model and schematic |
 | PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
 
-`doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run of the same
-CI run (schematic).
+`doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run of the
+clean-clone CI run at commit 58ce428 (schematic). The control voltage starts with C2 20 mV above C1 and the
+ring 0.2 GHz fast for that reason; the PFD is released at 10 ns.
 
 ![Lock transient](doc/lock_tt.png)
 
@@ -404,7 +416,7 @@ No release is cut while `signoff/pending` holds a row. `signoff run signoff/nike
 run on the clean clone at commit dfeb765, after its CI run, and printed SIGNOFF PASS (spec 34 of 34, faults
 5 of 5, lock passed). At the first release (commit 3bfa9b8) it printed SIGNOFF FAIL, with `jitter` (33.7 ps)
 and `model_agreement` (44.5 % at ss) failing. The project's own open items (`corner_crossings`,
-`wire_loads_second_release`, `strobe_dll` and `ci_cpu_budget`) are not judged by sign-off, and they keep the
+`wire_loads_second_release` and `strobe_dll`) are not judged by sign-off, and they keep the
 IP from a release until they leave the list.
 
 ## Control logic
@@ -629,47 +641,47 @@ runs the tests of the measures and scripts (pytest). The sign-off is `signoff ru
 which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
 its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print
-them, so that a two-core machine finishes it within its 120 minutes. That budget is not met yet. The last
-clean-clone run, at commit dfeb765, took 53.8 minutes wall on this 8-core machine with nothing else running,
-printed SIGNOFF PASS (spec 34 of 34, faults 5 of 5) and 292.1 CPU minutes in all, against 393.6 at commit
-cb08e48. The table gives what each bench and each fault printed in it.
+them, so that a two-core machine finishes it within its 120 minutes, and within 30 minutes wall on eight
+cores. The last clean-clone run, at commit 58ce428, took 19.1 minutes wall on this 8-core machine with
+nothing else running (15:44:50 to 16:03:58 UTC), printed SIGNOFF PASS (spec 34 of 34, faults 5 of 5) and
+94.2 CPU minutes in all, against 292.1 at commit dfeb765 and 393.6 at commit cb08e48. The table gives what
+each bench and each fault printed in it (`cpu_min` in each command log of `build/signoff/nikel-ring/`).
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 30.61 | 25.71 | 33.58 | 89.90 |
-| `limit` (8 conditions a corner) | 16.12 | 16.89 | 25.39 | 58.40 |
-| `model` | 15.14 | 15.04 | 16.27 | 46.45 |
-| `ring` | 12.36 | 8.32 | 8.58 | 29.26 |
-| `duty` | 6.67 | 6.07 | 7.85 | 20.59 |
-| `pump` | 6.09 | 6.06 | 5.37 | 17.52 |
-| `flow` | 15.36 | | | 15.36 |
-| `logic` | 2.03 | | | 2.03 |
-| `synth_timing` | 0.55 | | | 0.55 |
-| `limiter_levels` (8 conditions a corner) | 0.07 | 0.06 | 0.06 | 0.20 |
-| `filter` | 0.003 | 0.003 | 0.002 | 0.01 |
-| Benches | | | | 280.27 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 8.70 |
-| Fault `lock_after_one_window` (logic) | | | | 2.27 |
-| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.58 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.23 |
-| Fault `filter_resistor_unit` (filter) | | | | 0.01 |
-| Whole run | | | | 292.06 |
+| `loop` | 10.95 | 9.10 | 13.07 | 33.12 |
+| `limit` (8 conditions a corner) | 4.71 | 4.61 | 4.97 | 14.29 |
+| `model` | 4.09 | 4.06 | 4.23 | 12.38 |
+| `duty` | 2.44 | 2.38 | 3.43 | 8.25 |
+| `ring` | 2.86 | 2.24 | 2.68 | 7.78 |
+| `flow` | 6.55 | | | 6.55 |
+| `pump` | 1.54 | 1.49 | 1.83 | 4.86 |
+| `logic` | 0.95 | | | 0.95 |
+| `synth_timing` | 0.25 | | | 0.25 |
+| `limiter_levels` (8 conditions a corner) | 0.035 | 0.037 | 0.042 | 0.11 |
+| `filter` | 0.001 | 0.001 | 0.001 | 0.003 |
+| Benches | | | | 88.55 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 4.30 |
+| Fault `lock_after_one_window` (logic) | | | | 0.93 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.31 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.14 |
+| Fault `filter_resistor_unit` (filter) | | | | 0.005 |
+| Whole run | | | | 94.24 |
 
-Against the run at cb08e48 the loop bench fell from 161.6 to 89.9 CPU minutes. Its transistor run now takes
-a 5 ps step with ngspice's charge tolerance at 50 aC, which removed the numerical wander that had forced
-2.5 ps (56 to 71 % of the points), and its tuning in the picked band is one stepped sweep instead of three
-ring runs. The layout fault reruns the `synth_timing` bench instead of the whole flow (0.58 against 15.45
-CPU minutes). The model bench's ring table holds each point 1.5 ns and measures 2 ns, as the duty bench's
-sweeps do. The limit bench's decks did not change, yet at ff it printed 25.4 minutes against 19.8 before, because
-CPU time read this way grows with the machine's load, which varied over the run. What is
-left is mostly the 30 ns start of every ring sweep and the 400 ns loop run a corner.
-
-A second clean-clone run, at commit 30edc0e, whose benches differ from dfeb765 only in how the loop, pump,
-flow and `synth_timing` benches share their code, printed the same verdict and the same figure for every
-row. It took 44.3 minutes
-wall and 236.9 CPU minutes (benches 224.8, faults 12.1): loop 75.2, limit 43.5, model 35.4, ring 21.4,
-duty 20.4, pump 13.5 and flow 12.7. The same decks thus read about a fifth lower from one run to the next,
-as the machine's load moved.
+Against the run at dfeb765 (loop 89.9, limit 58.4, model 46.5, ring 29.3, duty 20.6, pump 17.5, flow 15.4,
+faults 11.8) the saving is the start of the transistor runs. Every ring sweep of the ring, limit, duty and
+model benches waited 30 ns for the kick of its `uic` start to die away before its first window, and now
+waits 2 ns from the operating point. The loop bench's PFD is released at 10 ns instead of 40 ns, with the
+same 380 ns of loop after it, and its tuning sweep opens its first window at 10 ns. The flow bench's decks
+did not change, yet it printed 6.55 against 15.36 (12.7 in a second run at commit 30edc0e with the same
+benches as dfeb765): CPU time read this way moves with the machine's load. The figures that changed with the start are in the results above: `model_agreement` fell from 8.6, 4.3 and 11.0 %
+to 4.6, 2.0 and 7.1 % (tt, ss, ff), because the tuning point and the loop now start from the same settled
+bias. `static_phase_error` moved from 1.53, 3.22 and 5.14 ps to 1.43, 3.27 and 4.93 ps, `search_margin`
+by at most 0.03 counts and the ring's stretch row `supply_pushing` from 0.97 to 0.89 %/% at tt and from
+1.09 to 1.16 %/% at ff; every other row moved by less than 1 % of its value. 94.2 CPU minutes is about 47
+minutes wall on two cores if the runs keep both busy. Each bench's `minutes` in
+`signoff/nikel-ring.toml` is a hang guard for one run on two cores shared with the other benches, about six
+times what the bench printed at its slowest corner or condition here, and a run that passes it fails.
 
 These targets run outside CI and write committed results:
 
