@@ -310,8 +310,8 @@ Review of the low-noise reference path
 
 This review read the netlists, the sequencer and the start-up, jitter and loop scripts of the low-noise
 reference path with short block runs, and recomputed the limiter's and the regulator's lines of the jitter
-estimate by its own route. Findings 41, 42 and 44 concern CI and the start-up. Findings 40 and 43 belong
-to the matching of the reference path and the regulator's gain, and are not in this table yet.
+estimate by its own route. Findings 41, 42 and 44 concern CI and the start-up, and finding 40 the matching
+of the reference path. Finding 43, the regulator's gain, is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +322,17 @@ to the matching of the reference path and the regulator's gain, and are not in t
      - Failing case
      - Fix
      - Covered by
+   * - 40
+     - serious
+     - Every absolute level of the loop rested on devices too small for the specification's mismatch. Seeded
+       threshold mismatch on bias, limiter and regulator moved ``vref`` at ``vmid`` by 70 mV rms at ss and
+       92 mV rms at tt, and ``vpump`` by 34 mV on its 135 mV, so the pump current and every limiter current
+       moved about 25 % rms. No bench ran mismatch on these blocks.
+     - The ``match`` bench draws threshold mismatch on every device of bias, pump, limiter, regulator and
+       ring over 20 fixed seeds at every corner, with rows on the rms of ``vref`` at the preset, of the
+       limiter's ceiling and floor, and of the crossing's product. The bias amplifier and the copy servo
+       were resized. The rows are not met yet (``signoff/pending``).
+     - Rows ``match_vref``, ``match_crossing``, ``match_ceiling`` and ``match_floor``.
    * - 41
      - serious
      - The held-ring noise run of the jitter estimate got 180 s under a 1 Tohm node shunt and then ran again
@@ -352,9 +363,7 @@ to the matching of the reference path and the regulator's gain, and are not in t
 Review of the matching plan
 ---------------------------
 
-This review read the plan for the matching of the reference path against the survey's own figures. Finding
-49 concerns CI time. Findings 45 to 48 belong to the matching of the reference path and are not in this
-table yet.
+This review read the plan for the matching of the reference path against the survey's own figures.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +374,34 @@ table yet.
      - Failing case
      - Fix
      - Covered by
+   * - 45
+     - serious
+     - A 10 mV budget on ``vref`` does not protect the rail bands, which are tightest at cold with low supply
+       (band 7 at N = 8 counts 30.2 at ff, -40 °C, 0.665 V, edge at 29) and at heat with high supply (band 0
+       at N = 5 counts 33.4 at tt, 125 °C, 0.735 V, edge at 35), and the pump's preset buffer adds 6 to 7 mV.
+     - 7 mV rms on ``vref`` at the preset with the buffer included, and a band plan whose eight bands span
+       about 2.6 times at ``vmid``, with the search margin judged at both rail conditions.
+     - Row ``match_vref`` (not met yet). The band plan is not widened yet.
+   * - 46
+     - serious
+     - Twenty seeds reach about two sigma, so a row on the worst seed would pass a design at twice its
+       budget, and a slip in the bias amplifier would usually pass.
+     - Rows on the rms over the seeds, and a fault in the bias amplifier aimed at the ``vref`` row.
+     - The ``match`` rows are rms figures. The fault waits for the row to be met, since a row that fails
+       without it cannot show that it catches it.
+   * - 47
+     - serious
+     - The crossing's budget left out the limiter's gain, which the fold mirror and the half tails move.
+     - The crossing is judged as the rms of the product of pump current, limiter gain and ring gain, with
+       each seed's limiter slope measured.
+     - Row ``match_crossing`` (not met yet).
+   * - 48
+     - serious
+     - The pump current cannot reach 3 % by more fins or overdrive: the up source mirrors a 16-fin diode at
+       0.9 µA a fin and the down side passes 4-fin replicas, with no headroom at ss, 0.665 V and ``vctrl``
+       0.5 V.
+     - Degenerated mirrors, or a current set by a resistor ratio, inside the headroom at -40 °C and 0.665 V.
+     - Row ``match_crossing`` and its printed pump figures (not met yet).
    * - 49
      - serious
      - A 150 CPU-minute CI budget could not hold: the loop bench took 96 CPU minutes at its 2.5 ps step and

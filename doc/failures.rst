@@ -542,3 +542,40 @@ Kicked start of every ring, limit, loop and pump run
    2 ns, the jitter kick run 3 ns, and the loop releases its PFD at 10 ns and runs 380 ns after it as
    before. The start-up run and the impulse-sensitivity check, which run outside CI, still start with
    ``uic`` and were not run again.
+
+Reference path far outside its matching budget
+   Cause: under the specification's mismatch, drawn as the duty bench draws it (seeds 1 to 20) on every device
+   of bias, limiter and regulator with ``vctrl`` held at ``vmid`` by a source, ``vref`` at the preset moved 114, 84
+   and 123 mV rms at tt, ss and ff. The bias block's error amplifier had 2-fin inputs and 1-fin loads
+   (59 and 86 mV at tt) and the limiter's copy servo 8-fin inputs and 6-fin loads (39 and 57 mV), both
+   offsets on the 140 mV of ``vpump``, and ``ibias_pump`` moved 28 % rms. Fix, first attempt: every device of
+   the bias amplifier and its ``ccomp`` are 96 times larger at the same current density, the copy servo 17
+   times, and the beta multiplier 4 times with a quarter of ``rbeta``, so that every nominal level stays
+   within 0.1 mV and the survey and trim table stay valid. ``vref`` at the preset now moves 24, 20 and 26
+   mV rms, the floor 21, 19 and 22 mV, the ceiling 20, 14 and 25 mV, the limiter's gain 4.1 to 5.1 %
+   and ``ibias_pump`` 2.9 to 3.7 %, still two to four times the budget. The largest terms left are the copy
+   servo's loads and inputs (15 and 10 mV at tt), the copy diode (9 mV), the bias amplifier's loads and
+   inputs (9 and 6 mV), the floor source (7 mV) and the fold and sink mirrors (5 mV each). The bias and
+   limiter now take 1.85 mW at tt instead of 1.55.
+
+Bias amplifier loads widened alone
+   Cause: 32-fin loads at the old current sat far below the follower's gate voltage, and the amplifier's
+   low gain turned that into offset: ``vpump`` fell 17 mV at tt and 47 mV at ss. Longer loads (80 nm)
+   raised the gain and removed part of the systematic offset that the nominal transfer carries, moving it
+   2.35 mV at ss, and wider inputs alone moved it 5 to 9 mV. Fix: the whole amplifier is scaled with its
+   current and ``ccomp``, so its drain voltages and its systematic offset stay as they were.
+
+Limiter mirrors given more fins at the same current
+   Cause: four times the fins on the copy diode, the feed and the floor source, or on the sink and fold
+   mirrors, moved the nominal transfer 5 to 14 mV, because the mirror ratios depend on current density
+   through the drain voltages. With every mirror, pair and input four times wider and 160 nm loads, the
+   nominal transfer moved 18 to 31 mV and ``vref`` still moved 15 mV rms at every corner. Fix: none in this
+   architecture. The mirrors stay as they were, and the row stays on the pending list: sizing alone cannot
+   bring the reference path to 7 mV rms, which needs amplifiers of high gain, a reference voltage above
+   ``vpump``'s 140 mV and mirrors that are degenerated or replaced.
+
+Wide bias amplifier slows the gate line's settling
+   Cause: the 96-times input pair's turn-on charge kicked ``vfrac`` by 5 mV at enable, and through the 1 MΩ
+   divider the gate line stayed 0.1 mV off for 95, 126 and 63 ns at tt, ss and ff instead of 38, 59 and
+   24 ns. Fix: the divider's resistors are a quarter of their old values (2.8 µA); the gate line now
+   settles in 36, 56 and 23 ns, and the bias block draws 2.8 µA instead of 0.7 µA while disabled.

@@ -11,15 +11,18 @@ Nsettlen settleb settle vss vss nmos_rvt l=20n nfin=2
 * block's own rpump voltage across a thirty-second of rpump instead, so it holds a ratio of resistors.
 
 * Servo the copy follower
-* 14 uA from the pump line lets the copy recover from a kick within a few ns
-Ncopytail copytail ibias_pump vdd vdd pmos_rvt l=40n nfin=16
-Ncopyref copyload vpump copytail vdd pmos_rvt l=40n nfin=8
-Ncopysense copygate sensecopy copytail vdd pmos_rvt l=40n nfin=8
-* 6 fins put copyload near copygate, which keeps the offset under 0.1 mV at the gate line except at
+* The servo is 17 times the 8-fin one at the same densities, which cuts its random offset four times and
+* keeps its systematic offset and its recovery. Four times the input fins alone move vref by 5 mV at ss.
+* 245 uA from the pump line lets the copy recover from a kick within a few ns
+Ncopytail copytail ibias_pump vdd vdd pmos_rvt l=40n nfin=272
+Ncopyref copyload vpump copytail vdd pmos_rvt l=40n nfin=136
+Ncopysense copygate sensecopy copytail vdd pmos_rvt l=40n nfin=136
+* 102 fins put copyload near copygate, which keeps the offset under 0.1 mV at the gate line except at
 * 125 C and 0.665 V (-0.8 mV at ss)
-Ncopyloaddiode copyload copyload vss vss nmos_rvt l=40n nfin=6
-Ncopyloadout copygate copyload vss vss nmos_rvt l=40n nfin=6
-ccopy copygate vss {100f*cscale}
+Ncopyloaddiode copyload copyload vss vss nmos_rvt l=40n nfin=102
+Ncopyloadout copygate copyload vss vss nmos_rvt l=40n nfin=102
+* Scaled with the servo
+ccopy copygate vss {1.7p*cscale}
 * Defines the follower's gate while the bias block is off
 rcopyhold copygate vss {1g*rscale}
 
@@ -42,7 +45,8 @@ Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=256
 
 * Filter vmid to the pair
 * Returned to vss so that vref does not follow vdd above the 40 kHz corner. 10 pF keeps the pair's
-* gate charge at a uic start to 0.25 mV here, since the bias divider's 250 kohm drains it only over us.
+* gate charge at a uic start to 0.25 mV here, since the filter and the bias divider's 62.5 kohm drain
+* it only over us.
 * Leakage drops under 0.01 mV across the resistor at 125 C.
 rmidfilter vmid vmidquiet {400k*rscale}
 cmidfilter vmidquiet vss {10p*cscale}

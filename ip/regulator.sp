@@ -2,7 +2,7 @@
 .subckt regulator vref en ibias_amp vreg vdd vss
 
 * Error amplifier tail
-* 192 fins give about 133 uA from the 10-fin bias diode, short of 192 uA because of the 0.2 V drain.
+* 192 fins give about 133 uA from the bias diode at 1 uA a fin, short of 192 uA because of the 0.2 V drain.
 * Channel noise of the pair and mirror, not their flicker, sets the regulator's share of the jitter. It
 * falls as 1/I, so the tail runs four times the earlier 33 uA, for about 1.2 ps at tt.
 Nmtail tail ibias_amp tailswitch vss nmos_rvt l=40n nfin=192

@@ -71,7 +71,7 @@ and by their leakage drop, rather than by their corner alone.
 | `settle` | High closes 256-fin transmission gates across the gate-line filter and 4-fin ones across the vmid filter |
 | Copy | 460 µA in a 512-fin diode, within 0.11 mV of `ibias_pump` over process, -40 to 125 °C and 0.665 to 0.735 V, except -0.8 mV at 125 °C and 0.665 V (ss) |
 | Gate line | 150 kΩ and 20 pF, corner 53 kHz, 2.6 nV/√Hz of its own at 1 MHz |
-| `vmid` into the pair | 400 kΩ and 10 pF, corner 40 kHz; the bias block's 250 kΩ divider drives it, so the bypass helps little and the capacitor keeps kicks small |
+| `vmid` into the pair | 400 kΩ and 10 pF, corner 40 kHz; the bias block's 62.5 kΩ divider drives it, so the bypass helps little and the capacitor keeps kicks small |
 
 The transfer from `vctrl` to `vref` is that of the first release within 0.1 mV at tt, 1 mV at ff and
 3.7 mV at ss (`benches/blocks/limiter_dc.sp` at each corner, schematic).
