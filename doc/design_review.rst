@@ -401,7 +401,8 @@ This review read the plan for the matching of the reference path against the sur
        0.9 µA a fin and the down side passes 4-fin replicas, with no headroom at ss, 0.665 V and ``vctrl``
        0.5 V.
      - Degenerated mirrors, or a current set by a resistor ratio, inside the headroom at -40 °C and 0.665 V.
-     - Row ``match_crossing`` and its printed pump figures (not met yet).
+     - Row ``match_crossing`` and its printed pump figures (not met yet). A pump set by resistor ratios met
+       its share (1.2 % rms) but did not lock in the loop bench, so it is not in the IP.
    * - 49
      - serious
      - A 150 CPU-minute CI budget could not hold: the loop bench took 96 CPU minutes at its 2.5 ps step and

@@ -579,3 +579,56 @@ Wide bias amplifier slows the gate line's settling
    divider the gate line stayed 0.1 mV off for 95, 126 and 63 ns at tt, ss and ff instead of 38, 59 and
    24 ns. Fix: the divider's resistors are a quarter of their old values (2.8 µA); the gate line now
    settles in 36, 56 and 23 ns, and the bias block draws 2.8 µA instead of 0.7 µA while disabled.
+
+Pump current far outside its matching budget
+   Cause: the up sources mirrored the bias block's 16-fin diode at 0.9 µA a fin, near weak inversion, and
+   the down sinks passed through 4-fin replicas and a servo. Under the specification's mismatch on the
+   pump's own devices (seeds 1 to 20 at tt) the up current moved 9 to 15 % rms, the down current 50 % and
+   their mean 25 to 28 %. On some seeds the down current all but vanished, and the preset buffer, which
+   must absorb the difference of the parked currents, then let ``vctrl`` stand up to 0.29 V off ``vmid``
+   (105 mV rms). Attempt: neither current mirrors ``ibias_pump``. An amplifier holds the top of a
+   resistor network at vdd/7 below vdd (up) or vdd/5 above vss (down), each branch a unit resistor with a
+   switch scaled to it, and a pass device carries the current, so each current is a resistor ratio times
+   vdd, as ``ibias_pump`` is. The amplifiers have 1024-fin pairs and loads. The preset buffer's tail is
+   36 µA with a 256-fin lvt pair and a degenerated mirror. Iup moves 1.4 to 1.6 % rms, Idn 1.0 to 1.3 %,
+   their mean 0.8 to 1.0 % and the preset buffer 2.8 to 2.9 mV rms at the three corners, from the pump's
+   own devices. The nominal currents are 0.3 to 2.4 % off the old ones, because the old ones followed the
+   bias amplifier's systematic error. At ff the reference spur rose from -75.8 to -53.0 dBc (limit -35),
+   and its cause has not been found. The loop did not lock with it (Pump set by resistor ratios does not
+   lock), so the old pump is back in the IP and the notes below record the attempt.
+
+Single-stage pump current amplifiers stuck
+   Cause: at ss and 125 °C neither five-transistor amplifier could drive its pass gate, because an output
+   cannot swing past its own tail node. Fix: two-stage amplifiers.
+
+Pump amplifiers latched by leakage
+   Cause: with slvt loads and a 256-fin slvt second stage on 0.9 µA, the second stage's leakage at 125 °C
+   exceeded its bias current, and the loops latched at 4 µA up and 2 µA down. Fix: rvt loads and second
+   stages at 1.8 µA.
+
+Pump trim switches leaking into the regulated node
+   Cause: lvt trim switches that are off leak 3.6 nA a fin into the regulated node at ss and 125 °C, which
+   raised Iup by up to 5 % and left up and down 6 % apart. Fix: rvt switches, 0.6 nA a fin.
+
+Pump amplifiers at 40 nm
+   Cause: at ss and 125 °C the loads sat at 78 mV, the first stage's gain fell near 6, and the 2-fin
+   second-stage sink then moved Iup 9 to 10 % rms. Fix: 160 nm pairs and 120 nm loads, and a separate
+   low-density reference diode for the sinks; the sink's share is now 0.34 %.
+
+Preset buffer offset at ss
+   Cause: with slvt mirror devices the mirror's diode sat at 44 mV, which left a 7 mV nominal offset at ss,
+   and a 200 nm pair only brought it to 5.4 mV. Fix: an lvt pair with an rvt mirror, 2.6 mV at ss.
+
+Smaller pump pass devices for the ff spur
+   Cause: cutting the pass devices to 64 and 32 fins made the ff spur worse (-51.6 dBc), so the capacitance
+   of the pass devices is not its cause. Fix: none yet; the pass devices stay at 256 and 128 fins.
+
+Pump set by resistor ratios does not lock
+   Cause: with the pump whose currents are set by resistor ratios (Pump current far outside its matching
+   budget), the clean-clone CI run of that change locked at no corner. Over the loop bench's last 20
+   reference cycles the ref-to-fb offset still moved by 155, 49 and 196 ps at tt, ss and ff, with static
+   phase errors of 30, 3.5 and 47 ps and the model missing the transistors by 126, 33 and 160 %, while the
+   same bias and limiter with the old pump had locked at tt. The regulation loops of the new current
+   sources were never checked for their response to the switching of the steering devices, which is the
+   likely cause. Fix: the old pump is back in the IP, and the match rows stay open; the new pump waits for
+   a step and loop-stability check of its regulation loops.
