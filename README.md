@@ -64,7 +64,9 @@ the copy's level less the sources' gate leakage, and `vref` moves at most 0.3 mV
 and closed at 125 °C. Every limiter current is sixteen times that of the first release, with every
 resistor a sixteenth (a 600 Ω load), which lowers the limiter's own noise at `vref` four times at the same
 transfer from `vctrl`. The filter resistors were sized by their own noise, which falls as 1/(C·sqrt(R)),
-and by their leakage drop, rather than by their corner alone.
+and by their leakage drop, rather than by their corner alone. The bias block's error amplifier and the
+copy's servo are sized for the specification's mismatch as far as this architecture allows (Matching
+below).
 
 | Part | Function |
 |---|---|
@@ -140,11 +142,63 @@ constant of about 200 ns, so `vctrl` was 51 to 93 mV low then and 15 to 48 mV lo
 started (design review finding 42). The 512-cycle settle leaves `vctrl` within 0.46 mV when `settle` falls
 and within 0.15 mV over every count. It costs 1.12 µs more cold lock (`lock_cold` below).
 
+## Matching
+
+The loop calibrates its band and its bandwidth on the die, but against levels that the bias block, the
+limiter and the pump set in absolute terms: `vref` at the preset, the limiter's ceiling and floor, and the
+pump current. The `match` bench (`benches/match.py`) measures how far the specification's threshold
+mismatch (30 mV for one fin, over the square root of the fin count) moves them. It draws a `delvtrand` for
+every device of bias, pump, limiter, regulator and ring with 20 fixed seeds (numpy's default generator,
+seeds 1 to 20, as the duty bench draws) at every corner, and solves one operating point a seed with every
+measuring copy of the blocks in it:
+
+- the top in preset, with the pump's own buffer holding `vctrl` through the loop filter and the stalled
+  ring in the band that the search picks for N = 8 as `vreg`'s load, for `vref` and `vreg`;
+- bias, limiter and regulator with `vctrl` from a source at 0 V, `vmid` ± 25 mV and vdd, for the floor,
+  the gain and the ceiling;
+- bias and pump with `vctrl` held at `vmid` and one path steered at a time, for Iup and Idn at the picked
+  trim.
+
+The ring's gain from `vreg` is taken once a corner, and its share from each ring device's sensitivity
+(one short run a device with its threshold moved 10 mV, in one ngspice session), so each seed's ring gain
+is the nominal gain plus the sum of sensitivity times draw. The rows judge rms figures over the 20 seeds,
+because 20 seeds reach only about two sigma. The crossing's row judges the rms of the product of pump
+current, limiter gain and ring gain against the nominal die, since a shift of `vref` alone only slides
+the tuning curve.
+
+None of the four rows is met yet, and each stands in `signoff/pending`. The figures below are from the
+clean-clone CI run at commit 246d300 (schematic).
+
+| Figure, rms over 20 seeds | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
+|---|---|---|---|---|
+| `match_vref`: `vref` at the preset, the pump's buffer included | 38.9 mV | 32.9 mV | 50.5 mV | at most 7 mV |
+| `match_ceiling`: `vref` with `vctrl` at vdd | 24.7 mV | 16.7 mV | 29.8 mV | at most 10 mV |
+| `match_floor`: `vref` with `vctrl` at vss | 23.6 mV | 21.2 mV | 24.8 mV | at most 10 mV |
+| `match_crossing`: pump current × limiter gain × ring gain | 22.9 % | 19.1 % | 27.6 % | at most 3.5 % |
+| Pump current (Iup and Idn mean), printed | 23.1 % | 18.5 % | 28.1 % | |
+| Limiter gain, printed | 4.6 % | 5.8 % | 4.8 % | |
+| Ring gain from `vreg`, printed | 0.18 % | 0.19 % | 0.19 % | |
+
+Before the bias amplifier and the limiter's copy servo were scaled up, the same bench (`signoff sim`) gave
+`vref` 133.9 and 106.8 mV rms at tt and ss, the ceiling 135 and 96 mV, the floor 113 and 93 mV and the crossing 37.7
+and 32.3 %, and at ff three seeds found no operating point. Every device of the bias amplifier is now 96
+times its old size at the same current density, the copy servo 17 times and the beta multiplier 4 times,
+so every nominal level moved by less than 0.1 mV and the survey and the trim table still hold. What is
+left is the pump's own mirrors (the up source mirrors the bias block's 16-fin diode and the down side
+passes 4-fin replicas), whose difference the preset buffer must absorb, so it also moves `vref` at the
+preset, and in the limiter the copy servo, the copy diode, the floor source and the fold and sink mirrors
+near weak inversion. Sizing in this architecture cannot reach the budget: with every limiter mirror, pair
+and input four times wider, `vref` still moved 15 mV rms and the nominal transfer 18 to 31 mV. A pump whose
+currents are set by resistor ratios met its share (1.2 % rms, its buffer 2.9 mV) but did not lock in the
+loop bench. `doc/failures.rst` keeps each attempt. The bench took 4.1, 3.7 and 5.0 CPU minutes at tt, ss
+and ff.
+
 ## Results
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit 58ce428 (`signoff run signoff/nikel-ring.toml`, SIGNOFF PASS),
+come from the clean-clone `.ci/run` at commit 246d300 (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
+with the four `match` rows open),
 and `doc/datasheet_table.rst` is generated from the same run. Each bench prints its own figures at each
 corner.
 
@@ -154,26 +208,26 @@ corner.
 | `range_high`: highest frequency of continuous cover | 4.48 GHz | 4.29 GHz | 4.67 GHz | at least 3.2 GHz | +34.1 % (ss) | `ring`, schematic |
 | `band_overlap`: least overlap of adjacent bands | 88.7 % | 81.8 % | 90.4 % | at least 10 % | +718 % (ss) | `ring`, schematic |
 | `band_reach`: least reach from vmid to 0.20 or 0.50 V | 26.9 % | 19.2 % | 27.5 % | at least 11 % | +74.7 % (ss) | `ring`, schematic |
-| `supply_pushing` (stretch, missed) | 0.89 %/% | 0.43 %/% | 1.16 %/% | at most 0.2 %/% | -481 % (ff) | `ring`, schematic |
-| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.52 | 1.58 | 1.74 | at least 1 | +52 % (tt) | `ring`, schematic |
-| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 11.2 % | 7.5 % | 14.3 % | at least 0 % | +7.5 % of target (ss), limit 0 | `ring`, schematic |
-| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.51 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
+| `supply_pushing` (stretch, missed) | 0.89 %/% | 0.43 %/% | 1.09 %/% | at most 0.2 %/% | -444 % (ff) | `ring`, schematic |
+| `search_margin`: least count margin at vmid, N = 5 to 8 | 1.51 | 1.59 | 1.71 | at least 1 | +51 % (tt) | `ring`, schematic |
+| `band_drift`: least spare tuning, -40 °C pick at 125 °C and back | 11.1 % | 7.5 % | 14.4 % | at least 0 % | +7.5 % of target (ss), limit 0 | `ring`, schematic |
+| `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.52 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
 | `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
-| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.15 MHz | 17.42 MHz | at least 10 MHz | +11.5 % (ss) | `model`, model |
-| `bandwidth_high`: greatest crossing | 15.70 MHz | 11.95 MHz | 19.49 MHz | at most 22 MHz | +11.4 % (ff) | `model`, model |
+| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.15 MHz | 17.45 MHz | at least 10 MHz | +11.5 % (ss) | `model`, model |
+| `bandwidth_high`: greatest crossing | 15.70 MHz | 11.93 MHz | 19.50 MHz | at most 22 MHz | +11.4 % (ff) | `model`, model |
 | `phase_margin`: least margin | 67.4° | 69.0° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.04 ps | (3.38 ps) | (2.41 ps) | at most 5 ps at tt | +39.2 % (tt) | `model`, model estimate (see below) |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.02 ps | (3.30 ps) | (2.40 ps) | at most 5 ps at tt | +39.6 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 1.43 ps | 3.27 ps | 4.93 ps | at most 30 ps | +83.6 % (ff) | `loop`, schematic |
-| `power`, output buffer and 50 fF included | 2.98 mW | 2.24 mW | 4.25 mW | at most 12 mW at tt | +75.2 % (tt) | `loop`, schematic |
-| `model_agreement` | 4.6 % | 2.0 % | 7.1 % | at most 20 % | +64.6 % (ff) | `loop`, model against schematic |
+| `static_phase_error` | 1.48 ps | 3.21 ps | 5.07 ps | at most 30 ps | +83.1 % (ff) | `loop`, schematic |
+| `power`, output buffer and 50 fF included | 3.28 mW | 2.52 mW | 4.62 mW | at most 12 mW at tt | +72.6 % (tt) | `loop`, schematic |
+| `model_agreement` | 4.5 % | 2.0 % | 6.3 % | at most 20 % | +68.4 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
-| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.27 dBc | -74.44 dBc | -75.75 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
-| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.00 % | 48.67 % | 49.16 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
-| `duty_high`: greatest duty at clk_out | 51.58 % | 51.88 % | 51.26 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.31 dBc | -74.46 dBc | -75.85 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.00 % | 48.67 % | 49.17 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
+| `duty_high`: greatest duty at clk_out | 51.58 % | 51.89 % | 51.25 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
 | `flow_setup`: worst of the slow and fast Liberty corners | 0.209 ns (slow) | | | at least 0 | +0.209 ns, limit 0 | `flow`, routed logic |
 | `flow_hold`: worst of the slow and fast Liberty corners | 0.030 ns (fast) | | | at least 0 | +0.030 ns, limit 0 | `flow`, routed logic |
@@ -183,17 +237,18 @@ The margin is the spare to the limit as a share of the limit, at the corner wher
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
 ss, the narrowest row of the first release at 0.8 %, now has 11.5 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4934,
-4447 and 5588 points in its first 20 ns (tt, ss, ff) and projected 20.2, 18.2 and 22.9 CPU minutes from
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4910,
+4444 and 5680 points in its first 20 ns (tt, ss, ff) and projected 20.1, 18.2 and 23.3 CPU minutes from
 that count, against a 30-minute limit. That projection is a hang guard that fails the run, and it counts
 the first 20 ns, where the kicked ring builds up and the PFD's first pulses are denser in points than the
-locked loop: the whole benches, their other runs included, printed 10.95, 9.10 and 13.07 CPU minutes. The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+locked loop: the whole benches, their other runs included, printed 13.68, 11.44 and 14.74 CPU minutes
+with another run sharing the machine (10.95, 9.10 and 13.07 at commit 58ce428 with no other run). The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the clean-clone CI run at commit 58ce428 every fault failed its row again (faults 5 of 5), as it did at
-commits 8054455 and dfeb765. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
+In the clean-clone CI runs at commits 58ce428 and 246d300 every fault failed its row again (faults 5 of 5),
+as it did at commits 8054455 and dfeb765. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
 `filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
 corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
 limiter's tail feed written with 42 fins instead of 432 (`tests/faults/limiter_feed_digit.patch`) the
@@ -224,7 +279,7 @@ model's parameters (the band's ring curve with a point at the start voltage, the
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
 100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from the clean-clone CI run at commit
-58ce428 that gave the results above. The row is met at every corner. The
+246d300 that gave the results above. The row is met at every corner. The
 first release missed it (23.8 % at tt, 44.5 % at ss), because its ring runs measured 6 to 26 ns after the
 `uic` start, while the bias block and the limiter's sources were still recovering, and the loop then ran
 about 0.2 % slower than their tuning point (`doc/failures.rst`, Model agreement).
@@ -292,7 +347,7 @@ or the ring survey and the trim table must be made again from the extracted ring
 The jitter is an estimate from `.noise` and simulated sensitivities (`nikel/jitter.py`), not a noise
 simulation. The model bench runs it at every corner in the band and trim that the logic picked at N = 8
 (band 6, trim 6 at all three), and the row judges tt. Its sources, in ps rms from 1 to 200 MHz, as the
-clean-clone CI run at commit 58ce428 printed them (model estimate from the schematic):
+clean-clone CI run at commit 246d300 printed them (model estimate from the schematic):
 
 | Source | Budget | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
@@ -301,11 +356,11 @@ clean-clone CI run at commit 58ce428 printed them (model estimate from the schem
 | Loop filter resistor | 1.2 | 1.14 | 1.24 | 0.82 |
 | Pump | 1.1 | 0.96 | 1.28 | 0.66 |
 | Resistors of the limiter's bias filters (`bias_filters`) | 0.5 | 0.68 | 0.51 | 0.74 |
-| Bias, through the copy and `vmid` | 0.7 | 0.36 | 0.82 | 0.26 |
+| Bias, through the copy and `vmid` | 0.7 | 0.16 | 0.40 | 0.11 |
 | Ring, thermal and flicker | 1.0 | 0.36 | 0.57 | 0.22 |
 | Reference, -150 dBc/Hz floor assumed | 0.1 | 0.10 | 0.08 | 0.12 |
-| Total | 3.4 | 3.04 | 3.38 | 2.41 |
-| Ring's free-running figure of merit at 1 MHz | | 167.6 dB | 166.2 dB | 168.4 dB |
+| Total | 3.4 | 3.02 | 3.30 | 2.40 |
+| Ring's free-running figure of merit at 1 MHz | | 167.6 dB | 166.3 dB | 168.4 dB |
 
 The total at tt meets the budget's 3.4 ps and the 5 ps limit. Two lines of the budget are missed. The bias
 filters give 0.68 ps against 0.5, because the gate line's capacitor was halved to 20 pF so that the bypass
@@ -342,7 +397,7 @@ The first release was closed on a behavioural model and moved to transistors one
 | PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
 
 `doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run of the
-clean-clone CI run at commit 58ce428 (schematic). The control voltage starts with C2 20 mV above C1 and the
+clean-clone CI run at commit 246d300 (schematic). The control voltage starts with C2 20 mV above C1 and the
 ring 0.2 GHz fast for that reason; the PFD is released at 10 ns.
 
 ![Lock transient](doc/lock_tt.png)
@@ -642,7 +697,7 @@ which CI runs whole on every configuration in `signoff/` (see `.ci/run`). Its la
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with
 its reason. The whole of `.ci/run`, faults included, must stay within 180 CPU minutes as the benches print
 them, so that a two-core machine finishes it within its 120 minutes, and within 30 minutes wall on eight
-cores. The last clean-clone run, at commit 58ce428, took 19.1 minutes wall on this 8-core machine with
+cores. The clean-clone run at commit 58ce428 took 19.1 minutes wall on this 8-core machine with
 nothing else running (15:44:50 to 16:03:58 UTC), printed SIGNOFF PASS (spec 34 of 34, faults 5 of 5) and
 94.2 CPU minutes in all, against 292.1 at commit dfeb765 and 393.6 at commit cb08e48. The table gives what
 each bench and each fault printed in it (`cpu_min` in each command log of `build/signoff/nikel-ring/`).
@@ -683,6 +738,13 @@ minutes wall on two cores if the runs keep both busy. Each bench's `minutes` in
 `signoff/nikel-ring.toml` is a hang guard for one run on two cores shared with the other benches, about six
 times what the bench printed at its slowest corner or condition here, and a run that passes it fails.
 
+The clean-clone run at commit 246d300, which adds the `match` bench and the resized bias block and
+limiter, took 22.3 minutes wall with a helper's loop runs sharing the machine, printed SIGNOFF OPEN (spec
+34 of 38 with the four `match` rows open on `signoff/pending`, faults 5 of 5) and 123.1 CPU minutes in all:
+loop 39.9, model 16.0, limit 15.5, `match` 12.8 (4.1, 3.7 and 5.0 a corner), duty 10.1, flow 8.7, ring
+7.4, pump 5.7 and faults 5.4. Against 58ce428 most benches read 10 to 30 % higher, from the machine's load
+and from the larger bias and limiter devices, which this run does not separate. The `match` bench and the strobe DLL may add 30 CPU minutes between them to the 180.
+
 These targets run outside CI and write committed results:
 
 | Target | What it runs |
@@ -718,7 +780,7 @@ folder under `build/runs/`.
 | `ip/` | One subcircuit a block, and the top `nikel_ring.sp` |
 | `rtl/` | The control logic, one module a file, its generated trim table and the co-simulation wrapper |
 | `tb/` | The logic bench, its behavioural analog model and the Icarus reset test |
-| `benches/` | The command benches `loop`, `ring`, `limit`, `pump`, `duty`, `model` and `flow` |
+| `benches/` | The command benches `loop`, `ring`, `limit`, `pump`, `duty`, `model`, `match`, `filter`, `limiter_levels`, `flow` and `synth_timing` |
 | `flow/` | The OpenROAD flow configuration, constraints and scripts of the control logic |
 | `benches/blocks/` | Block decks used while designing each block |
 | `model/` | The Verilog-A oscillators, the relock driver and the first release's behavioural loop and swap |
