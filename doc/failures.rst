@@ -595,7 +595,8 @@ Pump current far outside its matching budget
    own devices. The nominal currents are 0.3 to 2.4 % off the old ones, because the old ones followed the
    bias amplifier's systematic error. At ff the reference spur rose from -75.8 to -53.0 dBc (limit -35),
    and its cause has not been found. The loop did not lock with it (Pump set by resistor ratios does not
-   lock), so the old pump is back in the IP and the notes below record the attempt.
+   lock), so the old pump is back in the IP and the notes below record the attempt. The attempt's netlist is
+   ``ip/charge_pump.sp`` at commit 9b99a99.
 
 Single-stage pump current amplifiers stuck
    Cause: at ss and 125 °C neither five-transistor amplifier could drive its pass gate, because an output
