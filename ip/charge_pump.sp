@@ -1,55 +1,105 @@
 * Charge pump
 .subckt charge_pump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 preset ibias_pump vmid vctrl vdd vss
 
-* Mirror the up sources
-* 0.9 uA per fin from ibias_pump, 16 fixed fins plus binary trim
-* 0.9 uA a fin sits 51 mV under threshold, where 40 nm gives gm/gds 75 against 33 at 20 nm
-* (sizing/devices.py current-density table). At ss and vctrl = 0.5 V the up path needs 171 of the
-* 165 mV left, so the fin count was set with the pump_match deck rather than the table.
-Nsrc nu ibias_pump vdd vdd pmos_rvt l=40n nfin=16
-Nsrc0 nu gate0 vdd vdd pmos_rvt l=40n nfin=1
-Nsrc1 nu gate1 vdd vdd pmos_rvt l=40n nfin=2
-Nsrc2 nu gate2 vdd vdd pmos_rvt l=40n nfin=4
-Nsrc3 nu gate3 vdd vdd pmos_rvt l=40n nfin=8
-Nsrc4 nu gate4 vdd vdd pmos_rvt l=40n nfin=16
-Nsrc5 nu gate5 vdd vdd pmos_rvt l=40n nfin=32
+* Divide the supply for the source references
+* refu sits vdd/7 under vdd and refd vdd/5 over vss. Each pump current is then a resistor ratio times vdd,
+* the same law as ibias_pump, and no longer a mirror of the bias block's diode.
+rreftop vdd refu {30k*rscale}
+rrefmid refu refd {138k*rscale}
+rrefbot refd vss {42k*rscale}
+* 30 pF puts the divider's noise corner near 200 kHz
+crefu refu vdd {30p*cscale}
+crefd refd vss {30p*cscale}
 
-* Switch the up trim gates
-* Trim bits switch the source gates rather than the drains, so the up path has no series drop.
-Npass0 gate0 trim0 ibias_pump vss nmos_slvt l=20n nfin=1
-Npass1 gate1 trim1 ibias_pump vss nmos_slvt l=20n nfin=1
-Npass2 gate2 trim2 ibias_pump vss nmos_slvt l=20n nfin=1
-Npass3 gate3 trim3 ibias_pump vss nmos_slvt l=20n nfin=1
-Npass4 gate4 trim4 ibias_pump vss nmos_slvt l=20n nfin=1
-Npass5 gate5 trim5 ibias_pump vss nmos_slvt l=20n nfin=1
-Nhold0 gate0 trim0 vdd vdd pmos_rvt l=20n nfin=1
-Nhold1 gate1 trim1 vdd vdd pmos_rvt l=20n nfin=1
-Nhold2 gate2 trim2 vdd vdd pmos_rvt l=20n nfin=1
-Nhold3 gate3 trim3 vdd vdd pmos_rvt l=20n nfin=1
-Nhold4 gate4 trim4 vdd vdd pmos_rvt l=20n nfin=1
-Nhold5 gate5 trim5 vdd vdd pmos_rvt l=20n nfin=1
+* Invert the trim bits for the up switches
+Ninvp0 trimb0 trim0 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn0 trimb0 trim0 vss vss nmos_rvt l=20n nfin=1
+Ninvp1 trimb1 trim1 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn1 trimb1 trim1 vss vss nmos_rvt l=20n nfin=1
+Ninvp2 trimb2 trim2 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=1
+Ninvp3 trimb3 trim3 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn3 trimb3 trim3 vss vss nmos_rvt l=20n nfin=1
+Ninvp4 trimb4 trim4 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn4 trimb4 trim4 vss vss nmos_rvt l=20n nfin=1
+Ninvp5 trimb5 trim5 vdd vdd pmos_rvt l=20n nfin=1
+Ninvn5 trimb5 trim5 vss vss nmos_rvt l=20n nfin=1
 
-* Mirror the down sinks
-* same fin weights as the up side, about 0.9 uA per fin on nbias
-* The ss table allows 2.05 uA a fin in 135 mV, so the fins follow the up side, not the minimum.
-Nsnk nd nbias vss vss nmos_slvt l=40n nfin=16
-Nsnk0 drain0 nbias vss vss nmos_slvt l=40n nfin=1
-Nsnk1 drain1 nbias vss vss nmos_slvt l=40n nfin=2
-Nsnk2 drain2 nbias vss vss nmos_slvt l=40n nfin=4
-Nsnk3 drain3 nbias vss vss nmos_slvt l=40n nfin=8
-Nsnk4 drain4 nbias vss vss nmos_slvt l=40n nfin=16
-Nsnk5 drain5 nbias vss vss nmos_slvt l=40n nfin=32
+* Set the up current with resistors
+* 16 fixed units plus binary trim, 107.6 kohm a unit, so Iup = (16 + trim) (vdd/7) / 107.6 kohm
+* Every branch has a switch of 3 fins a unit, the fixed one always on, so the switch drop scales out of the
+* ratio. rvt because the off switches leak into sx, 3.6 nA a fin as lvt at ss and 125 C against 0.6 as rvt.
+Nuson usfix vss vdd vdd pmos_rvt l=20n nfin=48
+Nusw0 us0 trimb0 vdd vdd pmos_rvt l=20n nfin=3
+Nusw1 us1 trimb1 vdd vdd pmos_rvt l=20n nfin=6
+Nusw2 us2 trimb2 vdd vdd pmos_rvt l=20n nfin=12
+Nusw3 us3 trimb3 vdd vdd pmos_rvt l=20n nfin=24
+Nusw4 us4 trimb4 vdd vdd pmos_rvt l=20n nfin=48
+Nusw5 us5 trimb5 vdd vdd pmos_rvt l=20n nfin=96
+rufix usfix sx {6.725k*rscale}
+ru0 us0 sx {107.6k*rscale}
+ru1 us1 sx {53.8k*rscale}
+ru2 us2 sx {26.9k*rscale}
+ru3 us3 sx {13.45k*rscale}
+ru4 us4 sx {6.725k*rscale}
+ru5 us5 sx {3.3625k*rscale}
 
-* Select the down trim bits
-* These are lvt because slvt switches leak about 2 % of Icp into nd from the off bits at 125 C.
-* half the sink fins, a 40 mV drop at 0.5 V leaves the sinks saturated
-* 16 fins drop 16 mV at 28.8 uA with 0.53 V of gate drive at ss (sizing/devices.py switch table)
-Nsel0 nd trim0 drain0 vss nmos_lvt l=20n nfin=1
-Nsel1 nd trim1 drain1 vss nmos_lvt l=20n nfin=1
-Nsel2 nd trim2 drain2 vss nmos_lvt l=20n nfin=2
-Nsel3 nd trim3 drain3 vss nmos_lvt l=20n nfin=4
-Nsel4 nd trim4 drain4 vss nmos_lvt l=20n nfin=8
-Nsel5 nd trim5 drain5 vss nmos_lvt l=20n nfin=16
+* Regulate sx to refu
+* Iup moves with the amplifier's offset over vdd/7 only. 1024 fins a side on pair and loads give 1.9 mV,
+* about 1.5 % rms. Long channels keep pair and loads saturated at 125 C, where the first stage otherwise
+* has a gain near 6 and the second stage's current error reaches the input.
+* 7.2 uA tail
+Nutail utail nrefu vss vss nmos_slvt l=40n nfin=256
+Nuina ufirst refu utail vss nmos_rvt l=160n nfin=1024
+Nuinb uload sx utail vss nmos_rvt l=160n nfin=1024
+Nuloada ufirst uload vdd vdd pmos_rvt l=120n nfin=1024
+Nuloadb uload uload vdd vdd pmos_rvt l=120n nfin=1024
+* Second stage at the loads' current density, so the first stage balances at its own diode voltage.
+* 64 fins for the sink keep its share of Iup near 0.3 % at ss.
+Nusecond gu ufirst vdd vdd pmos_rvt l=120n nfin=512
+Nusink gu nrefu vss vss nmos_slvt l=40n nfin=64
+* Compensate the loop
+* The second stage's 1.8 uA gives it about half the pair's gm, which put the plain Miller zero under the
+* crossover and left the loop ringing. 18 kohm near 1/gm2 removes that zero, and 2 pF sets the crossover
+* at 2 to 11 MHz at ss and tt. At ff the gain stays near 0 dB up to about 300 MHz, yet every corner keeps
+* at least 80 degrees of phase margin and 9 dB of gain margin.
+cucomp gu uzero {2p*cscale}
+rucomp uzero ufirst {18k*rscale}
+* Inside the loop, so its size sets only the drop. It runs in triode at high trim, ss and vctrl = 0.5 V.
+Nupass nu gu sx vdd pmos_slvt l=20n nfin=256
+
+* Set the down current with resistors
+* same units for vdd/5, 151.2 kohm each, with 2 rvt switch fins a unit
+Ndson dsfix vdd vss vss nmos_rvt l=20n nfin=32
+Ndsw0 ds0 trim0 vss vss nmos_rvt l=20n nfin=2
+Ndsw1 ds1 trim1 vss vss nmos_rvt l=20n nfin=4
+Ndsw2 ds2 trim2 vss vss nmos_rvt l=20n nfin=8
+Ndsw3 ds3 trim3 vss vss nmos_rvt l=20n nfin=16
+Ndsw4 ds4 trim4 vss vss nmos_rvt l=20n nfin=32
+Ndsw5 ds5 trim5 vss vss nmos_rvt l=20n nfin=64
+rdfix sy dsfix {9.45k*rscale}
+rd0 sy ds0 {151.2k*rscale}
+rd1 sy ds1 {75.6k*rscale}
+rd2 sy ds2 {37.8k*rscale}
+rd3 sy ds3 {18.9k*rscale}
+rd4 sy ds4 {9.45k*rscale}
+rd5 sy ds5 {4.725k*rscale}
+
+* Regulate sy to refd
+* pmos mirror of the up amplifier, its offset over vdd/5 gives about 1.1 % rms
+Ndtail dtail ibias_pump vdd vdd pmos_rvt l=40n nfin=8
+Ndina dfirst refd dtail vdd pmos_rvt l=160n nfin=1024
+Ndinb dload sy dtail vdd pmos_rvt l=160n nfin=1024
+Ndloada dfirst dload vss vss nmos_rvt l=120n nfin=1024
+Ndloadb dload dload vss vss nmos_rvt l=120n nfin=1024
+Ndsecond gd dfirst vss vss nmos_rvt l=120n nfin=512
+Ndsource gd ibias_pump vdd vdd pmos_rvt l=40n nfin=2
+* Compensate the loop
+* same zero resistor and capacitor as the up amplifier
+cdcomp gd dzero {2p*cscale}
+rdcomp dzero dfirst {18k*rscale}
+* Inside the loop, so its size sets only the drop at vctrl = 0.2 V
+Ndpass nd gd sy vss nmos_slvt l=20n nfin=128
 
 * Steer to vctrl or dump
 * wide enough that 71 uA leaves the sources saturated at 0.2 and 0.5 V
@@ -59,39 +109,26 @@ Nupdump dump up nu vdd pmos_slvt l=20n nfin=32
 Ndnon vctrl dn nd vss nmos_slvt l=20n nfin=20
 Ndndump dump dnb nd vss nmos_slvt l=20n nfin=20
 
-* Make the nmos tail reference
-* 1.8 uA into two fins, the sink density
+* Make the nmos tail references
+* 1.8 uA into two fins for the buffer
 Nrefsrc nref ibias_pump vdd vdd pmos_rvt l=40n nfin=2
 Nrefdiode nref nref vss vss nmos_slvt l=40n nfin=2
-
-* Replicate one up and down path
-* 3.6 uA, switch density equal to the down switches near trim 24
-Nrepsrc ysrc ibias_pump vdd vdd pmos_rvt l=40n nfin=4
-Nrepup yrep vss ysrc vdd pmos_slvt l=20n nfin=2
-Nrepdn yrep vdd ysnk vss nmos_slvt l=20n nfin=2
-Nrepsnk ysnk nbias vss vss nmos_slvt l=40n nfin=4
-crep yrep vss {0.2p*cscale}
-
-* Servo nbias to the replica
-* The pair compares yrep with bufin, not vctrl, so during preset the pump imbalance cannot feed back through vctrl.
-* eight fins at 0.2 uA each keep the pair working with vctrl near 0.2 V
-Nreptail rtail nref vss vss nmos_slvt l=40n nfin=4
-Nrepa fold yrep rtail vss nmos_slvt l=40n nfin=8
-Nrepb vdd bufin rtail vss nmos_slvt l=40n nfin=8
-* slvt fold sits high enough for vctrl near 0.5 V
-Nfold fold fold vdd vdd pmos_slvt l=40n nfin=4
-Nfoldout nbias fold vdd vdd pmos_slvt l=40n nfin=8
-* The fixed sink takes three quarters of the fold current, which raises the gain into the diode fourfold.
-Nsubtract nbias nref vss vss nmos_slvt l=40n nfin=3
-Nrepdiode nbias nbias vss vss nmos_slvt l=40n nfin=1
+* The up amplifier's diode runs at 28 nA a fin, so its tail and sink can take many fins.
+Nrefusrc nrefu ibias_pump vdd vdd pmos_rvt l=40n nfin=2
+Nrefudiode nrefu nrefu vss vss nmos_slvt l=40n nfin=64
 
 * Buffer the dump node
-* 18 uA tail, enough to pull vctrl to vmid through the filter resistor
-Nbuftail btail nref vss vss nmos_slvt l=40n nfin=20
-Nbufp bmirror bufin btail vss nmos_slvt l=40n nfin=20
-Nbufn dump dump btail vss nmos_slvt l=40n nfin=20
-Nbufm1 bmirror bmirror vdd vdd pmos_slvt l=40n nfin=10
-Nbufm2 dump bmirror vdd vdd pmos_slvt l=40n nfin=10
+* 36 uA tail, so the parked currents' imbalance moves dump little
+* 256 fins a side on pair and mirror hold the preset offset near 3 mV rms. The lvt pair at 80 nm and the rvt
+* mirror put both drains near vmid, which cuts the systematic offset at ss from 7 to 2.6 mV.
+Nbuftail btail nref vss vss nmos_slvt l=40n nfin=40
+Nbufp bmirror bufin btail vss nmos_lvt l=80n nfin=256
+Nbufn dump dump btail vss nmos_lvt l=80n nfin=256
+Nbufm1 bmirror bmirror bdega vdd pmos_rvt l=40n nfin=256
+Nbufm2 dump bmirror bdegb vdd pmos_rvt l=40n nfin=256
+* 40 mV of degeneration halves the mirror's share yet lets dump follow vctrl to 0.5 V
+rbdega vdd bdega {2k*rscale}
+rbdegb vdd bdegb {2k*rscale}
 cdump dump vss {0.2p*cscale}
 
 * Select the buffer input
@@ -107,25 +144,20 @@ Npreset vctrl preset dump vss nmos_slvt l=20n nfin=4
 cw_nu nu vss {cwire}
 cw_nd nd vss {cwire}
 cw_dump dump vss {cwire}
-cw_gate0 gate0 vss {cwire}
-cw_gate1 gate1 vss {cwire}
-cw_gate2 gate2 vss {cwire}
-cw_gate3 gate3 vss {cwire}
-cw_gate4 gate4 vss {cwire}
-cw_gate5 gate5 vss {cwire}
-cw_drain0 drain0 vss {cwire}
-cw_drain1 drain1 vss {cwire}
-cw_drain2 drain2 vss {cwire}
-cw_drain3 drain3 vss {cwire}
-cw_drain4 drain4 vss {cwire}
-cw_drain5 drain5 vss {cwire}
+cw_sx sx vss {cwire}
+cw_sy sy vss {cwire}
+cw_gu gu vss {cwire}
+cw_gd gd vss {cwire}
+cw_ufirst ufirst vss {cwire}
+cw_uzero uzero vss {cwire}
+cw_uload uload vss {cwire}
+cw_dfirst dfirst vss {cwire}
+cw_dzero dzero vss {cwire}
+cw_dload dload vss {cwire}
+cw_utail utail vss {cwire}
+cw_dtail dtail vss {cwire}
 cw_nref nref vss {cwire}
-cw_nbias nbias vss {cwire}
-cw_ysrc ysrc vss {cwire}
-cw_yrep yrep vss {cwire}
-cw_ysnk ysnk vss {cwire}
-cw_rtail rtail vss {cwire}
-cw_fold fold vss {cwire}
+cw_nrefu nrefu vss {cwire}
 cw_btail btail vss {cwire}
 cw_bmirror bmirror vss {cwire}
 cw_bufin bufin vss {cwire}
