@@ -331,7 +331,8 @@ of the reference path. Finding 43, the regulator's gain, is not in this table ye
      - The ``match`` bench draws threshold mismatch on every device of bias, pump, limiter, regulator and
        ring over 20 fixed seeds at every corner, with rows on the rms of ``vref`` at the preset, of the
        limiter's ceiling and floor, and of the crossing's product. The bias amplifier and the copy servo
-       were resized. The rows are not met yet (``signoff/pending``).
+       were resized, and the pump's currents are set by resistor ratios. The rows are not met yet
+       (``signoff/pending``).
      - Rows ``match_vref``, ``match_crossing``, ``match_ceiling`` and ``match_floor``.
    * - 41
      - serious
@@ -401,8 +402,9 @@ This review read the plan for the matching of the reference path against the sur
        0.9 µA a fin and the down side passes 4-fin replicas, with no headroom at ss, 0.665 V and ``vctrl``
        0.5 V.
      - Degenerated mirrors, or a current set by a resistor ratio, inside the headroom at -40 °C and 0.665 V.
-     - Row ``match_crossing`` and its printed pump figures (not met yet). A pump set by resistor ratios met
-       its share (1.2 % rms) but did not lock in the loop bench, so it is not in the IP.
+     - The pump's currents are set by resistor ratios through two-stage amplifiers with 1024-fin pairs and
+       loads, inside the headroom at ss and at -40 °C, 0.665 V. Row ``match_crossing`` and its printed pump
+       figures; the row is not met yet, because of the limiter's gain.
    * - 49
      - serious
      - A 150 CPU-minute CI budget could not hold: the loop bench took 96 CPU minutes at its 2.5 ps step and

@@ -586,7 +586,7 @@ Pump current far outside its matching budget
    pump's own devices (seeds 1 to 20 at tt) the up current moved 9 to 15 % rms, the down current 50 % and
    their mean 25 to 28 %. On some seeds the down current all but vanished, and the preset buffer, which
    must absorb the difference of the parked currents, then let ``vctrl`` stand up to 0.29 V off ``vmid``
-   (105 mV rms). Attempt: neither current mirrors ``ibias_pump``. An amplifier holds the top of a
+   (105 mV rms). Fix: neither current mirrors ``ibias_pump``. An amplifier holds the top of a
    resistor network at vdd/7 below vdd (up) or vdd/5 above vss (down), each branch a unit resistor with a
    switch scaled to it, and a pass device carries the current, so each current is a resistor ratio times
    vdd, as ``ibias_pump`` is. The amplifiers have 1024-fin pairs and loads. The preset buffer's tail is
@@ -594,9 +594,7 @@ Pump current far outside its matching budget
    their mean 0.8 to 1.0 % and the preset buffer 2.8 to 2.9 mV rms at the three corners, from the pump's
    own devices. The nominal currents are 0.3 to 2.4 % off the old ones, because the old ones followed the
    bias amplifier's systematic error. At ff the reference spur rose from -75.8 to -53.0 dBc (limit -35),
-   and its cause has not been found. The loop did not lock with it (Pump set by resistor ratios does not
-   lock), so the old pump is back in the IP and the notes below record the attempt. The attempt's netlist is
-   ``ip/charge_pump.sp`` at commit 9b99a99.
+   because the regulation amplifiers were unstable (next note).
 
 Single-stage pump current amplifiers stuck
    Cause: at ss and 125 °C neither five-transistor amplifier could drive its pass gate, because an output
@@ -622,14 +620,25 @@ Preset buffer offset at ss
 
 Smaller pump pass devices for the ff spur
    Cause: cutting the pass devices to 64 and 32 fins made the ff spur worse (-51.6 dBc), so the capacitance
-   of the pass devices is not its cause. Fix: none yet; the pass devices stay at 256 and 128 fins.
+   of the pass devices is not its cause. Fix: the pass devices stay at 256 and 128 fins; the spur came from
+   the unstable regulation amplifiers (next note), and with them compensated it is back near -75 dBc.
 
 Pump set by resistor ratios does not lock
    Cause: with the pump whose currents are set by resistor ratios (Pump current far outside its matching
-   budget), the clean-clone CI run of that change locked at no corner. Over the loop bench's last 20
-   reference cycles the ref-to-fb offset still moved by 155, 49 and 196 ps at tt, ss and ff, with static
-   phase errors of 30, 3.5 and 47 ps and the model missing the transistors by 126, 33 and 160 %, while the
-   same bias and limiter with the old pump had locked at tt. The regulation loops of the new current
-   sources were never checked for their response to the switching of the steering devices, which is the
-   likely cause. Fix: the old pump is back in the IP, and the match rows stay open; the new pump waits for
-   a step and loop-stability check of its regulation loops.
+   budget), the clean-clone CI run at commit 9b99a99 locked at no corner. Over the loop bench's last 20
+   reference cycles the ref-to-fb offset still moved by 155, 49 and 196 ps at tt, ss and ff, and at ff the
+   reference spur rose to -53.0 dBc. The pump alone, with ``vctrl`` held and the PFD driven from sources,
+   oscillated with no loop around it: after about 25 ns its regulated node swung from 0.52 to 0.69 V (set
+   point 0.60 V) in a relaxation of about 50 ns, and the charge into ``vctrl`` per cycle swung by 4 fC
+   either way. Each regulation amplifier's loop, broken at its input with an L and C, had -26 to -50° of
+   phase margin at the three corners, because the second stage's gm (1.8 µA, about 50 µS) is about half
+   the input pair's, so the Miller zero gm2/Cc lay near 16 MHz, under the 30 MHz crossing. Fix: each
+   amplifier's 0.5 pF Miller capacitor is now 2 pF in series with 18 kΩ, near 1/gm2, which removes the
+   zero. The loops cross at 2 to 11 MHz at tt and ss with 84 to 146° of margin and at least 9.3 dB of gain
+   margin, at trims 0, 19 and 63 and ``vctrl`` 0.2 to 0.5 V, and the loop bench locks at every corner.
+
+Pump compensation resistor too large or absent
+   Cause: 25 to 60 kΩ with 0.5 to 1 pF put the zero too low, so the gain stayed flat at gm1·(Rz - 1/gm2),
+   up to 11 dB, and the loop crossed at 200 to 500 MHz with as little as 6° of margin. 2 pF with no
+   resistor moved the zero and the crossing together, since their ratio is gm1/gm2, and left -50°. Fix:
+   18 kΩ, near 1/gm2, with 2 pF.

@@ -167,37 +167,44 @@ current, limiter gain and ring gain against the nominal die, since a shift of `v
 the tuning curve.
 
 None of the four rows is met yet, and each stands in `signoff/pending`. The figures below are from the
-clean-clone CI run at commit 246d300 (schematic).
+clean-clone CI run at commit ff46d6c (schematic).
 
 | Figure, rms over 20 seeds | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit |
 |---|---|---|---|---|
-| `match_vref`: `vref` at the preset, the pump's buffer included | 38.9 mV | 32.9 mV | 50.5 mV | at most 7 mV |
-| `match_ceiling`: `vref` with `vctrl` at vdd | 24.7 mV | 16.7 mV | 29.8 mV | at most 10 mV |
-| `match_floor`: `vref` with `vctrl` at vss | 23.6 mV | 21.2 mV | 24.8 mV | at most 10 mV |
-| `match_crossing`: pump current × limiter gain × ring gain | 22.9 % | 19.1 % | 27.6 % | at most 3.5 % |
-| Pump current (Iup and Idn mean), printed | 23.1 % | 18.5 % | 28.1 % | |
-| Limiter gain, printed | 4.6 % | 5.8 % | 4.8 % | |
-| Ring gain from `vreg`, printed | 0.18 % | 0.19 % | 0.19 % | |
+| `match_vref`: `vref` at the preset, the pump's buffer included | 20.8 mV | 16.6 mV | 23.4 mV | at most 7 mV |
+| `match_ceiling`: `vref` with `vctrl` at vdd | 18.6 mV | 12.0 mV | 23.4 mV | at most 10 mV |
+| `match_floor`: `vref` with `vctrl` at vss | 18.2 mV | 15.7 mV | 19.8 mV | at most 10 mV |
+| `match_crossing`: pump current × limiter gain × ring gain | 5.0 % | 5.4 % | 5.3 % | at most 3.5 % |
+| Pump current (Iup and Idn mean), printed | 1.20 % | 1.29 % | 1.15 % | |
+| Limiter gain, printed | 4.6 % | 5.1 % | 4.9 % | |
+| Ring gain from `vreg`, printed | 0.19 % | 0.20 % | 0.20 % | |
 
 Before the bias amplifier and the limiter's copy servo were scaled up, the same bench (`signoff sim`) gave
 `vref` 133.9 and 106.8 mV rms at tt and ss, the ceiling 135 and 96 mV, the floor 113 and 93 mV and the crossing 37.7
 and 32.3 %, and at ff three seeds found no operating point. Every device of the bias amplifier is now 96
 times its old size at the same current density, the copy servo 17 times and the beta multiplier 4 times,
-so every nominal level moved by less than 0.1 mV and the survey and the trim table still hold. What is
-left is the pump's own mirrors (the up source mirrors the bias block's 16-fin diode and the down side
-passes 4-fin replicas), whose difference the preset buffer must absorb, so it also moves `vref` at the
-preset, and in the limiter the copy servo, the copy diode, the floor source and the fold and sink mirrors
-near weak inversion. Sizing in this architecture cannot reach the budget: with every limiter mirror, pair
-and input four times wider, `vref` still moved 15 mV rms and the nominal transfer 18 to 31 mV. A pump whose
-currents are set by resistor ratios met its share (1.2 % rms, its buffer 2.9 mV) but did not lock in the
-loop bench. `doc/failures.rst` keeps each attempt. The bench took 4.1, 3.7 and 5.0 CPU minutes at tt, ss
-and ff.
+so every nominal level moved by less than 0.1 mV and the survey and the trim table still hold. The
+pump's currents no longer mirror the bias block's diode. An amplifier holds the top of a resistor network
+at vdd/7 below vdd (up) or vdd/5 above vss (down), each branch a unit resistor with a switch scaled to it,
+and a pass device carries the current, so each current is a resistor ratio times vdd, as `ibias_pump` is,
+and Icp·R still does not move with `rscale`. The amplifiers are two-stage, with 1024-fin pairs and loads
+and a zero-nulling resistor in their Miller compensation. The pump's own devices now move Iup 1.4 to 1.6 %
+rms, Idn 1.0 to 1.3 % and the preset buffer 2.8 mV, and up and down match within 0.4 % over `vctrl` 0.20
+to 0.50 V. Its nominal currents are 0.3 to 2.4 % off the old ones, which followed the bias amplifier's
+systematic error; the bandwidth rows below come from the currents measured at each corner.
+
+What is left is the limiter: its copy servo, copy diode, floor source and fold and sink mirrors near weak
+inversion set `vref`, the ceiling and the floor, and the fold mirror and half tails set its gain, which now
+carries most of the crossing's spread. Sizing in this architecture cannot reach the budget: with every
+limiter mirror, pair and input four times wider, `vref` still moved 15 mV rms and the nominal transfer 18
+to 31 mV. `doc/failures.rst` keeps each attempt. The bench took 4.5, 3.3 and 5.7 CPU minutes at tt, ss and
+ff.
 
 ## Results
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit 246d300 (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
+come from the clean-clone `.ci/run` at commit ff46d6c (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
 with the four `match` rows open),
 and `doc/datasheet_table.rst` is generated from the same run. Each bench prints its own figures at each
 corner.
@@ -214,18 +221,18 @@ corner.
 | `ceiling`: fastest band at the limiter's ceiling, least of 8 conditions | 4.59 GHz | 4.46 GHz | 4.52 GHz | at least 3.2 GHz | +39.4 % (ss) | `limit`, schematic |
 | `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
-| `bandwidth_low`: least crossing, N = 5 to 8 | 14.55 MHz | 11.15 MHz | 17.45 MHz | at least 10 MHz | +11.5 % (ss) | `model`, model |
-| `bandwidth_high`: greatest crossing | 15.70 MHz | 11.93 MHz | 19.50 MHz | at most 22 MHz | +11.4 % (ff) | `model`, model |
-| `phase_margin`: least margin | 67.4° | 69.0° | 65.1° | at least 55° | +18.4 % (ff) | `model`, model |
+| `bandwidth_low`: least crossing, N = 5 to 8 | 14.70 MHz | 10.91 MHz | 17.71 MHz | at least 10 MHz | +9.1 % (ss) | `model`, model |
+| `bandwidth_high`: greatest crossing | 15.87 MHz | 11.66 MHz | 19.84 MHz | at most 22 MHz | +9.8 % (ff) | `model`, model |
+| `phase_margin`: least margin | 67.3° | 69.1° | 65.0° | at least 55° | +18.2 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
-| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 3.02 ps | (3.30 ps) | (2.40 ps) | at most 5 ps at tt | +39.6 % (tt) | `model`, model estimate (see below) |
+| `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 2.87 ps | (3.11 ps) | (2.30 ps) | at most 5 ps at tt | +42.6 % (tt) | `model`, model estimate (see below) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 1.48 ps | 3.21 ps | 5.07 ps | at most 30 ps | +83.1 % (ff) | `loop`, schematic |
-| `power`, output buffer and 50 fF included | 3.28 mW | 2.52 mW | 4.62 mW | at most 12 mW at tt | +72.6 % (tt) | `loop`, schematic |
-| `model_agreement` | 4.5 % | 2.0 % | 6.3 % | at most 20 % | +68.4 % (ff) | `loop`, model against schematic |
+| `static_phase_error` | 1.36 ps | 3.25 ps | 4.47 ps | at most 30 ps | +85.1 % (ff) | `loop`, schematic |
+| `power`, output buffer and 50 fF included | 3.30 mW | 2.54 mW | 4.65 mW | at most 12 mW at tt | +72.5 % (tt) | `loop`, schematic |
+| `model_agreement` | 4.8 % | 2.4 % | 5.9 % | at most 20 % | +70.6 % (ff) | `loop`, model against schematic |
 | `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
-| `reference_spur`: worst sideband, harmonics 1 to 4 | -73.31 dBc | -74.46 dBc | -75.85 dBc | at most -35 dBc | +109 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
+| `reference_spur`: worst sideband, harmonics 1 to 4 | -74.12 dBc | -75.26 dBc | -75.48 dBc | at most -35 dBc | +112 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
 | `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.00 % | 48.67 % | 49.17 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
 | `duty_high`: greatest duty at clk_out | 51.58 % | 51.89 % | 51.25 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
@@ -236,18 +243,19 @@ corner.
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
 `doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
-ss, the narrowest row of the first release at 0.8 %, now has 11.5 %, with the trim table made again from
-the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4910,
-4444 and 5680 points in its first 20 ns (tt, ss, ff) and projected 20.1, 18.2 and 23.3 CPU minutes from
+ss, the narrowest row of the first release at 0.8 %, now has 9.1 % (11.5 % before the pump's redesign moved its
+currents), with the trim table made again from
+the new survey. The loop bench picked band 6 with trim 6 at every corner. At its 5 ps step each transistor run took 4932,
+4458 and 5631 points in its first 20 ns (tt, ss, ff) and projected 20.2, 18.3 and 23.1 CPU minutes from
 that count, against a 30-minute limit. That projection is a hang guard that fails the run, and it counts
 the first 20 ns, where the kicked ring builds up and the PFD's first pulses are denser in points than the
-locked loop: the whole benches, their other runs included, printed 13.68, 11.44 and 14.74 CPU minutes
-with another run sharing the machine (10.95, 9.10 and 13.07 at commit 58ce428 with no other run). The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
+locked loop: the whole benches, their other runs included, printed 11.05, 9.20 and 12.32 CPU minutes
+at commit ff46d6c (10.95, 9.10 and 13.07 at commit 58ce428). The model bench's logic picked bands 1, 3, 4 and 6 for N = 5 to 8 at tt, 0, 2, 4 and 6 at
 ss, and 1, 3, 4 and 5 at ff. The jitter figure is the model bench's estimate at tt, with the band and trim
 that the logic chose at N = 8 (band 6, trim 6). The figures in parentheses are its estimates at the other
 corners, where the row is not judged.
 
-In the clean-clone CI runs at commits 58ce428 and 246d300 every fault failed its row again (faults 5 of 5),
+In the clean-clone CI runs at commits 58ce428, 246d300 and ff46d6c every fault failed its row again (faults 5 of 5),
 as it did at commits 8054455 and dfeb765. Three of them are now aimed at short benches. With the loop filter's resistor written as 600 Ω (`tests/faults/filter_resistor_unit.patch`) the
 `filter` bench puts the zero at 22.1, 15.35 and 34.5 MHz (tt, ss, ff), so row `filter_zero` fails at every
 corner. In the model the same slip took the least crossing to 4.2 to 7.8 MHz at commit 8054455. With the
@@ -279,7 +287,7 @@ model's parameters (the band's ring curve with a point at the start voltage, the
 from the netlist, the regulator's pole and the loop delays) and runs the model from the same start. The
 model agreement compares the two responses after removing each run's own settled offset, as a share of the
 100 ps step. `doc/model_vs_schematic_tt.png` shows both runs at tt, from the clean-clone CI run at commit
-246d300 that gave the results above. The row is met at every corner. The
+ff46d6c that gave the results above. The row is met at every corner. The
 first release missed it (23.8 % at tt, 44.5 % at ss), because its ring runs measured 6 to 26 ns after the
 `uic` start, while the bias block and the limiter's sources were still recovering, and the loop then ran
 about 0.2 % slower than their tuning point (`doc/failures.rst`, Model agreement).
@@ -347,19 +355,19 @@ or the ring survey and the trim table must be made again from the extracted ring
 The jitter is an estimate from `.noise` and simulated sensitivities (`nikel/jitter.py`), not a noise
 simulation. The model bench runs it at every corner in the band and trim that the logic picked at N = 8
 (band 6, trim 6 at all three), and the row judges tt. Its sources, in ps rms from 1 to 200 MHz, as the
-clean-clone CI run at commit 246d300 printed them (model estimate from the schematic):
+clean-clone CI run at commit ff46d6c printed them (model estimate from the schematic):
 
 | Source | Budget | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|
-| Limiter's own devices, its copy servo included | 2.2 | 2.24 | 2.22 | 1.84 |
-| Regulator | 1.5 | 1.14 | 1.43 | 0.81 |
-| Loop filter resistor | 1.2 | 1.14 | 1.24 | 0.82 |
-| Pump | 1.1 | 0.96 | 1.28 | 0.66 |
+| Limiter's own devices, its copy servo included | 2.2 | 2.23 | 2.24 | 1.82 |
+| Regulator | 1.5 | 1.13 | 1.44 | 0.81 |
+| Loop filter resistor | 1.2 | 1.13 | 1.25 | 0.82 |
+| Pump | 1.1 | 0.34 | 0.49 | 0.22 |
 | Resistors of the limiter's bias filters (`bias_filters`) | 0.5 | 0.68 | 0.51 | 0.74 |
-| Bias, through the copy and `vmid` | 0.7 | 0.16 | 0.40 | 0.11 |
+| Bias, through the copy and `vmid` | 0.7 | 0.16 | 0.41 | 0.11 |
 | Ring, thermal and flicker | 1.0 | 0.36 | 0.57 | 0.22 |
 | Reference, -150 dBc/Hz floor assumed | 0.1 | 0.10 | 0.08 | 0.12 |
-| Total | 3.4 | 3.02 | 3.30 | 2.40 |
+| Total | 3.4 | 2.87 | 3.11 | 2.30 |
 | Ring's free-running figure of merit at 1 MHz | | 167.6 dB | 166.3 dB | 168.4 dB |
 
 The total at tt meets the budget's 3.4 ps and the 5 ps limit. Two lines of the budget are missed. The bias
@@ -397,7 +405,7 @@ The first release was closed on a behavioural model and moved to transistors one
 | PFD, pump, bias and divider | 8.8 ps | 10.1 min | model and schematic |
 
 `doc/lock_tt.png` shows the control voltage and the output frequency of the typical loop run of the
-clean-clone CI run at commit 246d300 (schematic). The control voltage starts with C2 20 mV above C1 and the
+clean-clone CI run at commit ff46d6c (schematic). The control voltage starts with C2 20 mV above C1 and the
 ring 0.2 GHz fast for that reason; the PFD is released at 10 ns.
 
 ![Lock transient](doc/lock_tt.png)
@@ -743,7 +751,10 @@ limiter, took 22.3 minutes wall with a helper's loop runs sharing the machine, p
 34 of 38 with the four `match` rows open on `signoff/pending`, faults 5 of 5) and 123.1 CPU minutes in all:
 loop 39.9, model 16.0, limit 15.5, `match` 12.8 (4.1, 3.7 and 5.0 a corner), duty 10.1, flow 8.7, ring
 7.4, pump 5.7 and faults 5.4. Against 58ce428 most benches read 10 to 30 % higher, from the machine's load
-and from the larger bias and limiter devices, which this run does not separate. The `match` bench and the strobe DLL may add 30 CPU minutes between them to the 180.
+and from the larger bias and limiter devices, which this run does not separate. The `match` bench and the strobe DLL may add 30 CPU minutes between them to the 180. The run at commit ff46d6c,
+with the pump set by resistor ratios, took 19.1 minutes wall with no other run, printed SIGNOFF OPEN (spec
+34 of 38, the four `match` rows open, faults 5 of 5) and 105.3 CPU minutes (benches 100.4, faults 4.8):
+loop 32.6, limit 14.0, `match` 13.5, model 12.6, duty 8.3, ring 7.5, flow 6.3 and pump 4.5.
 
 These targets run outside CI and write committed results:
 
