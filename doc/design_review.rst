@@ -284,7 +284,7 @@ crossings, and are not in this table yet.
        bias block's rpump voltage) and 256-fin switches drain the filter.
      - ``make startup`` (vref's offset when ``settle`` falls and at the PFD's release, at most 1 mV). With
        the 512-cycle ``settle`` of finding 42, vref is within 0.33 mV at both moments and the gate line
-       within 0.06 mV when ``settle`` falls, at every condition (README, Start-up run). Rows
+       within 0.06 mV when ``settle`` falls, at every condition (``doc/design.rst``, Start-up run). Rows
        ``search_margin``, ``static_phase_error`` and ``lock_cold``.
    * - 31
      - minor
@@ -341,7 +341,7 @@ of the reference path. Finding 43, the regulator's gain, is not in this table ye
      - Every held-ring noise run uses one shunt at every corner, and no time-out chooses a circuit, an option
        or a retry. A time-out only stops a hung run, which then fails.
      - A test that the noise run's deck does not depend on elapsed time, and two model bench runs at
-       ff_0p735v_m40c with the same printed figures (README, Results).
+       ff_0p735v_m40c with the same printed figures (``doc/design.rst``, Jitter).
    * - 42
      - serious
      - The start-up run extrapolated the first count's offset, and for the wrong moment. The first count
@@ -350,16 +350,16 @@ of the reference path. Finding 43, the regulator's gain, is not in this table ye
      - ``settle`` stays high for 512 cycles, so the preset has charged the filter before the filters go in
        and before the first count. ``make startup`` takes every count window of the searches from the
        sequencer's constants and prints the mean offsets of ``vctrl`` and ``vref`` over each.
-     - ``make startup`` (README, Start-up run, and ``doc/startup_run.txt``): over every count window
+     - ``make startup`` (``doc/design.rst``, Start-up run, and ``doc/startup_run.txt``): over every count window
        ``vctrl`` is within 0.15 mV and ``vref`` within 0.55 mV of their levels at every condition; rows
        ``search_margin`` and ``lock_cold``.
    * - 44
      - minor
      - The README put the limiter's miss of its 2.2 ps line on its copy servo, which gives 0.09 ps, and quoted
        the ring's figure of merit (167.3 to 168.3 dB) as inside 165 to 167 dB.
-     - The README's jitter table gives the limiter's line by device group and quotes the figure of merit as
+     - The jitter table gives the limiter's line by device group and quotes the figure of merit as
        measured.
-     - README, Results.
+     - ``doc/design.rst``, Jitter.
 
 Review of the matching plan
 ---------------------------

@@ -506,8 +506,8 @@ Start-up run with the longer settle
    side by side with other runs (load 10 to 20 on 8 cores), each passed 100 CPU minutes without finishing,
    and they were stopped to free the machine for CI. The ff conditions were started beside them and stopped
    too. Fix: the run was made again with its eight conditions and nothing else on the machine at first,
-   about 100 CPU minutes a condition (README, Start-up run). Its bias wait, where the ring is stopped and
-   only slow nodes move, is still the part to make cheaper.
+   about 100 CPU minutes a condition (``doc/design.rst``, Start-up run). Its bias wait, where the ring is
+   stopped and only slow nodes move, is still the part to make cheaper.
 
 Start-up runs out of memory
    Cause: ngspice keeps every vector of a transient in memory, and the start-up run saved every node of the
