@@ -415,3 +415,86 @@ This review read the plan for the matching of the reference path against the sur
        bench tunes its band with one stepped sweep instead of three ring runs. No row, corner, condition, seed or fault was dropped.
      - The CPU minutes that each bench and fault prints, in the README's CI table: 94.2 in all (faults
        5.7) and 19.1 minutes wall on eight cores in the clean-clone run at commit 58ce428.
+
+Review of the matched pump and the voltage-mode reference path
+--------------------------------------------------------------
+
+This review read the pump, bias and limiter netlists and the ``match`` bench, with loop-gain and transient
+runs on 100 seeds of bias and pump, and ran the band search on 24 seeds other than the bench's at the three
+corners. Findings 56 to 60 concern the planned voltage-mode reference path and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 40 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 50
+     - serious
+     - The pump's regulation loops oscillate on some dies. Each two-stage amplifier cancels its Miller zero
+       with a fixed 18 kΩ, while its tail and second stage are fed by 2-fin and 8-fin mirrors
+       (``Nrefusrc``, ``Ndsource``, ``Ndtail``). Over 100 seeds of bias and pump at trim 6 and vctrl 0.35 V,
+       a loop had negative phase margin on 4 dies at ss, 8 at tt and 24 at ff. One ff die rings near
+       1.2 GHz, with ``sx`` between 0.568 and 0.684 V around its 0.630 V set point, and puts -1.28 to
+       +1.20 fC a reference cycle into vctrl (about 46 ps either way at trim 6), where the nominal die holds
+       0.05 fC. The transistor loop on that die at N = 8 misses the loop bench's lock rule at the end of its
+       run, with the ref-to-fb offset still moving 10.6 ps over the last 20 cycles, and draws 5.12 mW
+       against 4.65 mW.
+     - Tail and second stage as fixed ratios of one wide reference, a single-stage amplifier, or a nulling
+       resistor that tracks 1/gm2, with each loop checked for gm2 from 0.4 to 2.5 times nominal.
+
+       Status: fixed by the redesigned pump amplifiers.
+     - Project rows ``match_phase_margin`` (least phase margin over every amplifier loop and seed, at least
+       45°) and ``match_gain_margin`` (least gain margin, at least 6 dB) of the ``match`` bench,
+       which breaks each amplifier loop at its input with a zero-valued injection (Middlebrook's method) on
+       every seed at every corner. ``make die-loop`` runs the transistor loop on the worst seed at ff
+       outside CI and records it.
+   * - 51
+     - serious
+     - The ``match`` bench took the pump's currents from one operating point a seed, so at ff it printed
+       1.15 % rms for a set of seeds in which six dies oscillate. No CI bench ran an unstable die.
+     - A loop-gain run a seed for every amplifier loop of bias, pump, limiter and regulator.
+
+       Status: fixed by the redesigned pump amplifiers.
+     - Rows ``match_phase_margin`` and ``match_gain_margin``, and the circuit fault
+       ``pump_second_stage_mirror`` in the pump's bias network, aimed at ``match_phase_margin``.
+   * - 52
+     - serious
+     - When a start with a large phase error makes ``fb`` slip a cycle during acquisition, the loop bench
+       stops with "no fb edge within half a reference period of the ref edge", so a loop that slips once
+       and then locks cannot be judged.
+     - Count and report the slip, and judge the lock rule at the end of the run.
+     - A test of the loop bench's measure with a known slip.
+   * - 53
+     - serious
+     - The model bench's ring table counts edges in a fixed 2 ns window at each point, so a ring below about
+       1.5 GHz gives fewer than three edges and the bench stops (band 0 at cold with low supply and the
+       passives at 1.2).
+     - A window sized by each point's frequency.
+     - A test of the model's ring-table measure at 1 GHz, and the model bench at the slow crossing.
+   * - 54
+     - serious
+     - With bias, pump, limiter and regulator seeded, the band search on 24 seeds other than the bench's set
+       ``cal_fail`` at N = 8 on one die at tt and at ff, where ``vref`` moved -65 and -68 mV and band 7
+       counted 25.7 and 25.9 against the edge at 29. The same die passed at ss with 0.18 counts to spare.
+       N = 5 never failed, and band 7 at the ceiling stayed at 3.915 GHz or more at ss. With ``vref`` at 17
+       to 23 mV rms, about one die in thirty fails calibration at the reset ratio.
+     - The voltage-mode reference path of the plan, which brings ``vref`` to 7 mV rms. It is not built: the
+       voltage-mode limiter is later work, and until then about one die in thirty can fail calibration at
+       the reset ratio.
+     - Open. The ``match`` rows (``match_vref`` not met, in ``signoff/pending``) and the band plan at the
+       rails with the ``match`` rms.
+   * - 55
+     - minor
+     - The pump netlist's comments and the failure notes claimed at least 9 dB of gain margin for the
+       pump's regulation amplifiers, where 8.4 to 8.6 dB were measured at ff and -40 °C, and the README gave
+       the preset buffer an 18 µA tail where the netlist has 36 µA. At vctrl 0.20 V the buffer's tail keeps
+       only 5.7 mV at ff and -40 °C, and ``dump`` sits 4.2 to 5.8 mV above vctrl.
+     - The failure notes give the gain margin as measured, and the design notes give the buffer's 36 µA
+       tail. The netlist's comment and the tail's headroom at the bottom of the range are left to the
+       pump's redesign.
+     - The corrected text: ``doc/failures.rst`` (Pump set by resistor ratios does not lock) and
+       ``doc/design.rst`` (Start-up run, and Start-up under Control logic).
