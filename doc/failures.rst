@@ -635,7 +635,9 @@ Pump set by resistor ratios does not lock
    the input pair's, so the Miller zero gm2/Cc lay near 16 MHz, under the 30 MHz crossing. Fix: each
    amplifier's 0.5 pF Miller capacitor is now 2 pF in series with 18 kΩ, near 1/gm2, which removes the
    zero. The loops cross at 2 to 11 MHz at tt and ss with 84 to 146° of margin and at least 9.3 dB of gain
-   margin, at trims 0, 19 and 63 and ``vctrl`` 0.2 to 0.5 V, and the loop bench locks at every corner.
+   margin, at trims 0, 19 and 63 and ``vctrl`` 0.2 to 0.5 V, and the loop bench locks at every corner. At ff
+   and -40 °C the gain margin measured only 8.4 to 8.6 dB (design review finding 55), under the 9 dB that
+   the comment in the pump netlist claims for every corner.
 
 Pump compensation resistor too large or absent
    Cause: 25 to 60 kΩ with 0.5 to 1 pF put the zero too low, so the gain stayed flat at gm1·(Rz - 1/gm2),
