@@ -48,23 +48,23 @@ ru5 us5 sx {3.3625k*rscale}
 * Iup moves with the amplifier's offset over vdd/7 only. 1024 fins a side on pair and loads give 1.9 mV,
 * about 1.5 % rms. Long channels keep pair and loads saturated at 125 C, where the first stage otherwise
 * has a gain near 6 and the second stage's current error reaches the input.
-* 7.2 uA tail
+* 7.2 uA tail, a quarter of the reference
 Nutail utail nrefu vss vss nmos_slvt l=40n nfin=256
 Nuina ufirst refu utail vss nmos_rvt l=160n nfin=1024
 Nuinb uload sx utail vss nmos_rvt l=160n nfin=1024
 Nuloada ufirst uload vdd vdd pmos_rvt l=120n nfin=1024
 Nuloadb uload uload vdd vdd pmos_rvt l=120n nfin=1024
-* Second stage at the loads' current density, so the first stage balances at its own diode voltage.
-* 64 fins for the sink keep its share of Iup near 0.3 % at ss.
-Nusecond gu ufirst vdd vdd pmos_rvt l=120n nfin=512
-Nusink gu nrefu vss vss nmos_slvt l=40n nfin=64
+* Second stage at four times the tail, so its gm stays about eight times the pair's and its Miller zero
+* far above the crossing on every die. It runs at the loads' current density, so the first stage balances
+* at its own diode voltage.
+Nusecond gu ufirst vdd vdd pmos_rvt l=120n nfin=8192
+Nusink gu nrefu vss vss nmos_slvt l=40n nfin=1024
 * Compensate the loop
-* The second stage's 1.8 uA gives it about half the pair's gm, which put the plain Miller zero under the
-* crossover and left the loop ringing. 18 kohm near 1/gm2 removes that zero, and 2 pF sets the crossover
-* at 2 to 11 MHz at ss and tt. At ff the gain stays near 0 dB up to about 300 MHz, yet every corner keeps
-* at least 80 degrees of phase margin and 9 dB of gain margin.
+* 1 kohm lies between 1/gm2 at ff and at ss, so the Miller zero stays far from the 3 to 20 MHz crossover.
+* With gm2 moved from 0.4 to 2.5 times nominal the loop keeps at least 77 degrees and 15 dB at trims 0 and
+* 63, vctrl 0.2 and 0.5 V and every corner.
 cucomp gu uzero {2p*cscale}
-rucomp uzero ufirst {18k*rscale}
+rucomp uzero ufirst {1k*rscale}
 * Inside the loop, so its size sets only the drop. It runs in triode at high trim, ss and vctrl = 0.5 V.
 Nupass nu gu sx vdd pmos_slvt l=20n nfin=256
 
@@ -87,17 +87,19 @@ rd5 sy ds5 {4.725k*rscale}
 
 * Regulate sy to refd
 * pmos mirror of the up amplifier, its offset over vdd/5 gives about 1.1 % rms
-Ndtail dtail ibias_pump vdd vdd pmos_rvt l=40n nfin=8
+* Tail and second stage are fixed ratios of one local pmos diode, so only their own wide devices move gm2
+* against gm1
+Ndtail dtail dref vdd vdd pmos_rvt l=40n nfin=32
 Ndina dfirst refd dtail vdd pmos_rvt l=160n nfin=1024
 Ndinb dload sy dtail vdd pmos_rvt l=160n nfin=1024
 Ndloada dfirst dload vss vss nmos_rvt l=120n nfin=1024
 Ndloadb dload dload vss vss nmos_rvt l=120n nfin=1024
-Ndsecond gd dfirst vss vss nmos_rvt l=120n nfin=512
-Ndsource gd ibias_pump vdd vdd pmos_rvt l=40n nfin=2
+Ndsecond gd dfirst vss vss nmos_rvt l=120n nfin=8192
+Ndsource gd dref vdd vdd pmos_rvt l=40n nfin=128
 * Compensate the loop
 * same zero resistor and capacitor as the up amplifier
 cdcomp gd dzero {2p*cscale}
-rdcomp dzero dfirst {18k*rscale}
+rdcomp dzero dfirst {1k*rscale}
 * Inside the loop, so its size sets only the drop at vctrl = 0.2 V
 Ndpass nd gd sy vss nmos_slvt l=20n nfin=128
 
@@ -109,13 +111,18 @@ Nupdump dump up nu vdd pmos_slvt l=20n nfin=32
 Ndnon vctrl dn nd vss nmos_slvt l=20n nfin=20
 Ndndump dump dnb nd vss nmos_slvt l=20n nfin=20
 
-* Make the nmos tail references
-* 1.8 uA into two fins for the buffer
-Nrefsrc nref ibias_pump vdd vdd pmos_rvt l=40n nfin=2
-Nrefdiode nref nref vss vss nmos_slvt l=40n nfin=2
-* The up amplifier's diode runs at 28 nA a fin, so its tail and sink can take many fins.
-Nrefusrc nrefu ibias_pump vdd vdd pmos_rvt l=40n nfin=2
-Nrefudiode nrefu nrefu vss vss nmos_slvt l=40n nfin=64
+* Make the amplifier references
+* Each is a 32-fin copy of the bias block's pump diode at its density, 28.8 uA, so that no amplifier
+* current hangs on a 2-fin device. The up reference's diode runs at 28 nA a fin, so its tail and sink can
+* take many fins.
+Nrefusrc nrefu ibias_pump vdd vdd pmos_rvt l=40n nfin=32
+Nrefudiode nrefu nrefu vss vss nmos_slvt l=40n nfin=1024
+* The down reference turns the up one into a pmos diode at a quarter of the pump diode's density
+Ndrefsink dref nrefu vss vss nmos_slvt l=40n nfin=1024
+Ndrefdiode dref dref vdd vdd pmos_rvt l=40n nfin=128
+* The buffer's reference at 0.9 uA a fin
+Nrefsrc nref ibias_pump vdd vdd pmos_rvt l=40n nfin=32
+Nrefdiode nref nref vss vss nmos_slvt l=40n nfin=32
 
 * Buffer the dump node
 * 36 uA tail, so the parked currents' imbalance moves dump little
@@ -158,6 +165,7 @@ cw_utail utail vss {cwire}
 cw_dtail dtail vss {cwire}
 cw_nref nref vss {cwire}
 cw_nrefu nrefu vss {cwire}
+cw_dref dref vss {cwire}
 cw_btail btail vss {cwire}
 cw_bmirror bmirror vss {cwire}
 cw_bufin bufin vss {cwire}
