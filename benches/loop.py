@@ -56,6 +56,8 @@ def model_step(setup, band, trim, vctrl):
     values = model_parameters(setup, band, vctrl, folder)
     step = model.phase_step(setup, values, folder / "step", band, trim, vctrl, vctrl + C2_OFFSET_V,
                             PHASE_ERROR_PS * 1e-12, RUN_NS * 1e-9, release_s=PFD_RELEASE_NS * 1e-9)
+    for moment, kind in step["slips"]:
+        print(f"model slip at {moment * 1e9:.3f} ns: fb {kind} a cycle", flush=True)
     return step["offsets_s"]
 
 
@@ -120,8 +122,15 @@ def main():
     print(f"final vctrl {data['vctrl'][-1]:.4f} V, period error {figures['period_error_pct']:.4f} %, "
           f"offset drift {figures['offset_drift_ps']:.3f} ps", flush=True)
 
+    # Count the slips of the whole run
+    # After a slip each ref edge pairs with its nearest fb edge, so the lock rule still judges the run's end.
+    schematic_offsets, slips = measure.slip_offsets(ref_edges, fb_edges, (ref_edges[0], t_end - 0.5 / REF_HZ))
+    for moment, kind in slips:
+        print(f"slip at {moment * 1e9:.3f} ns: fb {kind} a cycle", flush=True)
+    if figures["slips"]:
+        print(f"{figures['slips']} of the slips fall in the last {LOCK_CYCLES} reference cycles", flush=True)
+
     # Compare the phase-step responses
-    schematic_offsets = measure.edge_offsets(ref_edges, fb_edges, (ref_edges[0], t_end - 0.5 / REF_HZ))
     cycles = min(len(schematic_offsets), len(model_offsets))
     write_offsets(setup.folder / "schematic_offsets.txt", schematic_offsets[:cycles])
     write_offsets(setup.folder / "model_offsets.txt", model_offsets[:cycles])
@@ -134,6 +143,7 @@ def main():
     print(f"vctrl_start = {vctrl:.4f}")
     print(f"projected_cpu_min = {projected:.2f}")
     print(f"locked = {figures['locked']}")
+    print(f"slips = {len(slips)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.3f}")
     print(f"model_error_pct = {error:.3f}")

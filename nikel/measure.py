@@ -136,6 +136,8 @@ def _edge_array(edges, label="edges"):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1:
         raise MeasureError(f"{label} must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{label} hold a time that is not finite")
     return edges
 
 
@@ -153,8 +155,8 @@ def mean_period(edges):
     return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
-def edge_offsets(ref_edges, fb_edges, window):
-    """fb minus ref for each ref edge in window, using the nearest fb edge."""
+def _nearest_offsets(ref_edges, fb_edges, window):
+    """Window's ref edges, fb minus ref to the nearest fb edge of each, and half a reference period."""
     ref_edges = _edge_array(ref_edges, "ref edges")
     fb_edges = _edge_array(fb_edges, "fb edges")
     start, stop = window
@@ -162,6 +164,8 @@ def edge_offsets(ref_edges, fb_edges, window):
         raise MeasureError(f"window ({start}, {stop}) is empty")
 
     # Estimate the reference period
+    if np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("ref edges are not increasing")
     half = mean_period(ref_edges) / 2
     selected = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
     if selected.size == 0:
@@ -176,6 +180,12 @@ def edge_offsets(ref_edges, fb_edges, window):
     late = fb_sorted[after] - selected
     early = fb_sorted[before] - selected
     offsets = np.where(np.abs(early) < np.abs(late), early, late)
+    return selected, fb_sorted, offsets, half
+
+
+def edge_offsets(ref_edges, fb_edges, window):
+    """fb minus ref for each ref edge in window, using the nearest fb edge."""
+    selected, _, offsets, half = _nearest_offsets(ref_edges, fb_edges, window)
 
     # Reject a missing fb edge
     far = np.abs(offsets) >= half
@@ -184,6 +194,36 @@ def edge_offsets(ref_edges, fb_edges, window):
         raise MeasureError(f"no fb edge within half a reference period of the ref edge "
                            f"at {first:.6g} s")
     return offsets
+
+
+def slip_offsets(ref_edges, fb_edges, window):
+    """fb minus ref for each ref edge in window against its nearest fb edge, and the cycle slips.
+
+    A reference cycle slips when it holds no fb edge within half a reference period of its ref edge
+    (fb skipped a cycle) or more than one (fb gained one). Each slip is a (ref edge time, 'skipped' or
+    'gained') pair, and the offsets go on from the nearest fb edge, so that the series after a slip
+    holds the offset that the loop settles to. The offset of a skipped cycle is its nearest fb edge,
+    half a period or more away.
+    """
+    selected, fb_sorted, offsets, half = _nearest_offsets(ref_edges, fb_edges, window)
+
+    # Reject an fb train that stops or starts inside the window
+    # A slip at either end leaves an fb edge in the cycle next to it, so two empty cycles at an end mean
+    # a divider that stopped or a cut record, which is no slip.
+    if fb_sorted[-1] <= selected[-1] - 3 * half:
+        raise MeasureError(f"fb edges stop at {fb_sorted[-1]:.6g} s, more than a reference period "
+                           f"before the ref edge at {selected[-1]:.6g} s")
+    if fb_sorted[0] >= selected[0] + 3 * half:
+        raise MeasureError(f"fb edges start at {fb_sorted[0]:.6g} s, more than a reference period "
+                           f"after the ref edge at {selected[0]:.6g} s")
+
+    # Count the fb edges of every reference cycle
+    low = np.searchsorted(fb_sorted, selected - half, side="right")
+    high = np.searchsorted(fb_sorted, selected + half, side="left")
+    counts = high - low
+    slips = [(float(moment), "skipped" if count == 0 else "gained")
+             for moment, count in zip(selected, counts) if count != 1]
+    return offsets, slips
 
 
 def average_power(time, current, vdd, t0, t1):
@@ -237,10 +277,11 @@ def lock_figures(ref_edges, fb_edges, out_edges, t_end, ref_period, target_perio
 
     # Stop half a period short so that the fb edge of the last ref edge
     # cannot fall after the end of the run.
-    offsets = edge_offsets(ref_edges, fb_edges, (start, t_end - ref_period / 2))
+    offsets, slips = slip_offsets(ref_edges, fb_edges, (start, t_end - ref_period / 2))
     drift = float(np.max(offsets) - np.min(offsets)) * 1e12
     static_error = abs(float(np.mean(offsets))) * 1e12
 
-    locked = int(abs(period_error) <= 0.1 and drift < 1)
+    # Judge the lock, where a slip in the window fails it whatever the offsets do
+    locked = int(abs(period_error) <= 0.1 and drift < 1 and not slips)
     return {"locked": locked, "period_error_pct": float(period_error),
-            "offset_drift_ps": drift, "static_phase_error_ps": static_error}
+            "offset_drift_ps": drift, "static_phase_error_ps": static_error, "slips": len(slips)}

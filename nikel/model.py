@@ -694,8 +694,8 @@ def phase_step(setup, params, folder, band, trim, vc1, vc2, phase_error_s, stop_
     ref_edges = ref_edges[ref_edges > release_s]
     if ref_edges.size == 0:
         raise ModelError(f"no reference edge after {release_s * 1e9:.1f} ns")
-    offsets = measure.edge_offsets(ref_edges, fb_edges, (ref_edges[0], data["time"][-1] - period / 2))
-    return {"offsets_s": offsets, "cpu_s": probe["cpu_s"] + result["cpu_s"],
+    offsets, slips = measure.slip_offsets(ref_edges, fb_edges, (ref_edges[0], data["time"][-1] - period / 2))
+    return {"offsets_s": offsets, "slips": slips, "cpu_s": probe["cpu_s"] + result["cpu_s"],
             "vctrl_end": float(data["vctrl"][-1])}
 
 

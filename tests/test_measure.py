@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nikel.measure import (MeasureError, average_power, crossings, edge_offsets,  # noqa: E402
-                           lock_figures, mean_period, periods, read_wrdata)
+                           lock_figures, mean_period, periods, read_wrdata, slip_offsets)
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12
@@ -260,6 +260,136 @@ def test_offsets_reject_bad_input():
         edge_offsets(ref, [], (0, 30 * NS))
 
 
+# Cycle slips
+
+SETTLED = 12.3 * PS
+RAMP_STEP = 110 * PS
+
+
+def ramp_train(step, cycles=None, count=160):
+    """ref every 2.5 ns, and fb lagging 100 ps until cycle 10 and then by step more each cycle.
+
+    The lag stops a period plus 12.3 ps late (step above 0) or a period less 12.3 ps early, so that fb
+    settles a whole cycle from where it began. With cycles the ramp turns back after that many cycles
+    and returns to 100 ps.
+    """
+    # Give fb one more edge, which the last ref edge pairs with once fb runs a cycle ahead
+    ref = reference(count + 1)
+    ramp = np.clip(np.arange(count + 1) - 10, 0, None).astype(float)
+    if cycles is not None:
+        ramp = np.clip(np.minimum(ramp, 2 * cycles - ramp), 0, None)
+    lag = 100 * PS + step * ramp
+    if cycles is None:
+        lag = np.clip(lag, -REF_PERIOD + SETTLED, REF_PERIOD + SETTLED)
+    return ref[:-1], ref + lag
+
+
+def test_slip_none_on_clean_train():
+    ref = reference(40)
+    offsets, slips = slip_offsets(ref, ref + SETTLED, (0, 200 * NS))
+    assert slips == []
+    np.testing.assert_allclose(offsets, SETTLED, rtol=0, atol=1e-6 * PS)
+
+
+def test_slip_fb_skips_one_edge():
+    ref = reference(40)
+    fb = np.delete(ref + SETTLED, 17)
+    offsets, slips = slip_offsets(ref, fb, (0, 200 * NS))
+    assert slips == [(pytest.approx(ref[17], abs=1e-18), "skipped")]
+
+    # Pair the skipped cycle with the fb edge a period early, and the rest as before
+    assert offsets[17] == pytest.approx(SETTLED - REF_PERIOD, abs=1e-6 * PS)
+    np.testing.assert_allclose(np.delete(offsets, 17), SETTLED, rtol=0, atol=1e-6 * PS)
+
+
+def test_slip_fb_gains_one_edge():
+    ref = reference(40)
+    fb = np.sort(np.append(ref + SETTLED, ref[23] - 0.3 * REF_PERIOD))
+    offsets, slips = slip_offsets(ref, fb, (0, 200 * NS))
+    assert slips == [(pytest.approx(ref[23], abs=1e-18), "gained")]
+    np.testing.assert_allclose(offsets, SETTLED, rtol=0, atol=1e-6 * PS)
+
+
+def test_slip_as_fb_falls_behind():
+    # The lag passes half a period between cycles 20 (1200 ps) and 21 (1310 ps), so cycle 21 holds
+    # no fb edge and cycle 22 pairs with fb edge 21, 1310 - 2500 ps away.
+    ref, fb = ramp_train(RAMP_STEP)
+    offsets, slips = slip_offsets(ref, fb, (ref[0], T_END - REF_PERIOD / 2))
+    assert slips == [(pytest.approx(ref[21], abs=1e-18), "skipped")]
+    np.testing.assert_allclose(offsets[:21], fb[:21] - ref[:21], rtol=0, atol=1e-6 * PS)
+    assert offsets[21] == pytest.approx(-1300 * PS, abs=1e-6 * PS)
+    np.testing.assert_allclose(offsets[22:26], np.array([-1190, -1080, -970, -860]) * PS,
+                               rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(offsets[40:], SETTLED, rtol=0, atol=1e-6 * PS)
+
+
+def test_slip_as_fb_runs_ahead():
+    # The lag passes minus half a period between cycles 22 (-1220 ps) and 23 (-1330 ps), so cycle 22
+    # holds fb edge 22 and fb edge 23, 2500 - 1330 ps after it.
+    ref, fb = ramp_train(-RAMP_STEP)
+    offsets, slips = slip_offsets(ref, fb, (ref[0], T_END - REF_PERIOD / 2))
+    assert slips == [(pytest.approx(ref[22], abs=1e-18), "gained")]
+    np.testing.assert_allclose(offsets[:22], fb[:22] - ref[:22], rtol=0, atol=1e-6 * PS)
+    assert offsets[22] == pytest.approx(1170 * PS, abs=1e-6 * PS)
+    np.testing.assert_allclose(offsets[23:26], np.array([1060, 950, 840]) * PS, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(offsets[40:], SETTLED, rtol=0, atol=1e-6 * PS)
+
+
+@pytest.mark.parametrize("step, cycles, peak", [(RAMP_STEP, 10, 1200 * PS), (-RAMP_STEP, 12, -1220 * PS)])
+def test_slip_none_when_ramp_turns_short(step, cycles, peak):
+    ref, fb = ramp_train(step, cycles)
+    offsets, slips = slip_offsets(ref, fb, (ref[0], T_END - REF_PERIOD / 2))
+    assert slips == []
+    np.testing.assert_allclose(offsets, fb[:-1] - ref, rtol=0, atol=1e-6 * PS)
+    assert offsets[np.argmax(np.abs(offsets))] == pytest.approx(peak, abs=1e-6 * PS)
+    np.testing.assert_allclose(offsets[40:], 100 * PS, rtol=0, atol=1e-6 * PS)
+
+
+def test_slip_at_last_cycle():
+    ref = reference(40)
+    fb = (ref + SETTLED)[:-1]
+    _, slips = slip_offsets(ref, fb, (0, 200 * NS))
+    assert slips == [(pytest.approx(ref[-1], abs=1e-18), "skipped")]
+
+
+def test_slip_rejects_bad_input():
+    ref = reference(40)
+    fb = ref + SETTLED
+    with pytest.raises(MeasureError, match="no fb edges"):
+        slip_offsets(ref, [], (0, 200 * NS))
+    with pytest.raises(MeasureError, match="fb edges stop"):
+        slip_offsets(ref, fb[:-2], (0, 200 * NS))
+    with pytest.raises(MeasureError, match="fb edges start"):
+        slip_offsets(ref, fb[2:], (0, 200 * NS))
+    with pytest.raises(MeasureError, match="not finite"):
+        slip_offsets(ref, np.where(np.arange(40) == 5, np.nan, fb), (0, 200 * NS))
+    with pytest.raises(MeasureError, match="not increasing"):
+        slip_offsets(ref[::-1], fb, (0, 200 * NS))
+    with pytest.raises(MeasureError, match="one-dimensional"):
+        slip_offsets(ref, np.stack([fb, fb]), (0, 200 * NS))
+    with pytest.raises(MeasureError, match="2 edges"):
+        slip_offsets(ref[:1], fb, (0, 200 * NS))
+    with pytest.raises(MeasureError, match="no ref edge"):
+        slip_offsets(ref, fb, (300 * NS, 400 * NS))
+
+
+def test_slip_from_recorded_waveforms():
+    data = read_wrdata(CASES / "loop_slip.txt", ["ref", "fb"])
+    ref = crossings(data["time"], data["ref"], 0.35, "rise")
+    fb = crossings(data["time"], data["fb"], 0.35, "rise")
+    offsets, slips = slip_offsets(ref, fb, (ref[0], data["time"][-1] - REF_PERIOD / 2))
+    assert ref.size == 12 and fb.size == 11
+    assert slips == [(pytest.approx(ref[6], abs=1e-3 * PS), "skipped")]
+    np.testing.assert_allclose(np.delete(offsets, 6), SETTLED, rtol=0, atol=1e-3 * PS)
+
+
+@pytest.mark.parametrize("name, message", [("loop_slip_garbled.txt", "could not convert"),
+                                           ("loop_slip_missing.txt", "cannot read")])
+def test_slip_waveforms_reject_bad_file(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / name, ["ref", "fb"])
+
+
 # Average power
 
 def test_power_constant():
@@ -381,8 +511,37 @@ def test_lock_rejects_short_run():
         lock_figures(ref, fb, out[out > 360 * NS], T_END, REF_PERIOD, TARGET)
     with pytest.raises(MeasureError, match="reach back"):
         lock_figures(ref[ref > 360 * NS], fb, out, T_END, REF_PERIOD, TARGET)
-    with pytest.raises(MeasureError, match="no fb edge within"):
+    with pytest.raises(MeasureError, match="fb edges stop"):
         lock_figures(ref, fb[:-5], out, T_END, REF_PERIOD, TARGET)
+
+
+def test_lock_fails_on_slip_in_window():
+    # The extra fb edge leaves every nearest offset at 12.3 ps, so only the slip can fail the lock
+    ref, fb, out = loop_edges()
+    extra = np.sort(np.append(fb, ref[-6] + 0.4 * REF_PERIOD))
+    figures = lock_figures(ref, extra, out, T_END, REF_PERIOD, TARGET)
+    assert figures["slips"] == 1
+    assert figures["offset_drift_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("index, slips, locked", [(-21, 0, 1), (-20, 1, 0), (-2, 1, 0), (60, 0, 1)])
+def test_lock_judges_only_slips_in_window(index, slips, locked):
+    ref, fb, out = loop_edges()
+    figures = lock_figures(ref, np.delete(fb, index), out, T_END, REF_PERIOD, TARGET)
+    assert figures["slips"] == slips
+    assert figures["locked"] == locked
+    if locked:
+        assert figures["static_phase_error_ps"] == pytest.approx(12.3, abs=1e-6)
+
+
+def test_lock_after_acquisition_slip():
+    ref, fb = ramp_train(RAMP_STEP)
+    out = 0.05 * NS + TARGET * np.arange(int(T_END / TARGET))
+    figures = lock_figures(ref, fb, out, T_END, REF_PERIOD, TARGET)
+    assert figures["slips"] == 0
+    assert figures["locked"] == 1
+    assert figures["static_phase_error_ps"] == pytest.approx(12.3, abs=1e-6)
 
 
 # ngspice output
