@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from nikel import measure as waveform
-from nikel import ringsweep, search, spice
+from nikel import ringsweep, search, spice, trim
 from nikel.loop import RUN_SHUNT, control_sources, initial_state, settle_source, start_lines
 from nikel.ringsweep import cycle_mean, metered
 
@@ -23,10 +23,14 @@ VCTRL_POINTS = (0.10, 0.20, 0.30, 0.40, 0.50, 0.60)
 PUMP_CODES = (0, 16, 32, 63)
 SOURCE_OHMS = 200
 EDGE_PS = 25
-SLOW_VCTRL = 0.20
-SLOW_WINDOW_NS = 5.0
 TABLE_SETTLE_NS = 1.5
-TABLE_WINDOW_NS = 2.0
+WINDOW_PERIODS = 6
+# A window with fewer than 5 rising edges, which a survey figure more than about a fifth too high can
+# give, is measured again over the frequency that it found.
+TABLE_MIN_EDGES = 5
+# Weights of the distance to a survey condition: the survey's temperature and supply spans
+SURVEY_TEMP_SPAN = 165.0
+SURVEY_VDD_SPAN = 0.07
 LOAD_STEP_V = 0.015
 RING_RUNS = 2
 TIMEOUT_S = 900
@@ -196,24 +200,81 @@ def vctrl_points(vmid, extra=()):
     return points
 
 
-def hold_window_ns(band, vctrl):
-    """Measuring window of one point of the table.
+def header_process(header):
+    """Process of the kit's model file that the header includes."""
+    found = {process for process, name in spice.MODEL_FILES.items()
+             if re.search(rf"^\.include\s+\S*{re.escape(name)}\s*$", header, re.MULTILINE | re.IGNORECASE)}
+    if len(found) != 1:
+        raise ParamsError(f"the header includes {len(found)} of the kit's model files, not one")
+    return found.pop()
 
-    The lower bands near the floor can run under 1 GHz, where the sweep's three rising edges may not
-    fit its default window.
+
+def expected_frequencies(setup, points, survey=None):
+    """Frequency that the ring survey expects at every (band, vctrl) point, and the condition it used.
+
+    The survey's condition of the same process nearest the setup's temperature and supply stands for
+    it, and a vctrl beyond the survey's curve takes the curve's nearest end.
     """
-    if band < BANDS // 2 and vctrl <= SLOW_VCTRL:
-        return SLOW_WINDOW_NS
-    return TABLE_WINDOW_NS
+    survey = trim.read_survey() if survey is None else survey
+    process = header_process(setup.header)
+    temp = ringsweep.header_temperature(setup.header)
+    keys = [key for key in survey if key[0] == process]
+    if not keys:
+        raise ParamsError(f"the ring survey holds no condition of process {process}")
+    key = min(keys, key=lambda key: abs(key[1] - temp) / SURVEY_TEMP_SPAN
+              + abs(key[2] - setup.vdd) / SURVEY_VDD_SPAN)
+    return [float(np.interp(vctrl, *survey[key][band])) for band, vctrl in points], key
 
 
-def ring_table(setup, folder, vmid, extra=(), runs=RING_RUNS):
+def table_window_ns(freq_hz):
+    """Measuring window of WINDOW_PERIODS periods at freq_hz, rounded up to the picosecond."""
+    if not (math.isfinite(freq_hz) and freq_hz > 0):
+        raise ParamsError(f"a window needs a positive frequency, not {freq_hz}")
+    return math.ceil(round(WINDOW_PERIODS / freq_hz * 1e12, 6)) / 1e3
+
+
+def measure_table(setup, points, folder, expected, runs=RING_RUNS):
+    """Figures of every point, each over WINDOW_PERIODS periods of its expected frequency.
+
+    A point whose window holds fewer than TABLE_MIN_EDGES rising edges is measured once more, over
+    WINDOW_PERIODS periods of the frequency that its first window found.
+    """
+    folder = Path(folder)
+    windows = [table_window_ns(freq) for freq in expected]
+    try:
+        figures = ringsweep.measure_points(setup, points, folder, record=LOAD_VECTORS, runs=runs,
+                                           settle_ns=TABLE_SETTLE_NS, window_ns=windows, meter=True,
+                                           min_edges=2)
+    except ringsweep.SweepError as error:
+        raise ParamsError(f"{error} (windows of {WINDOW_PERIODS} periods at the survey's frequency)") from error
+    if len(figures) != len(points):
+        raise ParamsError(f"ring sweep gave {len(figures)} points for {len(points)}")
+
+    # Measure the short windows again
+    short = [index for index, figure in enumerate(figures) if figure["edges"] < TABLE_MIN_EDGES]
+    if short:
+        again = [table_window_ns(figures[index]["freq"]) for index in short]
+        for index, window in zip(short, again):
+            band, vctrl = points[index]
+            print(f"band {band} at {vctrl:.4f} V: {figures[index]['edges']} rising edges in "
+                  f"{windows[index]:.3f} ns at {figures[index]['freq'] / 1e9:.3f} GHz, measuring again over "
+                  f"{window:.3f} ns", flush=True)
+        repeated = ringsweep.measure_points(setup, [points[index] for index in short], folder / "again",
+                                            record=LOAD_VECTORS, runs=runs, settle_ns=TABLE_SETTLE_NS,
+                                            window_ns=again, meter=True, min_edges=TABLE_MIN_EDGES)
+        for index, figure in zip(short, repeated):
+            figures[index] = figure
+    return figures
+
+
+def ring_table(setup, folder, vmid, extra=(), runs=RING_RUNS, survey=None):
     """Frequency table, and the mean vreg and ring current of every point over whole output cycles."""
     voltages = vctrl_points(vmid, extra)
     points = [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
-    windows = [hold_window_ns(band, vctrl) for band, vctrl in points]
-    figures = ringsweep.measure_points(setup, points, folder, record=LOAD_VECTORS, runs=runs,
-                                       settle_ns=TABLE_SETTLE_NS, window_ns=windows, meter=True)
+    expected, condition = expected_frequencies(setup, points, survey)
+    print(f"ring table windows: {WINDOW_PERIODS} periods of the survey's frequency at {condition[0]}, "
+          f"{condition[1]:g} C, {condition[2]:g} V", flush=True)
+    figures = measure_table(setup, points, folder, expected, runs)
     if len(figures) != len(points):
         raise ParamsError(f"ring sweep gave {len(figures)} points for {len(points)}")
     table = np.array([figure["freq"] for figure in figures], dtype=float).reshape(BANDS, len(voltages))

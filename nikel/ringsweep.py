@@ -187,15 +187,16 @@ def cycle_mean(times, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def figures_from_file(path, holds, level, record=()):
+def figures_from_file(path, holds, level, record=(), min_edges=MIN_EDGES):
     data = measure.read_wrdata(path, ["clk_out", *record])
-    return hold_figures(data["time"], data["clk_out"], level, holds, {name: data[name] for name in record})
+    return hold_figures(data["time"], data["clk_out"], level, holds, {name: data[name] for name in record},
+                        min_edges)
 
 
 # Runs
 
 def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS, window_ns=WINDOW_NS,
-               start_ns=START_NS, meter=False, step_ps=STEP_PS, settle_fall_ns=math.inf):
+               start_ns=START_NS, meter=False, step_ps=STEP_PS, settle_fall_ns=math.inf, min_edges=MIN_EDGES):
     """One stepped transient over points in the given order; one dict of figures per point.
 
     With meter, the ring's supply current can be recorded as ring_current. settle_fall_ns drops the
@@ -227,12 +228,12 @@ def run_points(setup, points, folder, temp=None, record=(), settle_ns=SETTLE_NS,
                          lambda: sweep_deck(setup, points, holds, voltages, record, data_file, retry_ps, meter,
                                             settle_fall_ns),
                          folder, timeout=TIMEOUT_S, note=f"repeating at {retry_ps} ps")
-    return figures_from_file(folder / data_file, holds, setup.vdd / 2, record)
+    return figures_from_file(folder / data_file, holds, setup.vdd / 2, record, min_edges)
 
 
 def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_ns=SETTLE_NS,
                    window_ns=WINDOW_NS, start_ns=START_NS, meter=False, step_ps=STEP_PS,
-                   settle_fall_ns=math.inf):
+                   settle_fall_ns=math.inf, min_edges=MIN_EDGES):
     """Figures of every point, from runs transients side by side over the points sorted by band and vctrl."""
     order = sorted(range(len(points)), key=lambda index: (points[index][0], points[index][1]))
     if not order:
@@ -248,7 +249,7 @@ def measure_points(setup, points, folder, temp=None, record=(), runs=1, settle_n
         chunk = chunks[number]
         return run_points(setup, [points[index] for index in chunk], folder / f"part{number}", temp,
                           record, settle_ns, [windows[index] for index in chunk], start_ns, meter, step_ps,
-                          settle_fall_ns)
+                          settle_fall_ns, min_edges)
 
     with concurrent.futures.ThreadPoolExecutor(runs) as pool:
         results = list(pool.map(one, range(runs)))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nikel import params
+from nikel import params, ringsweep, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -119,12 +119,152 @@ def test_vctrl_points_merge_and_sort():
     assert params.vctrl_points(0.3005, [0.3657]) == [0.10, 0.20, 0.30, 0.3657, 0.40, 0.50, 0.60]
 
 
-def test_hold_windows():
-    assert params.hold_window_ns(0, 0.10) == params.SLOW_WINDOW_NS
-    assert params.hold_window_ns(3, 0.20) == params.SLOW_WINDOW_NS
-    assert params.hold_window_ns(3, 0.30) == params.TABLE_WINDOW_NS
-    assert params.hold_window_ns(4, 0.10) == params.TABLE_WINDOW_NS
-    assert params.SLOW_WINDOW_NS > params.TABLE_WINDOW_NS
+@pytest.mark.parametrize("freq, window", [(1e9, 6.0), (3.2e9, 1.875), (0.7e9, 8.572), (4.5e9, 1.334)])
+def test_table_window_is_six_periods(freq, window):
+    assert params.table_window_ns(freq) == pytest.approx(window, abs=1e-9)
+
+
+@pytest.mark.parametrize("freq", [0.0, -1e9, float("nan"), float("inf")])
+def test_table_window_rejects_bad_frequency(freq):
+    with pytest.raises(params.ParamsError, match="positive frequency"):
+        params.table_window_ns(freq)
+
+
+class TableSetup:
+    vdd = 0.665
+
+    def __init__(self, temp=125, process="SS"):
+        self.header = header().replace(".temp 125", f".temp {temp}").replace("7nm_SS", f"7nm_{process}")
+
+
+def small_survey():
+    return trim.read_survey(CASES / "ring_survey_small.csv")
+
+
+@pytest.mark.parametrize("temp, base", [(125, 1.5e9), (-40, 1.0e9), (100, 1.5e9), (-10, 1.0e9)])
+def test_expected_frequencies_from_nearest_condition(temp, base):
+    print(f"survey of ss at 125 C (1.5 GHz) and -40 C (1.0 GHz), asked at {temp} C")
+    points = [(0, 0.35), (3, 0.275), (7, 0.5)]
+    expected, condition = params.expected_frequencies(TableSetup(temp), points, small_survey())
+    assert condition[:2] == ("ss", 125.0 if base == 1.5e9 else -40.0)
+    assert expected == pytest.approx([base, base * 1.1 ** 3 * 0.85, base * 1.1 ** 7 * 1.3], rel=1e-6)
+
+
+def test_expected_frequencies_hold_the_curve_ends():
+    expected, _ = params.expected_frequencies(TableSetup(), [(0, 0.10), (0, 0.60)], small_survey())
+    assert expected == pytest.approx([1.05e9, 1.95e9], rel=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* corner\n.temp 25\n", "0 of the kit's model files"),
+    ("* corner\n.include /x/7nm_TT.pm\n.include /x/7nm_FF.pm\n", "2 of the kit's model files"),
+])
+def test_header_process_needs_one_model_file(text, message):
+    assert params.header_process(header()) == "ss"
+    with pytest.raises(params.ParamsError, match=message):
+        params.header_process(text)
+
+
+def test_expected_frequencies_need_the_process():
+    with pytest.raises(params.ParamsError, match="no condition of process ff"):
+        params.expected_frequencies(TableSetup(process="FF"), [(0, 0.35)], small_survey())
+
+
+def test_missing_survey_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="cannot read"):
+        params.expected_frequencies(TableSetup(), [(0, 0.35)], trim.read_survey(tmp_path / "absent.csv"))
+
+
+def sweep_record(holds, freqs, stop_ns=None, step_ps=2.0):
+    """A clock at freqs[k] through hold k, phase continuous, with vreg and ring current held."""
+    stop = (holds[-1][2] if stop_ns is None else stop_ns) * NS
+    time = np.append(np.arange(0.0, stop - step_ps * PS / 2, step_ps * PS), stop)
+    rate = np.zeros_like(time)
+    for (step, _, end), freq in zip(holds, freqs):
+        rate[(time >= step * NS) & (time <= end * NS)] = freq
+    phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
+    value = 0.35 * (1 + np.tanh(6 * np.sin(2 * np.pi * phase)))
+    return time, value, {"vreg": np.full_like(time, 0.45), "ring_current": np.full_like(time, 2e-3)}
+
+
+def fake_sweeps(monkeypatch, true_freq, stop_ns=None):
+    """Stand in for the stepped runs with clocks at true_freq[(band, vctrl)], measured by hold_figures."""
+    calls = []
+
+    def measure_points(setup, points, folder, record=(), runs=1, settle_ns=ringsweep.SETTLE_NS,
+                       window_ns=ringsweep.WINDOW_NS, meter=False, min_edges=ringsweep.MIN_EDGES, **kwargs):
+        calls.append({"points": list(points), "windows": list(window_ns), "min_edges": min_edges})
+        holds = ringsweep.schedule(len(points), settle_ns, window_ns)
+        time, value, vectors = sweep_record(holds, [true_freq[point] for point in points], stop_ns)
+        return ringsweep.hold_figures(time, value, 0.35, holds, {name: vectors[name] for name in record},
+                                      min_edges)
+
+    monkeypatch.setattr(ringsweep, "measure_points", measure_points)
+    return calls
+
+
+@pytest.mark.parametrize("order", [[(0, 0.1), (7, 0.6)], [(7, 0.6), (0, 0.1)]])
+def test_table_measure_at_1_and_3p2_ghz(monkeypatch, tmp_path, order):
+    print("1 GHz and 3.2 GHz, each expected right: six periods each, one look")
+    truth = {(0, 0.1): 1e9, (7, 0.6): 3.2e9}
+    calls = fake_sweeps(monkeypatch, truth)
+    figures = params.measure_table(None, order, tmp_path, [truth[point] for point in order])
+    assert len(calls) == 1
+    assert calls[0]["windows"] == pytest.approx([params.table_window_ns(truth[point]) for point in order])
+    for point, figure in zip(order, figures):
+        assert figure["freq"] == pytest.approx(truth[point], rel=2e-4)
+        assert figure["edges"] in (6, 7)
+        assert figure["vreg_cycles"] == pytest.approx(0.45, rel=1e-9)
+
+
+def test_fixed_two_ns_window_is_too_short_at_1_ghz():
+    holds = ringsweep.schedule(1, params.TABLE_SETTLE_NS, 2.0)
+    time, value, _ = sweep_record(holds, [1e9])
+    with pytest.raises(ringsweep.SweepError, match="fewer than 5"):
+        ringsweep.hold_figures(time, value, 0.35, holds, min_edges=params.TABLE_MIN_EDGES)
+
+
+@pytest.mark.parametrize("order", [[(0, 0.1), (7, 0.6)], [(7, 0.6), (0, 0.1)]])
+def test_table_measures_a_slow_point_again(monkeypatch, tmp_path, order, capsys):
+    print("1 GHz expected at 1.6 GHz: 3.75 ns holds 3 or 4 edges, so a second look over 6 ns")
+    truth = {(0, 0.1): 1e9, (7, 0.6): 3.2e9}
+    guess = {(0, 0.1): 1.6e9, (7, 0.6): 3.2e9}
+    calls = fake_sweeps(monkeypatch, truth)
+    figures = params.measure_table(None, order, tmp_path, [guess[point] for point in order])
+    assert len(calls) == 2
+    assert calls[1]["points"] == [(0, 0.1)] and calls[1]["min_edges"] == params.TABLE_MIN_EDGES
+    assert calls[1]["windows"] == pytest.approx([6.0], abs=0.002)
+    for point, figure in zip(order, figures):
+        assert figure["freq"] == pytest.approx(truth[point], rel=2e-4)
+        assert figure["edges"] >= 6
+    assert "band 0 at 0.1000 V" in capsys.readouterr().out
+
+
+def test_table_fails_far_below_its_estimate(monkeypatch, tmp_path):
+    truth = {(0, 0.1): 0.45e9, (7, 0.6): 3.2e9}
+    fake_sweeps(monkeypatch, truth)
+    with pytest.raises(params.ParamsError, match="fewer than 2"):
+        params.measure_table(None, [(0, 0.1), (7, 0.6)], tmp_path, [3.2e9, 3.2e9])
+
+
+def test_table_fails_on_a_short_record(monkeypatch, tmp_path):
+    truth = {(0, 0.1): 1e9, (7, 0.6): 3.2e9}
+    fake_sweeps(monkeypatch, truth, stop_ns=8.0)
+    with pytest.raises(params.ParamsError, match="stopped"):
+        params.measure_table(None, [(0, 0.1), (7, 0.6)], tmp_path, [1e9, 3.2e9])
+
+
+def test_ring_table_sizes_windows_from_the_survey(monkeypatch, tmp_path):
+    points = [(band, vctrl) for band in range(8) for vctrl in params.vctrl_points(0.3325)]
+    survey = small_survey()
+    expected, _ = params.expected_frequencies(TableSetup(-40), points, survey)
+    truth = {point: 0.95 * freq for point, freq in zip(points, expected)}
+    calls = fake_sweeps(monkeypatch, truth)
+    table, loads = params.ring_table(TableSetup(-40), tmp_path, 0.3325, survey=survey)
+    assert len(calls) == 1
+    assert calls[0]["windows"][0] == pytest.approx(6 / 0.7, abs=0.002)
+    assert np.array(table["freq_hz"]).ravel() == pytest.approx([truth[point] for point in points], rel=2e-4)
+    assert np.array(loads["ring_current"]) == pytest.approx(2e-3, rel=1e-9)
 
 
 def ring(at_vmid):
