@@ -291,6 +291,16 @@ def test_slip_none_on_clean_train():
     np.testing.assert_allclose(offsets, SETTLED, rtol=0, atol=1e-6 * PS)
 
 
+def test_slip_offsets_equal_edge_offsets_without_a_slip():
+    rng = np.random.default_rng(3)
+    ref = reference(160)
+    fb = ref + rng.uniform(-0.45, 0.45, ref.size) * REF_PERIOD
+    window = (ref[0], T_END - REF_PERIOD / 2)
+    offsets, slips = slip_offsets(ref, fb, window)
+    assert slips == []
+    np.testing.assert_array_equal(offsets, edge_offsets(ref, fb, window))
+
+
 def test_slip_fb_skips_one_edge():
     ref = reference(40)
     fb = np.delete(ref + SETTLED, 17)
