@@ -200,7 +200,7 @@ def planned_runs(monkeypatch, tmp_path, jobs):
     runs = []
 
     def run_points(setup, points, folder, temp=None, record=(), settle_ns=1.5, window_ns=2.0, start_ns=30.0,
-                   meter=False, step_ps=5.0, settle_fall_ns=None):
+                   meter=False, step_ps=5.0, settle_fall_ns=None, min_edges=3):
         runs.append((Path(folder).relative_to(tmp_path).as_posix(), list(points), list(window_ns), settle_ns,
                      start_ns))
         return [{"freq": 1.8e9 * 1.1 ** band * (1 + 2.0 * (vctrl - VDD / 2))} for band, vctrl in points]
