@@ -644,3 +644,18 @@ Pump compensation resistor too large or absent
    up to 11 dB, and the loop crossed at 200 to 500 MHz with as little as 6° of margin. 2 pF with no
    resistor moved the zero and the crossing together, since their ratio is gm1/gm2, and left -50°. Fix:
    18 kΩ, near 1/gm2, with 2 pF.
+Loop bench stopped on a cycle slip
+   Cause: the ref-to-fb measure paired every ``ref`` edge with an ``fb`` edge and stopped when none lay
+   within half a reference period, so a loop that slipped a cycle while acquiring from a large phase error
+   could not be judged. Fix: ``measure.slip_offsets`` pairs each ``ref`` edge with its nearest ``fb`` edge,
+   counts each slip (a skipped or a gained cycle) with its time, and the loop bench prints ``slips``. A slip
+   in the last 20 reference cycles fails the lock rule (``tests/test_measure.py``, the ``test_slip_`` and
+   ``test_lock_`` cases).
+
+Model bench stopped on a slow ring
+   Cause: the model's ring table counted edges in a fixed 2 ns window at each point (5 ns at the low points
+   of bands 0 to 3), so a ring below about 1.5 GHz left fewer than three edges at ss, -40 °C, 0.665 V with
+   the passives at 1.2. Fix: each window lasts six periods of the frequency that the ring survey gives for
+   that point, and a window with fewer than five edges is run again over six periods of the frequency it
+   measured. At that crossing band 0 measured 0.840 to 1.406 GHz with five or six edges a window (``signoff
+   sim`` of the model bench with ``--at temp=-40 --at cscale=1.2 --at rscale=1.2`` at ss).
