@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop clean
 
 all: model
 
@@ -97,6 +97,14 @@ synth-timing:
 # Relock from N = 7 to N = 8 on transistors at tt, from the model's state at the release (outside CI)
 speed-grade: model
 	$(PYTHON) -m nikel.speed_grade --corner $(TT) --plot doc/speed_grade_tt.png
+
+# The loop bench's closed loop on one mismatch die of the match bench and on the nominal die, outside CI
+DIE_CORNER ?= ff_0p735v_m40c
+DIE_SEED ?= 4
+die-loop:
+	$(PYTHON) -m nikel.die_loop --corner $(DIE_CORNER) --seed $(DIE_SEED) \
+	  --record doc/die_loop_$(DIE_CORNER)_seed$(DIE_SEED).txt \
+	  --command "make die-loop DIE_CORNER=$(DIE_CORNER) DIE_SEED=$(DIE_SEED)"
 
 # Table of the datasheet's electrical characteristics from a signoff run
 DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv

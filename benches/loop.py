@@ -10,9 +10,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nikel import measure, model, spice  # noqa: E402
-from nikel.loop import (C2_OFFSET_V, LOCK_CYCLES, PFD_RELEASE_NS, PHASE_ERROR_PS, REF_HZ,  # noqa: E402
-                        RUN_NS, TARGET_HZ, Setup, initial_state, locate_target, loop_circuit,
-                        loop_deck, run_timed, start_state)
+from nikel.loop import (C2_OFFSET_V, PFD_RELEASE_NS, PHASE_ERROR_PS, REF_HZ, RUN_NS,  # noqa: E402
+                        TARGET_HZ, Setup, initial_state, locate_target, lock_power, lock_state,
+                        loop_circuit, loop_deck, read_record, record_edges, reference_start, run_timed,
+                        start_state)
 from nikel import trim as trim_table  # noqa: E402
 
 
@@ -87,12 +88,7 @@ def main():
     start = start_state(vctrl)
 
     # Find the first fb edge after the PFD's release, with the PFD held in reset
-    prerun = spice.run(loop_deck(setup, circuit, voltages, start, PFD_RELEASE_NS + 4.0, False,
-                                 first_after_ns=PFD_RELEASE_NS + 0.2), setup.folder / "prerun", timeout=1800)
-    first_fb = spice.measures(prerun).get("first_fb")
-    if first_fb is None:
-        raise RuntimeError("no fb edge after the PFD's release time; see prerun/deck.log")
-    ref_delay_ns = first_fb * 1e9 - PHASE_ERROR_PS / 1e3 - 0.0125
+    first_fb, ref_delay_ns = reference_start(setup, circuit, voltages, start, setup.folder / "prerun")
     print(f"first fb edge at {first_fb * 1e9:.3f} ns; reference starts at {ref_delay_ns:.3f} ns", flush=True)
 
     # Run the model beside the whole loop
@@ -105,16 +101,11 @@ def main():
                                  on_projected=lambda: model_runs.append(
                                      pool.submit(model_step, setup, band, trim, vctrl)))
         model_offsets = model_runs[0].result()
-    data = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clk_out", "vctrl", "ivdd"])
-    level = setup.vdd / 2
-    ref_edges = measure.crossings(data["time"], data["ref"], level, "rise")
-    fb_edges = measure.crossings(data["time"], data["fb"], level, "rise")
-    out_edges = measure.crossings(data["time"], data["clk_out"], level, "rise")
+    data = read_record(folder / "loop.txt")
+    ref_edges, fb_edges, _ = record_edges(data, setup.vdd)
     t_end = data["time"][-1]
-    figures = measure.lock_figures(ref_edges, fb_edges, out_edges, t_end, 1 / REF_HZ, 1 / TARGET_HZ,
-                                   LOCK_CYCLES)
-    power = measure.average_power(data["time"], data["ivdd"], setup.vdd,
-                                  t_end - LOCK_CYCLES / REF_HZ, t_end)
+    figures = lock_state(data, setup.vdd)
+    power = lock_power(data, setup.vdd)
     first_offset = (fb_edges[fb_edges > ref_edges[0] - 0.5 / REF_HZ][0] - ref_edges[0]) * 1e12
     print(f"initial ref-to-fb offset {first_offset:.1f} ps (fb lags when positive)", flush=True)
     print(f"final vctrl {data['vctrl'][-1]:.4f} V, period error {figures['period_error_pct']:.4f} %, "

@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from nikel import spice
+from nikel import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -62,6 +62,22 @@ TOP = ROOT / "ip" / "nikel_ring.sp"
 DIVIDER = ROOT / "ip" / "divider.sp"
 
 
+def included_top(line):
+    """The file of an include line that holds the top cell, or None.
+
+    A run can include its own copy of the top (with a probe in it) in place of TOP.
+    """
+    words = line.split()
+    if len(words) != 2 or words[0].lower() != ".include":
+        return None
+    path = Path(words[1])
+    if path == TOP:
+        return TOP
+    if path.is_file() and re.search(r"^\.subckt\s+nikel_ring\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        return path
+    return None
+
+
 def operating_copy(line, vctrl):
     """Lines that stand for one circuit line in the operating point.
 
@@ -74,9 +90,10 @@ def operating_copy(line, vctrl):
         return [f"cdivider_stub clk_div {ground} 1f", f"rdivider_stub fb {ground} 1meg"]
     if words and words[0].lower().endswith("xfilter"):
         return [line, f"vhold_vctrl {words[1]} {words[-2]} {vctrl:.6f}"]
-    if line.strip() == f".include {TOP}":
+    top_file = included_top(line)
+    if top_file is not None:
         top = []
-        for inner in TOP.read_text().splitlines():
+        for inner in top_file.read_text().splitlines():
             top += operating_copy(inner, vctrl)
         return top
     return [line]
@@ -224,7 +241,8 @@ def subcircuit_nodes(path, name):
 
 def divider_paths(circuit):
     """Hierarchical prefix of every divider in the circuit, inside the top cell too."""
-    top_divider = [words[0] for words in (line.split() for line in TOP.read_text().splitlines())
+    top_file = next((found for found in map(included_top, circuit) if found is not None), TOP)
+    top_divider = [words[0] for words in (line.split() for line in top_file.read_text().splitlines())
                    if words and words[0].lower().startswith("x") and words[-1] == "divider"]
     joined = []
     for line in circuit:
@@ -272,10 +290,10 @@ def locate_target(setup):
 
 # Loop runs
 
-def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns):
+def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns, top=TOP):
     period_ns = 1e9 / REF_HZ
     return [
-        f".include {TOP}",
+        f".include {top}",
         f"vdd vdd 0 {vdd}",
         *control_sources(vdd, band, trim, settle_fall_ns=min(SETTLE_FALL_NS, pfd_release_ns - 4)),
         f"vdiv_reset div_reset 0 pwl(0 {vdd} {DIV_RELEASE_NS}n {vdd} {DIV_RELEASE_NS + 0.02}n 0)",
@@ -312,7 +330,8 @@ def timed_lines(command):
 
 
 def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", output="clk_out",
-              first_after_ns=DIV_RELEASE_NS, timed=False):
+              first_after_ns=DIV_RELEASE_NS, timed=False, probes=()):
+    """The loop run's deck; probes are further vectors for its record, after those of RECORD_NAMES."""
     vdd = setup.vdd
     command = f"tran 1p {stop_ns}n 0 {STEP_PS}p"
     lines = [
@@ -325,10 +344,53 @@ def loop_deck(setup, circuit, voltages, start, stop_ns, record, prefix="xdut.", 
         f"meas tran first_fb when v(fb)={vdd / 2} rise=1 td={first_after_ns}n",
     ]
     if record:
-        lines += ["set wr_singlescale", "set wr_vecnames",
-                  f"wrdata loop.txt v(ref) v(fb) v({output}) v({prefix}vctrl) i(vdd)"]
+        vectors = " ".join([f"v(ref) v(fb) v({output}) v({prefix}vctrl) i(vdd)", *probes])
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata loop.txt {vectors}"]
     lines += ["quit", ".endc"]
     return setup.deck("loop run", "\n".join(lines))
+
+
+def reference_start(setup, circuit, voltages, start, folder):
+    """Time in s of the first fb edge after the PFD's release, and the reference's start in ns.
+
+    The short run holds the PFD in reset throughout. The reference then starts so that its first edge
+    leads that fb edge by PHASE_ERROR_PS.
+    """
+    prerun = spice.run(loop_deck(setup, circuit, voltages, start, PFD_RELEASE_NS + 4.0, False,
+                                 first_after_ns=PFD_RELEASE_NS + 0.2), folder, timeout=1800)
+    first_fb = spice.measures(prerun).get("first_fb")
+    if first_fb is None:
+        raise RuntimeError(f"no fb edge after the PFD's release time; see {Path(folder) / 'deck.log'}")
+    return first_fb, first_fb * 1e9 - PHASE_ERROR_PS / 1e3 - 0.0125
+
+
+# Loop records
+
+RECORD_NAMES = ("ref", "fb", "clk_out", "vctrl", "ivdd")
+
+
+def read_record(path, probes=()):
+    """Columns of a loop run's record, the probes' names after RECORD_NAMES."""
+    return measure.read_wrdata(path, [*RECORD_NAMES, *probes])
+
+
+def record_edges(data, vdd):
+    """Rising edges of ref, fb and clk_out at half the supply."""
+    level = vdd / 2
+    return tuple(measure.crossings(data["time"], data[name], level, "rise") for name in ("ref", "fb", "clk_out"))
+
+
+def lock_state(data, vdd):
+    """The loop bench's lock figures over the record's last LOCK_CYCLES reference cycles."""
+    ref_edges, fb_edges, out_edges = record_edges(data, vdd)
+    return measure.lock_figures(ref_edges, fb_edges, out_edges, data["time"][-1], 1 / REF_HZ, 1 / TARGET_HZ,
+                                LOCK_CYCLES)
+
+
+def lock_power(data, vdd):
+    """Mean supply power in W over the record's last LOCK_CYCLES reference cycles."""
+    t_end = data["time"][-1]
+    return measure.average_power(data["time"], data["ivdd"], vdd, t_end - LOCK_CYCLES / REF_HZ, t_end)
 
 
 TIMED_POINTS = re.compile(r"^timed_points = (\d+)[ \t]*\r?\n", re.MULTILINE)
@@ -349,10 +411,10 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def run_timed(folder, deck, init=None, on_projected=None):
+def run_timed(folder, deck, init=None, on_projected=None, limit_min=CPU_LIMIT_MIN):
     """Run the long deck, projecting its CPU time from the points of its first TIMED_NS.
 
-    on_projected, when given, is called once the projection is within the limit, so that a caller can
+    on_projected, when given, is called once the projection is within limit_min, so that a caller can
     hold its other runs until the loop run has passed its first TIMED_NS.
     """
     if TIMED_ECHO not in deck:
@@ -379,11 +441,11 @@ def run_timed(folder, deck, init=None, on_projected=None):
                     projected = projected_minutes(points)
                     print(f"first {TIMED_NS:.0f} ns took {points} points ({cpu_seconds(process.pid):.1f} s "
                           f"of CPU on this machine now); projected run {projected:.1f} CPU minutes", flush=True)
-                    if projected > CPU_LIMIT_MIN:
+                    if projected > limit_min:
                         process.kill()
                         process.wait()
                         raise RuntimeError(
-                            f"projected run of {projected:.1f} CPU minutes passes the {CPU_LIMIT_MIN:.0f} "
+                            f"projected run of {projected:.1f} CPU minutes passes the {limit_min:.0f} "
                             "minute limit; the settling run must move to the model")
                     if on_projected is not None:
                         on_projected()

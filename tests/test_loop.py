@@ -285,3 +285,24 @@ def test_run_timed_stops_a_run_projected_past_the_limit(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="passes the 30 minute limit"):
         loop.run_timed(tmp_path / "run", TIMED_DECK, on_projected=lambda: calls.append(1))
     assert calls == []
+
+
+def test_run_timed_takes_the_caller_s_limit(tmp_path, monkeypatch):
+    use_fake_ngspice(tmp_path, monkeypatch)
+    projected = loop.projected_minutes(4000)
+    with pytest.raises(RuntimeError, match="passes the"):
+        loop.run_timed(tmp_path / "low", TIMED_DECK, limit_min=projected / 2)
+    _, found = loop.run_timed(tmp_path / "high", TIMED_DECK, limit_min=projected * 2)
+    assert found == pytest.approx(projected)
+
+
+def test_included_top_is_the_top_or_a_copy_of_it(tmp_path):
+    assert loop.included_top(f".include {loop.TOP}") == loop.TOP
+    copy = tmp_path / "top_copy.sp"
+    copy.write_text(loop.TOP.read_text())
+    assert loop.included_top(f".include {copy}") == copy
+    other = tmp_path / "other.sp"
+    other.write_text(".subckt other a b\n.ends other\n")
+    assert loop.included_top(f".include {other}") is None
+    assert loop.included_top(f".include {tmp_path / 'missing.sp'}") is None
+    assert loop.included_top("xdut a b nikel_ring") is None
