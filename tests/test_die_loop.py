@@ -1,11 +1,12 @@
 """Die loop measure and record tests."""
 
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from nikel import die_loop, loop
+from nikel import die_loop, loop, spice
 from nikel.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,3 +230,28 @@ def test_ngspice_stop_is_named(tmp_path):
     log.write_text("Reference value : 1.0e-07\n")
     assert die_loop.failure_line(log) == ""
     assert die_loop.failure_line(tmp_path / "missing.log") == ""
+
+
+# Draws
+
+def delvtrand(text):
+    """(device, delvtrand) of every seeded device line, in order."""
+    return [(line.split()[0], line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+
+
+def test_die_carries_the_match_bench_s_draws_for_its_seed(tmp_path):
+    bench = [entry for entry in tomllib.loads((ROOT / "signoff" / "nikel-ring.toml").read_text())["bench"]
+             if entry["name"] == "match"][0]
+    cells = "".join((ROOT / "ip" / f"{cell}.sp").read_text() + "\n" for cell in bench["cell"])
+    sigma_fin = float(spice.corner("ff")["params"]["vtsigma_fin"])
+    for seed in (4, 7):
+        expected, _ = die_loop.match.seeded_cells(cells, seed, sigma_fin)
+        die = die_loop.die_setup("ff", seed, tmp_path / f"seed{seed}")
+        drawn = delvtrand(die.cells)
+        print(f"seed {seed}: {len(drawn)} devices drawn, first {drawn[0]}")
+        assert drawn == delvtrand(expected)
+        assert len(drawn) == sum(line.split()[0][:1] in "Nn" for cell in die_loop.match.MISMATCH_BLOCKS
+                                 for line in (ROOT / "ip" / f"{cell}.sp").read_text().splitlines() if line.split())
+    assert delvtrand(die_loop.die_setup("ff", 4, tmp_path / "a").cells) != delvtrand(
+        die_loop.die_setup("ff", 7, tmp_path / "b").cells)
+    assert delvtrand(die_loop.die_setup("ff", None, tmp_path / "nominal").cells) == []
