@@ -9,6 +9,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -17,7 +18,7 @@ sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
 
 import duty  # noqa: E402
-from nikel import measure, ringsweep, search, spice, trim  # noqa: E402
+from nikel import measure, middlebrook, ringsweep, search, spice, trim  # noqa: E402
 from nikel.loop import OP_SHUNT, PARALLEL_RUNS, RUN_SHUNT, Setup, bits, start_lines  # noqa: E402
 
 SEEDS = range(1, 21)
@@ -36,6 +37,30 @@ TIMEOUT_S = 600
 SESSION_TIMEOUT_S = 1800
 LIMITER_POINTS = ("floor", "below", "above", "ceiling")
 PUMP_PATHS = ("up", "down")
+# Amplifier loops, each broken at the gate of its input device. A loop is measured in the top in preset
+# ("preset"), or in the pump out of preset with one path steered to vctrl ("up", "down") at every trim of
+# PUMP_LOOP_TRIMS and the picked one and every vctrl of PUMP_LOOP_VCTRL.
+AMPLIFIER_LOOPS = (
+    # loop            block          device        gate         circuits
+    ("bias",          "bias",        "Namp3",      "vpump",     ("preset",)),
+    ("limiter_copy",  "limiter",     "Ncopysense", "sensecopy", ("preset",)),
+    ("regulator",     "regulator",   "Nmsense",    "vreg",      ("preset",)),
+    ("preset_buffer", "charge_pump", "Nbufn",      "dump",      ("preset",)),
+    ("pump_up",       "charge_pump", "Nuinb",      "sx",        ("up",)),
+    ("pump_down",     "charge_pump", "Ndinb",      "sy",        ("down",)),
+    ("dump_buffer",   "charge_pump", "Nbufn",      "dump",      ("up", "down")),
+)
+PUMP_LOOP_TRIMS = (0, 63)
+PUMP_LOOP_VCTRL = (0.20, 0.50)
+LOOP_INSTANCES = {"bias": "xbias", "charge_pump": "xpump", "limiter": "xlimiter", "regulator": "xregulator"}
+# 20 points a decade give every margin within 0.2 degrees and 0.03 dB of a sweep at 40
+LOOP_SWEEP = "dec 20 1k 100g"
+# KLU takes about two thirds of the default solver's time on these decks
+LOOP_OPTIONS = f"{OP_SHUNT} klu"
+STATE = "state"
+# The limits of the rows match_phase_margin and match_gain_margin, for the count of seeds short of them
+PHASE_MARGIN_LIMIT_DEG = 45.0
+GAIN_MARGIN_LIMIT_DB = 6.0
 NO_CONVERGENCE = re.compile(r"iteration limit reached|gmin stepping failed|source stepping failed",
                             re.IGNORECASE)
 
@@ -164,17 +189,23 @@ def tied(level):
     return "vdd" if level else "0"
 
 
-def preset_circuit(band, code):
-    """The top's connections in preset: pump buffer on vctrl, filter, limiter, regulator and stalled ring."""
+def preset_circuit(band, code, name="preset", cells=None):
+    """The top's connections in preset: pump buffer on vctrl, filter, limiter, regulator and stalled ring.
+
+    cells maps a block to the subcircuit that stands in for it.
+    """
     trims = " ".join(tied(bit) for bit in bits(code, 6))
     bands = " ".join(tied(bit) for bit in bits(band, 3))
+    cell = {block: block for block in MISMATCH_BLOCKS} | (cells or {})
     return [
-        "xbias_preset vdd ibias_amp_preset ibias_pump_preset vmid_preset vpump_preset vdd 0 bias",
-        f"xpump_preset 0 vdd 0 vdd {trims} vdd ibias_pump_preset vmid_preset vctrl_preset vdd 0 charge_pump",
-        "xfilter_preset vctrl_preset vdd 0 loop_filter",
-        "xlimiter_preset vctrl_preset vmid_preset vref_preset ibias_pump_preset vpump_preset 0 vdd 0 limiter",
-        "xregulator_preset vref_preset vdd ibias_amp_preset vreg_preset vdd 0 regulator",
-        f"xring_preset vreg_preset {bands} ring_preset vdd 0 ring",
+        f"xbias_{name} vdd ibias_amp_{name} ibias_pump_{name} vmid_{name} vpump_{name} vdd 0 {cell['bias']}",
+        f"xpump_{name} 0 vdd 0 vdd {trims} vdd ibias_pump_{name} vmid_{name} vctrl_{name} vdd 0 "
+        f"{cell['charge_pump']}",
+        f"xfilter_{name} vctrl_{name} vdd 0 loop_filter",
+        f"xlimiter_{name} vctrl_{name} vmid_{name} vref_{name} ibias_pump_{name} vpump_{name} 0 vdd 0 "
+        f"{cell['limiter']}",
+        f"xregulator_{name} vref_{name} vdd ibias_amp_{name} vreg_{name} vdd 0 {cell['regulator']}",
+        f"xring_{name} vreg_{name} {bands} ring_{name} vdd 0 ring",
     ]
 
 
@@ -188,14 +219,17 @@ def limiter_circuit(name, vctrl):
     ]
 
 
-def pump_circuit(path, code, vctrl):
+def pump_circuit(path, code, vctrl, name=None, cells=None):
     """Bias and pump out of preset, vctrl held by a source, one path steered and the other parked."""
+    name = name or path
     switches = "vdd 0 0 vdd" if path == "up" else "0 vdd vdd 0"
     trims = " ".join(tied(bit) for bit in bits(code, 6))
+    cell = {block: block for block in MISMATCH_BLOCKS} | (cells or {})
     return [
-        f"xbias_{path} vdd ibias_amp_{path} ibias_pump_{path} vmid_{path} vpump_{path} vdd 0 bias",
-        f"vctrl_{path} vctrl_{path} 0 {vctrl:.6f}",
-        f"xpump_{path} {switches} {trims} 0 ibias_pump_{path} vmid_{path} vctrl_{path} vdd 0 charge_pump",
+        f"xbias_{name} vdd ibias_amp_{name} ibias_pump_{name} vmid_{name} vpump_{name} vdd 0 {cell['bias']}",
+        f"vctrl_{name} vctrl_{name} 0 {vctrl:.6f}",
+        f"xpump_{name} {switches} {trims} 0 ibias_pump_{name} vmid_{name} vctrl_{name} vdd 0 "
+        f"{cell['charge_pump']}",
     ]
 
 
@@ -280,6 +314,284 @@ def run_blocks(setup, cells, band, code, folder, nominal=None):
         log = spice.run(block_deck(setup, circuit, cells, nominal), folder, timeout=TIMEOUT_S)
     figures = block_figures(read_values(log, block_names()), setup.vdd)
     return figures, node_voltages(log)
+
+
+# Amplifier loops
+
+class Condition(NamedTuple):
+    loop: str
+    label: str
+    circuit: str
+    trim: int
+    vctrl: float
+
+
+def loop_row(loop):
+    rows = [row for row in AMPLIFIER_LOOPS if row[0] == loop]
+    if len(rows) != 1:
+        raise MatchError(f"loop {loop} is in the table {len(rows)} times, not once")
+    return rows[0]
+
+
+def loop_conditions(code):
+    """Every loop measurement: preset ones at the picked trim, pump ones at each trim and vctrl."""
+    found = []
+    for loop, _, _, _, circuits in AMPLIFIER_LOOPS:
+        for circuit in circuits:
+            if circuit == "preset":
+                found.append(Condition(loop, "preset", circuit, code, math.nan))
+                continue
+            for trim_code in sorted({*PUMP_LOOP_TRIMS, code}):
+                for vctrl in PUMP_LOOP_VCTRL:
+                    found.append(Condition(loop, f"{circuit} steered, trim {trim_code}, vctrl {vctrl:.2f} V",
+                                           circuit, trim_code, vctrl))
+    return found
+
+
+def pump_states(conditions):
+    """(path, trim, vctrl) of every pump operating point that a loop is measured at."""
+    return sorted({(condition.circuit, condition.trim, condition.vctrl) for condition in conditions
+                   if condition.circuit != "preset"})
+
+
+def broken_name(block, device):
+    return f"{block}_{device}".lower()
+
+
+def broken_cells(cells):
+    """Every broken subcircuit that the loops need, copied from the die's own cells."""
+    made = {}
+    for _, block, device, gate, _ in AMPLIFIER_LOOPS:
+        name = broken_name(block, device)
+        if name not in made:
+            made[name] = middlebrook.broken_subcircuit(cells, block, device, gate, name)
+    return "".join(made.values())
+
+
+def loop_circuit(band, condition, tag):
+    """The circuit of one condition under the name tag, with its loop's block broken."""
+    _, block, device, _, _ = loop_row(condition.loop)
+    cells = {block: broken_name(block, device)}
+    if condition.circuit == "preset":
+        return preset_circuit(band, condition.trim, tag, cells)
+    return pump_circuit(condition.circuit, condition.trim, condition.vctrl, tag, cells)
+
+
+def loop_probes(cells, circuit, condition):
+    """Return side, gate side and vinj current of the broken instance in one loop circuit."""
+    _, block, device, gate, _ = loop_row(condition.loop)
+    name = broken_name(block, device)
+    lines = [line for line in circuit if line.split()[0].lower().startswith(LOOP_INSTANCES[block] + "_")
+             and line.split()[-1].lower() == name]
+    if len(lines) != 1:
+        raise MatchError(f"{len(lines)} instances of {name} in the circuit of {condition.loop}")
+    ports = middlebrook.subcircuit_text(cells, block)[0].split()[2:]
+    return middlebrook.probe_names(lines[0], ports, gate)
+
+
+def renamed(nodes, old, new):
+    """The nodes of the circuit named old, under the name new."""
+    pattern = re.compile(rf"_{re.escape(old)}(?=\.|$)")
+    return {pattern.sub(f"_{new}", node, count=1): value for node, value in nodes.items() if pattern.search(node)}
+
+
+def state_deck(setup, cells, state, start):
+    path, code, vctrl = state
+    circuit = [f"vsupply vdd 0 {setup.vdd}", *pump_circuit(path, code, vctrl, STATE)]
+    if start:
+        nodeset = [f"+ v({node})={value:.9g}" for node, value in start.items()]
+    else:
+        nodeset = [f"+ v(ibias_amp_{STATE})=0.35 v(ibias_pump_{STATE})=0.35 v(xbias_{STATE}.pgate)=0.35"]
+    body = "\n".join([*circuit, ".nodeset", *nodeset, LOOP_OPTIONS, ".control", "op", "print all", "quit",
+                      ".endc"])
+    return f"pump operating point\n{setup.header}\n{cells}\n{body}\n.end\n"
+
+
+def solve_states(setup, cells, conditions, folder, nominal=None):
+    """Node voltages of every pump operating point of the loops, each solved on its own.
+
+    A seed starts from the nominal die's point. A point that ngspice reports as not converged is solved
+    once more from the bias start alone; any other failure stands.
+    """
+    states = {}
+    for state in pump_states(conditions):
+        path, code, vctrl = state
+        where = folder / f"{path}_trim{code}_vctrl{vctrl * 1e3:.0f}mv"
+        start = nominal[state] if nominal else None
+        try:
+            log = spice.run(state_deck(setup, cells, state, start), where, timeout=TIMEOUT_S)
+        except RuntimeError:
+            text = (where / "deck.log").read_text() if (where / "deck.log").is_file() else ""
+            if not start or not NO_CONVERGENCE.search(text):
+                raise
+            print(f"no convergence in {where}; solving again from the bias start", flush=True)
+            log = spice.run(state_deck(setup, cells, state, None), where / "retry", timeout=TIMEOUT_S)
+        states[state] = renamed(node_voltages(log), STATE, STATE)
+        if not states[state]:
+            raise MatchError(f"no node voltages in {where}")
+    return states
+
+
+def loop_groups(conditions):
+    """Conditions that share one operating point, as {key: [(index, condition)]}."""
+    groups = {}
+    for index, condition in enumerate(conditions):
+        key = "preset" if condition.circuit == "preset" else (condition.circuit, condition.trim, condition.vctrl)
+        groups.setdefault(key, []).append((index, condition))
+    return groups
+
+
+def loop_deck(setup, cells, band, items, start, source):
+    """Every loop of one operating point, each in its own copy, with two AC runs.
+
+    The first run drives every vinj and the second every iinj. Each AC run solves its own operating
+    point, from the nodes of the circuit named source in start.
+    """
+    lines = [f"vsupply vdd 0 {setup.vdd}"]
+    nodeset = {}
+    probes = []
+    for index, condition in items:
+        tag = f"loop{index:02d}"
+        circuit = loop_circuit(band, condition, tag)
+        probe = loop_probes(cells, circuit, condition)
+        nodes = renamed(start, source, tag)
+        return_node, gate_node = probe[0][2:-1], probe[1][2:-1]
+        if return_node not in nodes:
+            raise MatchError(f"no start for {return_node}")
+        nodes[gate_node] = nodes[return_node]
+        lines += circuit
+        nodeset.update(nodes)
+        probes.append(probe)
+    vectors = " ".join(name for probe in probes for name in probe)
+    sources = [middlebrook.injection_sources(probe[1][2:-1].rsplit(".", 1)[0]) for probe in probes]
+    control = [".control", "set filetype=ascii"]
+    control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
+    control += [f"ac {LOOP_SWEEP}", f"write voltage.raw {vectors}"]
+    control += [f"alter @{voltage}[acmag]=0" for voltage, _ in sources]
+    control += [f"alter @{current}[acmag]=1" for _, current in sources]
+    control += [f"ac {LOOP_SWEEP}", f"write current.raw {vectors}", "quit", ".endc"]
+    body = "\n".join([*lines, ".nodeset", *[f"+ v({node})={value:.9g}" for node, value in nodeset.items()],
+                      LOOP_OPTIONS, *control])
+    return f"amplifier loops\n{setup.header}\n{cells}\n{broken_cells(cells)}\n{body}\n.end\n", probes
+
+
+def group_margins(folder, items, probes):
+    """{condition index: margins} from the two raw files of one loop deck."""
+    names = [name for probe in probes for name in probe]
+    freq, voltage = middlebrook.read_raw((folder / "voltage.raw").read_text(), names)
+    freq_current, current = middlebrook.read_raw((folder / "current.raw").read_text(), names)
+    if freq.shape != freq_current.shape or np.any(freq != freq_current):
+        raise MatchError(f"the two AC runs in {folder} have different frequencies")
+    found = {}
+    for (index, condition), probe in zip(items, probes):
+        gain = middlebrook.loop_gain([voltage[name] for name in probe], [current[name] for name in probe])
+        try:
+            found[index] = middlebrook.margins(freq, gain)
+        except middlebrook.LoopGainError as error:
+            raise MatchError(f"{condition.loop} ({condition.label}) in {folder}: {error}") from None
+    return found
+
+
+def run_loops(setup, cells, band, conditions, block_nodes, states, folder):
+    """Margins of every loop condition of one die, as {condition index: margins}."""
+    found = {}
+    for key, items in loop_groups(conditions).items():
+        if key == "preset":
+            start, source, where = block_nodes, "preset", folder / "preset"
+        else:
+            start, source = states[key], STATE
+            where = folder / f"{key[0]}_trim{key[1]}_vctrl{key[2] * 1e3:.0f}mv"
+        deck, probes = loop_deck(setup, cells, band, items, start, source)
+        spice.run(deck, where, timeout=TIMEOUT_S)
+        found.update(group_margins(where, items, probes))
+    return found
+
+
+def margin_text(margins):
+    if margins["phase_margin_deg"] is None:
+        phase = "no unity crossing"
+    else:
+        phase = f"{margins['phase_margin_deg']:.1f} deg at {margins['crossing_hz'] / 1e6:.4g} MHz"
+    gain = f"{margins['gain_margin_db']:.1f} dB at {margins['gain_margin_hz'] / 1e6:.4g} MHz"
+    if not margins["phase_reached"]:
+        gain += " (phase above -180 deg to the top of the sweep)"
+    return f"phase margin {phase}, gain margin {gain}"
+
+
+def die_loop_lines(label, conditions, margins):
+    """One line a loop: its least phase and gain margin over its conditions."""
+    lines = []
+    for loop, *_ in AMPLIFIER_LOOPS:
+        indices = [index for index, condition in enumerate(conditions) if condition.loop == loop]
+        crossed = [index for index in indices if margins[index]["phase_margin_deg"] is not None]
+        text = f"{label} loop {loop}: "
+        if crossed:
+            worst = min(crossed, key=lambda index: margins[index]["phase_margin_deg"])
+            text += f"phase margin {margins[worst]['phase_margin_deg']:.1f} deg ({conditions[worst].label})"
+        else:
+            text += "no unity crossing"
+        worst = min(indices, key=lambda index: margins[index]["gain_margin_db"])
+        text += f", gain margin {margins[worst]['gain_margin_db']:.1f} dB ({conditions[worst].label})"
+        missing = len(indices) - len(crossed)
+        if crossed and missing:
+            text += f", no unity crossing in {missing} of {len(indices)} conditions"
+        lines.append(text)
+    return lines
+
+
+def least(values):
+    """(value, seed) of the least value over {seed: value or None}; the lower seed wins a tie."""
+    known = {seed: value for seed, value in values.items() if value is not None}
+    if not known:
+        return None, None
+    seed = min(sorted(known), key=lambda key: known[key])
+    return known[seed], seed
+
+
+def loop_summary(conditions, seeds, nominal):
+    """Lines and figures over the seeds, from {seed: {index: margins}} and the nominal die's margins."""
+    lines = []
+    worst_phase, worst_gain = (None, None, None), (None, None, None)
+    for index, condition in enumerate(conditions):
+        phase, phase_seed = least({seed: found[index]["phase_margin_deg"] for seed, found in seeds.items()})
+        gain, gain_seed = least({seed: found[index]["gain_margin_db"] for seed, found in seeds.items()})
+        uncrossed = [seed for seed, found in seeds.items() if found[index]["phase_margin_deg"] is None]
+        reached = all(found[index]["phase_reached"] for found in seeds.values())
+        text = f"loop {condition.loop}, {condition.label}: least "
+        text += "no unity crossing" if phase is None else f"phase margin {phase:.1f} deg (seed {phase_seed})"
+        text += f", least gain margin {gain:.1f} dB (seed {gain_seed})"
+        if not reached:
+            text += " (on some seeds the phase stays above -180 deg to the top of the sweep)"
+        if uncrossed and phase is not None:
+            text += f", no unity crossing on seed{'s' if len(uncrossed) > 1 else ''} {', '.join(map(str, uncrossed))}"
+        lines.append(text + f"; nominal {margin_text(nominal[index])}")
+        if phase is not None and (worst_phase[0] is None or phase < worst_phase[0]):
+            worst_phase = (phase, phase_seed, condition)
+        if worst_gain[0] is None or gain < worst_gain[0]:
+            worst_gain = (gain, gain_seed, condition)
+    if worst_phase[0] is None:
+        raise MatchError("no loop crosses unity gain on any seed")
+
+    short = sorted(seed for seed, found in seeds.items()
+                   if any(margins["gain_margin_db"] < GAIN_MARGIN_LIMIT_DB
+                          or (margins["phase_margin_deg"] is not None
+                              and margins["phase_margin_deg"] < PHASE_MARGIN_LIMIT_DEG)
+                          for margins in found.values()))
+    nominal_phase, _ = least({index: margins["phase_margin_deg"] for index, margins in nominal.items()})
+    if nominal_phase is None:
+        raise MatchError("no loop crosses unity gain on the nominal die")
+    nominal_gain = min(margins["gain_margin_db"] for margins in nominal.values())
+    lines.append(f"least phase margin: {worst_phase[2].loop}, {worst_phase[2].label}, seed {worst_phase[1]}")
+    lines.append(f"least gain margin: {worst_gain[2].loop}, {worst_gain[2].label}, seed {worst_gain[1]}")
+    lines.append(f"seeds with a loop under {PHASE_MARGIN_LIMIT_DEG:.0f} deg or {GAIN_MARGIN_LIMIT_DB:.0f} dB: "
+                 + (", ".join(map(str, short)) or "none"))
+    figures = {
+        "loop_phase_margin_min_deg": worst_phase[0], "loop_phase_margin_worst_seed": worst_phase[1],
+        "loop_gain_margin_min_db": worst_gain[0], "loop_gain_margin_worst_seed": worst_gain[1],
+        "loop_phase_margin_nominal_deg": nominal_phase, "loop_gain_margin_nominal_db": nominal_gain,
+        "loop_short_seeds": len(short),
+    }
+    return lines, figures
 
 
 # Ring sensitivities
@@ -418,27 +730,45 @@ def main():
     nominal, nodes = run_blocks(setup, setup.cells, band, code, setup.folder / "nominal")
     print(seed_line("nominal", nominal), flush=True)
 
-    # Run the ring's sensitivities beside the seeds
+    # Solve the nominal pump points of the amplifier loops
+    conditions = loop_conditions(code)
+    print(f"{len(conditions)} amplifier loop conditions at {len(pump_states(conditions))} pump operating points "
+          f"and the preset, AC {LOOP_SWEEP}", flush=True)
+    nominal_states = solve_states(setup, setup.cells, conditions, setup.folder / "nominal" / "states")
+
+    # Run the ring's sensitivities and the nominal loops beside the seeds
     results = {}
+    margins = {}
+
+    def loops(label, cells, block_nodes, states, folder):
+        found = run_loops(setup, cells, band, conditions, block_nodes, states, folder)
+        for line in die_loop_lines(label, conditions, found):
+            print(line, flush=True)
+        return found
 
     def one(seed):
         cells, _ = dies[seed]
-        figures, _ = run_blocks(setup, cells, band, code, setup.folder / f"seed{seed:02d}", nodes)
+        folder = setup.folder / f"seed{seed:02d}"
+        figures, block_nodes = run_blocks(setup, cells, band, code, folder, nodes)
         print(seed_line(f"seed {seed}", figures), flush=True)
-        return figures
+        states = solve_states(setup, cells, conditions, folder / "states", nominal_states)
+        return figures, loops(f"seed {seed}", cells, block_nodes, states, folder / "loops")
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         ring_job = pool.submit(ring_sensitivities, setup, band, nominal["vreg"], devices, band_hz,
                                setup.folder / "ring")
+        nominal_job = pool.submit(loops, "nominal", setup.cells, nodes, nominal_states,
+                                  setup.folder / "nominal" / "loops")
         seed_jobs = {seed: pool.submit(one, seed) for seed in SEEDS}
         failed = []
         for seed, job in seed_jobs.items():
             try:
-                results[seed] = job.result()
+                results[seed], margins[seed] = job.result()
             except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
                 print(f"seed {seed} failed: {error}", flush=True)
                 failed.append(seed)
         ring_hz, ring_nominal, sensitivities, resolution = ring_job.result()
+        nominal_margins = nominal_job.result()
     if failed:
         raise MatchError(f"{len(failed)} seeds failed: {failed}")
 
@@ -482,6 +812,13 @@ def main():
     print(f"crossing_rms_pct = {value:.3f}")
     print(f"crossing_worst_pct = {error:.3f}")
     print(f"crossing_worst_seed = {worst}")
+
+    # Loop margins over the seeds
+    lines, figures = loop_summary(conditions, margins, nominal_margins)
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_min = {spice.child_cpu_minutes() + (time.process_time() - started) / 60:.2f}")
     return 0
 

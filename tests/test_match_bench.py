@@ -13,6 +13,7 @@ SPEC = importlib.util.spec_from_file_location("match_bench", ROOT / "benches" / 
 match = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(match)
 
+from nikel import middlebrook  # noqa: E402
 from nikel.measure import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -212,3 +213,163 @@ def test_pump_paths_steer_one_side_each():
     assert up[1:5] == ["vdd", "0", "0", "vdd"]
     assert down[1:5] == ["0", "vdd", "vdd", "0"]
     assert up[5:11] == ["0", "0", "0", "vdd", "vdd", "0"]
+
+
+# amplifier loops
+
+PRODUCT_CELLS = "".join((ROOT / "ip" / f"{block}.sp").read_text() + "\n" for block in match.MISMATCH_BLOCKS)
+
+
+class Deck:
+    vdd = VDD
+    header = "* corner header"
+
+
+def fake_margins(phase, gain, reached=True):
+    return {"phase_margin_deg": phase, "crossing_hz": None if phase is None else 1e8, "crossings": [],
+            "gain_margin_db": gain, "gain_margin_hz": 1e9, "phase_reached": reached}
+
+
+def test_loop_conditions_at_a_middle_trim():
+    conditions = match.loop_conditions(6)
+    counts = {loop: sum(condition.loop == loop for condition in conditions) for loop, *_ in match.AMPLIFIER_LOOPS}
+    assert counts == {"bias": 1, "limiter_copy": 1, "regulator": 1, "preset_buffer": 1, "pump_up": 6,
+                      "pump_down": 6, "dump_buffer": 12}
+    labels = [condition.label for condition in conditions if condition.loop == "pump_up"]
+    assert labels[0] == "up steered, trim 0, vctrl 0.20 V"
+    assert labels[-1] == "up steered, trim 63, vctrl 0.50 V"
+    assert {condition.trim for condition in conditions if condition.loop == "preset_buffer"} == {6}
+    assert len(match.pump_states(conditions)) == 12
+
+
+def test_loop_conditions_at_an_end_trim_are_not_repeated():
+    assert len(match.loop_conditions(63)) == 4 + 4 + 4 + 8
+    assert len(match.pump_states(match.loop_conditions(0))) == 8
+
+
+def test_every_break_point_is_in_the_netlists():
+    copies = match.broken_cells(PRODUCT_CELLS)
+    for loop, block, device, _, _ in match.AMPLIFIER_LOOPS:
+        assert f".subckt {match.broken_name(block, device)} " in copies, loop
+
+
+def test_broken_copies_keep_the_seed_draws():
+    cells, _ = match.seeded_cells(PRODUCT_CELLS, 7, 0.030)
+    copies = match.broken_cells(cells)
+    for _, block, device, gate, _ in match.AMPLIFIER_LOOPS:
+        seeded = middlebrook.subcircuit_text(cells, block)[1:-1]
+        copy = middlebrook.subcircuit_text(copies, match.broken_name(block, device))[1:-1]
+        devices = [line for line in seeded if line.split()[:1] and line.split()[0][0] in "Nn"]
+        assert all("delvtrand=" in line for line in devices)
+        for line in devices:
+            if line.split()[0] == device:
+                words = line.split()
+                assert " ".join([words[0], words[1], "loop_gate", *words[3:]]) in copy
+            else:
+                assert line in copy
+        print(f"{block} {device}: {len(devices)} devices keep their draws")
+
+
+def test_loop_probes_follow_ports_and_inner_nodes():
+    conditions = match.loop_conditions(6)
+    by_loop = {condition.loop: condition for condition in conditions}
+    expected = {"bias": "v(vpump_t)", "regulator": "v(vreg_t)", "limiter_copy": "v(xlimiter_t.sensecopy)",
+                "pump_up": "v(xpump_t.sx)", "dump_buffer": "v(xpump_t.dump)"}
+    for loop, return_side in expected.items():
+        circuit = match.loop_circuit(3, by_loop[loop], "t")
+        probe = match.loop_probes(PRODUCT_CELLS, circuit, by_loop[loop])
+        instance = match.LOOP_INSTANCES[match.loop_row(loop)[1]] + "_t"
+        assert probe == (return_side, f"v({instance}.loop_gate)", f"i(v.{instance}.vinj)"), loop
+
+
+def test_loop_circuit_replaces_only_the_broken_block():
+    condition = match.loop_conditions(6)[3]
+    assert condition.loop == "preset_buffer"
+    circuit = match.loop_circuit(3, condition, "t")
+    assert circuit[1].split()[-1] == "charge_pump_nbufn"
+    assert [line.split()[-1] for line in circuit] == ["bias", "charge_pump_nbufn", "loop_filter", "limiter",
+                                                      "regulator", "ring"]
+    assert circuit == [line.replace("_preset", "_t").replace(" charge_pump", " charge_pump_nbufn")
+                       for line in match.preset_circuit(3, 6)]
+
+
+def test_renamed_takes_only_the_named_circuit():
+    nodes = {"vref_preset": 0.47, "xbias_preset.pgate": 0.35, "vref_floor": 0.38, "xpump_presetx.sx": 0.6}
+    assert match.renamed(nodes, "preset", "loop04") == {"vref_loop04": 0.47, "xbias_loop04.pgate": 0.35}
+
+
+def test_loop_deck_drives_vinj_then_iinj():
+    conditions = match.loop_conditions(6)
+    items = [(index, condition) for index, condition in enumerate(conditions) if condition.circuit == "up"
+             and condition.trim == 6 and condition.vctrl == 0.2]
+    start = {"xpump_state.sx": 0.6, "xpump_state.dump": 0.2, "ibias_pump_state": 0.35}
+    deck, probes = match.loop_deck(Deck(), PRODUCT_CELLS, 3, items, start, "state")
+    lines = deck.splitlines()
+    assert [condition.loop for _, condition in items] == ["pump_up", "dump_buffer"]
+    control = lines[lines.index(".control"):]
+    first, second = (index for index, line in enumerate(control) if line.startswith("ac "))
+    assert sorted(control[2:first]) == sorted(f"alter @v.xpump_loop{index:02d}.vinj[acmag]=1"
+                                              for index, _ in items)
+    assert control[first + 1].startswith("write voltage.raw v(xpump_loop06.sx) v(xpump_loop06.loop_gate)")
+    assert sum("[acmag]=0" in line and "@v." in line for line in control[first:second]) == 2
+    assert sum("[acmag]=1" in line and "@i." in line for line in control[first:second]) == 2
+    assert control[second + 1].startswith("write current.raw")
+    assert "+ v(xpump_loop06.loop_gate)=0.6" in lines and "+ v(xpump_loop06.sx)=0.6" in lines
+    assert "+ v(xpump_loop18.loop_gate)=0.2" in lines
+    assert len(probes) == 2
+
+
+def test_group_margins_from_two_runs(tmp_path):
+    names = ["v(ret)", "v(xloop.loop_gate)", "i(v.xloop.vinj)"]
+    for run in ("voltage", "current"):
+        (tmp_path / f"{run}.raw").write_text((CASES / f"middlebrook_{run}.raw").read_text())
+    condition = match.Condition("pump_up", "stand-in", "up", 6, 0.2)
+    found = match.group_margins(tmp_path, [(5, condition)], [names])
+    print(match.margin_text(found[5]))
+    assert list(found) == [5]
+    assert 90 < found[5]["phase_margin_deg"] < 180
+    (tmp_path / "current.raw").write_text((CASES / "middlebrook_garbled.raw").read_text())
+    with pytest.raises(middlebrook.LoopGainError, match="point 30"):
+        match.group_margins(tmp_path, [(5, condition)], [names])
+    (tmp_path / "current.raw").unlink()
+    with pytest.raises(FileNotFoundError):
+        match.group_margins(tmp_path, [(5, condition)], [names])
+
+
+def summary_case(first, second):
+    conditions = [match.Condition("bias", "preset", "preset", 6, math.nan),
+                  match.Condition("pump_up", "up steered, trim 0, vctrl 0.20 V", "up", 0, 0.2)]
+    seeds = {3: {0: fake_margins(90, 50), 1: fake_margins(*first)},
+             8: {0: fake_margins(88, 55), 1: fake_margins(*second)}}
+    nominal = {0: fake_margins(96, 59), 1: fake_margins(120, 13)}
+    return match.loop_summary(conditions, seeds, nominal)
+
+
+def test_loop_summary_in_both_orders():
+    lines, figures = summary_case((30, 4), (60, 9))
+    print("\n".join(lines))
+    assert figures["loop_phase_margin_min_deg"] == 30 and figures["loop_phase_margin_worst_seed"] == 3
+    assert figures["loop_gain_margin_min_db"] == 4 and figures["loop_gain_margin_worst_seed"] == 3
+    assert figures["loop_short_seeds"] == 1
+    lines, figures = summary_case((60, 9), (30, 4))
+    assert figures["loop_phase_margin_min_deg"] == 30 and figures["loop_phase_margin_worst_seed"] == 8
+    assert figures["loop_gain_margin_min_db"] == 4 and figures["loop_gain_margin_worst_seed"] == 8
+    assert figures["loop_phase_margin_nominal_deg"] == 96 and figures["loop_gain_margin_nominal_db"] == 13
+    assert lines[1].startswith("loop pump_up, up steered, trim 0, vctrl 0.20 V: least phase margin 30.0 deg (seed 8)")
+
+
+def test_loop_summary_ties_and_limits():
+    _, figures = summary_case((44.9, 6.1), (44.9, 7))
+    assert figures["loop_phase_margin_worst_seed"] == 3 and figures["loop_gain_margin_worst_seed"] == 3
+    assert figures["loop_short_seeds"] == 2
+    _, figures = summary_case((45, 6), (80, 5.9))
+    assert figures["loop_short_seeds"] == 1 and figures["loop_gain_margin_worst_seed"] == 8
+
+
+def test_loop_without_a_crossing_is_reported():
+    lines, figures = summary_case((None, 70), (50, 8))
+    assert figures["loop_phase_margin_min_deg"] == 50 and figures["loop_phase_margin_worst_seed"] == 8
+    assert "no unity crossing on seed 3;" in lines[1]
+    with pytest.raises(match.MatchError, match="no loop crosses"):
+        match.loop_summary([match.Condition("bias", "preset", "preset", 6, math.nan)],
+                           {1: {0: fake_margins(None, 70)}}, {0: fake_margins(None, 70)})
