@@ -38,8 +38,10 @@ SESSION_TIMEOUT_S = 1800
 LIMITER_POINTS = ("floor", "below", "above", "ceiling")
 PUMP_PATHS = ("up", "down")
 # Amplifier loops, each broken at the gate of its input device. A loop is measured in the top in preset
-# ("preset"), or in the pump out of preset with one path steered to vctrl ("up", "down") at every trim of
-# PUMP_LOOP_TRIMS and the picked one and every vctrl of PUMP_LOOP_VCTRL.
+# ("preset"), or in the pump out of preset with one path steered to vctrl ("up", "down") or both parked on
+# dump ("parked") at every trim of PUMP_LOOP_TRIMS and the picked one and every vctrl of PUMP_LOOP_VCTRL.
+# The dump buffer is judged with both paths parked, as it idles between pulses: with one path steered it
+# must absorb the other's whole current and leaves regulation at high trims.
 AMPLIFIER_LOOPS = (
     # loop            block          device        gate         circuits
     ("bias",          "bias",        "Namp3",      "vpump",     ("preset",)),
@@ -48,7 +50,7 @@ AMPLIFIER_LOOPS = (
     ("preset_buffer", "charge_pump", "Nbufn",      "dump",      ("preset",)),
     ("pump_up",       "charge_pump", "Nuinb",      "sx",        ("up",)),
     ("pump_down",     "charge_pump", "Ndinb",      "sy",        ("down",)),
-    ("dump_buffer",   "charge_pump", "Nbufn",      "dump",      ("up", "down")),
+    ("dump_buffer",   "charge_pump", "Nbufn",      "dump",      ("parked",)),
 )
 PUMP_LOOP_TRIMS = (0, 63)
 PUMP_LOOP_VCTRL = (0.20, 0.50)
@@ -220,9 +222,12 @@ def limiter_circuit(name, vctrl):
 
 
 def pump_circuit(path, code, vctrl, name=None, cells=None):
-    """Bias and pump out of preset, vctrl held by a source, one path steered and the other parked."""
+    """Bias and pump out of preset, vctrl held by a source, one path steered and the other parked.
+
+    Path "parked" parks both.
+    """
     name = name or path
-    switches = "vdd 0 0 vdd" if path == "up" else "0 vdd vdd 0"
+    switches = {"up": "vdd 0 0 vdd", "down": "0 vdd vdd 0", "parked": "0 vdd 0 vdd"}[path]
     trims = " ".join(tied(bit) for bit in bits(code, 6))
     cell = {block: block for block in MISMATCH_BLOCKS} | (cells or {})
     return [
@@ -343,7 +348,8 @@ def loop_conditions(code):
                 continue
             for trim_code in sorted({*PUMP_LOOP_TRIMS, code}):
                 for vctrl in PUMP_LOOP_VCTRL:
-                    found.append(Condition(loop, f"{circuit} steered, trim {trim_code}, vctrl {vctrl:.2f} V",
+                    state = "both parked" if circuit == "parked" else f"{circuit} steered"
+                    found.append(Condition(loop, f"{state}, trim {trim_code}, vctrl {vctrl:.2f} V",
                                            circuit, trim_code, vctrl))
     return found
 

@@ -234,17 +234,19 @@ def test_loop_conditions_at_a_middle_trim():
     conditions = match.loop_conditions(6)
     counts = {loop: sum(condition.loop == loop for condition in conditions) for loop, *_ in match.AMPLIFIER_LOOPS}
     assert counts == {"bias": 1, "limiter_copy": 1, "regulator": 1, "preset_buffer": 1, "pump_up": 6,
-                      "pump_down": 6, "dump_buffer": 12}
+                      "pump_down": 6, "dump_buffer": 6}
     labels = [condition.label for condition in conditions if condition.loop == "pump_up"]
     assert labels[0] == "up steered, trim 0, vctrl 0.20 V"
     assert labels[-1] == "up steered, trim 63, vctrl 0.50 V"
     assert {condition.trim for condition in conditions if condition.loop == "preset_buffer"} == {6}
-    assert len(match.pump_states(conditions)) == 12
+    assert {condition.label for condition in conditions if condition.loop == "dump_buffer"} >= {
+        "both parked, trim 0, vctrl 0.20 V", "both parked, trim 63, vctrl 0.50 V"}
+    assert len(match.pump_states(conditions)) == 18
 
 
 def test_loop_conditions_at_an_end_trim_are_not_repeated():
-    assert len(match.loop_conditions(63)) == 4 + 4 + 4 + 8
-    assert len(match.pump_states(match.loop_conditions(0))) == 8
+    assert len(match.loop_conditions(63)) == 4 + 4 + 4 + 4
+    assert len(match.pump_states(match.loop_conditions(0))) == 12
 
 
 def test_every_break_point_is_in_the_netlists():
@@ -302,6 +304,8 @@ def test_loop_deck_drives_vinj_then_iinj():
     conditions = match.loop_conditions(6)
     items = [(index, condition) for index, condition in enumerate(conditions) if condition.circuit == "up"
              and condition.trim == 6 and condition.vctrl == 0.2]
+    # Put a second loop at the same pump state, so the deck holds two broken copies
+    items.append((18, match.Condition("dump_buffer", "up steered, trim 6, vctrl 0.20 V", "up", 6, 0.2)))
     start = {"xpump_state.sx": 0.6, "xpump_state.dump": 0.2, "ibias_pump_state": 0.35}
     deck, probes = match.loop_deck(Deck(), PRODUCT_CELLS, 3, items, start, "state")
     lines = deck.splitlines()
