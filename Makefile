@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 clean
 
 all: model
 
@@ -97,6 +97,10 @@ synth-timing:
 # Relock from N = 7 to N = 8 on transistors at tt, from the model's state at the release (outside CI)
 speed-grade: model
 	$(PYTHON) -m nikel.speed_grade --corner $(TT) --plot doc/speed_grade_tt.png
+
+# Pump amplifier margins with the second stage's gm moved from 0.4 to 2.5 times nominal (outside CI)
+pump-gm2:
+	$(PYTHON) -m nikel.pump_gm2 > doc/pump_gm2_run.txt; status=$$?; cat doc/pump_gm2_run.txt; exit $$status
 
 # The loop bench's closed loop on one mismatch die of the match bench and on the nominal die, outside CI
 DIE_CORNER ?= ff_0p735v_m40c
