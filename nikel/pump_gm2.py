@@ -62,7 +62,7 @@ def deck(corner, loop, trim, vctrl, shift):
         f"vctrl vctrl 0 {vctrl:.3f}",
         f"xpump {switches} {trims} 0 ibias_pump vmid vctrl vdd 0 pump_broken",
         ".nodeset v(ibias_amp)=0.35 v(ibias_pump)=0.35 v(xbias.pgate)=0.35",
-        ".options rshunt=1e12",
+        ".options rshunt=1e10",
         ".control", "set filetype=ascii", "op", f"print @n.xpump.{second.lower()}[gm]",
         f"alter @{voltage}[acmag]=1", f"ac {SWEEP}", f"write voltage.raw {probes}",
         f"alter @{voltage}[acmag]=0", f"alter @{current}[acmag]=1", f"ac {SWEEP}",
