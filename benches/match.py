@@ -57,7 +57,9 @@ PUMP_LOOP_VCTRL = (0.20, 0.50)
 LOOP_INSTANCES = {"bias": "xbias", "charge_pump": "xpump", "limiter": "xlimiter", "regulator": "xregulator"}
 # 20 points a decade give every margin within 0.2 degrees and 0.03 dB of a sweep at 40
 LOOP_SWEEP = "dec 20 1k 100g"
-# KLU takes about two thirds of the default solver's time on these decks
+# KLU takes about two thirds of the default solver's time on the loop decks, which start from their
+# solved point. The pump's own operating points use the default solver, because KLU found the pump with
+# its 32-fin references singular at tt with vctrl 0.5 V where the default solver converges.
 LOOP_OPTIONS = f"{OP_SHUNT} klu"
 STATE = "state"
 # The limits of the rows match_phase_margin and match_gain_margin, for the count of seeds short of them
@@ -408,7 +410,7 @@ def state_deck(setup, cells, state, start):
         nodeset = [f"+ v({node})={value:.9g}" for node, value in start.items()]
     else:
         nodeset = [f"+ v(ibias_amp_{STATE})=0.35 v(ibias_pump_{STATE})=0.35 v(xbias_{STATE}.pgate)=0.35"]
-    body = "\n".join([*circuit, ".nodeset", *nodeset, LOOP_OPTIONS, ".control", "op", "print all", "quit",
+    body = "\n".join([*circuit, ".nodeset", *nodeset, OP_SHUNT, ".control", "op", "print all", "quit",
                       ".endc"])
     return f"pump operating point\n{setup.header}\n{cells}\n{body}\n.end\n"
 
