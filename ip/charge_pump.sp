@@ -61,8 +61,8 @@ Nusecond gu ufirst vdd vdd pmos_rvt l=120n nfin=8192
 Nusink gu nrefu vss vss nmos_slvt l=40n nfin=1024
 * Compensate the loop
 * 1 kohm lies between 1/gm2 at ff and at ss, so the Miller zero stays far from the 3 to 20 MHz crossover.
-* With gm2 moved from 0.4 to 2.5 times nominal the loop keeps at least 77 degrees and 15 dB at trims 0 and
-* 63, vctrl 0.2 and 0.5 V and every corner.
+* With gm2 moved from 0.4 to 2.5 times nominal the loops keep at least 82 degrees and 19 dB at trims 0 and
+* 63, vctrl 0.2 and 0.5 V and every corner (make pump-gm2).
 cucomp gu uzero {2p*cscale}
 rucomp uzero ufirst {1k*rscale}
 * Inside the loop, so its size sets only the drop. It runs in triode at high trim, ss and vctrl = 0.5 V.
