@@ -659,3 +659,20 @@ Model bench stopped on a slow ring
    that point, and a window with fewer than five edges is run again over six periods of the frequency it
    measured. At that crossing band 0 measured 0.840 to 1.406 GHz with five or six edges a window (``signoff
    sim`` of the model bench with ``--at temp=-40 --at cscale=1.2 --at rscale=1.2`` at ss).
+
+Pump amplifiers ring on mismatch dies
+   Cause: each of the pump's two-stage regulation amplifiers cancelled its Miller zero with a fixed 18 kΩ,
+   which holds only while the second stage's gm stays near 1/18 kΩ, and took its tail and second-stage
+   currents (7.2 and 1.8 µA) from 2-fin and 8-fin mirrors that the kit's mismatch moves by about half. At
+   ff, -40 °C on the ``match`` bench's seeds 1 to 20 (bias and pump seeded, trim 6, ``vctrl`` 0.35 V), five
+   dies had an up or down loop with negative phase margin (seed 4 at -29° near 2 GHz), and the nominal die's
+   up loop crossed at 322 MHz, where the gain stayed near 0 dB above the over-compensated zero. The
+   transistor loop on seed 4 (``make die-loop``, record ``doc/die_loop_ff_0p735v_m40c_seed4_at_6b0d9af.txt``)
+   did not lock: the ref-to-fb offset moved 7.6 ps over the last 20 cycles and the pump's charge into
+   ``vctrl`` ranged from -0.54 to +0.70 fC a reference cycle, against 0.012 to 0.021 fC on the nominal die.
+   Fix: each amplifier's tail and second stage are fixed ratios of one 32-fin reference at the bias
+   diode's density, the second stage runs at four times the tail (gm2 about eight times gm1), and the
+   zero resistor is 1 kΩ. With gm2 moved from 0.4 to 2.5 times nominal the loops keep at least 77° and 15 dB
+   at every corner, and on seed 4 (whose draws past the pump's new devices fall on other devices) the loop
+   locks with 0.46 ps of drift and 0.0003 to 0.037 fC a cycle
+   (``doc/die_loop_ff_0p735v_m40c_seed4.txt``).
