@@ -386,7 +386,7 @@ def loop_circuit(band, condition, tag):
 
 
 def loop_probes(cells, circuit, condition):
-    """Return side, gate side and vinj current of the broken instance in one loop circuit."""
+    """The broken instance in one loop circuit, and its return side, gate side and vinj current."""
     _, block, device, gate, _ = loop_row(condition.loop)
     name = broken_name(block, device)
     lines = [line for line in circuit if line.split()[0].lower().startswith(LOOP_INSTANCES[block] + "_")
@@ -394,7 +394,7 @@ def loop_probes(cells, circuit, condition):
     if len(lines) != 1:
         raise MatchError(f"{len(lines)} instances of {name} in the circuit of {condition.loop}")
     ports = middlebrook.subcircuit_text(cells, block)[0].split()[2:]
-    return middlebrook.probe_names(lines[0], ports, gate)
+    return lines[0].split()[0].lower(), middlebrook.probe_names(lines[0], ports, gate)
 
 
 def renamed(nodes, old, new):
@@ -458,20 +458,24 @@ def loop_deck(setup, cells, band, items, start, source):
     lines = [f"vsupply vdd 0 {setup.vdd}"]
     nodeset = {}
     probes = []
+    sources = []
     for index, condition in items:
         tag = f"loop{index:02d}"
         circuit = loop_circuit(band, condition, tag)
-        probe = loop_probes(cells, circuit, condition)
+        instance, probe = loop_probes(cells, circuit, condition)
+
+        # Start the broken gate at its net's level
         nodes = renamed(start, source, tag)
         return_node, gate_node = probe[0][2:-1], probe[1][2:-1]
         if return_node not in nodes:
             raise MatchError(f"no start for {return_node}")
         nodes[gate_node] = nodes[return_node]
+
         lines += circuit
         nodeset.update(nodes)
         probes.append(probe)
+        sources.append(middlebrook.injection_sources(instance))
     vectors = " ".join(name for probe in probes for name in probe)
-    sources = [middlebrook.injection_sources(probe[1][2:-1].rsplit(".", 1)[0]) for probe in probes]
     control = [".control", "set filetype=ascii"]
     control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
     control += [f"ac {LOOP_SWEEP}", f"write voltage.raw {vectors}"]
@@ -492,8 +496,8 @@ def group_margins(folder, items, probes):
         raise MatchError(f"the two AC runs in {folder} have different frequencies")
     found = {}
     for (index, condition), probe in zip(items, probes):
-        gain = middlebrook.loop_gain([voltage[name] for name in probe], [current[name] for name in probe])
         try:
+            gain = middlebrook.loop_gain([voltage[name] for name in probe], [current[name] for name in probe])
             found[index] = middlebrook.margins(freq, gain)
         except middlebrook.LoopGainError as error:
             raise MatchError(f"{condition.loop} ({condition.label}) in {folder}: {error}") from None

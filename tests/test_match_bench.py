@@ -279,8 +279,8 @@ def test_loop_probes_follow_ports_and_inner_nodes():
                 "pump_up": "v(xpump_t.sx)", "dump_buffer": "v(xpump_t.dump)"}
     for loop, return_side in expected.items():
         circuit = match.loop_circuit(3, by_loop[loop], "t")
-        probe = match.loop_probes(PRODUCT_CELLS, circuit, by_loop[loop])
-        instance = match.LOOP_INSTANCES[match.loop_row(loop)[1]] + "_t"
+        instance, probe = match.loop_probes(PRODUCT_CELLS, circuit, by_loop[loop])
+        assert instance == match.LOOP_INSTANCES[match.loop_row(loop)[1]] + "_t"
         assert probe == (return_side, f"v({instance}.loop_gate)", f"i(v.{instance}.vinj)"), loop
 
 
