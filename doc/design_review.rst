@@ -446,19 +446,22 @@ corners. Findings 56 to 60 concern the planned voltage-mode reference path and a
      - Tail and second stage as fixed ratios of one wide reference, a single-stage amplifier, or a nulling
        resistor that tracks 1/gm2, with each loop checked for gm2 from 0.4 to 2.5 times nominal.
 
-       Status: fixed by the redesigned pump amplifiers.
+       Fixed: each amplifier's tail and second stage are fixed ratios of one 32-fin reference, the second
+       stage runs at four times the tail (gm2 about eight times gm1) and the zero resistor is 1 kΩ. Over
+       gm2 from 0.4 to 2.5 times nominal the loops keep at least 82.6° and 19.4 dB (``make pump-gm2``).
      - Project rows ``match_phase_margin`` (least phase margin over every amplifier loop and seed, at least
        45°) and ``match_gain_margin`` (least gain margin, at least 6 dB) of the ``match`` bench,
        which breaks each amplifier loop at its input with a zero-valued injection (Middlebrook's method) on
-       every seed at every corner. ``make die-loop`` runs the transistor loop on the worst seed at ff
-       outside CI and records it.
+       every seed at every corner. ``make die-loop`` runs the transistor loop on a seeded die outside CI:
+       seed 4 at ff did not lock with the old pump and locks with the new one.
    * - 51
      - serious
      - The ``match`` bench took the pump's currents from one operating point a seed, so at ff it printed
        1.15 % rms for a set of seeds in which six dies oscillate. No CI bench ran an unstable die.
      - A loop-gain run a seed for every amplifier loop of bias, pump, limiter and regulator.
 
-       Status: fixed by the redesigned pump amplifiers.
+       Fixed: the ``match`` bench measures every such loop on every seed, and with the redesigned pump the
+       least margins are 73.1°, 83.2° and 63.0° and 26.5, 30.0 and 23.2 dB at tt, ss and ff.
      - Rows ``match_phase_margin`` and ``match_gain_margin``, and the circuit fault
        ``pump_second_stage_mirror`` in the pump's bias network, aimed at ``match_phase_margin``.
    * - 52
@@ -467,14 +470,16 @@ corners. Findings 56 to 60 concern the planned voltage-mode reference path and a
        stops with "no fb edge within half a reference period of the ref edge", so a loop that slips once
        and then locks cannot be judged.
      - Count and report the slip, and judge the lock rule at the end of the run.
-     - A test of the loop bench's measure with a known slip.
+     - A test of the loop bench's measure with a known slip (``tests/test_measure.py``, the ``test_slip_``
+       and ``test_lock_`` cases).
    * - 53
      - serious
      - The model bench's ring table counts edges in a fixed 2 ns window at each point, so a ring below about
        1.5 GHz gives fewer than three edges and the bench stops (band 0 at cold with low supply and the
        passives at 1.2).
      - A window sized by each point's frequency.
-     - A test of the model's ring-table measure at 1 GHz, and the model bench at the slow crossing.
+     - A test of the model's ring-table measure at 1 GHz (``tests/test_params.py``), and the model bench at
+       ss, -40 °C with the passives at 1.2, where band 0 measured 0.840 to 1.406 GHz.
    * - 54
      - serious
      - With bias, pump, limiter and regulator seeded, the band search on 24 seeds other than the bench's set
@@ -494,7 +499,8 @@ corners. Findings 56 to 60 concern the planned voltage-mode reference path and a
        the preset buffer an 18 µA tail where the netlist has 36 µA. At vctrl 0.20 V the buffer's tail keeps
        only 5.7 mV at ff and -40 °C, and ``dump`` sits 4.2 to 5.8 mV above vctrl.
      - The failure notes give the gain margin as measured, and the design notes give the buffer's 36 µA
-       tail. The netlist's comment and the tail's headroom at the bottom of the range are left to the
-       pump's redesign.
+       tail. The redesigned pump's netlist states the margins that ``make pump-gm2`` measured. The tail's
+       headroom is not mended: an slvt pair kept 16 to 31 µA at 0.20 V but moved ``dump`` 10.7 to 15.8 mV
+       off ``vctrl`` at 0.50 V and 0.665 V, so the lvt pair stays.
      - The corrected text: ``doc/failures.rst`` (Pump set by resistor ratios does not lock) and
        ``doc/design.rst`` (Start-up run, and Start-up under Control logic).

@@ -160,6 +160,8 @@ These targets run outside CI and write committed results:
 | `make speed-grade` | `doc/speed_grade_tt.png`, the relock from N = 7 to N = 8 on transistors at tt |
 | `make datasheet` | `doc/datasheet_table.rst`, the datasheet's electrical table, from a `signoff run` (`DATASHEET_VALUES`, `DATASHEET_RUN`) |
 | `make sizing` | Device tables of the kit at tt and ss (gm/ID, current density and gm/gds against overdrive, inverter delay), and the ring, pump and regulator sizes from them beside the netlist |
+| `make pump-gm2` | The pump's up and down loop gains with each second stage's gm moved from 0.05 to 10 times nominal, at every corner, trims 0 and 63 and vctrl 0.20 and 0.50 V, recorded in `doc/pump_gm2_run.txt` |
+| `make die-loop` | The loop bench's closed loop on transistors on one mismatch die of the `match` bench (`DIE_SEED`, `DIE_CORNER`) beside the nominal die, recorded in `doc/die_loop_<corner>_seed<N>.txt` |
 | `make wires`, then `make wires-report` | Every bench at every corner with `cwire` doubled to 0.30 fF, then `doc/wire_loads_table.rst` against a `signoff run` at 0.15 fF |
 
 ### Release check
