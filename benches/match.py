@@ -490,10 +490,7 @@ def loop_deck(setup, cells, band, items, start, source):
 def group_margins(folder, items, probes):
     """{condition index: margins} from the two raw files of one loop deck."""
     names = [name for probe in probes for name in probe]
-    freq, voltage = middlebrook.read_raw((folder / "voltage.raw").read_text(), names)
-    freq_current, current = middlebrook.read_raw((folder / "current.raw").read_text(), names)
-    if freq.shape != freq_current.shape or np.any(freq != freq_current):
-        raise MatchError(f"the two AC runs in {folder} have different frequencies")
+    freq, voltage, current = middlebrook.read_runs(folder / "voltage.raw", folder / "current.raw", names)
     found = {}
     for (index, condition), probe in zip(items, probes):
         try:

@@ -1,6 +1,7 @@
 """Amplifier loop gain and its margins"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -273,3 +274,13 @@ def read_raw(text, names):
             raise LoopGainError(f"{name} is in the raw file {variables.count(name.lower())} times, not once")
         wanted[name] = values[:, variables.index(name.lower())]
     return values[:, 0].real, wanted
+
+
+def read_runs(voltage_path, current_path, names):
+    """Frequencies and the {name: values} of the voltage and the current run, on one frequency grid."""
+    freq, voltage = read_raw(Path(voltage_path).read_text(), names)
+    freq_current, current = read_raw(Path(current_path).read_text(), names)
+    if freq.shape != freq_current.shape or np.any(freq != freq_current):
+        raise LoopGainError(f"{voltage_path} and {current_path} hold different frequencies")
+    return freq, voltage, current
+

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from nikel import middlebrook, spice
+from nikel.loop import bits
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
@@ -38,10 +39,6 @@ def shifted(text, device, shift):
         raise SweepError(f"device {device} appears {len(found)} times, not once")
     lines[found[0]] = f"{lines[found[0]].rstrip()} delvtrand={shift:.4f}"
     return "\n".join(lines) + "\n"
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
 
 
 def deck(corner, loop, trim, vctrl, shift):
@@ -82,10 +79,7 @@ def run(corner, loop, trim, vctrl, shift, folder):
     if len(found) != 1:
         raise SweepError(f"{folder}: the second stage's gm was printed {len(found)} times")
     gm2 = float(found[0])
-    freq, voltage = middlebrook.read_raw((folder / "voltage.raw").read_text(), names)
-    freq_current, current = middlebrook.read_raw((folder / "current.raw").read_text(), names)
-    if len(freq) != len(freq_current) or any(freq != freq_current):
-        raise SweepError(f"{folder}: the two runs have different frequencies")
+    freq, voltage, current = middlebrook.read_runs(folder / "voltage.raw", folder / "current.raw", names)
     runs = [[voltage[name] for name in names], [current[name] for name in names]]
     result = middlebrook.margins(freq, middlebrook.loop_gain(*runs))
     return gm2, result["phase_margin_deg"], result["gain_margin_db"]

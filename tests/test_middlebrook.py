@@ -185,6 +185,23 @@ def test_ngspice_runs_of_a_transconductance_loop():
     assert abs(gain[0]) == pytest.approx(10 * 100 / 110, rel=1e-5)
 
 
+def test_runs_read_as_a_pair(tmp_path):
+    freq, voltage, current = middlebrook.read_runs(CASES / "middlebrook_voltage.raw",
+                                                   CASES / "middlebrook_current.raw", PROBES)
+    assert freq.size == 71 and set(voltage) == set(current) == set(PROBES)
+
+    # Move the current run's first frequency, as a run on another grid would
+    text = (CASES / "middlebrook_current.raw").read_text()
+    first = text.index("Values:")
+    start = text.index("1.000000000000000e+03", first)
+    moved = tmp_path / "current.raw"
+    moved.write_text(text[:start] + "2.000000000000000e+03" + text[start + 21:])
+    with pytest.raises(LoopGainError, match="different frequencies"):
+        middlebrook.read_runs(CASES / "middlebrook_voltage.raw", moved, PROBES)
+    with pytest.raises(OSError):
+        middlebrook.read_runs(CASES / "middlebrook_voltage.raw", tmp_path / "missing.raw", PROBES)
+
+
 def test_runs_given_the_wrong_way_round_fail():
     _, voltage = middlebrook.read_raw((CASES / "middlebrook_voltage.raw").read_text(), PROBES)
     _, current = middlebrook.read_raw((CASES / "middlebrook_current.raw").read_text(), PROBES)
