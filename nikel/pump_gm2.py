@@ -3,11 +3,11 @@
 import argparse
 import concurrent.futures
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from nikel import middlebrook, spice
+from nikel.die_loop import git_commit
 from nikel.loop import bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,8 +108,7 @@ def main():
 
     jobs = [(corner, loop, trim, vctrl, shift) for corner in CORNERS for loop in LOOPS for trim in TRIMS
             for vctrl in VCTRL for shift in SHIFTS_V]
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    print(f"command = make pump-gm2\ncommit = {commit or 'unknown'}", flush=True)
+    print(f"command = make pump-gm2\ncommit = {git_commit()}", flush=True)
     print(f"{len(jobs)} loop-gain runs, shifts {SHIFTS_V} V on the second stage's current source", flush=True)
 
     def one(job):
