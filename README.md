@@ -152,6 +152,10 @@ to 45 % more than in that run (`model` 18.1 against 12.6, `limit` 17.2 against 1
 with the machine's load. The earlier runs, what the start from the operating point saved, and the hang
 guard of each bench are in the design notes under [CI time](doc/design.rst#ci-time).
 
+A second clean-clone run at commit 7079714, after a refactor of how the loop-gain runs are read, printed the
+same verdict (spec 36 of 40, faults 6 of 6), the same loop-gain figures, 769 tests passed, and 137.8 CPU
+minutes in 30.3 minutes wall (02:11:06 to 02:41:26 UTC).
+
 ### Targets outside CI
 
 These targets run outside CI and write committed results:
