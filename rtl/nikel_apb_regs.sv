@@ -23,10 +23,12 @@ module nikel_apb_regs (
   input  logic [3:0][5:0] trim_table,
   input  logic [7:0]      count,
   input  logic [7:0]      difference,
+  input  logic            dll_lock,
   output logic [1:0]      ratio,
   output logic            ratio_write,
   output logic [1:0]      ratio_next,
-  output logic            calibrate
+  output logic            calibrate,
+  output logic            dll_enable
 );
 
   localparam logic [7:0] A_CONTROL = 8'h00;
@@ -58,10 +60,13 @@ module nikel_apb_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio       <= 2'd3;
+      dll_enable  <= 1'b1;
       lost_sticky <= 1'b0;
     end else begin
-      if (write_ok && paddr == A_CONTROL)
-        ratio <= pwdata[1:0];
+      if (write_ok && paddr == A_CONTROL) begin
+        ratio      <= pwdata[1:0];
+        dll_enable <= pwdata[4];
+      end
 
       // loss of lock is sticky until written with 1
       if (lost)
@@ -76,10 +81,14 @@ module nikel_apb_regs (
     prdata = 32'd0;
     if (psel) begin
       case (paddr)
-        A_CONTROL: prdata[1:0] = ratio;
+        A_CONTROL: begin
+          prdata[1:0] = ratio;
+          prdata[4]   = dll_enable;
+        end
         A_STATUS: begin
           prdata[0]     = lock;
           prdata[1]     = lost_sticky;
+          prdata[2]     = dll_lock;
           prdata[7:4]   = cal_fail;
           prdata[11:8]  = state_code;
           prdata[13:12] = div;

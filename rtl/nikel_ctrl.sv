@@ -23,7 +23,10 @@ module nikel_ctrl (
   output logic [5:0]  trim,
   output logic [1:0]  div,
   output logic        lock,
-  output logic [3:0]  cal_fail
+  output logic [3:0]  cal_fail,
+  output logic        dll_en,
+  input  logic        dll_early,
+  output logic        dll_lock
 );
 
   logic            rst_sync_n;
@@ -39,6 +42,8 @@ module nikel_ctrl (
   logic [3:0][5:0] trim_table;
   logic [7:0]      count;
   logic [7:0]      difference;
+  logic            dll_enable;
+  logic            dll_stop;
 
   nikel_reset_sync u_reset_sync (
     .clk        (ref_clk),
@@ -71,6 +76,8 @@ module nikel_ctrl (
     .ratio_next  (ratio_next),
     .calibrate   (calibrate),
     .trim_table  (trim_table),
+    .lock        (lock),
+    .dll_enable  (dll_enable),
     .bias_en     (bias_en),
     .settle      (settle),
     .reg_en      (reg_en),
@@ -84,7 +91,9 @@ module nikel_ctrl (
     .state_code  (state_code),
     .band_store  (band_store),
     .cal_fail    (cal_fail),
-    .count       (count)
+    .count       (count),
+    .dll_en      (dll_en),
+    .dll_stop    (dll_stop)
   );
 
   nikel_lock_detect u_lock_detect (
@@ -96,6 +105,15 @@ module nikel_ctrl (
     .lock       (lock),
     .lost       (lost),
     .difference (difference)
+  );
+
+  nikel_dll_lock u_dll_lock (
+    .clk    (ref_clk),
+    .rst_n  (rst_sync_n),
+    .dll_en (dll_en),
+    .clear  (dll_stop),
+    .early  (dll_early),
+    .lock   (dll_lock)
   );
 
   nikel_apb_regs u_regs (
@@ -118,10 +136,12 @@ module nikel_ctrl (
     .trim_table  (trim_table),
     .count       (count),
     .difference  (difference),
+    .dll_lock    (dll_lock),
     .ratio       (ratio),
     .ratio_write (ratio_write),
     .ratio_next  (ratio_next),
-    .calibrate   (calibrate)
+    .calibrate   (calibrate),
+    .dll_enable  (dll_enable)
   );
 
 endmodule

@@ -28,6 +28,8 @@ module nikel_ctrl_cosim (
   wire [31:0] prdata;
   wire        pready;
   wire        pslverr;
+  wire        dll_en;
+  wire        dll_lock;
   /* verilator lint_on UNUSEDSIGNAL */
 
   reg  [2:0]  strobe_sync;
@@ -35,7 +37,9 @@ module nikel_ctrl_cosim (
   reg         psel;
   reg         penable;
 
-  // turn a rising strobe into one APB write of the control register
+  // Turn a rising strobe into one APB write of the control register. The write keeps DLL_ENABLE at
+  // its reset value of 1, and the model has no DLL, so dll_early is tied low and the DLL outputs are
+  // left unread.
   always @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       strobe_sync <= 3'd0;
@@ -64,7 +68,7 @@ module nikel_ctrl_cosim (
     .penable   (penable),
     .pwrite    (1'b1),
     .paddr     (8'h00),
-    .pwdata    ({30'd0, ratio_hold}),
+    .pwdata    ({27'd0, 1'b1, 2'd0, ratio_hold}),
     .prdata    (prdata),
     .pready    (pready),
     .pslverr   (pslverr),
@@ -78,7 +82,10 @@ module nikel_ctrl_cosim (
     .trim      (trim),
     .div       (div),
     .lock      (lock),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .dll_en    (dll_en),
+    .dll_early (1'b0),
+    .dll_lock  (dll_lock)
   );
 
   assign out_bits = {bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};

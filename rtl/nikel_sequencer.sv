@@ -10,6 +10,8 @@ module nikel_sequencer (
   input  logic [1:0]      ratio_next,
   input  logic            calibrate,
   input  logic [3:0][5:0] trim_table,
+  input  logic            lock,
+  input  logic            dll_enable,
   output logic            bias_en,
   output logic            settle,
   output logic            reg_en,
@@ -23,7 +25,9 @@ module nikel_sequencer (
   output logic [3:0]      state_code,
   output logic [3:0][2:0] band_store,
   output logic [3:0]      cal_fail,
-  output logic [7:0]      count
+  output logic [7:0]      count,
+  output logic            dll_en,
+  output logic            dll_stop
 );
 
   // settle stays high until the preset buffer has charged the loop filter to vmid (about 1 us at ss with
@@ -297,6 +301,18 @@ module nikel_sequencer (
         endcase
       end
     end
+  end
+
+  // Run the strobe DLL only on a locked loop and with the host's permission. A ratio write or
+  // calibrate stops it on the same edge as lock falls, a loss of lock or a cleared enable one
+  // cycle after.
+  assign dll_stop = !lock || !dll_enable || ratio_write || calibrate;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      dll_en <= 1'b0;
+    else
+      dll_en <= !dll_stop;
   end
 
 endmodule
