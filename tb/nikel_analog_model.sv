@@ -12,7 +12,9 @@ module nikel_analog_model (
   input  logic [2:0] band,
   input  logic [5:0] trim,
   input  logic [1:0] div,
-  output logic       fb
+  input  logic       dll_en,
+  output logic       fb,
+  output logic       dll_early
 );
 
   localparam real STEP_PS       = 20.0;
@@ -27,6 +29,7 @@ module nikel_analog_model (
   localparam real FB_WIRE_PS    = 50.0;
   localparam real PFD_RESET_PS  = 30.0;
   localparam int  POINTS        = 5;
+  localparam int  DLL_LAG       = 8;
 
   // test knobs
   real    freq_scale = 1.0;
@@ -37,6 +40,12 @@ module nikel_analog_model (
   integer bias_errors = 0;
   bit     count_override = 1'b0;
   integer override_count [0:31];
+
+  // strobe DLL line, in ring periods
+  real    dll_mid    = 0.9;
+  real    dll_low    = 0.63;
+  real    dll_high   = 1.17;
+  real    dll_step   = 0.0005;
 
   real    ring_vctrl [0:POINTS-1];
   real    ring_hz    [0:8*POINTS-1];
@@ -58,6 +67,8 @@ module nikel_analog_model (
   logic   fb_pfd;
   logic   up;
   logic   dn;
+  real    dll_delay;
+  logic [DLL_LAG-1:0] dll_history;
 
   initial begin
 `include "nikel_ring_table.svh"
@@ -160,6 +171,9 @@ module nikel_analog_model (
     fb_div       = 1'b0;
     fb_pfd       = 1'b0;
     fb           = 1'b0;
+    dll_delay    = dll_mid;
+    dll_history  = '0;
+    dll_early    = 1'b0;
     forever begin
       #(STEP_PS);
       step_model();
@@ -196,6 +210,7 @@ module nikel_analog_model (
     if (ring_now > ceiling_hz) ring_now = ceiling_hz;
     phase_old = phase;
     phase = phase + ring_now * dt;
+    if ($floor(phase) > $floor(phase_old)) dll_clock();
 
     // divider, which takes a new ratio at its terminal count
     if (div_reset) begin
@@ -214,6 +229,23 @@ module nikel_analog_model (
       cross_ps = $realtime - STEP_PS + (next_fall - phase_old) / ring_now * 1.0e12;
       fb_div <= #(cross_ps + DIV_DELAY_PS - $realtime) 1'b0;
       waiting_fall  = 1'b0;
+    end
+  endtask
+
+  // One DLL clock, fed by the ring. The detector gives the sign of the line's error at once, and the
+  // line supply follows the pump DLL_LAG clocks later, so the locked loop dithers over about four lags.
+  task automatic dll_clock;
+    dll_early   = (dll_delay < 1.0);
+    dll_history = {dll_history[DLL_LAG-2:0], dll_early};
+
+    // pump while enabled, or the control voltage held at mid range
+    if (dll_en === 1'b1) begin
+      dll_delay = dll_delay + (dll_history[DLL_LAG-1] ? dll_step : -dll_step);
+      if (dll_delay > dll_high) dll_delay = dll_high;
+      if (dll_delay < dll_low) dll_delay = dll_low;
+    end else begin
+      dll_delay   = dll_mid;
+      dll_history = {DLL_LAG{dll_early}};
     end
   endtask
 

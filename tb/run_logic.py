@@ -19,7 +19,7 @@ RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 CASES = ["cold_n5", "cold_n6", "cold_n7", "cold_n8", "cal_fail", "skew", "drift", "slip",
          "relock", "relock_search", "search_edges", "registers", "reset_search", "settle_order",
-         "reset_settle"]
+         "reset_settle", "dll_enable", "dll_ratio", "dll_loss", "dll_short"]
 CASE_TIMEOUT_S = 300
 WORKERS = 2
 

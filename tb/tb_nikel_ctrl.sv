@@ -8,12 +8,16 @@ module tb_nikel_ctrl;
   localparam real RELOCK_US   = 2.0;
   localparam real DRIFT_US    = 1.0;
   localparam real PHASE_PS    = 100.0;
+  localparam real DLL_LOCK_US = 0.5;
+  localparam int  DLL_WINDOW  = 16;
 
   localparam logic [7:0] A_CONTROL = 8'h00;
   localparam logic [7:0] A_STATUS  = 8'h04;
   localparam logic [7:0] A_BAND    = 8'h08;
   localparam logic [7:0] A_TRIM    = 8'h0C;
   localparam logic [7:0] A_COUNT   = 8'h10;
+
+  localparam logic [31:0] DLL_ENABLE = 32'h10;
 
   localparam int S_COUNT  = 3;
   localparam int S_PICK   = 4;
@@ -42,12 +46,16 @@ module tb_nikel_ctrl;
   logic [1:0]  div;
   logic        lock;
   logic [3:0]  cal_fail;
+  logic        dll_en;
+  logic        dll_early;
+  logic        dll_lock;
   logic        fb;
 
   integer failures    = 0;
   integer checks      = 0;
   bit     check_phase = 1'b1;
   bit     lock_may_fall = 1'b0;
+  bit     dll_lock_may_fall = 1'b0;
   real    release_ps  = 0.0;
   real    change_ps   = 0.0;
   real    div_reset_fall_ps = 0.0;
@@ -62,6 +70,14 @@ module tb_nikel_ctrl;
   real    lock_fall_ps = -1.0;
   integer lock_rises  = 0;
   integer lock_falls  = 0;
+  real    lock_rise_ps = 0.0;
+  real    dll_en_rise_ps = -1.0;
+  real    dll_lock_rise_ps = -1.0;
+  integer dll_en_rises = 0;
+  integer dll_lock_rises = 0;
+  integer dll_lock_falls = 0;
+  integer dll_en_without_lock = 0;
+  integer dll_en_without_enable = 0;
   string  case_name;
 
   always #(REF_PS / 2.0) ref_clk = !ref_clk;
@@ -88,7 +104,10 @@ module tb_nikel_ctrl;
     .trim      (trim),
     .div       (div),
     .lock      (lock),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .dll_en    (dll_en),
+    .dll_early (dll_early),
+    .dll_lock  (dll_lock)
   );
 
   nikel_analog_model analog (
@@ -102,7 +121,9 @@ module tb_nikel_ctrl;
     .band      (band),
     .trim      (trim),
     .div       (div),
-    .fb        (fb)
+    .dll_en    (dll_en),
+    .fb        (fb),
+    .dll_early (dll_early)
   );
 
   // trim table entry, read from the same include as the logic
@@ -169,7 +190,7 @@ module tb_nikel_ctrl;
 
   task automatic write_ratio(input integer ratio);
     bit error;
-    apb_write(A_CONTROL, ratio, error);
+    apb_write(A_CONTROL, ratio | DLL_ENABLE, error);
     check(!error, "pslverr on a ratio write");
   endtask
 
@@ -187,6 +208,21 @@ module tb_nikel_ctrl;
     while (!lock && ($realtime - start_ps) < limit_us * 1.0e6)
       @(posedge ref_clk or posedge lock);
     if (lock) lock_us = ($realtime - start_ps) / 1.0e6;
+  endtask
+
+  // wait for the DLL's lock up to a limit, returning microseconds from start_ps or -1
+  task automatic wait_dll_lock(input real start_ps, input real limit_us, output real lock_us);
+    lock_us = -1.0;
+    while (!dll_lock && ($realtime - start_ps) < limit_us * 1.0e6)
+      @(posedge ref_clk or posedge dll_lock);
+    if (dll_lock) lock_us = ($realtime - start_ps) / 1.0e6;
+  endtask
+
+  task automatic wait_dll_en(input real limit_us);
+    real start_ps;
+    start_ps = $realtime;
+    while (!dll_en && ($realtime - start_ps) < limit_us * 1.0e6)
+      @(posedge ref_clk or posedge dll_en);
   endtask
 
   task automatic wait_us(input real span_us);
@@ -238,6 +274,7 @@ module tb_nikel_ctrl;
   always @(posedge lock) begin
     real start_ps;
     lock_rises   = lock_rises + 1;
+    lock_rise_ps = $realtime;
     start_ps = (lock_fall_ps > loop_release_ps) ? lock_fall_ps : loop_release_ps;
     check(!preset && !pfd_reset, "lock while the loop is parked");
     check($realtime - start_ps >= 4 * 32 * REF_PS - 1.0,
@@ -253,8 +290,40 @@ module tb_nikel_ctrl;
   // every output known once out of reset
   always @(posedge ref_clk)
     if (rst_n && $realtime - release_ps > REF_PS)
-      if ((^{bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr}) === 1'bx)
-        check(1'b0, $sformatf("unknown output %b %b %b %b %b %b %b %b %b %b %b %b %b", bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr));
+      if ((^{bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr,
+             dll_en, dll_lock}) === 1'bx)
+        check(1'b0, $sformatf("unknown output %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", bias_en, settle, reg_en,
+                              preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, pready, pslverr,
+                              dll_en, dll_lock));
+
+  // DLL enable only with lock and the host's permission, one cycle allowed for either to fall
+  always @(posedge dll_en) begin
+    dll_en_rises   = dll_en_rises + 1;
+    dll_en_rise_ps = $realtime;
+    check(lock && dut.u_regs.dll_enable, "dll_en rose without lock or DLL_ENABLE");
+  end
+
+  always @(negedge ref_clk) begin
+    dll_en_without_lock   = (dll_en && !lock) ? dll_en_without_lock + 1 : 0;
+    dll_en_without_enable = (dll_en && !dut.u_regs.dll_enable) ? dll_en_without_enable + 1 : 0;
+    if (rst_n && dll_en_without_lock > 1) check(1'b0, "dll_en high more than one cycle after lock fell");
+    if (rst_n && dll_en_without_enable > 1) check(1'b0, "dll_en high more than one cycle after DLL_ENABLE was cleared");
+    if (rst_n && dll_lock && !dll_en) check(1'b0, "dll_lock high while dll_en is low");
+  end
+
+  // DLL lock after four windows of the enable, falling only with dll_en
+  always @(posedge dll_lock) begin
+    dll_lock_rises   = dll_lock_rises + 1;
+    dll_lock_rise_ps = $realtime;
+    check(dll_en && $realtime - dll_en_rise_ps >= 4 * DLL_WINDOW * REF_PS - 1.0,
+          $sformatf("dll_lock %0.1f ns after dll_en rose, before four windows", ($realtime - dll_en_rise_ps) / 1000.0));
+  end
+
+  always @(negedge dll_lock) begin
+    dll_lock_falls = dll_lock_falls + 1;
+    #1;
+    if (rst_n && !dll_lock_may_fall) check(!dll_en, "dll_lock fell while dll_en stayed high");
+  end
 
   // phase error at the PFD while lock is shown
   always @(posedge analog.fb_pfd) begin
@@ -289,8 +358,9 @@ module tb_nikel_ctrl;
   end
 
   task automatic check_reset_values;
-    check({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail}
-          === {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0}, "outputs not at their reset values");
+    check({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, dll_en, dll_lock}
+          === {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0, 1'b0, 1'b0},
+          "outputs not at their reset values");
   endtask
 
   // cold start to lock at the selected ratio
@@ -319,6 +389,7 @@ module tb_nikel_ctrl;
     write_ps = $realtime;
     #1;
     check(!lock, "lock still high after a ratio write");
+    check(!dll_en && !dll_lock, "dll_en or dll_lock still high after a ratio write");
     lock_may_fall = 1'b0;
     lock_rises = 0;
     wait_lock(write_ps, limit_us, lock_us);
@@ -497,9 +568,9 @@ module tb_nikel_ctrl;
     // reset values
     reset_dut();
     apb_read(A_CONTROL, data, error);
-    check(data == 32'h3 && !error, "CONTROL reset value");
+    check(data == 32'h13 && !error, "CONTROL reset value");
     apb_read(A_STATUS, data, error);
-    check(data[1:0] == 2'b00 && data[7:4] == 4'd0 && !error, "STATUS reset value");
+    check(data[2:0] == 3'b000 && data[7:4] == 4'd0 && !error, "STATUS reset value");
     apb_read(A_BAND, data, error);
     check(data == 32'd0 && !error, "BAND reset value");
     apb_read(A_TRIM, data, error);
@@ -512,7 +583,13 @@ module tb_nikel_ctrl;
     apb_write(A_CONTROL, 32'hFFFF_FEF5, error);
     check(!error, "pslverr on CONTROL");
     apb_read(A_CONTROL, data, error);
-    check(data == 32'h1, "CONTROL keeps bits other than RATIO");
+    check(data == 32'h11, "CONTROL keeps bits other than RATIO and DLL_ENABLE");
+    apb_write(A_CONTROL, 32'hFFFF_FEE5, error);
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h1, "CONTROL.DLL_ENABLE not cleared by a 0");
+    apb_write(A_CONTROL, 32'h0000_0011, error);
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h11, "CONTROL.DLL_ENABLE not set by a 1");
 
     // read-only and reserved addresses
     apb_write(A_BAND, 32'hFFFF_FFFF, error);
@@ -528,7 +605,7 @@ module tb_nikel_ctrl;
       check(error, $sformatf("reserved write at %h", reserved[index]));
     end
     apb_read(A_CONTROL, data, error);
-    check(data == 32'h1, "CONTROL changed by a rejected write");
+    check(data == 32'h11, "CONTROL changed by a rejected write");
 
     // lock, band and trim read back after the cold start
     wait_lock(release_ps, COLD_US, lock_us);
@@ -566,13 +643,14 @@ module tb_nikel_ctrl;
     wait_lock($realtime, 3.0, lock_us);
     check(lock_us > 0.0, "no lock after the loss");
     check_phase = 1'b1;
-    apb_write(A_CONTROL, 32'h0000_0101, error);
+    apb_write(A_CONTROL, 32'h0000_0111, error);
     #1;
     check(!lock && preset, "lock or loop kept through a calibrate command");
+    check(!dll_en && !dll_lock, "DLL kept running through a calibrate command");
     wait_lock($realtime, 4.0, lock_us);
     check(lock_us > 0.0, "no lock after a calibrate command");
     apb_read(A_CONTROL, data, error);
-    check(data == 32'h1, "CONTROL after a calibrate command");
+    check(data == 32'h11, "CONTROL after a calibrate command");
   endtask
 
   task automatic case_reset_search;
@@ -642,7 +720,7 @@ module tb_nikel_ctrl;
     // calibrate on the nominal ring
     lock_may_fall = 1'b1;
     analog.freq_scale = 1.0;
-    apb_write(A_CONTROL, 32'h0000_0102, error);
+    apb_write(A_CONTROL, 32'h0000_0112, error);
     wait_state(S_COUNT, 1.0);
     check_settle_low("in the calibrate searches");
     wait_lock($realtime, 4.0, lock_us);
@@ -689,6 +767,166 @@ module tb_nikel_ctrl;
     $display("cold ratio=3 lock_us=%0.3f", lock_us);
   endtask
 
+  // DLL enabled one cycle after lock, then locked from its enable
+  task automatic dll_after_lock(input integer ratio, output real dll_us);
+    wait_dll_en(0.1);
+    #1;
+    check(dll_en, "dll_en did not rise after lock");
+    check(dll_en_rise_ps - lock_rise_ps > REF_PS - 1.0 && dll_en_rise_ps - lock_rise_ps < REF_PS + 1.0,
+          $sformatf("dll_en rose %0.1f ns after lock, not one cycle", (dll_en_rise_ps - lock_rise_ps) / 1000.0));
+    wait_dll_lock(dll_en_rise_ps, DLL_LOCK_US, dll_us);
+    check(dll_us > 0.0, $sformatf("no DLL lock within %0.1f us of dll_en at N = %0d", DLL_LOCK_US, ratio + 5));
+    $display("dll ratio=%0d dll_lock_us=%0.3f", ratio, dll_us);
+  endtask
+
+  task automatic case_dll_enable;
+    logic [31:0] data;
+    bit          error;
+    real         lock_us;
+    real         dll_us;
+    real         stuck_ps;
+    real         clear_ps;
+    integer      falls;
+    integer      rises;
+
+    // held off through the start-up, enabled after lock
+    reset_dut();
+    wait_lock(release_ps, COLD_US, lock_us);
+    check(lock_us > 0.0, "no lock at N = 8");
+    check(dll_en_rises == 0 && dll_lock_rises == 0, "DLL enabled or locked before the PLL locked");
+    dll_after_lock(3, dll_us);
+    falls = dll_lock_falls;
+    wait_us(1.0);
+    check(dll_en && dll_lock && dll_lock_falls == falls, "DLL lock not held for 1 us");
+    apb_read(A_STATUS, data, error);
+    check(data[0] && data[2], "STATUS.LOCK or STATUS.DLL_LOCK not set in lock");
+    apb_read(A_CONTROL, data, error);
+    check(data == 32'h13, "CONTROL is not 0x13 in lock");
+
+    // Clamp the line short of a period, so the detector stops dithering. The window under way may
+    // still see both levels, and the next one must drop dll_lock.
+    dll_lock_may_fall = 1'b1;
+    analog.dll_high = 0.95;
+    stuck_ps = $realtime;
+    while (dll_lock && $realtime - stuck_ps < 3 * DLL_WINDOW * REF_PS) @(posedge ref_clk or negedge dll_lock);
+    clear_ps = $realtime;
+    #1;
+    check(!dll_lock && dll_en, "dll_lock held with the detector stuck early");
+    check(clear_ps - stuck_ps <= (2 * DLL_WINDOW + 3) * REF_PS,
+          $sformatf("dll_lock fell %0.1f ns after the detector stuck, over two windows", (clear_ps - stuck_ps) / 1000.0));
+    $display("dll stuck_to_clear_ns=%0.1f", (clear_ps - stuck_ps) / 1000.0);
+
+    // free the line, and lock returns no sooner than four windows after the bad one
+    dll_lock_may_fall = 1'b0;
+    analog.dll_high = 1.17;
+    wait_dll_lock(clear_ps, DLL_LOCK_US, dll_us);
+    check(dll_us > 0.0, "no DLL lock after the detector dithered again");
+    check(dll_us * 1.0e6 >= 4 * DLL_WINDOW * REF_PS - 1.0, "dll_lock back before four windows after the bad one");
+    $display("dll ratio=3 dll_lock_us=%0.3f", dll_us);
+
+    // host clears DLL_ENABLE with the ratio unchanged
+    apb_write(A_CONTROL, 32'h3, error);
+    @(posedge ref_clk);
+    #1;
+    check(!dll_en && !dll_lock && lock, "DLL not stopped one cycle after DLL_ENABLE was cleared");
+    rises = dll_en_rises;
+    wait_us(1.0);
+    check(!dll_en && !dll_lock && dll_en_rises == rises && lock, "DLL restarted or PLL lock lost with DLL_ENABLE clear");
+    apb_read(A_STATUS, data, error);
+    check(data[0] && !data[2], "STATUS.DLL_LOCK set with DLL_ENABLE clear");
+
+    // host sets it again
+    apb_write(A_CONTROL, 32'h13, error);
+    @(posedge ref_clk);
+    #1;
+    check(dll_en, "dll_en not high one cycle after DLL_ENABLE was set");
+    wait_dll_lock(dll_en_rise_ps, DLL_LOCK_US, dll_us);
+    check(dll_us > 0.0, "no DLL lock after DLL_ENABLE was set again");
+    $display("dll ratio=3 dll_lock_us=%0.3f", dll_us);
+  endtask
+
+  // a ratio write stops the DLL with lock, and the relock starts it again
+  task automatic case_dll_ratio;
+    real lock_us;
+    real dll_us;
+    integer rises;
+    cold_start(0, lock_us);
+    dll_after_lock(0, dll_us);
+    wait_us(0.3);
+
+    change_ratio(3, RELOCK_US, lock_us);
+    check(dll_en_rise_ps < lock_rise_ps, "dll_en rose between the write and the relock");
+    dll_after_lock(3, dll_us);
+    wait_us(0.3);
+
+    // another write while the DLL is still counting its windows
+    change_ratio(1, RELOCK_US, lock_us);
+    wait_dll_en(0.1);
+    check(dll_en, "dll_en did not rise after the relock");
+    rises = dll_lock_rises;
+    #(2 * DLL_WINDOW * REF_PS);
+    check(!dll_lock && dll_lock_rises == rises, "dll_lock high two windows after dll_en rose");
+    change_ratio(2, RELOCK_US, lock_us);
+    check(dll_lock_rises == rises, "dll_lock rose before the write that stopped the DLL");
+    dll_after_lock(2, dll_us);
+  endtask
+
+  // loss of PLL lock stops the DLL, and the next lock starts it again
+  task automatic case_dll_loss;
+    real lock_us;
+    real dll_us;
+    real start_ps;
+    real loss_ps;
+    cold_start(3, lock_us);
+    dll_after_lock(3, dll_us);
+    wait_us(0.3);
+
+    check_phase   = 1'b0;
+    lock_may_fall = 1'b1;
+    analog.loop_open  = 1'b1;
+    analog.freq_scale = 1.02;
+    start_ps = $realtime;
+    while (lock && $realtime - start_ps < 3.0e6) @(posedge ref_clk or negedge lock);
+    loss_ps = $realtime;
+    check(!lock, "no loss of lock with the loop open");
+    @(posedge ref_clk);
+    #1;
+    check(!dll_en && !dll_lock, "DLL not stopped one cycle after the loss of lock");
+    $display("dll loss of lock at %0.3f us", loss_ps / 1.0e6);
+
+    analog.loop_open  = 1'b0;
+    analog.freq_scale = 1.0;
+    wait_lock($realtime, 3.0, lock_us);
+    check(lock_us > 0.0, "no lock after the loop was closed again");
+    lock_may_fall = 1'b0;
+    dll_after_lock(3, dll_us);
+    wait_us(0.5);
+    check_phase = 1'b1;
+    check(lock && dll_lock, "lock or DLL lock lost after the relock");
+  endtask
+
+  // a line that cannot reach one period, short and then long, never shows DLL lock
+  task automatic case_dll_short;
+    real lock_us;
+    analog.dll_high = 0.95;
+    cold_start(0, lock_us);
+    wait_dll_en(0.1);
+    check(dll_en, "dll_en did not rise after lock");
+    wait_us(2.0);
+    check(dll_early === 1'b1, "short line does not read early");
+
+    // Lengthen the line while dll_en is still low after the relock, so the model parks it at the new middle.
+    change_ratio(3, RELOCK_US, lock_us);
+    analog.dll_low  = 1.05;
+    analog.dll_mid  = 1.1;
+    analog.dll_high = 1.3;
+    wait_dll_en(0.1);
+    check(dll_en, "dll_en did not rise after the relock");
+    wait_us(2.0);
+    check(dll_early === 1'b0, "long line does not read late");
+    check(dll_en && dll_lock_rises == 0, "DLL lock on a line that cannot reach one period");
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "cold_n8";
     $display("case %s", case_name);
@@ -707,6 +945,10 @@ module tb_nikel_ctrl;
     else if (case_name == "reset_search") case_reset_search();
     else if (case_name == "settle_order") case_settle_order();
     else if (case_name == "reset_settle") case_reset_settle();
+    else if (case_name == "dll_enable") case_dll_enable();
+    else if (case_name == "dll_ratio") case_dll_ratio();
+    else if (case_name == "dll_loss") case_dll_loss();
+    else if (case_name == "dll_short") case_dll_short();
     else begin
       $display("ERROR unknown case %s", case_name);
       $fatal(1);

@@ -28,17 +28,24 @@ module tb_reset;
   logic [1:0]  div;
   logic        lock;
   logic [3:0]  cal_fail;
+  logic        dll_en;
+  logic        dll_early = 1'bx;
+  logic        dll_lock;
 
-  logic [55:0] outputs;
-  logic [55:0] unknown_mask = '0;
+  logic [57:0] outputs;
+  logic [57:0] unknown_mask = '0;
   integer      failures = 0;
   integer      samples  = 0;
   integer      unknown_outputs;
+  bit          dll_before_lock = 1'b0;
 
   always #(REF_PS / 2.0) if (clock_on) ref_clk = !ref_clk;
 
   // divided clock, which only runs once the divider is out of reset
   always #(REF_PS / 2.0 + 7.0) fb = div_reset ? 1'b0 : !fb;
+
+  // DLL detector, unknown until its clock runs and then toggling with no relation to ref_clk
+  always #(163.0) if (clock_on) dll_early = (dll_early === 1'b1) ? 1'b0 : 1'b1;
 
   nikel_ctrl dut (
     .ref_clk   (ref_clk),
@@ -62,15 +69,19 @@ module tb_reset;
     .trim      (trim),
     .div       (div),
     .lock      (lock),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .dll_en    (dll_en),
+    .dll_early (dll_early),
+    .dll_lock  (dll_lock)
   );
 
-  assign outputs = {prdata, pready, pslverr, bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail};
+  assign outputs = {prdata, pready, pslverr, bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock,
+                    cal_fail, dll_en, dll_lock};
 
   // mark every output bit that is X or Z
   task automatic sample(input string where);
     samples = samples + 1;
-    for (int index = 0; index < 56; index++)
+    for (int index = 0; index < 58; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
         if (!unknown_mask[index]) $display("unknown output bit %0d %s", index, where);
         unknown_mask[index] = 1'b1;
@@ -78,8 +89,9 @@ module tb_reset;
   endtask
 
   task automatic expect_reset_values(input string where);
-    if ({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, prdata, pslverr}
-        !== {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0, 32'd0, 1'b0}) begin
+    if ({bias_en, settle, reg_en, preset, pfd_reset, div_reset, band, trim, div, lock, cal_fail, prdata, pslverr,
+         dll_en, dll_lock}
+        !== {1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 3'd0, 6'd0, 2'd0, 1'b0, 4'd0, 32'd0, 1'b0, 1'b0, 1'b0}) begin
       failures = failures + 1;
       $display("FAIL outputs not at their reset values %s", where);
     end
@@ -109,6 +121,11 @@ module tb_reset;
       @(posedge ref_clk);
       #100;
       sample("after release");
+      if (dll_en !== 1'b0 || dll_lock !== 1'b0) dll_before_lock = 1'b1;
+    end
+    if (dll_before_lock) begin
+      failures = failures + 1;
+      $display("FAIL dll_en or dll_lock not low before lock");
     end
     if (bias_en !== 1'b1 || settle !== 1'b0 || reg_en !== 1'b1 || div_reset !== 1'b0) begin
       failures = failures + 1;
@@ -127,7 +144,7 @@ module tb_reset;
     expect_reset_values("in the second reset");
 
     unknown_outputs = 0;
-    for (int index = 0; index < 56; index++)
+    for (int index = 0; index < 58; index++)
       unknown_outputs = unknown_outputs + unknown_mask[index];
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
