@@ -20,7 +20,7 @@ set_timing_derate -late -net_delay 1.05
 
 # drive and load the ports
 set data_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $data_inputs [get_ports rst_n]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $data_inputs [get_ports {rst_n dll_early}]]
 set_load 2.0 [all_outputs]
 
 # budget the APB and control ports against the tree's mean arrival
@@ -48,3 +48,8 @@ set_false_path -hold -from [get_clocks fb] -to $gray_meta
 # Its release is bounded to one fb period and has no removal relation.
 set_max_delay 860 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
+
+# dll_early is the strobe DLL detector's flop on the 2.0 to 3.2 GHz clock and has no phase relation to
+# ref_clk. It reaches only the first flop of a two-flop synchroniser, which absorbs the crossing, so no
+# setup or hold relation is timed into it.
+set_false_path -from [get_ports dll_early]
