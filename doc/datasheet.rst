@@ -107,7 +107,8 @@ Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd
      - ground
      - Ground of every block
 
-Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``rst_n`` and ``fb``.
+Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``rst_n``, ``fb`` and
+``dll_early``.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +163,15 @@ Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``
    * - ``cal_fail[3:0]``
      - out
      - Calibration failure of each ratio, bit 0 for N = 5
+   * - ``dll_en``
+     - out
+     - Strobe DLL enable, to the DLL. High lets its pump run, low holds its control voltage at mid range.
+   * - ``dll_early``
+     - in
+     - Strobe DLL phase detector output, asynchronous to ``ref_clk``. It passes a two-stage synchroniser.
+   * - ``dll_lock``
+     - out
+     - Strobe DLL lock
 
 Connect each output of ``nikel_ctrl`` to the port of ``nikel_ring`` with the same name (``band[2]`` to
 ``band2`` and so on), and ``fb`` of ``nikel_ring`` to ``fb`` of ``nikel_ctrl``. Keep the ``fb`` wire short,
@@ -191,6 +201,13 @@ Every register is 32 bits wide, and reserved bits read 0. A write takes effect i
      - Divide ratio, N = 5 + ``RATIO``. A new value starts a relock.
    * -
      -
+     - [4] ``DLL_ENABLE``
+     - RW
+     - 1
+     - Permits the strobe DLL. Every write to ``CONTROL`` writes this bit, so keep it at 1 in a ratio write
+       unless you mean to stop the DLL.
+   * -
+     -
      - [8] ``CALIBRATE``
      - W
      - 0
@@ -207,6 +224,12 @@ Every register is 32 bits wide, and reserved bits read 0. A write takes effect i
      - R, W1C
      - 0
      - Set when lock is lost. Write 1 to clear.
+   * -
+     -
+     - [2] ``DLL_LOCK``
+     - R
+     - 0
+     - Strobe DLL lock, as ``dll_lock``
    * -
      -
      - [7:4] ``CAL_FAIL``
@@ -404,6 +427,18 @@ model. ``STATUS.LOCK`` rises no sooner than four windows (320 ns) after the rele
    Control voltage, output frequency and lock against time after the write of N = 8, from ``make
    speed-grade`` at tt_0p70v_25c. The solid lines are the schematic from the release, and the dashed lines
    are the model from the write.
+
+Strobe DLL enable
+-----------------
+
+``dll_en`` is high while ``lock`` is high and ``CONTROL.DLL_ENABLE`` is 1, and it rises one cycle after
+the later of the two. It falls on the same edge as
+``lock`` at a ratio write or ``CALIBRATE``, and one cycle after a loss of lock or a write of 0 to
+``DLL_ENABLE``, so the DLL restarts from mid range after every relock. ``dll_lock`` counts windows of 16
+cycles (40 ns) from the rise of ``dll_en``. It is set when the synchronised ``dll_early`` has taken both
+values in each of four consecutive windows, so no sooner than 160 ns after ``dll_en`` rises. It falls at the
+end of a window that sees one value, and with ``dll_en``. ``dll_lock`` tells you that the phase detector is
+dithering about one period, not that the quarter-cycle error is within its limit.
 
 Electrical characteristics
 --------------------------
