@@ -91,8 +91,10 @@ def divider_deck(setup, freq, swing, step_scale=1.0):
         "cw_ring ring 0 {cwire}",
         # The buffer does not use its vreg pin inside, so the pin is tied to the clock's top level.
         f"vreg_pin vreg 0 {swing:.6g}",
-        "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
+        "xbuffer ring vreg clk_out clk_div clk_dll vdd 0 output_buffer",
         "cload clk_out 0 50f",
+        # The strobe DLL's replica cell at its clock input
+        "cdll_input clk_dll 0 7f",
         f"vreset div_reset 0 {reset}",
         f"vdiv1 div1 0 {levels['div1']}",
         f"vdiv0 div0 0 {levels['div0']}",

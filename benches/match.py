@@ -611,8 +611,10 @@ def ring_circuit(vdd, band, vreg):
         f"vsupply vdd 0 {vdd}",
         f"vring_supply vreg 0 {vreg:.6f}",
         f"xring vreg {bands} ring vdd 0 ring",
-        "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
+        "xbuffer ring vreg clk_out clk_div clk_dll vdd 0 output_buffer",
         "cload clk_out 0 50f",
+        # The strobe DLL's replica cell at its clock input
+        "cdll_input clk_dll 0 7f",
         # The divider's clock inputs, as its stub in the loop's operating point
         "cdivider_stub clk_div 0 1f",
     ]

@@ -1,6 +1,6 @@
 * nikel-ring top
 .subckt nikel_ring ref bias_en settle reg_en preset pfd_reset div_reset band2 band1 band0
-+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out clk_dll vref ibias_amp fb vdd vss
 
 xbias bias_en ibias_amp ibias_pump vmid vpump vdd vss bias
 xpfd ref fb pfd_reset up upb dn dnb vdd vss pfd
@@ -9,7 +9,7 @@ xfilter vctrl vdd vss loop_filter
 xlimiter vctrl vmid vref ibias_pump vpump settle vdd vss limiter
 xregulator vref reg_en ibias_amp vreg vdd vss regulator
 xring vreg band2 band1 band0 ring vdd vss ring
-xbuffer ring vreg clk_out clk_div vdd vss output_buffer
+xbuffer ring vreg clk_out clk_div clk_dll vdd vss output_buffer
 xdivider clk_div div1 div0 div_reset fb vdd vss divider
 
 * wire load on block-to-block nets

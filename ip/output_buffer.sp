@@ -1,5 +1,5 @@
 * Clock output buffer
-.subckt output_buffer ring vreg clk_out clk_div vdd vss
+.subckt output_buffer ring vreg clk_out clk_div clk_dll vdd vss
 
 * couple and self-bias
 * The coupling capacitor takes out the ring's DC level, so vreg is not used inside.
@@ -24,6 +24,12 @@ Nd2p clk_out driver1 vdd vdd pmos_rvt l=20n nfin=100
 * 3 fins give the same fan-out into the 1.5 fF flip-flop clock as the main output
 Ntn clk_div driver1 vss vss nmos_rvt l=20n nfin=3
 Ntp clk_div driver1 vdd vdd pmos_rvt l=20n nfin=3
+
+* tap the strobe DLL clock
+* The DLL's replica cell switches near vdl/2, a third of this swing, so it stretches the clock's high
+* phase. A weak pull-up and a strong pull-down shorten it again, for a tap near 50 % duty.
+Ntdn clk_dll driver1 vss vss nmos_rvt l=20n nfin=16
+Ntdp clk_dll driver1 vdd vdd pmos_rvt l=20n nfin=6
 
 * load internal nets
 cw_coupled coupled vss {cwire}

@@ -168,9 +168,11 @@ def ring_circuit(vdd, band, vctrl, settle_fall_ns=math.inf):
         "xlimiter vctrl vmid vref ibias_pump vpump settle vdd 0 limiter",
         "xregulator vref reg_en ibias_amp vreg vdd 0 regulator",
         "xring vreg band2 band1 band0 ring vdd 0 ring",
-        "xbuffer ring vreg clk_out clk_div vdd 0 output_buffer",
+        "xbuffer ring vreg clk_out clk_div clk_dll vdd 0 output_buffer",
         "xdivider clk_div div1 div0 div_reset fb vdd 0 divider",
         "cload clk_out 0 50f",
+        # The strobe DLL's replica cell at its clock input
+        "cdll_input clk_dll 0 7f",
     ]
 
 
@@ -305,8 +307,10 @@ def loop_circuit(vdd, band, trim, ref_delay_ns, pfd_release_ns, top=TOP):
         # too small at a reference edge.
         "cref_wire ref 0 5f",
         "xdut ref bias_en settle reg_en preset pfd_reset div_reset band2 band1 band0",
-        "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out fb vdd 0 nikel_ring",
+        "+ trim5 trim4 trim3 trim2 trim1 trim0 div1 div0 clk_out clk_dll vref ibias_amp fb vdd 0 nikel_ring",
         "cload clk_out 0 50f",
+        # The strobe DLL's replica cell at its clock input
+        "cdll_input clk_dll 0 7f",
         # nikel_ctrl's fb input, a clock buffer of the synthesised logic
         "cfb_logic fb 0 1f",
     ]

@@ -153,7 +153,7 @@ def node_voltages(log, folder):
     return voltages
 
 
-NETS = {"vref": "xdut.vref", "pgate": "xdut.xlimiter.pgate", "vctrl": "xdut.vctrl"}
+NETS = {"vref": "vref", "pgate": "xdut.xlimiter.pgate", "vctrl": "xdut.vctrl"}
 
 
 def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):

@@ -128,12 +128,12 @@ def saved_run(root, vref_after_settle):
     folder = root / "ss_-40c_0.700v"
     (folder / "final").mkdir(parents=True)
     (folder / "final" / "deck.log").write_text(
-        "xdut.vref = 4.500000e-01\nxdut.xlimiter.pgate = 3.000000e-01\nxdut.vctrl = 3.500000e-01\n"
+        "vref = 4.500000e-01\nxdut.xlimiter.pgate = 3.000000e-01\nxdut.vctrl = 3.500000e-01\n"
         "vdd#branch = -1.0e-03\n")
     times = startup.timing(constants(), (3, 3, 3, 3))
     time = np.linspace(0, times["release"] * 1e-9 * 1.001, 40001)
     vref = np.where(time < times["settle"] * 1e-9, 0.4400, vref_after_settle)
-    rows = ["time v(xdut.vref) v(xdut.xlimiter.pgate) v(xdut.vctrl)"]
+    rows = ["time v(vref) v(xdut.xlimiter.pgate) v(xdut.vctrl)"]
     rows += [f"{t:.6e} {v:.6e} 3.0e-01 3.5e-01" for t, v in zip(time, vref)]
     (folder / "startup.txt").write_text("\n".join(rows) + "\n")
     return folder

@@ -14,9 +14,10 @@ vband0 band0 0 {vdd}
 
 * load the ring and buffer
 xring vreg band2 band1 band0 ring vdd 0 ring
-xbuffer ring vreg clk_out clk_div vdd 0 output_buffer
+xbuffer ring vreg clk_out clk_div clk_dll vdd 0 output_buffer
 c_tree clk_out 0 50f
 c_divider clk_div 0 1.5f
+c_dll clk_dll 0 7f
 cw_ring ring 0 {cwire}
 
 .ic v(ring)=0

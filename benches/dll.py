@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Strobe DLL lock bench"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from nikel import dll, measure, search, spice, trim  # noqa: E402
+
+TARGETS = ((5, 2.0e9), (8, 3.2e9))
+REF_HZ = 400e6
+CLOCK_START_NS = 1.0
+CLOCK_EDGE_PS = 25.0
+CLOCK_SOURCE_OHM = 100
+ENABLE_NS = 5.0
+ENABLE_EDGE_PS = 20.0
+STOP_NS = 100.0
+MAX_STEP_PS = 5.0
+WINDOW_CYCLES = 20
+LOCK_TOLERANCE = 0.01
+LOCKED_LINE_ERROR = 0.05
+OUTPUT_LOAD_F = 50e-15
+TIMEOUT_S = 1800
+PARALLEL_RUNS = 2
+TAPS = ("t0", "t1", "t2", "t3", "t4")
+RECORDED = [f"v(xstrobe.{tap})" for tap in TAPS] + [
+    "v(clk_dq)", "v(dqs)", "v(xstrobe.vdll)", "v(xstrobe.vdl)", "v(xstrobe.early)", "i(vstrobe_supply)"]
+NAMES = list(TAPS) + ["clk_dq", "dqs", "vdll", "vdl", "early", "supply"]
+
+# The kit's devices add no gmin. Runs keep 1 Tohm on every node, as the loop bench does.
+RUN_OPTIONS = ".options method=trap rshunt=1e12 itl1=1000"
+
+
+class DllError(RuntimeError):
+    pass
+
+
+def operating_point(process, temp, vdd, divide, target_hz, survey=None):
+    """Band that the logic's search picks at vmid and the control voltage for the target, from the survey."""
+    survey = survey if survey is not None else trim.read_survey()
+    key = (process, float(temp), float(vdd))
+    if key not in survey:
+        raise DllError(f"the ring survey has no condition {key}")
+    curves = survey[key]
+    counts = {band: search.expected_count(trim.frequency_at(curve, vdd / 2), divide)
+              for band, curve in curves.items()}
+    band, _, failed = search.pick_band(lambda trial: counts[trial])
+    if failed:
+        raise DllError(f"the search fails at N = {divide} at {key}")
+    vctrl, freq = curves[band]
+    if not freq[0] <= target_hz <= freq[-1]:
+        raise DllError(f"band {band} does not reach {target_hz / 1e9:.2f} GHz at {key}")
+    return band, float(np.interp(target_hz, freq, vctrl))
+
+
+def reference_deck(header, cells, vdd, vctrl):
+    """vref from the bias and limiter with vctrl held where the loop locks."""
+    return "\n".join([
+        "Strobe DLL reference level", header, cells,
+        f"vsupply vdd 0 {vdd}",
+        f"vcontrol vctrl 0 {vctrl:.6f}",
+        "xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump 0 vdd 0 limiter",
+        ".options rshunt=1e10",
+        ".control", "op", "let vref_level = v(vref)", "print vref_level", "quit", ".endc", ".end", ""])
+
+
+def band_lines(band, vdd):
+    return [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in (2, 1, 0)]
+
+
+def circuit(vdd, band, vctrl, vref, period_ns, enable_ns=ENABLE_NS, strobe="nikel_strobe"):
+    """The PLL's bias, limiter and output buffer around the strobe, clocked by a source with the ring's swing."""
+    high = period_ns / 2 - CLOCK_EDGE_PS / 1000
+    return [
+        f"vsupply vdd 0 {vdd}",
+        # The strobe has a supply of its own so that its power can be read
+        f"vstrobe_supply vdd_strobe 0 {vdd}",
+        f"vcontrol vctrl 0 {vctrl:.6f}",
+        "xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump 0 vdd 0 limiter",
+        *band_lines(band, vdd),
+
+        # The ring's clock through its own output buffer, whose DLL tap feeds the strobe
+        f"vclock ring_source 0 pulse(0 {vref:.4f} {CLOCK_START_NS}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p "
+        f"{high:.6f}n {period_ns:.6f}n)",
+        f"rclock ring_source ring {CLOCK_SOURCE_OHM}",
+        # Wire on the ring node, as in the ring, which a source alone would leave at the buffer's gate
+        "cring_wire ring 0 5f",
+        "xbuffer ring vref clk_out clk_div clk_dll vdd 0 output_buffer",
+        "cload clk_out 0 50f",
+        "cdivider clk_div 0 1.5f",
+
+        # dll_en from the logic, after the PLL's lock
+        f"venable enable_source 0 pwl(0 0 {enable_ns}n 0 {enable_ns + ENABLE_EDGE_PS / 1000:.4f}n {vdd})",
+        "renable enable_source dll_en 100",
+        f"xstrobe clk_dll vref ibias_amp vdd dll_en band2 band1 band0 clk_dq dqs dll_early vdd_strobe 0 {strobe}",
+        f"cload_dq clk_dq 0 {OUTPUT_LOAD_F:g}",
+        f"cload_dqs dqs 0 {OUTPUT_LOAD_F:g}",
+        # The synchroniser's first flip-flop
+        "clogic dll_early 0 1f",
+    ]
+
+
+def start_lines(vdd, vref):
+    """Hold the buffer and the line at one consistent level while the operating point is solved.
+
+    The buffer's self-biased input and the line then sit at the trip points of a dozen high-gain stages,
+    where Newton failed. Holding the buffer's input low puts the DLL clock high and every tap at vdl.
+    """
+    taps = " ".join(f"v(xstrobe.{tap})={vref:.4f}" for tap in TAPS + ("t5",))
+    return [f".ic v(xbuffer.coupled)=0 v(xbuffer.restored)={vdd} v(xbuffer.driver1)=0 v(clk_dll)={vdd} {taps}"]
+
+
+def lock_deck(header, cells, lines, stop_ns=STOP_NS):
+    return "\n".join([
+        "Strobe DLL lock from enable", header, cells, RUN_OPTIONS, *lines,
+        ".control",
+        "set filetype=ascii",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop_ns}n 0 {MAX_STEP_PS}p",
+        f"wrdata lock.txt {' '.join(RECORDED)}",
+        "quit", ".endc", ".end", ""])
+
+
+def read_lock(path):
+    data = measure.read_wrdata(path, RECORDED)
+    return data["time"], {name: data[vector] for name, vector in zip(NAMES, RECORDED)}
+
+
+def lock_figures(time, waves, vdd, period, enable_s=ENABLE_NS * 1e-9):
+    """Figures of one lock run: line error, lock time, quarter error, cell delays, duty and power."""
+    stop = float(time[-1])
+    start = stop - WINDOW_CYCLES * period
+    if start <= enable_s:
+        raise DllError(f"the run ends {stop * 1e9:.1f} ns, too short for a {WINDOW_CYCLES}-cycle window")
+    vdl = float(np.mean(waves["vdl"][time >= start]))
+    taps = [waves[tap] for tap in TAPS]
+
+    # Lock at one period, not two
+    delays = dll.cell_delays(time, taps, vdl / 2, start, stop)
+    line_error = abs(dll.line_delay(delays)["rise"] / period - 1)
+    early = waves["early"][time >= start]
+    dithering = early.min() < vdd / 2 < early.max()
+    locked = line_error <= LOCKED_LINE_ERROR and dithering
+
+    # Lock time against the settled line
+    edges, errors = dll.line_error_track(time, waves["t0"], waves["t4"], vdl / 2, period)
+    settled = float(np.median(errors[edges >= start]))
+    settle = dll.settle_time(edges, errors - settled, LOCK_TOLERANCE * period, enable_s)
+
+    quarter = dll.quarter_error_pct(time, waves["clk_dq"], waves["dqs"], vdd / 2, start, stop)
+    duty = dll.duty_pct(time, waves["clk_dq"], waves["dqs"], vdd / 2, start, stop)
+    power = measure.average_power(time, waves["supply"], vdd, start, stop)
+    return {
+        "locked": locked, "dithering": dithering, "line_error_pct": 100 * line_error,
+        "lock_ns": (settle - enable_s) * 1e9, "quarter_pct": quarter["worst"],
+        "spread_pct": dll.delay_spread_pct(delays), "delays": delays, "duty": duty,
+        "power_mw": power * 1e3, "vdll": float(np.mean(waves["vdll"][time >= start])), "vdl": vdl,
+    }
+
+
+def run_target(header, cells, corner, vdd, divide, target_hz, folder):
+    band, vctrl = operating_point(corner["process"], corner["temp"], vdd, divide, target_hz)
+
+    # Find vref where the loop locks
+    log = spice.run(reference_deck(header, cells, vdd, vctrl), folder / "reference", timeout=TIMEOUT_S)
+    vref = spice.measures(log).get("vref_level")
+    if vref is None:
+        raise DllError(f"no vref in {folder / 'reference' / 'deck.log'}")
+
+    # Lock from enable
+    period_ns = 1e9 / target_hz
+    lines = circuit(vdd, band, vctrl, vref, period_ns) + start_lines(vdd, vref)
+    spice.run(lock_deck(header, cells, lines), folder / "lock", timeout=TIMEOUT_S)
+    time, waves = read_lock(folder / "lock" / "lock.txt")
+    figures = lock_figures(time, waves, vdd, period_ns * 1e-9)
+    figures.update(band=band, vctrl=vctrl, vref=vref)
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    name = os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c")
+    corner = spice.corner(name)
+    print(f"dll bench at {name}, vdd {vdd} V", flush=True)
+
+    # Lock at both speed grades
+    jobs = int(os.environ.get("NIKEL_JOBS", str(PARALLEL_RUNS)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {divide: pool.submit(run_target, header, cells, corner, vdd, divide, target,
+                                       folder / f"n{divide}")
+                   for divide, target in TARGETS}
+        results = {divide: future.result() for divide, future in futures.items()}
+
+    for divide, result in results.items():
+        delays = result["delays"]
+        print(f"N = {divide}: band {result['band']}, vctrl {result['vctrl']:.4f} V, vref {result['vref']:.4f} V, "
+              f"vdll {result['vdll']:.4f} V, vdl {result['vdl']:.4f} V", flush=True)
+        print(f"  line error {result['line_error_pct']:.2f} %, detector dithering {result['dithering']}, "
+              f"lock {result['lock_ns']:.1f} ns, quarter {result['quarter_pct']:+.3f} %", flush=True)
+        print("  cell delays rise " + " ".join(f"{value * 1e12:.2f}" for value in delays["rise"])
+              + " ps, fall " + " ".join(f"{value * 1e12:.2f}" for value in delays["fall"]) + " ps", flush=True)
+        print(f"  duty clk_dq {result['duty']['clk_dq']:.2f} %, dqs {result['duty']['dqs']:.2f} %, "
+              f"power {result['power_mw']:.3f} mW", flush=True)
+        print(f"power_n{divide}_mw = {result['power_mw']:.4f}")
+
+    values = list(results.values())
+    print(f"locked = {int(all(result['locked'] for result in values))}")
+    print(f"line_error_max_pct = {max(result['line_error_pct'] for result in values):.3f}")
+    print(f"quarter_error_max_pct = {max(abs(result['quarter_pct']) for result in values):.3f}")
+    print(f"cell_spread_max_pct = {max(result['spread_pct'] for result in values):.3f}")
+    print(f"lock_max_ns = {max(result['lock_ns'] for result in values):.2f}")
+    print(f"power_mw = {results[8]['power_mw']:.4f}")
+    print(f"cpu_min = {spice.child_cpu_minutes():.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired,
+            measure.MeasureError) as error:
+        print(f"dll bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
