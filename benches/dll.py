@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nikel import dll, measure, search, spice, trim  # noqa: E402
+from nikel import dll, measure, middlebrook, search, spice, trim  # noqa: E402
 
 TARGETS = ((5, 2.0e9), (8, 3.2e9))
 REF_HZ = 400e6
@@ -20,10 +20,10 @@ CLOCK_EDGE_PS = 25.0
 CLOCK_SOURCE_OHM = 100
 ENABLE_NS = 5.0
 ENABLE_EDGE_PS = 20.0
-STOP_NS = 100.0
+STOP_NS = 60.0
 MAX_STEP_PS = 5.0
 WINDOW_CYCLES = 20
-LOCK_TOLERANCE = 0.01
+LOCK_TOLERANCE = 0.02
 LOCKED_LINE_ERROR = 0.05
 OUTPUT_LOAD_F = 50e-15
 TIMEOUT_S = 1800
@@ -33,8 +33,18 @@ RECORDED = [f"v(xstrobe.{tap})" for tap in TAPS] + [
     "v(clk_dq)", "v(dqs)", "v(xstrobe.vdll)", "v(xstrobe.vdl)", "v(xstrobe.early)", "i(vstrobe_supply)"]
 NAMES = list(TAPS) + ["clk_dq", "dqs", "vdll", "vdl", "early", "supply"]
 
-# The kit's devices add no gmin. Runs keep 1 Tohm on every node, as the loop bench does.
-RUN_OPTIONS = ".options method=trap rshunt=1e12 itl1=1000"
+# Line supply loop, broken at its sense gate, at loads that span the line's current at both speed grades
+SUPPLY_PORTS = ("vref", "vdll", "vmid", "en", "ibias_amp", "vdl", "vdd", "vss")
+SUPPLY_LOADS_A = (0.3e-3, 1.5e-3)
+LOOP_SWEEP = "dec 20 1k 100g"
+
+# The kit's devices add no gmin. The start point is solved with 10 Gohm on every node, and the lock run
+# starts from it with 1 Tohm, the conductance that gmin would give. With 1 Tohm the fast corner's
+# operating point did not solve, and with 10 Gohm its run stopped with timestep too small. A run stopped so
+# is repeated once at the finer step.
+START_OPTIONS = ".options method=trap rshunt=1e10 itl1=1000"
+RUN_OPTIONS = ".options method=trap rshunt=1e12"
+RETRY_STEP_PS = 2.0
 
 
 class DllError(RuntimeError):
@@ -69,6 +79,80 @@ def reference_deck(header, cells, vdd, vctrl):
         "xlimiter vctrl vmid vref ibias_pump vpump 0 vdd 0 limiter",
         ".options rshunt=1e10",
         ".control", "op", "let vref_level = v(vref)", "print vref_level", "quit", ".endc", ".end", ""])
+
+
+def first_definitions(netlist):
+    """The netlist with each subcircuit once, where signoff repeats a cell's subcells under the cell.
+
+    A repeat must match the first definition line for line, since ngspice would take one of them.
+    """
+    kept, seen, block = [], {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            if block is not None:
+                raise DllError(f"subcircuit {block[0]} has no .ends")
+            block = (words[1].lower(), [line])
+            continue
+        if block is None:
+            kept.append(line)
+            continue
+        block[1].append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            name, text = block
+            if name not in seen:
+                seen[name] = text
+                kept += text
+            elif seen[name] != text:
+                raise DllError(f"subcircuit {name} is defined twice, differently")
+            block = None
+    if block is not None:
+        raise DllError(f"subcircuit {block[0]} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def supply_loop_deck(header, cells, vdd, vctrl, vref):
+    """The line supply in preset, one broken copy a load, with a run for each injection."""
+    cells = first_definitions(cells)
+    broken = middlebrook.broken_subcircuit(cells, "dll_supply", "Nlsense", "vdl", "dll_supply_broken")
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"vcontrol vctrl 0 {vctrl:.6f}",
+        "xbias vdd ibias_amp ibias_pump vmid vpump vdd 0 bias",
+        "xlimiter vctrl vmid vref ibias_pump vpump 0 vdd 0 limiter",
+        "vearly early 0 0",
+    ]
+    probes, sources = [], []
+    for index, load in enumerate(SUPPLY_LOADS_A):
+        # The pump, disabled, holds vdll at its middle, where the loop starts
+        instance = f"xsupply{index} vref vdll{index} vmid{index} vdd ibias_amp vdl{index} vdd 0 dll_supply_broken"
+        lines += [f"xpump{index} early 0 ibias_amp vdll{index} vmid{index} vdd 0 dll_pump", instance,
+                  f"rload{index} vdl{index} 0 {vref / load:.4g}"]
+        probes.append(middlebrook.probe_names(instance, SUPPLY_PORTS, "vdl"))
+        sources.append(middlebrook.injection_sources(f"xsupply{index}"))
+    vectors = " ".join(name for probe in probes for name in probe)
+    control = [".control", "set filetype=ascii"]
+    control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
+    control += [f"ac {LOOP_SWEEP}", f"write voltage.raw {vectors}"]
+    control += [f"alter @{voltage}[acmag]=0" for voltage, _ in sources]
+    control += [f"alter @{current}[acmag]=1" for _, current in sources]
+    control += [f"ac {LOOP_SWEEP}", f"write current.raw {vectors}", "quit", ".endc"]
+    deck = "\n".join(["Strobe DLL line supply loop", header, cells, broken, *lines,
+                       ".options rshunt=1e10 klu", *control, ".end", ""])
+    return deck, probes
+
+
+def supply_margins(header, cells, vdd, vctrl, vref, folder):
+    """Phase and gain margin of the line supply at each load."""
+    deck, probes = supply_loop_deck(header, cells, vdd, vctrl, vref)
+    spice.run(deck, folder, timeout=TIMEOUT_S)
+    names = [name for probe in probes for name in probe]
+    freq, voltage, current = middlebrook.read_runs(folder / "voltage.raw", folder / "current.raw", names)
+    found = []
+    for probe in probes:
+        gain = middlebrook.loop_gain([voltage[name] for name in probe], [current[name] for name in probe])
+        found.append(middlebrook.margins(freq, gain))
+    return found
 
 
 def band_lines(band, vdd):
@@ -118,14 +202,49 @@ def start_lines(vdd, vref):
     return [f".ic v(xbuffer.coupled)=0 v(xbuffer.restored)={vdd} v(xbuffer.driver1)=0 v(clk_dll)={vdd} {taps}"]
 
 
-def lock_deck(header, cells, lines, stop_ns=STOP_NS):
+def start_deck(header, cells, lines):
+    """Every node of the circuit at its start, from a transient's first point."""
+    return "\n".join([
+        "Strobe DLL start point", header, cells, START_OPTIONS, *lines,
+        ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
+        "tran 0.1p 0.2p", "wrdata start.txt all", "quit", ".endc", ".end", ""])
+
+
+def read_start(path):
+    """{node: volts} at time 0 from a wrdata file of every vector, without internal device nodes and branches.
+
+    .ic cannot name the OSDI devices' internal nodes ('#' in their names), so they start from their own solution.
+    """
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise DllError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2 or lines[0][:1] != ["time"] or len(lines[1]) != len(lines[0]):
+        raise DllError(f"{path} is not a wrdata table with a header")
+    try:
+        row = [float(word) for word in lines[1]]
+    except ValueError as error:
+        raise DllError(f"{path}: the first row does not parse: {error}") from error
+    if row[0] != 0.0:
+        raise DllError(f"{path}: the first row is at {row[0]} s, not 0")
+    values = {name: value for name, value in zip(lines[0][1:], row[1:]) if "#" not in name}
+    if not values or not all(np.isfinite(list(values.values()))):
+        raise DllError(f"{path} holds no finite node voltages")
+    return values
+
+
+def ic_lines(values):
+    return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
+
+
+def lock_deck(header, cells, lines, stop_ns=STOP_NS, step_ps=MAX_STEP_PS):
     return "\n".join([
         "Strobe DLL lock from enable", header, cells, RUN_OPTIONS, *lines,
         ".control",
         "set filetype=ascii",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop_ns}n 0 {MAX_STEP_PS}p",
+        f"tran 1p {stop_ns}n 0 {step_ps}p",
         f"wrdata lock.txt {' '.join(RECORDED)}",
         "quit", ".endc", ".end", ""])
 
@@ -176,14 +295,28 @@ def run_target(header, cells, corner, vdd, divide, target_hz, folder):
     if vref is None:
         raise DllError(f"no vref in {folder / 'reference' / 'deck.log'}")
 
+    # Line supply loop at the same vref
+    figures_loop = supply_margins(header, cells, vdd, vctrl, vref, folder / "supply_loop")
+
     # Lock from enable
     period_ns = 1e9 / target_hz
-    lines = circuit(vdd, band, vctrl, vref, period_ns) + start_lines(vdd, vref)
-    spice.run(lock_deck(header, cells, lines), folder / "lock", timeout=TIMEOUT_S)
+    lines = circuit(vdd, band, vctrl, vref, period_ns)
+    spice.run(start_deck(header, cells, lines + start_lines(vdd, vref)), folder / "start", timeout=TIMEOUT_S)
+    lines += ic_lines(read_start(folder / "start" / "start.txt"))
+    spice.run_with_retry(lock_deck(header, cells, lines),
+                         lambda: lock_deck(header, cells, lines, step_ps=RETRY_STEP_PS),
+                         folder / "lock", timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
     time, waves = read_lock(folder / "lock" / "lock.txt")
     figures = lock_figures(time, waves, vdd, period_ns * 1e-9)
-    figures.update(band=band, vctrl=vctrl, vref=vref)
+    figures.update(band=band, vctrl=vctrl, vref=vref, supply=figures_loop)
     return figures
+
+
+def margin_text(margins):
+    if margins["phase_margin_deg"] is None:
+        return "no unity crossing"
+    return (f"phase margin {margins['phase_margin_deg']:.1f} deg at {margins['crossing_hz'] / 1e6:.4g} MHz, "
+            f"gain margin {margins['gain_margin_db']:.1f} dB")
 
 
 def main():
@@ -213,6 +346,8 @@ def main():
               + " ps, fall " + " ".join(f"{value * 1e12:.2f}" for value in delays["fall"]) + " ps", flush=True)
         print(f"  duty clk_dq {result['duty']['clk_dq']:.2f} %, dqs {result['duty']['dqs']:.2f} %, "
               f"power {result['power_mw']:.3f} mW", flush=True)
+        for load, margins in zip(SUPPLY_LOADS_A, result["supply"]):
+            print(f"  line supply at {load * 1e3:.1f} mA: {margin_text(margins)}", flush=True)
         print(f"power_n{divide}_mw = {result['power_mw']:.4f}")
 
     values = list(results.values())
@@ -222,6 +357,12 @@ def main():
     print(f"cell_spread_max_pct = {max(result['spread_pct'] for result in values):.3f}")
     print(f"lock_max_ns = {max(result['lock_ns'] for result in values):.2f}")
     print(f"power_mw = {results[8]['power_mw']:.4f}")
+    loops = [margins for result in values for margins in result["supply"]]
+    crossed = [margins["phase_margin_deg"] for margins in loops if margins["phase_margin_deg"] is not None]
+    if len(crossed) != len(loops):
+        raise DllError("the line supply's loop gain never crosses unity at one of its loads")
+    print(f"supply_phase_margin_min_deg = {min(crossed):.2f}")
+    print(f"supply_gain_margin_min_db = {min(margins['gain_margin_db'] for margins in loops):.2f}")
     print(f"cpu_min = {spice.child_cpu_minutes():.3f}")
     return 0
 

@@ -36,10 +36,13 @@ Nloff gate en vdd vdd pmos_rvt l=20n nfin=4
 Nldischarge vdl gate vss vss nmos_rvt l=40n nfin=2
 
 * Compensation and decoupling
-* The ring regulator's zero and Miller capacitor, with its 0.6 pF on the output
-rlzero gate comp {350*rscale}
-clcomp comp vdd {0.25p*cscale}
-cldecouple vdl vss {0.6p*cscale}
+* Each inverter of the line draws about 18 fC an edge, which dipped a 0.6 pF output by about 30 mV. The
+* dip fell on some cells' rising edges and on others' falling ones, so their delays spread by 5 %. 5 pF
+* holds it to about 4 mV, but puts the output pole near 35 MHz at the light load. The gate then holds the
+* dominant pole with 2 pF, and 1 kohm puts the zero near 80 MHz, for 75 degrees or more at 0.3 to 1.5 mA.
+rlzero gate comp {1k*rscale}
+clcomp comp vdd {2p*cscale}
+cldecouple vdl vss {5p*cscale}
 
 cw_tail tail vss {cwire}
 cw_tailswitch tailswitch vss {cwire}
