@@ -40,11 +40,13 @@ LOOP_SWEEP = "dec 20 1k 100g"
 
 # The kit's devices add no gmin. The start point is solved with 10 Gohm on every node, and the lock run
 # starts from it with 1 Tohm, the conductance that gmin would give. With 1 Tohm the fast corner's
-# operating point did not solve, and with 10 Gohm its run stopped with timestep too small. A run stopped so
-# is repeated once at the finer step.
+# operating point did not solve.
 START_OPTIONS = ".options method=trap rshunt=1e10 itl1=1000"
 RUN_OPTIONS = ".options method=trap rshunt=1e12"
-RETRY_STEP_PS = 2.0
+# At ff and -40 C the trapezoidal run stopped with timestep too small at 2 and 5 ps, at a different edge
+# with each small change, and ran at 1 ps or at order 1. A run stopped so is repeated once at order 1
+# (backward Euler), whose damping takes out the trapezoid's ringing on the detector's stiff nodes.
+RETRY_OPTIONS = ".options method=trap maxord=1 rshunt=1e12"
 
 
 class DllError(RuntimeError):
@@ -237,14 +239,14 @@ def ic_lines(values):
     return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
 
 
-def lock_deck(header, cells, lines, stop_ns=STOP_NS, step_ps=MAX_STEP_PS):
+def lock_deck(header, cells, lines, stop_ns=STOP_NS, options=RUN_OPTIONS):
     return "\n".join([
-        "Strobe DLL lock from enable", header, cells, RUN_OPTIONS, *lines,
+        "Strobe DLL lock from enable", header, cells, options, *lines,
         ".control",
         "set filetype=ascii",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop_ns}n 0 {step_ps}p",
+        f"tran 1p {stop_ns}n 0 {MAX_STEP_PS}p",
         f"wrdata lock.txt {' '.join(RECORDED)}",
         "quit", ".endc", ".end", ""])
 
@@ -304,8 +306,8 @@ def run_target(header, cells, corner, vdd, divide, target_hz, folder):
     spice.run(start_deck(header, cells, lines + start_lines(vdd, vref)), folder / "start", timeout=TIMEOUT_S)
     lines += ic_lines(read_start(folder / "start" / "start.txt"))
     spice.run_with_retry(lock_deck(header, cells, lines),
-                         lambda: lock_deck(header, cells, lines, step_ps=RETRY_STEP_PS),
-                         folder / "lock", timeout=TIMEOUT_S, note=f"repeating at {RETRY_STEP_PS} ps")
+                         lambda: lock_deck(header, cells, lines, options=RETRY_OPTIONS),
+                         folder / "lock", timeout=TIMEOUT_S, note="repeating at order 1")
     time, waves = read_lock(folder / "lock" / "lock.txt")
     figures = lock_figures(time, waves, vdd, period_ns * 1e-9)
     figures.update(band=band, vctrl=vctrl, vref=vref, supply=figures_loop)

@@ -286,6 +286,24 @@ crossings, and are not in this table yet.
        the 512-cycle ``settle`` of finding 42, vref is within 0.33 mV at both moments and the gate line
        within 0.06 mV when ``settle`` falls, at every condition (``doc/design.rst``, Start-up run). Rows
        ``search_margin``, ``static_phase_error`` and ``lock_cold``.
+   * - 29
+     - serious
+     - A DLL cell that carries the ring's whole band load draws at least 0.56 mA, so four cells take
+       1.58 mW before their second inverters, the dummy and the output drivers, over the DLL's 2 mW.
+     - Each cell is a quarter-scale copy of the ring's stage (60-fin slvt inverters, about 0.17 of each band
+       load, decoded from the same ``band[2:0]``), two inverters of about 0.75 of a ring stage each. The
+       whole strobe block draws 1.31 to 1.45 mW at tt (lock bench, 2.0 and 3.2 GHz).
+     - Row ``dll_power`` at tt, with the power printed at both speed grades at every corner.
+   * - 30
+     - serious
+     - ``clk_dll`` swings 0 to vdd while the cells swing to ``vdl``, so the first cell's edges land early, ``t1``
+       comes 6 % of a period early and the strobe's duty is near 58 %.
+     - A replica cell 0 on ``vdl`` between ``clk_dll`` and cell 1; the detector compares ``t4`` with ``t0``;
+       ``clk_dq`` and ``dqs`` come from ``t0`` and ``t1`` through identical drivers into 50 fF. Cell 0
+       still stretches ``t0``'s high phase (56.7 % at ``vdl``/2), so the DLL tap of the output buffer has a
+       weak pull-up and a strong pull-down; the outputs' duty is 48.7 to 49.4 % at tt and ss.
+     - Rows ``dll_quarter_error`` and ``dll_cell_spread`` (each cell's rising and falling delays) at N = 5 and 8
+       at every corner; the duty under mismatch is recorded by ``make dll-match``.
    * - 31
      - minor
      - A vmid filter with its capacitor on vdd lets vref follow 0.45 of any supply step above its corner.

@@ -676,3 +676,50 @@ Pump amplifiers ring on mismatch dies
    at every corner, and on seed 4 (whose draws past the pump's new devices fall on other devices) the loop
    locks with 0.46 ps of drift and 0.0003 to 0.037 fC a cycle
    (``doc/die_loop_ff_0p735v_m40c_seed4.txt``).
+
+Strobe DLL operating point on self-biased stages
+   Cause: the output buffer's AC-coupled restorer sits at its own trip point at DC, so its DLL tap, cell 0
+   and the whole line solved at the trip points of a dozen high-gain stages, and the operating point failed
+   (singular at the cap devices' internal nodes, then gmin and source stepping failed). Fix: the lock bench
+   holds the buffer's input low and every tap at ``vref`` while it solves a start point with 10 GΩ on every
+   node, then starts the lock run from every node of that point with 1 TΩ. With 1 TΩ alone the ff operating
+   point did not solve.
+
+Unloaded taps of the reused output buffer
+   Cause: the first cut drove ``clk_dq`` and ``dqs`` through two copies of the PLL's output buffer, whose
+   divider and DLL taps were left with only their wire. The taps switched so fast that the time step
+   collapsed (timestep too small within 4 ns at tt). Fix: an output driver of its own (``ip/dll_driver.sp``),
+   the tap restorer's input stage and 20-fin inverter with the buffer's 100-fin final stage, with no taps.
+
+Line supply dip spread the cells' delays
+   Cause: the line supply was first the ring regulator's circuit with its 0.6 pF output. Each inverter of
+   the line draws about 18 fC an edge, so ``vdl`` dipped by tens of mV at some cells' rising edges and at
+   others' falling ones. The cells' rising and falling delays spread by 5.4 to 5.7 % at tt (lock bench),
+   and no change of the cells' pmos width (60, 66 or 72 fins), of a plate keeper or of the select lines'
+   load moved it. Fix: 5 pF on ``vdl`` brought the spread to 1.8 % (2.1 % in the bench at tt).
+
+Line supply margin with 5 pF
+   Cause: the 5 pF put the supply's output pole near 35 MHz at light load, under the loop's crossing, and its
+   phase margin fell to 18 to 41° (0.3 and 1.5 mA, tt, ss and ff). Fix: the gate holds the dominant pole
+   with 2 pF, and 1 kΩ puts the zero near 80 MHz; the margin is 76 to 105° and the gain margin 35 to 52 dB.
+
+Line settled long by the detector's sampling lag
+   Cause: the flip-flop samples a few ps after its clock's edge, so the line locked 5.9 ps longer than one
+   period at tt (its rising delays summed to 318.4 ps at 3.2 GHz), which is 0.47 % of the period at ``dqs``.
+   Fix: 32 more fins on the detector's data input delay the data by about that lag.
+
+Replica cell stretched the clock's high phase
+   Cause: cell 0 switches near ``vdl``/2, a third of the tap's full swing, so ``t0`` was high 56.7 % of the
+   period at ``vdl``/2 and the outputs' duty was 47.4 % at tt. Fix: the output buffer's DLL tap has a 6-fin
+   pull-up and a 16-fin pull-down; the outputs' duty is 48.7 to 49.1 % at tt.
+
+DLL hold level recovered slowly
+   Cause: the pump's middle level first came from 100 and 200 kΩ, so after a disable the loop capacitor
+   shared into it and the level took about 200 ns to return. Fix: 10 and 20 kΩ (23 µA), about 20 ns.
+
+Transient stops at ff and -40 C in the DLL lock run
+   Cause: at ``ff_0p735v_m40c`` the trapezoidal lock run stopped with timestep too small at 2 and 5 ps, at a
+   different edge with every small change (a static flip-flop in place of the single-phase one, 3 fF on
+   its nodes, plate keepers, looser tolerances). Removing the detector let it run. A 1 ps step or order 1
+   (backward Euler) ran through. Fix: the detector is a static master-slave flip-flop, whose nodes never
+   float, and a lock run stopped by timestep too small is repeated once at order 1.
