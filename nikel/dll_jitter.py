@@ -580,7 +580,10 @@ def line_jitter(header, cells, vdd, band, vctrl, vref, period_s, lock, folder):
         vdll = float(np.mean(np.asarray(waves["vdll"], dtype=float)[window]))
     except KeyError as error:
         raise LineJitterError(f"the lock record has no {error.args[0]}") from None
-    print(f"line jitter ({NOTE}): band {band}, {1e-9 / period_s:.3f} GHz, locked vdl {vdl:.4f} V, "
+
+    # Label every line, since both speed grades can run at once
+    tag = f"{1e-9 / period_s:.2f} GHz"
+    print(f"{tag}: line jitter ({NOTE}), band {band}, locked vdl {vdl:.4f} V, "
           f"vdll {vdll:.4f} V", flush=True)
 
     # Run the open line at the locked vdl and either side
@@ -590,17 +593,17 @@ def line_jitter(header, cells, vdd, band, vctrl, vref, period_s, lock, folder):
              for sign, name in ((-1, "line_low"), (1, "line_high"))]
     slopes = sensitivities(*sides, VDL_STEP_V)
     ratio = centre["line"]["rise"] / period_s
-    print(f"open line at {vdl:.4f} V: line {centre['line']['rise'] * 1e12:.2f} ps rising, "
+    print(f"{tag}: open line at {vdl:.4f} V: line {centre['line']['rise'] * 1e12:.2f} ps rising, "
           f"{ratio:.4f} of the period, draws {centre['current'] * 1e3:.3f} mA", flush=True)
     if abs(ratio - 1) > LINE_DELAY_TOLERANCE:
         raise LineJitterError(f"the open line at the locked vdl is {ratio:.3f} periods long, not one")
     for kind in EDGES:
-        print(f"  {kind}: cell 1 {slopes[kind]['cell'] * 1e9:+.4f} ps/mV, line {slopes[kind]['line'] * 1e9:+.4f} "
-              "ps/mV", flush=True)
+        print(f"{tag}:   {kind}: cell 1 {slopes[kind]['cell'] * 1e9:+.4f} ps/mV, "
+              f"line {slopes[kind]['line'] * 1e9:+.4f} ps/mV", flush=True)
 
     # Find vdl's noise with the line as its load
     supply = supply_noise(header, cells, vdd, vctrl, vdll, vdl / centre["current"], folder / "supply")
-    print(f"supply at vdll {vdll:.4f} V: vdl {supply['vdl']:.4f} V, vref {supply['vref']:.4f} V, trim gain "
+    print(f"{tag}: supply at vdll {vdll:.4f} V: vdl {supply['vdl']:.4f} V, vref {supply['vref']:.4f} V, trim gain "
           f"{supply['gain'][0]:.3f}, pump {supply['pump_a'] * 1e6:.2f} uA", flush=True)
     if abs(supply["vdl"] - vdl) > VDL_TOLERANCE_V or abs(supply["vref"] - vref) > VREF_TOLERANCE_V:
         raise LineJitterError(f"the supply deck sits at vdl {supply['vdl']:.4f} V and vref {supply['vref']:.4f} V, "
@@ -611,7 +614,7 @@ def line_jitter(header, cells, vdd, band, vctrl, vref, period_s, lock, folder):
     slew = supply["pump_a"] * supply["gain"][0] * abs(slopes["rise"]["line"]) / capacitance
     cycle = dither(time, waves, period_s)
     bandwidth = loop_bandwidth(slew, cycle["amplitude_s"])
-    print(f"loop: {capacitance * 1e12:.2f} pF, line slews {slew * period_s * 1e12:.3f} ps a cycle, limit cycle "
+    print(f"{tag}: loop: {capacitance * 1e12:.2f} pF, line slews {slew * period_s * 1e12:.3f} ps a cycle, limit cycle "
           f"±{cycle['amplitude_s'] * 1e12:.3f} ps at t4, bandwidth {bandwidth / 1e6:.1f} MHz", flush=True)
 
     # Freeze every edge on the path
@@ -639,10 +642,11 @@ def line_jitter(header, cells, vdd, band, vctrl, vref, period_s, lock, folder):
     worst = worst_edge(totals)
 
     for kind in EDGES:
-        print(f"  {kind} edges, ps rms: " + ", ".join(f"{name} {results[kind][name] * 1e12:.4f}" for name in SOURCES)
+        shares = ", ".join(f"{name} {results[kind][name] * 1e12:.4f}" for name in SOURCES)
+        print(f"{tag}:   {kind} edges, ps rms: {shares}"
               + f"; total {totals[kind] * 1e12:.4f}, {unlooped[kind] * 1e12:.4f} without the loop", flush=True)
     dithering = cycle[cycle["worst"]]
-    print(f"line jitter {totals[worst] * 1e12:.3f} ps rms on {worst} edges ({NOTE}); the limit cycle adds a "
+    print(f"{tag}: line jitter {totals[worst] * 1e12:.3f} ps rms on {worst} edges ({NOTE}); the limit cycle adds a "
           f"deterministic {dithering['rms_s'] * 1e12:.3f} ps rms, {dithering['peak_to_peak_s'] * 1e12:.3f} ps "
           f"peak to peak on {cycle['worst']} edges", flush=True)
     return {
