@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nikel import dll, measure, middlebrook, search, spice, trim  # noqa: E402
+from nikel import dll, dll_jitter, measure, middlebrook, search, spice, trim  # noqa: E402
 
 TARGETS = ((5, 2.0e9), (8, 3.2e9))
 REF_HZ = 400e6
@@ -20,7 +20,7 @@ CLOCK_EDGE_PS = 25.0
 CLOCK_SOURCE_OHM = 100
 ENABLE_NS = 5.0
 ENABLE_EDGE_PS = 20.0
-STOP_NS = 60.0
+STOP_NS = 45.0
 MAX_STEP_PS = 5.0
 WINDOW_CYCLES = 20
 LOCK_TOLERANCE = 0.02
@@ -28,6 +28,7 @@ LOCKED_LINE_ERROR = 0.05
 OUTPUT_LOAD_F = 50e-15
 TIMEOUT_S = 1800
 PARALLEL_RUNS = 2
+JITTER_CORNER = "tt_0p70v_25c"
 TAPS = ("t0", "t1", "t2", "t3", "t4")
 RECORDED = [f"v(xstrobe.{tap})" for tap in TAPS] + [
     "v(clk_dq)", "v(dqs)", "v(xstrobe.vdll)", "v(xstrobe.vdl)", "v(xstrobe.early)", "i(vstrobe_supply)"]
@@ -44,9 +45,11 @@ LOOP_SWEEP = "dec 20 1k 100g"
 START_OPTIONS = ".options method=trap rshunt=1e10 itl1=1000"
 RUN_OPTIONS = ".options method=trap rshunt=1e12"
 # At ff and -40 C the trapezoidal run stopped with timestep too small at 2 and 5 ps, at a different edge
-# with each small change, and ran at 1 ps or at order 1. A run stopped so is repeated once at order 1
-# (backward Euler), whose damping takes out the trapezoid's ringing on the detector's stiff nodes.
+# with each small change. It ran at 1 ps, and at order 1 (backward Euler) at 2 ps, whose damping takes out
+# the trapezoid's ringing on the detector's stiff nodes; order 1 at 5 ps stopped too. A run stopped so is
+# repeated once at order 1 and 2 ps.
 RETRY_OPTIONS = ".options method=trap maxord=1 rshunt=1e12"
+RETRY_STEP_PS = 2.0
 
 
 class DllError(RuntimeError):
@@ -239,14 +242,14 @@ def ic_lines(values):
     return [".ic"] + [f"+ v({node})={value:.6g}" for node, value in values.items()]
 
 
-def lock_deck(header, cells, lines, stop_ns=STOP_NS, options=RUN_OPTIONS):
+def lock_deck(header, cells, lines, stop_ns=STOP_NS, options=RUN_OPTIONS, step_ps=MAX_STEP_PS):
     return "\n".join([
         "Strobe DLL lock from enable", header, cells, options, *lines,
         ".control",
         "set filetype=ascii",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop_ns}n 0 {MAX_STEP_PS}p",
+        f"tran 1p {stop_ns}n 0 {step_ps}p",
         f"wrdata lock.txt {' '.join(RECORDED)}",
         "quit", ".endc", ".end", ""])
 
@@ -306,11 +309,16 @@ def run_target(header, cells, corner, vdd, divide, target_hz, folder):
     spice.run(start_deck(header, cells, lines + start_lines(vdd, vref)), folder / "start", timeout=TIMEOUT_S)
     lines += ic_lines(read_start(folder / "start" / "start.txt"))
     spice.run_with_retry(lock_deck(header, cells, lines),
-                         lambda: lock_deck(header, cells, lines, options=RETRY_OPTIONS),
-                         folder / "lock", timeout=TIMEOUT_S, note="repeating at order 1")
+                         lambda: lock_deck(header, cells, lines, options=RETRY_OPTIONS, step_ps=RETRY_STEP_PS),
+                         folder / "lock", timeout=TIMEOUT_S, note=f"repeating at order 1 and {RETRY_STEP_PS} ps")
     time, waves = read_lock(folder / "lock" / "lock.txt")
     figures = lock_figures(time, waves, vdd, period_ns * 1e-9)
     figures.update(band=band, vctrl=vctrl, vref=vref, supply=figures_loop)
+
+    # Estimate the line's jitter at tt
+    if corner["name"] == JITTER_CORNER:
+        figures["jitter"] = dll_jitter.line_jitter(header, cells, vdd, band, vctrl, vref, period_ns * 1e-9,
+                                                   (time, waves), folder / "jitter")
     return figures
 
 
@@ -359,6 +367,13 @@ def main():
     print(f"cell_spread_max_pct = {max(result['spread_pct'] for result in values):.3f}")
     print(f"lock_max_ns = {max(result['lock_ns'] for result in values):.2f}")
     print(f"power_mw = {results[8]['power_mw']:.4f}")
+    if all("jitter" in result for result in values):
+        for divide, result in results.items():
+            jitter = result["jitter"]
+            print(f"line_jitter_n{divide}_ps = {jitter['jitter_ps']:.4f}")
+            print(f"  limit cycle, deterministic and not in the estimate: {jitter['dither_rms_ps']:.3f} ps rms, "
+                  f"{jitter['dither_peak_to_peak_ps']:.3f} ps peak to peak", flush=True)
+        print(f"line_jitter_ps = {max(result['jitter']['jitter_ps'] for result in values):.4f}")
     loops = [margins for result in values for margins in result["supply"]]
     crossed = [margins["phase_margin_deg"] for margins in loops if margins["phase_margin_deg"] is not None]
     if len(crossed) != len(loops):

@@ -21,8 +21,10 @@ Features:
 Block diagram
 -------------
 
-The analog part is the subcircuit ``nikel_ring`` (``ip/nikel_ring.sp``). The control logic ``nikel_ctrl``
-(``rtl/``) runs on the reference and drives the enables, resets, band, trim and divide ratio.
+The analog part is the subcircuit ``nikel_ring`` (``ip/nikel_ring.sp``) and, on its clock, the strobe DLL
+``nikel_strobe`` (``ip/nikel_strobe.sp``), which makes ``clk_dq`` and ``dqs`` a quarter period apart. The
+control logic ``nikel_ctrl`` (``rtl/``) runs on the reference and drives the enables, resets, band, trim and
+divide ratio, and the DLL's enable.
 
 ::
 
@@ -98,6 +100,20 @@ Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd
      - 400 MHz in lock, vdd swing
      - Divider output, the feedback clock of the PFD. It drives ``fb`` of ``nikel_ctrl``, and every bench
        loads it with 1 fF for that input.
+   * - ``clk_dll``
+     - out
+     - 2.0 to 3.2 GHz, vdd swing
+     - The output buffer's tap for the strobe DLL. It drives ``clk_dll`` of ``nikel_strobe`` (about 7 fF).
+   * - ``vref``
+     - out
+     - analog, 0.40 to 0.54 V
+     - The limiter's output, the reference of the ring regulator. It drives ``vref`` of ``nikel_strobe``
+       (a gate); connect nothing else.
+   * - ``ibias_amp``
+     - out
+     - analog, about 0.35 V
+     - The bias block's gate line of the amplifier tails. It drives ``ibias_amp`` of ``nikel_strobe`` (gates);
+       connect nothing else.
    * - ``vdd``
      - supply
      - 0.7 V ±5 %
@@ -106,6 +122,54 @@ Analog top ``nikel_ring``. Every input is a full-swing level between vss and vdd
      - supply
      - ground
      - Ground of every block
+
+Strobe DLL ``nikel_strobe`` (``ip/nikel_strobe.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 22 50
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - ``clk_dll``
+     - in
+     - 2.0 to 3.2 GHz, vdd swing
+     - From ``clk_dll`` of ``nikel_ring``
+   * - ``vref``, ``ibias_amp``
+     - in
+     - analog
+     - From the ports of the same names of ``nikel_ring``
+   * - ``reg_en``
+     - in
+     - ``ref_clk`` (static)
+     - The regulator enable of ``nikel_ctrl``, which also enables the line supply
+   * - ``dll_en``
+     - in
+     - ``ref_clk`` (static)
+     - From ``nikel_ctrl``. High lets the pump run; low holds the control voltage at the middle of its range.
+   * - ``band2``, ``band1``, ``band0``
+     - in
+     - ``ref_clk`` (static)
+     - The ring's band, shared with ``nikel_ring``
+   * - ``clk_dq``
+     - out
+     - vdd swing
+     - Clock for the data, into 50 fF
+   * - ``dqs``
+     - out
+     - vdd swing
+     - Strobe, a quarter period after ``clk_dq``, into 50 fF
+   * - ``dll_early``
+     - out
+     - asynchronous
+     - The phase detector's output, 1 while the line is short of one period. It drives ``dll_early`` of
+       ``nikel_ctrl`` (1 fF).
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ±5 %, ground
+     - Supply and ground
 
 Control logic ``nikel_ctrl``. Every port is synchronous to ``ref_clk`` except ``rst_n``, ``fb`` and
 ``dll_early``.
@@ -439,6 +503,10 @@ cycles (40 ns) from the rise of ``dll_en``. It is set when the synchronised ``dl
 values in each of four consecutive windows, so no sooner than 160 ns after ``dll_en`` rises. It falls at the
 end of a window that sees one value, and with ``dll_en``. ``dll_lock`` tells you that the phase detector is
 dithering about one period, not that the quarter-cycle error is within its limit.
+
+After ``dll_en`` rises the transistor DLL settles within 15 ns at every corner (rows ``dll_lock_time``), well
+inside the 160 ns that ``dll_lock`` takes. The strobe block draws 1.0 to 1.5 mW from vdd at 2.0 and 3.2 GHz
+(``dll`` bench, schematic), and its rows are in the table below with the PLL's.
 
 Electrical characteristics
 --------------------------

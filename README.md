@@ -25,7 +25,25 @@ sequences, electrical characteristics at every corner and the open rows. The des
  The bias block feeds the pump, limiter and regulator, and makes vmid.
 ```
 
-Every block is one hand-written ngspice subcircuit in `ip/`, and `ip/nikel_ring.sp` connects them. The
+```
+ clk_dll ─►┌──────┐ t0 ┌──────┐ t1 ┌──────┐ t2 ┌──────┐ t3 ┌──────┐ t4 ┌───────┐
+ (DLL tap) │cell 0│─┬─►│cell 1│─┬─►│cell 2│───►│cell 3│───►│cell 4│─┬─►│ dummy │
+           └──────┘ │  └──────┘ │  └──────┘    └──────┘    └──────┘ │  └───────┘
+                    │           └─► driver ─► dqs (50 fF)           │
+                    ├─► driver ─► clk_dq (50 fF)                    │
+                    └─► detector (t4 sampled on t0) ◄───────────────┘
+                          │ early
+                          ▼
+                        pump ─► vdll ─► line supply (vdl = vref + trim) ─► every cell
+ The strobe DLL (ip/nikel_strobe.sp): all cells on vdl, band[2:0] from the ring.
+```
+
+Every block is one hand-written ngspice subcircuit in `ip/`, and `ip/nikel_ring.sp` connects the PLL's.
+The strobe DLL in `ip/nikel_strobe.sp` makes two matched outputs from the PLL's clock, `clk_dq` and `dqs`,
+with `dqs` a quarter period later. A line of four delay cells, each a quarter-scale copy of the ring's
+stage with its band load, is set to one period by a bang-bang loop that trims the line's supply around the
+ring's own `vref`. `nikel_ctrl` enables it after the PLL locks and again after every relock, and flags its
+lock (`dll_lock`). The design notes describe it under [Strobe DLL](doc/design.rst#strobe-dll). The
 control logic `nikel_ctrl` (`rtl/`) sets the bias and regulator enables, the preset, the resets, the band,
 the pump trim and the divide ratio. It searches the band of every ratio at start-up and takes the trim from
 a table by ratio and band.
