@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 dll-match clean
 
 all: model
 
@@ -109,6 +109,11 @@ die-loop:
 	$(PYTHON) -m nikel.die_loop --corner $(DIE_CORNER) --seed $(DIE_SEED) \
 	  --record doc/die_loop_$(DIE_CORNER)_seed$(DIE_SEED).txt \
 	  --command "make die-loop DIE_CORNER=$(DIE_CORNER) DIE_SEED=$(DIE_SEED)"
+
+# Strobe DLL lock at N = 8 on the 20 mismatch seeds and the nominal die at every corner, outside CI
+DLL_MATCH_JOBS ?= 6
+dll-match:
+	$(PYTHON) -m nikel.dll_match --jobs $(DLL_MATCH_JOBS) --record doc/dll_match_run.txt --command "make dll-match"
 
 # Table of the datasheet's electrical characteristics from a signoff run
 DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv
