@@ -220,7 +220,7 @@ def start_lines(vdd, vref, cells, nominal=None):
 
     The bench's holds alone left Newton without a start point on three seeds at tt, and with the
     restorers held too on three of the 63 dies at the three corners. From the nominal die's point as a
-    nodeset each of those solved at once.
+    nodeset every one of the 63 solved within a second.
     """
     lines = [*bench.start_lines(vdd, vref), restorer_holds(cells, vdd)]
     return lines + (duty.nodeset_lines(nominal) if nominal else [])
