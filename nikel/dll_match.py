@@ -28,8 +28,8 @@ TARGET_HZ = 3.2e9
 TOP = "nikel_strobe"
 STROBE_BLOCKS = ("dll_decode", "dll_cell", "dll_supply", "dll_pump", "dll_detector", "dll_restorer",
                  "dll_driver", "nikel_strobe")
-# Cycles of the clock from dll_en to the end of the run, 55 ns at 3.2 GHz as in the bench. Lock came within
-# 18 ns of dll_en on the nominal die and two seeds at each corner, so the 20-cycle window opens 30 ns later.
+# Cycles of the clock from dll_en to the end of the run, 55 ns at 3.2 GHz. Lock came within 18 ns of dll_en
+# on the nominal die and two seeds at each corner, so the 20-cycle window opens 30 ns after that.
 RUN_CYCLES = 176
 QUARTER_LIMIT_PCT = 4.0
 DUTY_LIMITS_PCT = (45.0, 55.0)
@@ -306,8 +306,10 @@ def run_die(corner, seed, folder, start):
         stop_ns = run_length_ns(1e9 / TARGET_HZ)
         lines += bench.ic_lines(voltages)
         spice.run_with_retry(bench.lock_deck(header, cells, lines, stop_ns),
-                             lambda: bench.lock_deck(header, cells, lines, stop_ns, bench.RETRY_STEP_PS),
-                             folder / "lock", timeout=TIMEOUT_S, note=f"repeating at {bench.RETRY_STEP_PS} ps")
+                             lambda: bench.lock_deck(header, cells, lines, stop_ns, options=bench.RETRY_OPTIONS,
+                                                     step_ps=bench.RETRY_STEP_PS),
+                             folder / "lock", timeout=TIMEOUT_S,
+                             note=f"repeating at order 1 and {bench.RETRY_STEP_PS} ps")
         stage = "lock record"
         time_points, waves = bench.read_lock(folder / "lock" / "lock.txt")
         figures.update(die_figures(time_points, waves, vdd, 1 / TARGET_HZ, stop_ns * 1e-9))

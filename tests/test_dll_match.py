@@ -327,3 +327,28 @@ def test_start_holds_the_restorers_and_takes_the_nominal_point():
     assert lines[1] == dll_match.restorer_holds(flat, 0.7)
     assert lines[2:] == [".nodeset", "+ v(xstrobe.vdl)=0.47"]
     assert dll_match.start_lines(0.7, 0.4686, flat) == lines[:2]
+
+
+def test_lock_run_and_its_repeat_follow_the_bench(tmp_path, monkeypatch):
+    decks = {}
+
+    def no_start(header, cells, vdd, lines, vref, folder, nominal=None):
+        decks["nominal"] = nominal
+        return {"xstrobe.vdl": 0.47}
+
+    def stop(deck, retry, folder, timeout=None, note=""):
+        decks.update(first=deck, retry=retry(), note=note)
+        raise RuntimeError("ngspice stopped here")
+
+    monkeypatch.setattr(dll_match, "solve_start", no_start)
+    monkeypatch.setattr(dll_match.spice, "run_with_retry", stop)
+    figures = dll_match.run_die("tt", 1, tmp_path, START)
+    print(figures["status"], decks["note"])
+    assert figures["status"] == "failed: lock run, ngspice stopped here"
+    assert decks["nominal"] == START["voltages"]
+    tran = [line for line in decks["first"].splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran 1p {dll_match.run_length_ns(312.5e-3)}n 0 {dll_match.bench.MAX_STEP_PS}p"]
+    assert dll_match.bench.RUN_OPTIONS in decks["first"] and "+ v(xstrobe.vdl)=0.47" in decks["first"]
+    assert dll_match.bench.RETRY_OPTIONS in decks["retry"]
+    assert f"0 {dll_match.bench.RETRY_STEP_PS}p" in decks["retry"]
+    assert "delvtrand=" in decks["first"] and "xcell0_middle" in decks["first"]
