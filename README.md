@@ -194,6 +194,8 @@ These targets run outside CI and write committed results:
 | `make sizing` | Device tables of the kit at tt and ss (gm/ID, current density and gm/gds against overdrive, inverter delay), and the ring, pump and regulator sizes from them beside the netlist |
 | `make pump-gm2` | The pump's up and down loop gains with each second stage's gm moved from 0.05 to 10 times nominal, at every corner, trims 0 and 63 and vctrl 0.20 and 0.50 V, recorded in `doc/pump_gm2_run.txt` |
 | `make die-loop` | The loop bench's closed loop on transistors on one mismatch die of the `match` bench (`DIE_SEED`, `DIE_CORNER`) beside the nominal die, recorded in `doc/die_loop_<corner>_seed<N>.txt` |
+| `make dll-match` | The strobe DLL's lock at N = 8 on 20 mismatch seeds and the nominal die at every corner, recorded in `doc/dll_match_run.txt` |
+| `make ip-tt` | The whole IP on transistors at tt: the PLL locked at N = 8 with the strobe DLL enabled on its clock, recorded in `doc/ip_tt_run.txt` with `doc/dll_tt.png` |
 | `make wires`, then `make wires-report` | Every bench at every corner with `cwire` doubled to 0.30 fF, then `doc/wire_loads_table.rst` against a `signoff run` at 0.15 fF |
 
 ### Release check
