@@ -723,3 +723,17 @@ Transient stops at ff and -40 C in the DLL lock run
    its nodes, plate keepers, looser tolerances). Removing the detector let it run. A 1 ps step or order 1
    (backward Euler) ran through. Fix: the detector is a static master-slave flip-flop, whose nodes never
    float, and a lock run stopped by timestep too small is repeated once at order 1.
+
+Strobe DLL start point on mismatch dies
+   Cause: with threshold mismatch drawn on the strobe, Newton found no start point from the lock bench's holds
+   alone on three seeds at tt, and gmin and source stepping failed. The restorers' self-biased inputs each sit
+   at the trip point of three high-gain stages, and holding them low still left 3 of the 63 dies without a
+   start point. Fix: ``make dll-match`` holds every restorer with its input low and solves each die's start
+   point from the nominal die's point as a nodeset. All 63 dies at tt, ss and ff then solved.
+
+Mismatch on repeated instances
+   Cause: the duty bench's ``with_mismatch`` draws on a subcircuit's definition, so on the strobe the six cells,
+   ten restorers and two drivers would have had identical offsets, hiding the cell-to-cell mismatch that sets
+   the quarter-cycle error. It refuses instance lines, so it failed loudly rather than silently. Fix: the
+   strobe is flattened before drawing, so each of its 340 devices gets its own draw. On the nominal die the
+   flattened and original netlists gave identical waveforms (10 ns at tt, a one-off check).
