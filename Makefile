@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 ip-tt clean
 
 all: model
 
@@ -109,6 +109,12 @@ die-loop:
 	$(PYTHON) -m nikel.die_loop --corner $(DIE_CORNER) --seed $(DIE_SEED) \
 	  --record doc/die_loop_$(DIE_CORNER)_seed$(DIE_SEED).txt \
 	  --command "make die-loop DIE_CORNER=$(DIE_CORNER) DIE_SEED=$(DIE_SEED)"
+
+# The whole IP on transistors at tt: the loop bench's closed loop at N = 8 with the strobe DLL enabled 300 ns
+# after the PFD's release, then its picture (outside CI)
+ip-tt:
+	$(PYTHON) -m nikel.ip_run --corner $(TT) --record doc/ip_tt_run.txt --command "make ip-tt"
+	$(PYTHON) doc/plot_ip.py build/ip/$(TT)/loop/loop.txt doc/ip_tt_run.txt doc/dll_tt.png
 
 # Table of the datasheet's electrical characteristics from a signoff run
 DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv
