@@ -22,8 +22,9 @@ import dll as dll_bench  # noqa: E402
 STROBE_BLOCKS = ["dll_decode", "dll_cell", "dll_supply", "dll_pump", "dll_detector", "dll_restorer", "dll_driver",
                  "nikel_strobe"]
 
-# dll_en rises 300 ns after the PFD's release. The loop bench's runs meet its lock rule about 190 ns after
-# the release, so the loop has locked by then, and the run ends at the loop bench's own stop.
+# dll_en rises 300 ns after the PFD's release, and the run ends at the loop bench's own stop. The typical run
+# met the loop bench's lock rule from 258 ns after the release onward, and the record says whether the rule
+# held at dll_en.
 ENABLE_AFTER_RELEASE_NS = 300.0
 ENABLE_NS = loop.PFD_RELEASE_NS + ENABLE_AFTER_RELEASE_NS
 AFTER_ENABLE_NS = 80.0
