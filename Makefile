@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 dll-match clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 dll-match ip-tt clean
 
 all: model
 
@@ -114,6 +114,12 @@ die-loop:
 DLL_MATCH_JOBS ?= 6
 dll-match:
 	$(PYTHON) -m nikel.dll_match --jobs $(DLL_MATCH_JOBS) --record doc/dll_match_run.txt --command "make dll-match"
+
+# The whole IP on transistors at tt: the loop bench's closed loop at N = 8 with the strobe DLL enabled 300 ns
+# after the PFD's release, then its picture (outside CI)
+ip-tt:
+	$(PYTHON) -m nikel.ip_run --corner $(TT) --record doc/ip_tt_run.txt --command "make ip-tt"
+	$(PYTHON) doc/plot_ip.py build/ip/$(TT)/loop/loop.txt doc/ip_tt_run.txt doc/dll_tt.png
 
 # Table of the datasheet's electrical characteristics from a signoff run
 DATASHEET_VALUES ?= build/signoff/nikel-ring/spec/values.csv
