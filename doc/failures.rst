@@ -719,10 +719,12 @@ DLL hold level recovered slowly
 
 Transient stops at ff and -40 C in the DLL lock run
    Cause: at ``ff_0p735v_m40c`` the trapezoidal lock run stopped with timestep too small at 2 and 5 ps, at a
-   different edge with every small change (a static flip-flop in place of the single-phase one, 3 fF on
-   its nodes, plate keepers, looser tolerances). Removing the detector let it run. A 1 ps step or order 1
-   (backward Euler) ran through. Fix: the detector is a static master-slave flip-flop, whose nodes never
-   float, and a lock run stopped by timestep too small is repeated once at order 1.
+   different edge with every small change (3 fF on the detector's nodes, plate keepers, looser tolerances,
+   10 GΩ shunts). Removing the detector let it run. A static master-slave flip-flop in its place stopped
+   at every corner, even at order 1, and was not kept. Order 1 (backward Euler) at 5 ps stopped too, and
+   a 1 ps step or order 1 at 2 ps ran through. Fix: a lock run stopped by timestep too small is repeated
+   once at order 1 and 2 ps. At ff every lock run takes the repeat, which costs about 4 CPU minutes a
+   run.
 
 Strobe DLL start point on mismatch dies
    Cause: with threshold mismatch drawn on the strobe, Newton found no start point from the lock bench's holds
