@@ -52,7 +52,7 @@ a table by ratio and band.
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit 92a42d4 (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
+come from the clean-clone `.ci/run` at commit b7878fd (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
 with four of the six `match` rows open), and `doc/datasheet_table.rst` is generated from the same run. Each bench
 prints its own figures at each corner.
 
@@ -69,33 +69,48 @@ prints its own figures at each corner.
 | `ceiling_below_divider`: divider's top over the ceiling | at least 200 % | at least 200 % | at least 200 % | at least 0 % | at least 200 %, limit 0 | `limit`, schematic |
 | `floor_above_divider`: ring floor over the divider's bottom | at least 25 % | at least 25 % | at least 25 % | at least 0 % | at least 25 %, limit 0 | `limit`, schematic |
 | `bandwidth_low`: least crossing, N = 5 to 8 | 14.69 MHz | 10.93 MHz | 17.70 MHz | at least 10 MHz | +9.3 % (ss) | `model`, model |
-| `bandwidth_high`: greatest crossing | 15.87 MHz | 11.66 MHz | 19.85 MHz | at most 22 MHz | +9.8 % (ff) | `model`, model |
+| `bandwidth_high`: greatest crossing | 15.88 MHz | 11.65 MHz | 19.86 MHz | at most 22 MHz | +9.7 % (ff) | `model`, model |
 | `phase_margin`: least margin | 67.3° | 69.1° | 65.0° | at least 55° | +18.2 % (ff) | `model`, model |
 | `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 2.86 ps | (3.09 ps) | (2.30 ps) | at most 5 ps at tt | +42.8 % (tt) | `model`, model estimate ([design notes, Jitter](doc/design.rst#jitter)) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
-| `static_phase_error` | 1.95 ps | 2.44 ps | 4.49 ps | at most 30 ps | +85.0 % (ff) | `loop`, schematic |
+| `static_phase_error` | 1.88 ps | 2.30 ps | 4.47 ps | at most 30 ps | +85.1 % (ff) | `loop`, schematic |
 | `power`, output buffer and 50 fF included | 3.42 mW | 2.64 mW | 4.80 mW | at most 12 mW at tt | +71.5 % (tt) | `loop`, schematic |
-| `model_agreement` | 4.8 % | 2.1 % | 5.6 % | at most 20 % | +72.2 % (ff) | `loop`, model against schematic |
-| `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 15 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
+| `model_agreement` | 4.7 % | 2.1 % | 5.7 % | at most 20 % | +71.7 % (ff) | `loop`, model against schematic |
+| `logic_bench`, `logic_cases`, `logic_reset` | 0 failures, 19 cases, 0 unknown | | | 0, at least 6, 0 | pass or fail | `logic`, RTL in Icarus |
 | `reference_spur`: worst sideband, harmonics 1 to 4 | -74.25 dBc | -75.38 dBc | -75.42 dBc | at most -35 dBc | +112 % (tt) | `pump`, schematic with the ring's low-frequency Kvco |
-| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 49.00 % | 48.67 % | 49.17 % | at least 45 % | +8.2 % (ss) | `duty`, schematic |
-| `duty_high`: greatest duty at clk_out | 51.58 % | 51.89 % | 51.25 % | at most 55 % | +5.7 % (ss) | `duty`, schematic |
+| `duty_low`: least duty at clk_out, 20 mismatch seeds at 2.0 and 3.2 GHz | 48.97 % | 48.64 % | 49.17 % | at least 45 % | +8.1 % (ss) | `duty`, schematic |
+| `duty_high`: greatest duty at clk_out | 51.58 % | 51.90 % | 51.24 % | at most 55 % | +5.6 % (ss) | `duty`, schematic |
 | `flow_violations`: left after detailed routing | 0 | | | 0 | pass or fail | `flow`, routed logic |
-| `flow_setup`: worst of the slow and fast Liberty corners | 0.209 ns (slow) | | | at least 0 | +0.209 ns, limit 0 | `flow`, routed logic |
-| `flow_hold`: worst of the slow and fast Liberty corners | 0.030 ns (fast) | | | at least 0 | +0.030 ns, limit 0 | `flow`, routed logic |
-| `synth_setup`: synthesised logic, worst of the slow and fast Liberty corners | 0.277 ns (slow) | | | at least 0 | +0.277 ns, limit 0 | `synth_timing`, synthesised logic |
+| `flow_setup`: worst of the slow and fast Liberty corners | 0.173 ns (slow) | | | at least 0 | +0.173 ns, limit 0 | `flow`, routed logic |
+| `flow_hold`: worst of the slow and fast Liberty corners | 0.032 ns (fast) | | | at least 0 | +0.032 ns, limit 0 | `flow`, routed logic |
+| `synth_setup`: synthesised logic, worst of the slow and fast Liberty corners | 0.283 ns (slow) | | | at least 0 | +0.283 ns, limit 0 | `synth_timing`, synthesised logic |
 | `match_phase_margin`: least phase margin of every amplifier loop, 20 mismatch seeds | 73.1° | 83.2° | 63.0° | at least 45° | +40.0 % (ff) | `match`, schematic, Middlebrook's method |
 | `match_gain_margin`: least gain margin of the same loops | 26.5 dB | 30.0 dB | 23.2 dB | at least 6 dB | +286 % (ff) | `match`, schematic |
+| `dll_locked`: DLL locked at one period from `dll_en`, N = 5 and 8 | yes | yes | yes | locked | pass or fail | `dll`, schematic |
+| `dll_quarter_error`: `dqs` against `clk_dq` at 50 fF, N = 5 and 8 | 0.75 % | 0.81 % | 0.72 % | at most 2.5 % | +67.5 % (ss) | `dll`, schematic |
+| `dll_cell_spread`: each cell's rise and fall delay from their mean | 2.09 % | 1.89 % | 2.68 % | at most 5 % | +46.3 % (ff) | `dll`, schematic |
+| `dll_lock_time`: from `dll_en` | 10.9 ns | 14.4 ns | 6.4 ns | at most 250 ns | +94.2 % (ss) | `dll`, schematic |
+| `dll_power`: strobe block at 3.2 GHz, outputs into 50 fF | 1.44 mW | (1.11 mW) | (2.06 mW) | at most 2 mW at tt | +27.8 % (tt) | `dll`, schematic |
+| `dll_jitter`: added by the line, 1 MHz to half the clock (estimate) | 0.41 ps | | | at most 1 ps at tt | +59.4 % (tt) | `dll`, estimate from `.noise` and sensitivities |
+| `dll_supply_phase_margin`: line supply loop, 0.3 and 1.5 mA | 76.5° | 79.0° | 75.4° | at least 45° | +67.6 % (ff) | `dll`, schematic, Middlebrook's method |
+| `dll_supply_gain_margin` | 38.8 dB | 43.0 dB | 35.2 dB | at least 6 dB | +487 % (ff) | `dll`, schematic |
 
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
-`doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.7 % and 8.2 %). `bandwidth_low` at
+`doc/wire_loads.rst`. The narrowest met rows are the duty rows at ss (5.6 % and 8.1 %). `bandwidth_low` at
 ss, the narrowest row of the first release at 0.8 %, now has 9.3 % (11.5 % before the pump set by resistor
 ratios moved its currents), with the trim table made again from the new survey. The jitter figure is the model bench's
 estimate at tt, with the band and trim that the logic chose at N = 8 (band 6, trim 6). The figures in
 parentheses are its estimates at the other corners, where the row is not judged.
+
+The strobe DLL's rows are the plan's, written as project rows. Its figures in parentheses are printed at
+corners where the row is not judged. Under 20 mismatch seeds (`make dll-match`, outside CI, N = 8) every die
+locked, both outputs' duty stayed within 46.69 to 52.41 %, and the worst quarter-cycle error was +3.62 % at
+tt, +4.23 % at ss and +3.14 % at ff against 4 %, so that row stands in `signoff/pending`
+([Strobe DLL](doc/design.rst#strobe-dll)). The whole IP on transistors at tt, the PLL locked at N = 8 with
+the DLL enabled on its clock, is `make ip-tt` (`doc/ip_tt_run.txt`, `doc/dll_tt.png`).
 
 The four level and crossing rows of the `match` bench in the same run are not met (`match_crossing` is under
 its limit at tt and ff but not at ss) and are in the design notes under [Matching](doc/design.rst#matching).
