@@ -275,17 +275,21 @@ def lock_figures(time, waves, vdd, period, enable_s=ENABLE_NS * 1e-9):
     dithering = early.min() < vdd / 2 < early.max()
     locked = line_error <= LOCKED_LINE_ERROR and dithering
 
-    # Lock time against the settled line
+    # Lock time against the settled line; a line that never settles is not locked and has no lock time
     edges, errors = dll.line_error_track(time, waves["t0"], waves["t4"], vdl / 2, period)
     settled = float(np.median(errors[edges >= start]))
-    settle = dll.settle_time(edges, errors - settled, LOCK_TOLERANCE * period, enable_s)
+    try:
+        settle = dll.settle_time(edges, errors - settled, LOCK_TOLERANCE * period, enable_s)
+    except measure.MeasureError as error:
+        print(f"  line not settled: {error}", flush=True)
+        settle, locked = None, False
 
     quarter = dll.quarter_error_pct(time, waves["clk_dq"], waves["dqs"], vdd / 2, start, stop)
     duty = dll.duty_pct(time, waves["clk_dq"], waves["dqs"], vdd / 2, start, stop)
     power = measure.average_power(time, waves["supply"], vdd, start, stop)
     return {
         "locked": locked, "dithering": dithering, "line_error_pct": 100 * line_error,
-        "lock_ns": (settle - enable_s) * 1e9, "quarter_pct": quarter["worst"],
+        "lock_ns": None if settle is None else (settle - enable_s) * 1e9, "quarter_pct": quarter["worst"],
         "spread_pct": dll.delay_spread_pct(delays), "delays": delays, "duty": duty,
         "power_mw": power * 1e3, "vdll": float(np.mean(waves["vdll"][time >= start])), "vdl": vdl,
     }
@@ -315,8 +319,8 @@ def run_target(header, cells, corner, vdd, divide, target_hz, folder):
     figures = lock_figures(time, waves, vdd, period_ns * 1e-9)
     figures.update(band=band, vctrl=vctrl, vref=vref, supply=figures_loop)
 
-    # Estimate the line's jitter at tt
-    if corner["name"] == JITTER_CORNER:
+    # Estimate the line's jitter at tt, on a locked line only
+    if corner["name"] == JITTER_CORNER and figures["locked"]:
         figures["jitter"] = dll_jitter.line_jitter(header, cells, vdd, band, vctrl, vref, period_ns * 1e-9,
                                                    (time, waves), folder / "jitter")
     return figures
@@ -350,8 +354,9 @@ def main():
         delays = result["delays"]
         print(f"N = {divide}: band {result['band']}, vctrl {result['vctrl']:.4f} V, vref {result['vref']:.4f} V, "
               f"vdll {result['vdll']:.4f} V, vdl {result['vdl']:.4f} V", flush=True)
+        lock = "none" if result["lock_ns"] is None else f"{result['lock_ns']:.1f} ns"
         print(f"  line error {result['line_error_pct']:.2f} %, detector dithering {result['dithering']}, "
-              f"lock {result['lock_ns']:.1f} ns, quarter {result['quarter_pct']:+.3f} %", flush=True)
+              f"lock {lock}, quarter {result['quarter_pct']:+.3f} %", flush=True)
         print("  cell delays rise " + " ".join(f"{value * 1e12:.2f}" for value in delays["rise"])
               + " ps, fall " + " ".join(f"{value * 1e12:.2f}" for value in delays["fall"]) + " ps", flush=True)
         print(f"  duty clk_dq {result['duty']['clk_dq']:.2f} %, dqs {result['duty']['dqs']:.2f} %, "
@@ -365,7 +370,8 @@ def main():
     print(f"line_error_max_pct = {max(result['line_error_pct'] for result in values):.3f}")
     print(f"quarter_error_max_pct = {max(abs(result['quarter_pct']) for result in values):.3f}")
     print(f"cell_spread_max_pct = {max(result['spread_pct'] for result in values):.3f}")
-    print(f"lock_max_ns = {max(result['lock_ns'] for result in values):.2f}")
+    if all(result["lock_ns"] is not None for result in values):
+        print(f"lock_max_ns = {max(result['lock_ns'] for result in values):.2f}")
     print(f"power_mw = {results[8]['power_mw']:.4f}")
     if all("jitter" in result for result in values):
         for divide, result in results.items():
