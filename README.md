@@ -149,45 +149,49 @@ folder under `build/runs/`.
 ### CI time
 
 The whole of `.ci/run`, faults included, must stay within 210 CPU minutes as the benches print them, so
-that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 92a42d4 took 33.3
-minutes wall on this 8-core machine with nothing else running (01:25:02 to 01:58:22 UTC), printed SIGNOFF
-OPEN (spec 36 of 40, the four `match` level and crossing rows open, faults 6 of 6), 768 tests passed, and
-164.0 CPU minutes in all. The table gives what each bench and each fault printed in it (`cpu_min` in each
-command log of `build/signoff/nikel-ring/`).
+that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit b7878fd took 40
+minutes wall on this 8-core machine (07:08 to 07:48 UTC, with the `make ip-tt` run on one more core), 955
+tests passed, and the sign-off printed every spec row met except the four `match` level and crossing rows
+on `signoff/pending`. It did not pass: the first DLL fault, the detector's inputs swapped, stopped the
+`dll` bench at tt (the jitter estimate on a runaway line) and at ff (no start point), so `dll_locked` gave
+no value there and the fault was not caught (SIGNOFF FAIL, faults 6 of 7). Commit 2e9eb4a
+makes the bench report an unsettled line as not locked and estimate jitter on
+a locked line only, and replaces that fault with `dll_dqs_tap`, the `dqs` driver on the wrong tap, which
+fails `dll_quarter_error`; it was checked with `signoff sim` at every corner, and the whole of CI was not run
+again. The table gives what each bench and fault printed in the run at b7878fd (`cpu_min` in each command log
+of `build/signoff/nikel-ring/`).
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 14.94 | 12.57 | 16.38 | 43.89 |
-| `match` | 9.73 | 6.56 | 8.13 | 24.42 |
-| `model` | 6.33 | 5.68 | 6.11 | 18.12 |
-| `limit` (8 conditions a corner) | 5.75 | 5.22 | 6.19 | 17.16 |
-| `duty` | 3.54 | 3.01 | 4.41 | 10.96 |
-| `ring` | 3.65 | 2.74 | 2.80 | 9.19 |
-| `flow` | 8.14 |  |  | 8.14 |
-| `pump` | 2.05 | 2.03 | 1.99 | 6.07 |
-| `logic` | 1.11 |  |  | 1.11 |
-| `synth_timing` | 0.32 |  |  | 0.32 |
-| `limiter_levels` (8 conditions a corner) | 0.044 | 0.045 | 0.038 | 0.13 |
-| `filter` | 0.002 | 0.001 | 0.001 | 0.004 |
-| Benches | | | | 139.51 |
-| Fault `pump_second_stage_mirror` (match at every corner) | | | | 19.06 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 4.25 |
-| Fault `lock_after_one_window` (logic) | | | | 0.80 |
-| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.28 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.079 |
-| Fault `filter_resistor_unit` (filter) | | | | 0.003 |
-| Whole run | | | | 163.98 |
+| `loop` | 14.51 | 12.20 | 16.29 | 43.00 |
+| `match` | 10.51 | 6.88 | 8.51 | 25.90 |
+| `dll` | 9.30 | 2.61 | 8.19 | 20.10 |
+| `limit` (8 conditions a corner) | 5.77 | 5.75 | 6.57 | 18.09 |
+| `model` | 5.26 | 5.07 | 5.52 | 15.85 |
+| `duty` | 2.85 | 2.88 | 4.61 | 10.34 |
+| `ring` | 3.75 | 2.66 | 2.95 | 9.36 |
+| `flow` | 7.80 |  |  | 7.80 |
+| `pump` | 1.80 | 1.88 | 1.79 | 5.47 |
+| `logic` | 1.28 |  |  | 1.28 |
+| `synth_timing` | 0.36 |  |  | 0.36 |
+| `limiter_levels` (8 conditions a corner) | 0.029 | 0.033 | 0.029 | 0.09 |
+| `filter` | 0.001 | 0.002 | 0.001 | 0.004 |
+| Benches | | | | 157.65 |
+| Fault `pump_second_stage_mirror` (match at every corner) | | | | 19.95 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 5.08 |
+| Fault `dll_detector_swapped` (dll; ss only, tt and ff stopped) | | | | 2.23 |
+| Fault `lock_after_one_window` (logic) | | | | 1.19 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.32 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.11 |
+| Fault `filter_resistor_unit` (filter) | | | | 0.01 |
+| Whole run | | | | 186.54 |
 
-The `match` bench's loop-gain runs and the new fault, which reruns it at every corner, add about 30 CPU
-minutes against the run at commit ff46d6c (105.3). The benches whose decks did not change also printed 20
-to 45 % more than in that run (`model` 18.1 against 12.6, `limit` 17.2 against 14.0, `loop` 43.9 against
-32.6), because every bench and fault ran side by side on the eight cores, and CPU time read this way moves
-with the machine's load. The earlier runs, what the start from the operating point saved, and the hang
-guard of each bench are in the design notes under [CI time](doc/design.rst#ci-time).
-
-A second clean-clone run at commit 7079714, after a refactor of how the loop-gain runs are read, printed the
-same verdict (spec 36 of 40, faults 6 of 6), the same loop-gain figures, 769 tests passed, and 137.8 CPU
-minutes in 30.3 minutes wall (02:11:06 to 02:41:26 UTC).
+The `dll` bench at every corner adds 20 CPU minutes, and its fault reruns it at every corner, so a whole run
+with `dll_dqs_tap` comes to about 205 CPU minutes, within the 210 but with little to spare, and 40 minutes
+wall against the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat (8.2 minutes), and
+its tt run includes the jitter estimate (about 5 minutes). The earlier runs, what the start from the
+operating point saved, and the hang guard of each bench are in the design notes under
+[CI time](doc/design.rst#ci-time).
 
 ### Targets outside CI
 
