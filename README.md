@@ -186,9 +186,10 @@ of `build/signoff/nikel-ring/`).
 | Fault `filter_resistor_unit` (filter) | | | | 0.01 |
 | Whole run | | | | 186.54 |
 
-The `dll` bench at every corner adds 20 CPU minutes, and its fault reruns it at every corner, so a whole run
-with `dll_dqs_tap` comes to about 205 CPU minutes, within the 210 but with little to spare, and 40 minutes
-wall against the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat (8.2 minutes), and
+The `dll` bench at every corner adds 20 CPU minutes, and its fault reruns it at every corner (6.3, 1.8 and
+6.4 CPU minutes in the `signoff sim` checks of `dll_dqs_tap`, which failed `dll_quarter_error` with 26.3, 26.6
+and 26.0 %), so a whole run with `dll_dqs_tap` comes to about 199 CPU minutes, within the 210 but with little
+to spare, and about 40 minutes wall against the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat (8.2 minutes), and
 its tt run includes the jitter estimate (about 5 minutes). The earlier runs, what the start from the
 operating point saved, and the hang guard of each bench are in the design notes under
 [CI time](doc/design.rst#ci-time).
