@@ -136,12 +136,7 @@ def supply_loop_deck(header, cells, vdd, vctrl, vref):
         probes.append(middlebrook.probe_names(instance, SUPPLY_PORTS, "vdl"))
         sources.append(middlebrook.injection_sources(f"xsupply{index}"))
     vectors = " ".join(name for probe in probes for name in probe)
-    control = [".control", "set filetype=ascii"]
-    control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
-    control += [f"ac {LOOP_SWEEP}", f"write voltage.raw {vectors}"]
-    control += [f"alter @{voltage}[acmag]=0" for voltage, _ in sources]
-    control += [f"alter @{current}[acmag]=1" for _, current in sources]
-    control += [f"ac {LOOP_SWEEP}", f"write current.raw {vectors}", "quit", ".endc"]
+    control = middlebrook.injection_control(sources, LOOP_SWEEP, vectors)
     deck = "\n".join(["Strobe DLL line supply loop", header, cells, broken, *lines,
                        ".options rshunt=1e10 klu", *control, ".end", ""])
     return deck, probes

@@ -476,12 +476,7 @@ def loop_deck(setup, cells, band, items, start, source):
         probes.append(probe)
         sources.append(middlebrook.injection_sources(instance))
     vectors = " ".join(name for probe in probes for name in probe)
-    control = [".control", "set filetype=ascii"]
-    control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
-    control += [f"ac {LOOP_SWEEP}", f"write voltage.raw {vectors}"]
-    control += [f"alter @{voltage}[acmag]=0" for voltage, _ in sources]
-    control += [f"alter @{current}[acmag]=1" for _, current in sources]
-    control += [f"ac {LOOP_SWEEP}", f"write current.raw {vectors}", "quit", ".endc"]
+    control = middlebrook.injection_control(sources, LOOP_SWEEP, vectors)
     body = "\n".join([*lines, ".nodeset", *[f"+ v({node})={value:.9g}" for node, value in nodeset.items()],
                       LOOP_OPTIONS, *control])
     return f"amplifier loops\n{setup.header}\n{cells}\n{broken_cells(cells)}\n{body}\n.end\n", probes

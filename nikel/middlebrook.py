@@ -74,6 +74,17 @@ def injection_sources(instance):
     return f"v.{instance}.{INJECT_VOLTAGE}", f"i.{instance}.{INJECT_CURRENT}"
 
 
+def injection_control(sources, sweep, vectors):
+    """Control lines of the two AC runs: every vinj driven into voltage.raw, then every iinj into current.raw."""
+    control = [".control", "set filetype=ascii"]
+    control += [f"alter @{voltage}[acmag]=1" for voltage, _ in sources]
+    control += [f"ac {sweep}", f"write voltage.raw {vectors}"]
+    control += [f"alter @{voltage}[acmag]=0" for voltage, _ in sources]
+    control += [f"alter @{current}[acmag]=1" for _, current in sources]
+    control += [f"ac {sweep}", f"write current.raw {vectors}", "quit", ".endc"]
+    return control
+
+
 def probe_names(instance_line, ports, gate):
     """Vectors of one broken instance: return side, gate side and the series source's current.
 
