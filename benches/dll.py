@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Strobe DLL lock bench"""
 
+import argparse
 import concurrent.futures
 import os
 import subprocess
@@ -9,8 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES.parent))
+sys.path.insert(0, str(BENCHES))
 
+import duty  # noqa: E402
 from nikel import dll, dll_jitter, measure, middlebrook, search, spice, trim  # noqa: E402
 
 TARGETS = ((5, 2.0e9), (8, 3.2e9))
@@ -38,6 +42,12 @@ NAMES = list(TAPS) + ["clk_dq", "dqs", "vdll", "vdl", "early", "supply"]
 SUPPLY_PORTS = ("vref", "vdll", "vmid", "en", "ibias_amp", "vdl", "vdd", "vss")
 SUPPLY_LOADS_A = (0.3e-3, 1.5e-3)
 LOOP_SWEEP = "dec 20 1k 100g"
+# The same loop on the match bench's 20 seeds, drawn as the duty bench draws them on the loop's own
+# devices: the line supply and the pump that holds its vdll. The bias and limiter that set vref and
+# ibias_amp stay nominal; the match bench judges their own loops on its seeds.
+SUPPLY_SEEDS = tuple(range(1, 21))
+SUPPLY_SEED_BLOCKS = ("dll_supply", "dll_pump")
+NOMINAL = None
 
 # The kit's devices add no gmin. The start point is solved with 10 Gohm on every node, and the lock run
 # starts from it with 1 Tohm, the conductance that gmin would give. With 1 Tohm the fast corner's
@@ -116,10 +126,35 @@ def first_definitions(netlist):
     return "\n".join(kept) + "\n"
 
 
-def supply_loop_deck(header, cells, vdd, vctrl, vref):
-    """The line supply in preset, one broken copy a load, with a run for each injection."""
+def renamed_subcircuit(netlist, block, name):
+    """Copy of a subcircuit as name, every line kept."""
+    lines = middlebrook.subcircuit_text(netlist, block)
+    return "\n".join([" ".join([".subckt", name, *lines[0].split()[2:]]), *lines[1:-1], f".ends {name}"]) + "\n"
+
+
+def die_subcircuits(cells, seed, sigma_fin):
+    """The broken line supply and the pump of one die, as (text, supply name, pump name).
+
+    The nominal die (seed None) uses the pump's own subcircuit.
+    """
+    if seed is NOMINAL:
+        return middlebrook.broken_subcircuit(cells, "dll_supply", "Nlsense", "vdl", "dll_supply_broken"), \
+            "dll_supply_broken", "dll_pump"
+    seeded, draws = duty.with_mismatch(cells, seed, sigma_fin, SUPPLY_SEED_BLOCKS)
+    if not draws:
+        raise DllError(f"seed {seed} draws nothing on the line supply")
+    supply, pump = f"dll_supply_broken_s{seed}", f"dll_pump_s{seed}"
+    text = (middlebrook.broken_subcircuit(seeded, "dll_supply", "Nlsense", "vdl", supply)
+            + renamed_subcircuit(seeded, "dll_pump", pump))
+    return text, supply, pump
+
+
+def supply_loop_deck(header, cells, vdd, vctrl, vref, seeds=(), sigma_fin=0.0):
+    """The line supply in preset, one broken copy a die and load, with a run for each injection.
+
+    The nominal die comes first, then each seed. Returns the deck and [(seed, load index, probe)].
+    """
     cells = first_definitions(cells)
-    broken = middlebrook.broken_subcircuit(cells, "dll_supply", "Nlsense", "vdl", "dll_supply_broken")
     lines = [
         f"vsupply vdd 0 {vdd}",
         f"vcontrol vctrl 0 {vctrl:.6f}",
@@ -127,32 +162,59 @@ def supply_loop_deck(header, cells, vdd, vctrl, vref):
         "xlimiter vctrl vmid vref ibias_pump vpump 0 vdd 0 limiter",
         "vearly early 0 0",
     ]
-    probes, sources = [], []
-    for index, load in enumerate(SUPPLY_LOADS_A):
-        # The pump, disabled, holds vdll at its middle, where the loop starts
-        instance = f"xsupply{index} vref vdll{index} vmid{index} vdd ibias_amp vdl{index} vdd 0 dll_supply_broken"
-        lines += [f"xpump{index} early 0 ibias_amp vdll{index} vmid{index} vdd 0 dll_pump", instance,
-                  f"rload{index} vdl{index} 0 {vref / load:.4g}"]
-        probes.append(middlebrook.probe_names(instance, SUPPLY_PORTS, "vdl"))
-        sources.append(middlebrook.injection_sources(f"xsupply{index}"))
-    vectors = " ".join(name for probe in probes for name in probe)
+    made, probes, sources = [], [], []
+    for seed in (NOMINAL, *seeds):
+        text, supply, pump = die_subcircuits(cells, seed, sigma_fin)
+        made.append(text)
+        die = "" if seed is NOMINAL else f"s{seed}_"
+        for index, load in enumerate(SUPPLY_LOADS_A):
+            tag = f"{die}{index}"
+            # The pump, disabled, holds vdll at its middle, where the loop starts
+            instance = f"xsupply{tag} vref vdll{tag} vmid{tag} vdd ibias_amp vdl{tag} vdd 0 {supply}"
+            lines += [f"xpump{tag} early 0 ibias_amp vdll{tag} vmid{tag} vdd 0 {pump}", instance,
+                      f"rload{tag} vdl{tag} 0 {vref / load:.4g}"]
+            probes.append((seed, index, middlebrook.probe_names(instance, SUPPLY_PORTS, "vdl")))
+            sources.append(middlebrook.injection_sources(f"xsupply{tag}"))
+    vectors = " ".join(name for _, _, probe in probes for name in probe)
     control = middlebrook.injection_control(sources, LOOP_SWEEP, vectors)
-    deck = "\n".join(["Strobe DLL line supply loop", header, cells, broken, *lines,
+    deck = "\n".join(["Strobe DLL line supply loop", header, cells, *made, *lines,
                        ".options rshunt=1e10 klu", *control, ".end", ""])
     return deck, probes
 
 
-def supply_margins(header, cells, vdd, vctrl, vref, folder):
-    """Phase and gain margin of the line supply at each load."""
-    deck, probes = supply_loop_deck(header, cells, vdd, vctrl, vref)
+def supply_margins(header, cells, vdd, vctrl, vref, folder, seeds=(), sigma_fin=0.0):
+    """Phase and gain margin of the line supply as {seed: [margins at each load]}, nominal under None."""
+    deck, probes = supply_loop_deck(header, cells, vdd, vctrl, vref, seeds, sigma_fin)
     spice.run(deck, folder, timeout=TIMEOUT_S)
-    names = [name for probe in probes for name in probe]
+    names = [name for _, _, probe in probes for name in probe]
     freq, voltage, current = middlebrook.read_runs(folder / "voltage.raw", folder / "current.raw", names)
-    found = []
-    for probe in probes:
+    found = {}
+    for seed, _, probe in probes:
         gain = middlebrook.loop_gain([voltage[name] for name in probe], [current[name] for name in probe])
-        found.append(middlebrook.margins(freq, gain))
+        found.setdefault(seed, []).append(middlebrook.margins(freq, gain))
     return found
+
+
+def least_margins(found):
+    """Least phase margin and least gain margin over every die and load, each with its die and load.
+
+    A loop that never crosses unity has no phase margin, which fails.
+    """
+    phases, gains = [], []
+    for seed, margins in found.items():
+        for load, figures in zip(SUPPLY_LOADS_A, margins):
+            if figures["phase_margin_deg"] is None:
+                raise DllError(f"the line supply's loop gain never crosses unity on {die_name(seed)} at "
+                               f"{load * 1e3:.1f} mA")
+            phases.append((figures["phase_margin_deg"], die_name(seed), load))
+            gains.append((figures["gain_margin_db"], die_name(seed), load))
+    if not phases:
+        raise DllError("no line supply margins to take the least of")
+    return min(phases, key=lambda item: item[0]), min(gains, key=lambda item: item[0])
+
+
+def die_name(seed):
+    return "the nominal die" if seed is NOMINAL else f"seed {seed}"
 
 
 def band_lines(band, vdd):
@@ -299,8 +361,10 @@ def run_target(header, cells, corner, vdd, divide, target_hz, folder):
     if vref is None:
         raise DllError(f"no vref in {folder / 'reference' / 'deck.log'}")
 
-    # Line supply loop at the same vref
-    figures_loop = supply_margins(header, cells, vdd, vctrl, vref, folder / "supply_loop")
+    # Line supply loop at the same vref, on the nominal die and the seeds
+    sigma_fin = duty.vtsigma_fin(argparse.Namespace(name=corner["name"]))
+    figures_loop = supply_margins(header, cells, vdd, vctrl, vref, folder / "supply_loop", SUPPLY_SEEDS,
+                                  sigma_fin)
 
     # Lock from enable
     period_ns = 1e9 / target_hz
@@ -356,8 +420,12 @@ def main():
               + " ps, fall " + " ".join(f"{value * 1e12:.2f}" for value in delays["fall"]) + " ps", flush=True)
         print(f"  duty clk_dq {result['duty']['clk_dq']:.2f} %, dqs {result['duty']['dqs']:.2f} %, "
               f"power {result['power_mw']:.3f} mW", flush=True)
-        for load, margins in zip(SUPPLY_LOADS_A, result["supply"]):
+        for load, margins in zip(SUPPLY_LOADS_A, result["supply"][NOMINAL]):
             print(f"  line supply at {load * 1e3:.1f} mA: {margin_text(margins)}", flush=True)
+        phase, gain = least_margins({seed: found for seed, found in result["supply"].items() if seed is not NOMINAL})
+        print(f"  line supply over {len(SUPPLY_SEEDS)} seeds: least phase margin {phase[0]:.1f} deg ({phase[1]}, "
+              f"{phase[2] * 1e3:.1f} mA), least gain margin {gain[0]:.1f} dB ({gain[1]}, {gain[2] * 1e3:.1f} mA)",
+              flush=True)
         print(f"power_n{divide}_mw = {result['power_mw']:.4f}")
 
     values = list(results.values())
@@ -375,12 +443,11 @@ def main():
             print(f"  limit cycle, deterministic and not in the estimate: {jitter['dither_rms_ps']:.3f} ps rms, "
                   f"{jitter['dither_peak_to_peak_ps']:.3f} ps peak to peak", flush=True)
         print(f"line_jitter_ps = {max(result['jitter']['jitter_ps'] for result in values):.4f}")
-    loops = [margins for result in values for margins in result["supply"]]
-    crossed = [margins["phase_margin_deg"] for margins in loops if margins["phase_margin_deg"] is not None]
-    if len(crossed) != len(loops):
-        raise DllError("the line supply's loop gain never crosses unity at one of its loads")
-    print(f"supply_phase_margin_min_deg = {min(crossed):.2f}")
-    print(f"supply_gain_margin_min_db = {min(margins['gain_margin_db'] for margins in loops):.2f}")
+    least = [least_margins(result["supply"]) for result in values]
+    phase = min((found[0] for found in least), key=lambda item: item[0])
+    gain = min((found[1] for found in least), key=lambda item: item[0])
+    print(f"supply_phase_margin_min_deg = {phase[0]:.2f}")
+    print(f"supply_gain_margin_min_db = {gain[0]:.2f}")
     print(f"cpu_min = {spice.child_cpu_minutes():.3f}")
     return 0
 

@@ -75,13 +75,55 @@ def test_band_lines_set_the_bits_of_the_band():
     assert bench.band_lines(1, 0.7)[2] == "vband0 band0 0 0.7"
 
 
+def supply_cells():
+    return (ROOT / "ip" / "dll_supply.sp").read_text() + (ROOT / "ip" / "dll_pump.sp").read_text()
+
+
 def test_supply_loop_deck_breaks_each_copy_at_its_sense_gate():
-    cells = (ROOT / "ip" / "dll_supply.sp").read_text() + (ROOT / "ip" / "dll_pump.sp").read_text()
-    deck, probes = bench.supply_loop_deck("* header", cells, 0.7, 0.35, 0.47)
+    deck, probes = bench.supply_loop_deck("* header", supply_cells(), 0.7, 0.35, 0.47)
     assert deck.count(".subckt dll_supply_broken") == 1
     assert len(probes) == len(bench.SUPPLY_LOADS_A)
-    assert probes[0] == ("v(vdl0)", "v(xsupply0.loop_gate)", "i(v.xsupply0.vinj)")
+    assert probes[0] == (None, 0, ("v(vdl0)", "v(xsupply0.loop_gate)", "i(v.xsupply0.vinj)"))
     assert "rload1 vdl1 0 313.3" in deck
+    assert "delvtrand" not in deck
+
+
+def test_supply_loop_deck_gives_each_seed_its_own_drawn_supply_and_pump():
+    deck, probes = bench.supply_loop_deck("* header", supply_cells(), 0.7, 0.35, 0.47, (3, 4), 0.03)
+    assert [(seed, index) for seed, index, _ in probes] == [(None, 0), (None, 1), (3, 0), (3, 1), (4, 0), (4, 1)]
+    for seed in (3, 4):
+        assert deck.count(f".subckt dll_supply_broken_s{seed} ") == 1
+        assert deck.count(f".subckt dll_pump_s{seed} ") == 1
+        assert f"xsupplys{seed}_1 vref vdlls{seed}_1 vmids{seed}_1 vdd ibias_amp vdls{seed}_1 vdd 0 " \
+               f"dll_supply_broken_s{seed}" in deck
+        assert f"xpumps{seed}_0 early 0 ibias_amp vdlls{seed}_0 vmids{seed}_0 vdd 0 dll_pump_s{seed}" in deck
+    # Each seed draws its own shifts; the nominal copies carry none
+    seeded = [line for line in deck.splitlines() if "delvtrand=" in line]
+    assert seeded and len({line.split("delvtrand=")[1] for line in seeded}) == len(seeded)
+    nominal = bench.middlebrook.subcircuit_text(deck, "dll_supply_broken")
+    assert not any("delvtrand" in line for line in nominal)
+
+
+def margins(phase, gain):
+    return {"phase_margin_deg": phase, "gain_margin_db": gain, "crossing_hz": 1e8}
+
+
+def test_least_margins_takes_the_worst_die_and_load_in_either_order():
+    found = {None: [margins(80, 40), margins(70, 30)], 3: [margins(60, 35), margins(90, 20)]}
+    phase, gain = bench.least_margins(found)
+    assert phase == (60, "seed 3", bench.SUPPLY_LOADS_A[0])
+    assert gain == (20, "seed 3", bench.SUPPLY_LOADS_A[1])
+    found = {3: [margins(90, 20), margins(60, 35)], None: [margins(70, 30), margins(50, 45)]}
+    phase, gain = bench.least_margins(found)
+    assert phase == (50, "the nominal die", bench.SUPPLY_LOADS_A[1])
+    assert gain == (20, "seed 3", bench.SUPPLY_LOADS_A[0])
+
+
+def test_least_margins_fails_without_a_crossing_or_without_dies():
+    with pytest.raises(bench.DllError, match="never crosses unity on seed 5"):
+        bench.least_margins({None: [margins(80, 40), margins(70, 30)], 5: [margins(None, 40), margins(70, 30)]})
+    with pytest.raises(bench.DllError, match="no line supply margins"):
+        bench.least_margins({})
 
 
 def test_read_start_takes_the_first_row_without_internal_nodes(tmp_path):
