@@ -7,8 +7,9 @@ Nn1 middle in vss vss nmos_slvt l=40n nfin=60
 Np1 middle in vdl vdd pmos_slvt l=40n nfin=60
 * About 0.17 of each ring load with the quarter drive gives about 0.75 of a ring stage's delay an inverter,
 * so the cell carries one and a half stages and four cells one period at the ring's vreg
-* 4 more fins stand for the two restorer inputs on every tap, so both inverters drive the same load
-* and the cell's rising and falling delays stay equal
+* 8 more fins stand for the two restorer inputs on every tap (each takes the charge of about 5 fins of
+* this capacitor on a 0.45 V edge), so both inverters drive the same load and the cell's rising and
+* falling delays stay equal
 Ncfix1 middle vdd middle vss nmos_slvt l=500n nfin=66
 Ncap1_1 middle plate1_1 middle vss nmos_slvt l=500n nfin=7
 Nsw1_1 plate1_1 select_7 vdd vdd pmos_rvt l=20n nfin=6
@@ -28,7 +29,7 @@ Nsw1_7 plate1_7 select_1 vdd vdd pmos_rvt l=20n nfin=10
 * second inverter
 Nn2 out middle vss vss nmos_slvt l=40n nfin=60
 Np2 out middle vdl vdd pmos_slvt l=40n nfin=60
-Ncfix2 out vdd out vss nmos_slvt l=500n nfin=62
+Ncfix2 out vdd out vss nmos_slvt l=500n nfin=58
 Ncap2_1 out plate2_1 out vss nmos_slvt l=500n nfin=7
 Nsw2_1 plate2_1 select_7 vdd vdd pmos_rvt l=20n nfin=6
 Ncap2_2 out plate2_2 out vss nmos_slvt l=500n nfin=8
