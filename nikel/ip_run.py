@@ -265,8 +265,10 @@ def run(corner, folder, limit_min=CPU_LIMIT_MIN):
     print(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}", flush=True)
 
     # Find the operating point with the loop open and dll_en low
+    # Under 10 Gohm Newton, gmin and source stepping all fail with the strobe's 20-fin restorer inputs, and
+    # ngspice's transient start ran past the 10-minute guard, so the point is solved under 1 Gohm only
     circuit = ip_circuit(vdd, band, trim, 100.0, 100.0)
-    voltages = loop.initial_state(setup, circuit, vctrl, setup.folder / "op")
+    voltages = loop.initial_state(setup, circuit, vctrl, setup.folder / "op", shunts=(loop.OP_RETRY_SHUNT,))
     start = loop.start_state(vctrl)
 
     # Find the first fb edge after the PFD's release

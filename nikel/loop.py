@@ -176,8 +176,11 @@ def ring_circuit(vdd, band, vctrl, settle_fall_ns=math.inf):
     ]
 
 
-def initial_state(setup, circuit, vctrl, folder, init=None):
-    """Node voltages of the operating point, found with the divider replaced by its load."""
+def initial_state(setup, circuit, vctrl, folder, init=None, shunts=(OP_SHUNT, OP_RETRY_SHUNT)):
+    """Node voltages of the operating point, found with the divider replaced by its load.
+
+    Each shunt option of shunts is tried in turn until one solves.
+    """
     lines = []
     for line in circuit:
         lines += operating_copy(line, vctrl)
@@ -186,14 +189,21 @@ def initial_state(setup, circuit, vctrl, folder, init=None):
     # Solve, then once more with ten times the shunt conductance
     # Newton can fail to find the point under one shunt and find it under the other; the transient that
     # starts from it runs with its own shunt either way.
-    try:
-        log = spice.run(setup.deck("operating point", "\n".join([*lines, OP_SHUNT, *control])), folder,
-                        timeout=600, init=init)
-    except RuntimeError:
-        print(f"no operating point under {OP_SHUNT.split()[-1]}; solving again under {OP_RETRY_SHUNT.split()[-1]}",
-              flush=True)
-        log = spice.run(setup.deck("operating point", "\n".join([*lines, OP_RETRY_SHUNT, *control])),
-                        Path(folder) / "retry", timeout=600, init=init)
+    if not shunts:
+        raise ValueError("no shunt to solve the operating point under")
+    where = Path(folder)
+    for index, shunt in enumerate(shunts):
+        try:
+            log = spice.run(setup.deck("operating point", "\n".join([*lines, shunt, *control])), where,
+                            timeout=600, init=init)
+            break
+        except RuntimeError:
+            if index == len(shunts) - 1:
+                raise
+            following = shunts[index + 1]
+            print(f"no operating point under {shunt.split()[-1]}; solving again under {following.split()[-1]}",
+                  flush=True)
+            where = Path(folder) / "retry"
     voltages = {node: value for node, value in spice.measures(log).items() if not node.endswith("branch")}
     if not voltages or any(math.isnan(value) for value in voltages.values()):
         raise RuntimeError(f"no operating point; see {folder / 'deck.log'}")

@@ -306,3 +306,22 @@ def test_included_top_is_the_top_or_a_copy_of_it(tmp_path):
     assert loop.included_top(f".include {other}") is None
     assert loop.included_top(f".include {tmp_path / 'missing.sp'}") is None
     assert loop.included_top("xdut a b nikel_ring") is None
+
+
+
+def test_operating_point_takes_the_shunts_given_in_their_order(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, timeout=None, init=None):
+        tried.append((loop.OP_RETRY_SHUNT in deck, loop.OP_SHUNT in deck, str(folder)))
+        return "vctrl = 0.35\nring = 0.1\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path, shunts=(loop.OP_RETRY_SHUNT,))
+    assert tried == [(True, False, str(tmp_path))]
+
+
+def test_operating_point_fails_with_no_shunt(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, timeout=None, init=None: "vctrl = 0.35\n")
+    with pytest.raises(ValueError, match="no shunt"):
+        loop.initial_state(FakeSetup(), ["vdd vdd 0 0.7"], 0.35, tmp_path, shunts=())
