@@ -739,3 +739,18 @@ Mismatch on repeated instances
    the quarter-cycle error. It refuses instance lines, so it failed loudly rather than silently. Fix: the
    strobe is flattened before drawing, so each of its 340 devices gets its own draw. On the nominal die the
    flattened and original netlists gave identical waveforms (10 ns at tt, a one-off check).
+
+Quarter-cycle error set by the restorers' input pairs
+   Cause: every restorer copied the output buffer's self-biased input stage with 5 fins a side (13.4 mV of
+   threshold sigma a device). Under 20 mismatch seeds (``make dll-match`` at commit 62c9642) the
+   quarter-cycle error reached +4.23 % on seed 3 at ss against 4 %. With that seed's draws kept on the two
+   output drivers alone it was +3.75 %, against +0.82 % on the nominal die and at most +1.07 % with the
+   draws on any other group. A 10 mV shift on the input pair's nmos moves the driver's falling output edge
+   by about 1 ps, and on its pmos the rising one. Fix: 20 fins a side on every restorer's input pair,
+   which halves their sigma, and 4 fins less on the cell's tap capacitor for the larger input charge. At
+   commit 6cddff4 the worst seed gave +2.02, +2.37 and +1.87 % (tt, ss, ff).
+
+Whole-IP operating point with the larger restorers
+   Cause: with the 20-fin restorer inputs, ``make ip-tt`` found no operating point under 10 GΩ. Newton,
+   gmin stepping and source stepping failed, and ngspice's transient start then ran past the 10-minute
+   guard. Fix: the whole-IP run solves its operating point under 1 GΩ, where it converges in about 8 s.

@@ -106,10 +106,11 @@ estimate at tt, with the band and trim that the logic chose at N = 8 (band 6, tr
 parentheses are its estimates at the other corners, where the row is not judged.
 
 The strobe DLL's rows are the plan's, written as project rows. Its figures in parentheses are printed at
-corners where the row is not judged. Under 20 mismatch seeds (`make dll-match`, outside CI, N = 8) every die
-locked, both outputs' duty stayed within 46.69 to 52.41 %, and the worst quarter-cycle error was +3.62 % at
-tt, +4.23 % at ss and +3.14 % at ff against 4 %, so that row stands in `signoff/pending`
-([Strobe DLL](doc/design.rst#strobe-dll)). The whole IP on transistors at tt, the PLL locked at N = 8 with
+corners where the row is not judged. Under 20 mismatch seeds (`make dll-match` at commit 6cddff4, outside
+CI, N = 8) every die locked, both outputs' duty stayed within 46.93 to 52.09 % against 50 ±5 %, and the
+worst quarter-cycle error was +2.02 % at tt, +2.37 % at ss and +1.87 % at ff against 4 %. Because that run
+is not part of CI, it stands in `signoff/pending` with its figures ([Strobe DLL](doc/design.rst#strobe-dll)).
+The line supply's loop gain is judged in CI on the nominal die and on 20 seeds of its own devices. The whole IP on transistors at tt, the PLL locked at N = 8 with
 the DLL enabled on its clock, is `make ip-tt` (`doc/ip_tt_run.txt`, `doc/dll_tt.png`).
 
 The four level and crossing rows of the `match` bench in the same run are not met (`match_crossing` is under
