@@ -52,7 +52,7 @@ a table by ratio and band.
 
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
-come from the clean-clone `.ci/run` at commit b7878fd (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
+come from the clean-clone `.ci/run` at commit 733bc0a (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
 with four of the six `match` rows open), and `doc/datasheet_table.rst` is generated from the same run. Each bench
 prints its own figures at each corner.
 
@@ -89,13 +89,13 @@ prints its own figures at each corner.
 | `match_phase_margin`: least phase margin of every amplifier loop, 20 mismatch seeds | 73.1° | 83.2° | 63.0° | at least 45° | +40.0 % (ff) | `match`, schematic, Middlebrook's method |
 | `match_gain_margin`: least gain margin of the same loops | 26.5 dB | 30.0 dB | 23.2 dB | at least 6 dB | +286 % (ff) | `match`, schematic |
 | `dll_locked`: DLL locked at one period from `dll_en`, N = 5 and 8 | yes | yes | yes | locked | pass or fail | `dll`, schematic |
-| `dll_quarter_error`: `dqs` against `clk_dq` at 50 fF, N = 5 and 8 | 0.75 % | 0.81 % | 0.72 % | at most 2.5 % | +67.5 % (ss) | `dll`, schematic |
-| `dll_cell_spread`: each cell's rise and fall delay from their mean | 2.09 % | 1.89 % | 2.68 % | at most 5 % | +46.3 % (ff) | `dll`, schematic |
-| `dll_lock_time`: from `dll_en` | 10.9 ns | 14.4 ns | 6.4 ns | at most 250 ns | +94.2 % (ss) | `dll`, schematic |
-| `dll_power`: strobe block at 3.2 GHz, outputs into 50 fF | 1.44 mW | (1.11 mW) | (2.06 mW) | at most 2 mW at tt | +27.8 % (tt) | `dll`, schematic |
-| `dll_jitter`: added by the line, 1 MHz to half the clock (estimate) | 0.41 ps | | | at most 1 ps at tt | +59.4 % (tt) | `dll`, estimate from `.noise` and sensitivities |
-| `dll_supply_phase_margin`: line supply loop, 0.3 and 1.5 mA | 76.5° | 79.0° | 75.4° | at least 45° | +67.6 % (ff) | `dll`, schematic, Middlebrook's method |
-| `dll_supply_gain_margin` | 38.8 dB | 43.0 dB | 35.2 dB | at least 6 dB | +487 % (ff) | `dll`, schematic |
+| `dll_quarter_error`: `dqs` against `clk_dq` at 50 fF, N = 5 and 8 | 0.77 % | 0.94 % | 0.74 % | at most 2.5 % | +62.4 % (ss) | `dll`, schematic |
+| `dll_cell_spread`: each cell's rise and fall delay from their mean | 2.04 % | 1.62 % | 2.60 % | at most 5 % | +48.0 % (ff) | `dll`, schematic |
+| `dll_lock_time`: from `dll_en` | 10.9 ns | 9.4 ns | 6.4 ns | at most 250 ns | +95.6 % (tt) | `dll`, schematic |
+| `dll_power`: strobe block at 3.2 GHz, outputs into 50 fF | 1.46 mW | (1.14 mW) | (2.07 mW) | at most 2 mW at tt | +26.8 % (tt) | `dll`, schematic |
+| `dll_jitter`: added by the line, 1 MHz to half the clock (estimate) | 0.30 ps | | | at most 1 ps at tt | +69.6 % (tt) | `dll`, estimate from `.noise` and sensitivities |
+| `dll_supply_phase_margin`: line supply loop, 0.3 and 1.5 mA, nominal die and 20 mismatch seeds | 74.9° | 77.9° | 73.2° | at least 45° | +62.6 % (ff) | `dll`, schematic, Middlebrook's method |
+| `dll_supply_gain_margin` | 38.3 dB | 42.7 dB | 33.9 dB | at least 6 dB | +465 % (ff) | `dll`, schematic |
 
 The margin is the spare to the limit as a share of the limit, at the corner where it is least (`python3 -m
 nikel.wires margins` on the run's `spec/values.csv`). Rows under 20 % and what would raise them are in
@@ -150,48 +150,42 @@ folder under `build/runs/`.
 ### CI time
 
 The whole of `.ci/run`, faults included, must stay within 210 CPU minutes as the benches print them, so
-that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit b7878fd took 40
-minutes wall on this 8-core machine (07:08 to 07:48 UTC, with the `make ip-tt` run on one more core), 955
+that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 733bc0a took 32.5
+minutes wall on this 8-core machine (09:44 to 10:17 UTC, with the `make ip-tt` run on one more core), 960
 tests passed, and the sign-off printed every spec row met except the four `match` level and crossing rows
-on `signoff/pending`. It did not pass: the first DLL fault, the detector's inputs swapped, stopped the
-`dll` bench at tt (the jitter estimate on a runaway line) and at ff (no start point), so `dll_locked` gave
-no value there and the fault was not caught (SIGNOFF FAIL, faults 6 of 7). Commit 2e9eb4a
-makes the bench report an unsettled line as not locked and estimate jitter on
-a locked line only, and replaces that fault with `dll_dqs_tap`, the `dqs` driver on the wrong tap, which
-fails `dll_quarter_error`; it was checked with `signoff sim` at every corner, and the whole of CI was not run
-again. The table gives what each bench and fault printed in the run at b7878fd (`cpu_min` in each command log
-of `build/signoff/nikel-ring/`).
+on `signoff/pending`, and every fault caught (SIGNOFF OPEN, spec 44 of 48, faults 7 of 7). The benches took
+1253 s of it and the faults 646 s. The table gives what each bench and fault printed in that run (`cpu_min`
+in each command log of `build/signoff/nikel-ring/`).
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 14.51 | 12.20 | 16.29 | 43.00 |
-| `match` | 10.51 | 6.88 | 8.51 | 25.90 |
-| `dll` | 9.30 | 2.61 | 8.19 | 20.10 |
-| `limit` (8 conditions a corner) | 5.77 | 5.75 | 6.57 | 18.09 |
-| `model` | 5.26 | 5.07 | 5.52 | 15.85 |
-| `duty` | 2.85 | 2.88 | 4.61 | 10.34 |
-| `ring` | 3.75 | 2.66 | 2.95 | 9.36 |
-| `flow` | 7.80 |  |  | 7.80 |
-| `pump` | 1.80 | 1.88 | 1.79 | 5.47 |
-| `logic` | 1.28 |  |  | 1.28 |
-| `synth_timing` | 0.36 |  |  | 0.36 |
-| `limiter_levels` (8 conditions a corner) | 0.029 | 0.033 | 0.029 | 0.09 |
-| `filter` | 0.001 | 0.002 | 0.001 | 0.004 |
-| Benches | | | | 157.65 |
-| Fault `pump_second_stage_mirror` (match at every corner) | | | | 19.95 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 5.08 |
-| Fault `dll_detector_swapped` (dll; ss only, tt and ff stopped) | | | | 2.23 |
-| Fault `lock_after_one_window` (logic) | | | | 1.19 |
-| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.32 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.11 |
-| Fault `filter_resistor_unit` (filter) | | | | 0.01 |
-| Whole run | | | | 186.54 |
+| `loop` | 12.12 | 10.29 | 14.06 | 36.47 |
+| `match` | 7.91 | 5.36 | 6.33 | 19.60 |
+| `dll` | 7.34 | 2.04 | 6.17 | 15.55 |
+| `limit` (8 conditions a corner) | 5.29 | 4.97 | 5.48 | 15.74 |
+| `model` | 4.49 | 4.30 | 4.80 | 13.59 |
+| `duty` | 2.64 | 3.18 | 4.26 | 10.08 |
+| `ring` | 3.30 | 2.45 | 2.49 | 8.24 |
+| `flow` | 6.76 |  |  | 6.76 |
+| `pump` | 1.67 | 1.63 | 1.46 | 4.76 |
+| `logic` | 1.42 |  |  | 1.42 |
+| `synth_timing` | 0.29 |  |  | 0.29 |
+| `limiter_levels` (8 conditions a corner) | 0.04 | 0.04 | 0.04 | 0.12 |
+| `filter` | 0.00 | 0.00 | 0.00 | 0.00 |
+| Benches | | | | 132.62 |
+| Fault `pump_second_stage_mirror` (match at every corner) | | | | 18.75 |
+| Fault `dll_dqs_tap` (dll at every corner) | | | | 14.66 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 4.63 |
+| Fault `lock_after_one_window` (logic) | | | | 1.22 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.30 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.10 |
+| Fault `filter_resistor_unit` (filter) | | | | 0.00 |
+| Whole run | | | | 172.29 |
 
-The `dll` bench at every corner adds 20 CPU minutes, and its fault reruns it at every corner (6.3, 1.8 and
-6.4 CPU minutes in the `signoff sim` checks of `dll_dqs_tap`, which failed `dll_quarter_error` with 26.3, 26.6
-and 26.0 %), so a whole run with `dll_dqs_tap` comes to about 199 CPU minutes, within the 210 but with little
-to spare, and about 40 minutes wall against the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat (8.2 minutes), and
-its tt run includes the jitter estimate (about 5 minutes). The earlier runs, what the start from the
+The wall time is 2.5 minutes over the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat,
+and its tt run includes the jitter estimate (about 5 minutes). The run before it at commit 32ad2af (the same
+circuits with the 5-fin restorer inputs, while other runs shared the machine) printed 181.7 CPU minutes,
+with the same rows met and faults 7 of 7. The earlier runs, what the start from the
 operating point saved, and the hang guard of each bench are in the design notes under
 [CI time](doc/design.rst#ci-time).
 
