@@ -182,7 +182,7 @@ in each command log of `build/signoff/nikel-ring/`).
 | Fault `filter_resistor_unit` (filter) | | | | 0.00 |
 | Whole run | | | | 172.29 |
 
-The wall time is 2.5 minutes over the 30-minute aim. The `dll` bench's ff runs all take their order-1 repeat,
+The wall time is 2.5 minutes over the 30-minute aim. A second clean-clone run at the same commit on an otherwise idle machine (12:38 to 13:08 UTC) took 30.0 minutes wall and 164.6 CPU minutes, with the same verdict (spec 44 of 48, faults 7 of 7). The `dll` bench's ff runs all take their order-1 repeat,
 and its tt run includes the jitter estimate (about 5 minutes). The run before it at commit 32ad2af (the same
 circuits with the 5-fin restorer inputs, while other runs shared the machine) printed 181.7 CPU minutes,
 with the same rows met and faults 7 of 7. The earlier runs, what the start from the
