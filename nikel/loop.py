@@ -186,7 +186,7 @@ def initial_state(setup, circuit, vctrl, folder, init=None, shunts=(OP_SHUNT, OP
         lines += operating_copy(line, vctrl)
     control = [".control", "op", "print all", "quit", ".endc"]
 
-    # Solve, then once more with ten times the shunt conductance
+    # Solve under each shunt in turn, by default 10 Gohm and then ten times the conductance
     # Newton can fail to find the point under one shunt and find it under the other; the transient that
     # starts from it runs with its own shunt either way.
     if not shunts:

@@ -308,7 +308,6 @@ def test_included_top_is_the_top_or_a_copy_of_it(tmp_path):
     assert loop.included_top("xdut a b nikel_ring") is None
 
 
-
 def test_operating_point_takes_the_shunts_given_in_their_order(monkeypatch, tmp_path):
     tried = []
 
