@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/nikel-ring.toml
 TT := tt_0p70v_25c
 
-.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup die-loop pump-gm2 dll-match ip-tt clean
+.PHONY: survey trim all model test loop-tt behavioural swap plots phase-noise isf-check tuning crossings signoff wires wires-report sizing datasheet speed-grade flow synth-timing startup startup-ramp die-loop pump-gm2 dll-match ip-tt clean
 
 all: model
 
@@ -74,6 +74,13 @@ crossings:
 # supplies with cscale 1.2 (outside CI)
 startup:
 	$(PYTHON) -m nikel.startup
+
+# Start-up from vdd's ramp at ss, -40 C and 0.665 V with rscale and cscale 1.2: the least hold of rst_n after
+# vdd, among the holds tried, for vref to meet the datasheet's start-up figures (outside CI)
+STARTUP_RAMP_JOBS ?= 8
+startup-ramp:
+	$(PYTHON) -m nikel.startup --ramp --workers $(STARTUP_RAMP_JOBS) > doc/startup_ramp_run.txt; status=$$?; \
+	  cat doc/startup_ramp_run.txt; exit $$status
 
 # Ring survey over process, temperature and supply, then the trim table from it (outside CI)
 survey:

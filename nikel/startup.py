@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -154,11 +155,18 @@ def node_voltages(log, folder):
 
 
 NETS = {"vref": "vref", "pgate": "xdut.xlimiter.pgate", "vctrl": "xdut.vctrl"}
+# The ramped start also follows the bias divider's vmid and the limiter's filtered copy of it
+RAMP_NETS = {**NETS, "vmid": "xdut.vmid", "vmidquiet": "xdut.xlimiter.vmidquiet"}
 
 
-def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):
+def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS, nets=NETS, uic=True):
+    """The start-up from the bias's enable to the PFD's release.
+
+    With uic every node of voltages is set and every device's internal node starts at 0 V. Without it
+    the first point is solved with every node of voltages held, as the loop bench starts.
+    """
     stop_ns = times["release"]
-    probes = " ".join(f"v({net})" for net in NETS.values())
+    probes = " ".join(f"v({net})" for net in nets.values())
     body = "\n".join([
         *lines,
         *loop.ic_lines(voltages, {}),
@@ -167,7 +175,7 @@ def startup_deck(setup, lines, voltages, times, step_ps=STEP_PS):
         # Keep only the probes, because ngspice holds every saved vector in memory and the whole top over
         # 3 us at 5 ps needs about 4 GB a run
         f"save {probes}",
-        f"tran 1p {stop_ns}n 0 {step_ps}p uic",
+        f"tran 1p {stop_ns}n 0 {step_ps}p" + (" uic" if uic else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata startup.txt {probes}",
@@ -186,13 +194,13 @@ def mean_offset(data, final, name, begin_ns, end_ns):
     return 1e3 * (np.trapezoid(data[name][inside], span) / (span[-1] - span[0]) - final[name])
 
 
-def offsets(data, final, times, window_ns=REF_PERIOD_NS):
+def offsets(data, final, times, window_ns=REF_PERIOD_NS, nets=NETS):
     """Mean offset of each probe from its final level over the reference cycle before settle falls and
     before the PFD's release, and over every count window, in mV."""
     result = {}
     for moment in ("settle", "release"):
         end = times[moment]
-        for name in NETS:
+        for name in nets:
             result[f"{name}_{moment}_mv"] = mean_offset(data, final, name, end - window_ns, end)
     result["windows"] = [(divide, index, begin, end, mean_offset(data, final, "vctrl", begin, end),
                           mean_offset(data, final, "vref", begin, end))
@@ -241,15 +249,15 @@ def run_condition(process, temp, vdd, root, band, constants):
     return name, run_figures(folder, final, times)
 
 
-def run_figures(folder, final, times):
+def run_figures(folder, final, times, nets=NETS):
     """Offsets of a finished start-up run from the waveform it wrote."""
     name = folder.name
     if not (folder / "startup.txt").exists():
         raise StartupError(f"the start-up run wrote no waveform; see {folder}")
-    data = measure.read_wrdata(folder / "startup.txt", list(NETS))
+    data = measure.read_wrdata(folder / "startup.txt", list(nets))
     if data["time"][-1] < times["release"] * 1e-9 * 0.999:
         raise StartupError(f"the start-up run stopped at {data['time'][-1] * 1e9:.1f} ns; see {folder}")
-    figures = offsets(data, final, times)
+    figures = offsets(data, final, times, nets=nets)
     figures["final_vref_v"] = final["vref"]
     figures["final_vctrl_v"] = final["vctrl"]
     print(f"{name}: vref {figures['vref_settle_mv']:+.3f} mV when settle falls, "
@@ -269,6 +277,228 @@ def saved_condition(process, temp, vdd, root, constants):
     return folder.name, run_figures(folder, final, times)
 
 
+# Start from a supply ramp
+# vdd rises from 0 V with no initial condition, and rst_n is held low for a time after vdd is within its
+# range. Only the bias block runs in reset: its divider charges the limiter's vmid filter, through 400 kohm
+# from the divider's 62.5 kohm, with the filter's bypass open. The hold runs first, at a coarse step since
+# the ring is stopped, and the start-up from the release then runs as above from the hold's last node
+# voltages. The logic outputs that are high in reset rise with vdd. The reference starts at the release: in
+# reset it reaches only the PFD, held cleared, so during the hold its source sits at 0 V behind its 200 ohm.
+RAMP_NS = 200.0
+RAMP_CONDITION = ("ss", -40, 0.665)
+HOLDS_US = (10, 25, 35, 40, 45, 50, 55, 70)
+# vdd's ramp runs at 10 ps, because at 50 ps ngspice stopped with timestep too small when the output
+# buffer's outputs moved near the end of the ramp. The ramp's run ends RAMP_TAIL_NS after the ramp, and the
+# rest of the hold, where only slow nodes move, runs from its last state at 2 ns.
+RAMP_STEP_PS = 10.0
+RAMP_TAIL_NS = 200.0
+HOLD_STEP_NS = 2.0
+# The datasheet's start-up figures for a start from reset, in mV from the final level: vref over the cycle
+# before settle falls and before the PFD's release, vref over every count window, and the gate line when
+# settle falls
+DATASHEET_MV = {"vref_settle_mv": 0.33, "vref_release_mv": 0.33, "windows": 0.55, "pgate_settle_mv": 0.06}
+RAW_POINT = re.compile(r"^\s*(\d+)\s+(\S+)\s*$")
+
+
+def hold_line(line, vdd, ramp_ns=None):
+    """A source line of the analog top as it stands in reset: the reference's pulse source sits at 0 V,
+    and with ramp_ns a level of vdd rises with vdd from 0 V while a level of 0 V stays."""
+    words = line.split()
+    if not words or words[0][0].lower() != "v":
+        return line
+    if words[0].lower() == "vref_source":
+        return f"{words[0]} {words[1]} {words[2]} 0"
+    if ramp_ns is None:
+        return line
+    if len(words) != 4:
+        raise StartupError(f"the ramp cannot take the source '{line}'")
+    try:
+        level = float(words[3])
+    except ValueError as error:
+        raise StartupError(f"the ramp cannot take the source '{line}'") from error
+    if abs(level) < 1e-12:
+        return line
+    if abs(level - vdd) > 1e-9:
+        raise StartupError(f"the source '{line}' is neither 0 V nor vdd")
+    return f"{words[0]} {words[1]} {words[2]} pwl(0 0 {ramp_ns}n {vdd})"
+
+
+def hold_deck(setup, lines, stop_ns, step_ns, voltages=None, ramp_ns=RAMP_NS):
+    """The top in reset up to stop_ns, writing every vector over the last nanosecond.
+
+    Without voltages vdd ramps from 0 V and every node starts at 0 V. With them the supply stands at its
+    level and the first point is solved with every node of voltages held.
+    """
+    body = "\n".join([
+        *(hold_line(line, setup.vdd, None if voltages else ramp_ns) for line in lines),
+        *(loop.ic_lines(voltages, {}) if voltages else []),
+        loop.RUN_SHUNT,
+        ".control",
+        f"tran 1n {stop_ns}n {stop_ns - 1.0}n {step_ns}n" + ("" if voltages else " uic"),
+        "set filetype=ascii",
+        "write hold.raw",
+        "quit",
+        ".endc",
+    ])
+    return setup.deck("the hold in reset" if voltages else "vdd's ramp from 0 V in reset", body)
+
+
+def raw_last_voltages(path):
+    """Node voltages at the last point of an ascii raw file, keyed as an operating point prints them.
+
+    Branch currents and the devices' internal nodes (named with '#', which .ic cannot name) are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise StartupError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        variables_at = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as error:
+        raise StartupError(f"{path} is not an ascii raw file") from error
+    variables = [line.split() for line in lines[variables_at + 1:values_at]]
+    if len(variables) != count or any(len(fields) != 3 for fields in variables):
+        raise StartupError(f"{path}: {len(variables)} variables against {count} declared")
+    values = [line.strip() for line in lines[values_at + 1:] if line.strip()]
+    if not values or len(values) % count:
+        raise StartupError(f"{path}: {len(values)} values for {count} variables")
+    last = values[-count:]
+    first = RAW_POINT.match(last[0])
+    if first is None:
+        raise StartupError(f"{path}: the last point does not start with its index")
+    numbers = [first.group(2), *last[1:]]
+    result = {}
+    for (_, name, kind), text in zip(variables, numbers):
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise StartupError(f"{path}: '{text}' is not a number") from error
+        if math.isnan(value):
+            raise StartupError(f"{path}: {name} is not a number")
+        if kind == "voltage" and "#" not in name and name.startswith("v(") and name.endswith(")"):
+            result[name[2:-1]] = value
+    if not result:
+        raise StartupError(f"{path} has no node voltage")
+    return result
+
+
+def misses(figures, limits=DATASHEET_MV):
+    """The datasheet's start-up figures that a run's offsets miss, as text; empty when all are met."""
+    found = []
+    for key, limit in limits.items():
+        if key == "windows":
+            worst = max((abs(window[5]) for window in figures["windows"]), default=math.nan)
+        else:
+            worst = abs(figures[key])
+        if not worst <= limit:
+            found.append(f"{key} {worst:.3f} > {limit}")
+    return found
+
+
+def least_hold(verdicts):
+    """The least hold from which every longer hold tried meets too, from (hold, met) pairs; None when
+    the longest misses."""
+    ordered = sorted(verdicts)
+    if not ordered:
+        raise StartupError("no hold was run")
+    least = None
+    for hold, met in reversed(ordered):
+        if not met:
+            break
+        least = hold
+    return least
+
+
+def run_hold(process, temp, vdd, root, band, constants, hold_us, final):
+    """vdd's ramp, the hold of hold_us in reset, then the start-up from the release to the PFD's."""
+    name = f"{process}_{temp}c_{vdd:.3f}v"
+    folder = Path(root) / name / f"hold_{hold_us:g}us"
+    setup = condition_setup(process, temp, vdd, folder)
+    trim = trim_table.read_table()[(8, band)]
+    times = timing(constants, search_counts(process, temp, vdd))
+    reset = circuit(vdd, band, trim, times, "off")
+    ramp_stop_ns = RAMP_NS + RAMP_TAIL_NS
+    if hold_us * 1e3 <= RAMP_TAIL_NS:
+        raise StartupError(f"a hold of {hold_us} us ends inside the ramp's run")
+    spice.run(hold_deck(setup, reset, ramp_stop_ns, RAMP_STEP_PS * 1e-3), folder / "ramp", timeout=10800)
+    ramp_end = raw_last_voltages(folder / "ramp" / "hold.raw")
+    spice.run(hold_deck(setup, reset, hold_us * 1e3 - RAMP_TAIL_NS, HOLD_STEP_NS, ramp_end), folder / "hold",
+              timeout=10800)
+    start = raw_last_voltages(folder / "hold" / "hold.raw")
+    lines = circuit(vdd, band, trim, times)
+    run_folder = folder / "run"
+    setup.folder = run_folder
+    spice.run_with_retry(startup_deck(setup, lines, start, times, nets=RAMP_NETS, uic=False),
+                         lambda: startup_deck(setup, lines, start, times, RETRY_STEP_PS, RAMP_NETS, uic=False),
+                         run_folder, timeout=10800, note=f"repeating at a {RETRY_STEP_PS} ps step")
+    figures = run_figures(run_folder, final, times, RAMP_NETS)
+    figures["deficit_mv"] = 1e3 * (start["xdut.vmid"] - start["xdut.xlimiter.vmidquiet"])
+    print(f"hold {hold_us:g} us: vmid filter {figures['deficit_mv']:.3f} mV short at the release", flush=True)
+    return hold_us, figures
+
+
+def commit():
+    """The checkout's commit, marked when its files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=loop.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=loop.ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def ramp_main(args, constants):
+    process, temp, vdd = RAMP_CONDITION
+    if args.only:
+        process, temp, vdd = args.only.split(",")
+        temp, vdd = int(temp), float(vdd)
+    holds = [float(hold) for hold in args.holds.split(",")]
+    name = f"{process}_{temp}c_{vdd:.3f}v"
+    folder = Path(args.out) / "ramp" / name
+    print(f"Generated by python3 -m nikel.startup --ramp (make startup-ramp) at commit {commit()}; schematic, "
+          f"rscale and cscale 1.2", flush=True)
+    setup = condition_setup(process, temp, vdd, folder)
+    trim = trim_table.read_table()[(8, args.band)]
+    times = timing(constants, search_counts(process, temp, vdd))
+    print(f"{name}: vdd from 0 V in {RAMP_NS:g} ns, holds of {', '.join(f'{hold:g}' for hold in holds)} us after "
+          f"it, band {args.band}, trim {trim}, cscale {CSCALE}; after the release bias_en and settle rise at "
+          f"{times['bias']} ns, settle falls at {times['settle']} ns, reg_en rises at {times['regulator']} ns, "
+          f"the PFD is released at {times['release']:.1f} ns", flush=True)
+    final_nodes = dc_levels(setup, circuit(vdd, args.band, trim, times, "on"), folder / "final")
+    final = {name_: final_nodes[net] for name_, net in RAMP_NETS.items()}
+    cpu_start = spice.child_cpu_minutes()
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda hold: run_hold(process, temp, vdd, Path(args.out) / "ramp", args.band,
+                                                      constants, hold, final), holds))
+    print("offsets of vref and the gate line from the final level in mV; the datasheet's figures are "
+          + ", ".join(f"{key} {limit}" for key, limit in DATASHEET_MV.items()))
+    print("hold (us)  vmid filter short (mV)  vref at settle  vref at release  worst window  gate line at settle"
+          "  misses")
+    verdicts = []
+    for hold, figures in results:
+        missed = misses(figures)
+        worst_window = max(abs(window[5]) for window in figures["windows"])
+        print(f"{hold:9g} {figures['deficit_mv']:23.3f} {figures['vref_settle_mv']:+15.3f} "
+              f"{figures['vref_release_mv']:+16.3f} {worst_window:13.3f} {figures['pgate_settle_mv']:+20.4f}  "
+              f"{'; '.join(missed) or 'none'}")
+        verdicts.append((hold, not missed))
+    print("mean vref offset over each count window in mV")
+    print("hold (us)  " + " ".join(f"N={divide}/{index + 1}" for divide, index, *_ in results[0][1]["windows"]))
+    for hold, figures in results:
+        print(f"{hold:9g}  " + " ".join(f"{window[5]:+7.3f}" for window in figures["windows"]))
+    least = least_hold(verdicts)
+    print(f"cpu_min = {spice.child_cpu_minutes() - cpu_start:.2f}")
+    if least is None:
+        print("least_hold_us = none: the longest hold tried misses")
+        return 1
+    print(f"least_hold_us = {least:g}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="vref's offset from its final level during start-up, "
                                                  "on transistors.")
@@ -278,7 +508,14 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="conditions run side by side")
     parser.add_argument("--table-only", action="store_true",
                         help="print the tables from the runs already in --out, without simulating")
+    parser.add_argument("--ramp", action="store_true",
+                        help="start from vdd's ramp at one condition (--only, by default ss,-40,0.665) and find "
+                             "the least hold of rst_n among --holds")
+    parser.add_argument("--holds", default=",".join(str(hold) for hold in HOLDS_US),
+                        help="holds of rst_n after vdd's ramp in us, comma separated")
     args = parser.parse_args()
+    if args.ramp:
+        return ramp_main(args, sequencer_constants(SEQUENCER.read_text()))
     conditions = CONDITIONS
     if args.only:
         process, temp, vdd = args.only.split(",")
