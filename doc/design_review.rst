@@ -522,3 +522,9 @@ corners. Findings 56 to 60 concern the planned voltage-mode reference path and a
        off ``vctrl`` at 0.50 V and 0.665 V, so the lvt pair stays.
      - The corrected text: ``doc/failures.rst`` (Pump set by resistor ratios does not lock) and
        ``doc/design.rst`` (Start-up run, and Start-up under Control logic).
+   * - 61
+     - serious
+     - ``rst_n`` released 50 ns after vdd leaves the ``vmid`` filter empty: at ss, -40 °C and 0.665 V the
+       searches run on a low ``vref``, set ``CAL_FAIL`` and park.
+     - Hold ``rst_n`` 40 µs after vdd (datasheet, Start-up).
+     - ``make startup-ramp``.

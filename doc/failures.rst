@@ -754,3 +754,11 @@ Whole-IP operating point with the larger restorers
    Cause: with the 20-fin restorer inputs, ``make ip-tt`` found no operating point under 10 GΩ. Newton,
    gmin stepping and source stepping failed, and ngspice's transient start then ran past the 10-minute
    guard. Fix: the whole-IP run solves its operating point under 1 GΩ, where it converges in about 8 s.
+
+Start-up from vdd's ramp at a coarse step
+   Cause: the first ramped start ran vdd's ramp and the hold in reset in one transient at a 2 ns step.
+   ngspice stopped with timestep too small 185 to 188 ns into the 200 ns ramp, as the output buffer's
+   outputs rose with vdd. A 50 ps step stopped there too, and so did gear integration, a 10 GΩ shunt and a
+   start without ``uic``. Fix: ``make startup-ramp`` runs the ramp and 200 ns after it at 10 ps, then the
+   rest of the hold at 2 ns from the last point of that run, with every node held by ``.ic`` for its
+   first point.

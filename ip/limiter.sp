@@ -48,6 +48,7 @@ Ngatebypassp pcopy settleb pgate vdd pmos_lvt l=20n nfin=256
 * gate charge at a uic start to 0.25 mV here, since the filter and the bias divider's 62.5 kohm drain
 * it only over us.
 * Leakage drops under 0.01 mV across the resistor at 125 C.
+* It charges from the divider while rst_n is low, for the hold that the datasheet's Start-up gives.
 rmidfilter vmid vmidquiet {400k*rscale}
 cmidfilter vmidquiet vss {10p*cscale}
 Nmidbypassn vmid settle vmidquiet vss nmos_lvt l=20n nfin=4

@@ -10,6 +10,8 @@ from nikel.wires import (CONFIG, CORNERS, LIMITS, ROOT, WiresError, limit_text, 
                          read_specs, read_values, spare, worst)
 
 TABLE = ROOT / "doc" / "datasheet_table.rst"
+# Conditions of a row that its locked description leaves out, added after it in the table
+CONDITIONS = {"lock_cold": "from a reset held for the time in Start-up"}
 
 
 # Limits and figures
@@ -138,7 +140,8 @@ def render(lines, specs, run):
         text += [f"     - {first['source']}", f"     - ``{first['bench']}``"]
     text += ["", "What each row measures:", ""]
     for name in names:
-        text += [f"``{name}``", f"   {specs[name]['about']}", ""]
+        about = specs[name]["about"] + (f", {CONDITIONS[name]}" if name in CONDITIONS else "")
+        text += [f"``{name}``", f"   {about}", ""]
     return "\n".join(text).rstrip("\n") + "\n"
 
 

@@ -75,6 +75,16 @@ def test_table_names_the_run_and_marks_stretch(tmp_path):
     assert "10.5 MHz (+5.0 %)" in text
 
 
+def test_cold_lock_row_names_its_reset(tmp_path):
+    output = tmp_path / "table.rst"
+    datasheet.main([str(CASES / "datasheet_first.csv"), "--run", "run A", "--output", str(output)])
+    lines = output.read_text().splitlines()
+    about = lines[lines.index("``lock_cold``") + 1]
+    assert about.endswith(", from a reset held for the time in Start-up")
+    # Only that row
+    assert not lines[lines.index("``relock``") + 1].endswith("Start-up")
+
+
 def test_missing_row_is_written_and_exits_1(tmp_path):
     output = tmp_path / "table.rst"
     code = datasheet.main([str(CASES / "datasheet_first.csv"), "--run", "run A", "--output", str(output)])

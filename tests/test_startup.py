@@ -174,3 +174,133 @@ def test_deck_saves_only_the_probes():
     saves = [line for line in lines if line.startswith("save ")]
     assert saves == ["save " + " ".join(f"v({net})" for net in startup.NETS.values())]
     assert lines.index(saves[0]) < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+
+
+def test_deck_without_uic_starts_from_held_nodes():
+    setup = loop.Setup("tt")
+    times = startup.timing(startup.sequencer_constants(startup.SEQUENCER.read_text()))
+    deck = startup.startup_deck(setup, ["r1 a 0 1k"], {"a": 0.3}, times, nets=startup.RAMP_NETS, uic=False)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert not tran.endswith("uic")
+    assert "+ v(a)=0.3" in deck.splitlines()
+    assert "v(xdut.xlimiter.vmidquiet)" in next(line for line in deck.splitlines() if line.startswith("save "))
+    # The start from reset keeps uic
+    reset = startup.startup_deck(setup, ["r1 a 0 1k"], {}, times).splitlines()
+    assert next(line for line in reset if line.startswith("tran ")).endswith(" uic")
+
+
+def test_hold_line_ramps_the_high_levels_only():
+    assert startup.hold_line("vdd vdd 0 0.665", 0.665, 200.0) == "vdd vdd 0 pwl(0 0 200.0n 0.665)"
+    assert startup.hold_line("vband1 band1 0 0.0", 0.665, 200.0) == "vband1 band1 0 0.0"
+    # The reference sits at 0 V through the whole hold, ramped or not
+    pulse = "vref_source ref_source 0 pulse(0 0.665 0.5n 25p 25p 1.225n 2.5n)"
+    assert startup.hold_line(pulse, 0.665, 200.0) == "vref_source ref_source 0 0"
+    assert startup.hold_line(pulse, 0.665) == "vref_source ref_source 0 0"
+    # After the ramp every other line stands as it is
+    assert startup.hold_line("vdd vdd 0 0.665", 0.665) == "vdd vdd 0 0.665"
+    assert startup.hold_line("rref_source ref_source ref 200", 0.665, 200.0) == "rref_source ref_source ref 200"
+
+
+def test_hold_line_refuses_a_level_it_cannot_ramp():
+    with pytest.raises(StartupError):
+        startup.hold_line("vbias bias 0 0.3", 0.665, 200.0)
+    with pytest.raises(StartupError):
+        startup.hold_line("vsettle settle 0 pwl(0 0.665 2n 0.665 2.05n 0)", 0.665, 200.0)
+
+
+def test_hold_decks():
+    setup = loop.Setup("tt")
+    ramp = startup.hold_deck(setup, ["vdd vdd 0 0.7", "r1 vdd 0 1k"], 400.0, 0.01).splitlines()
+    assert "vdd vdd 0 pwl(0 0 200.0n 0.7)" in ramp
+    assert "tran 1n 400.0n 399.0n 0.01n uic" in ramp
+    assert not any(line.startswith(".ic") for line in ramp)
+    hold = startup.hold_deck(setup, ["vdd vdd 0 0.7", "r1 vdd 0 1k"], 9800.0, 2.0, {"vdd": 0.7}).splitlines()
+    assert "vdd vdd 0 0.7" in hold
+    assert "tran 1n 9800.0n 9799.0n 2.0n" in hold
+    assert "+ v(vdd)=0.7" in hold
+    assert "write hold.raw" in hold
+
+
+RAW = """Title: hold
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(xdut.xlimiter.vmidquiet)\tvoltage
+\t4\tv(n.xdut.xlimiter.n1#t)\tvoltage
+Values:
+ 0\t9.999e-06
+\t6.650000000000000e-01
+\t-1.0e-04
+\t3.000000000000000e-01
+\t1.0e-03
+
+ 1\t1.000e-05
+\t6.650000000000000e-01
+\t-1.1e-04
+\t3.100000000000000e-01
+\t2.0e-03
+"""
+
+
+def test_raw_gives_the_last_point_of_each_node(tmp_path):
+    path = tmp_path / "hold.raw"
+    path.write_text(RAW)
+    # The second point, without the branch current and the device's internal node
+    assert startup.raw_last_voltages(path) == {"vdd": 0.665, "xdut.xlimiter.vmidquiet": 0.31}
+
+
+def test_missing_or_garbled_raw_fails(tmp_path):
+    path = tmp_path / "hold.raw"
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+    # A point cut short
+    path.write_text(RAW.rstrip().rsplit("\n", 1)[0] + "\n")
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+    path.write_text(RAW.replace("3.100000000000000e-01", "nan"))
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+    path.write_text(RAW.replace("3.100000000000000e-01", "x"))
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+    path.write_text(RAW.replace("No. Variables: 5", "No. Variables: 4"))
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+    path.write_text(RAW.replace("Values:", "Data:"))
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(path)
+
+
+def ramp_figures(settle=0.1, release=0.1, windows=(0.2, 0.3), gate=0.01):
+    return {"vref_settle_mv": settle, "vref_release_mv": release, "pgate_settle_mv": gate,
+            "windows": [(5, index, 0.0, 1.0, 0.0, vref) for index, vref in enumerate(windows)]}
+
+
+def test_misses_take_each_figure_by_its_size():
+    assert startup.misses(ramp_figures()) == []
+    # A low vref misses as a high one does
+    assert startup.misses(ramp_figures(settle=-0.34)) == ["vref_settle_mv 0.340 > 0.33"]
+    assert startup.misses(ramp_figures(release=0.34)) == ["vref_release_mv 0.340 > 0.33"]
+    # The worst window, in either order and of either sign
+    assert startup.misses(ramp_figures(windows=(0.5, -0.6))) == ["windows 0.600 > 0.55"]
+    assert startup.misses(ramp_figures(windows=(-0.6, 0.5))) == ["windows 0.600 > 0.55"]
+    assert startup.misses(ramp_figures(windows=(0.54, -0.53))) == []
+    # The gate line's figure is tenfold tighter than vref's
+    assert startup.misses(ramp_figures(gate=-0.07)) == ["pgate_settle_mv 0.070 > 0.06"]
+    # A run with no window cannot meet
+    assert startup.misses(ramp_figures(windows=())) == ["windows nan > 0.55"]
+
+
+def test_least_hold_is_met_by_every_longer_hold():
+    assert startup.least_hold([(10, False), (25, True), (35, True)]) == 25
+    assert startup.least_hold([(35, True), (10, False), (25, True)]) == 25
+    # A shorter hold that meets below a longer one that misses does not count
+    assert startup.least_hold([(10, True), (25, False), (35, True)]) == 35
+    assert startup.least_hold([(25, True), (35, False)]) is None
+    with pytest.raises(StartupError):
+        startup.least_hold([])

@@ -71,7 +71,7 @@ prints its own figures at each corner.
 | `bandwidth_low`: least crossing, N = 5 to 8 | 14.69 MHz | 10.93 MHz | 17.70 MHz | at least 10 MHz | +9.3 % (ss) | `model`, model |
 | `bandwidth_high`: greatest crossing | 15.88 MHz | 11.65 MHz | 19.86 MHz | at most 22 MHz | +9.7 % (ff) | `model`, model |
 | `phase_margin`: least margin | 67.3° | 69.1° | 65.0° | at least 55° | +18.2 % (ff) | `model`, model |
-| `lock_cold`: reset to lock, worst N | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
+| `lock_cold`: reset to lock, worst N, from a reset held for the time in the datasheet's Start-up | 3.23 µs | 3.35 µs | 3.35 µs | at most 5 µs | +33.0 % (ss, ff) | `model`, model |
 | `relock`: write to lock, worst of 12 changes | 0.52 µs | 0.52 µs | 0.52 µs | at most 2 µs | +74.2 % (all) | `model`, model |
 | `jitter`: 1 to 200 MHz at 3.2 GHz (estimate) | 2.86 ps | (3.09 ps) | (2.30 ps) | at most 5 ps at tt | +42.8 % (tt) | `model`, model estimate ([design notes, Jitter](doc/design.rst#jitter)) |
 | `lock_typical`, `lock_corners`: locked at N = 8 | yes | yes | yes | locked | pass or fail | `loop`, schematic |
@@ -200,6 +200,7 @@ These targets run outside CI and write committed results:
 | `make phase-noise` | `doc/phase_noise_tt.png` |
 | `make isf-check` | The transient check of the impulse-sensitivity method and `doc/isf_check_tt.png` |
 | `make startup` | The start-up run of the analog top at ss and ff, both temperatures and both supplies, recorded in `doc/startup_run.txt` |
+| `make startup-ramp` | The start-up from vdd's ramp at ss, -40 °C and 0.665 V with the passives 20 % high, over a list of `rst_n` holds, recorded in `doc/startup_ramp_run.txt`: the hold that the datasheet's Start-up asks for |
 | `make plots` | `doc/lock_tt.png` and `doc/model_vs_schematic_tt.png` from the last typical loop bench |
 | `make crossings` | Each block's shortest deck at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make swap`, `make behavioural` | The first release's swap stages and behavioural loop |
