@@ -254,24 +254,21 @@ def test_raw_gives_the_last_point_of_each_node(tmp_path):
     assert startup.raw_last_voltages(path) == {"vdd": 0.665, "xdut.xlimiter.vmidquiet": 0.31}
 
 
-def test_missing_or_garbled_raw_fails(tmp_path):
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(StartupError):
+        startup.raw_last_voltages(tmp_path / "hold.raw")
+
+
+@pytest.mark.parametrize("garbled", [
+    RAW.rstrip().rsplit("\n", 1)[0] + "\n",  # the last point cut short
+    RAW.replace("3.100000000000000e-01", "nan"),
+    RAW.replace("3.100000000000000e-01", "x"),
+    RAW.replace("No. Variables: 5", "No. Variables: 4"),
+    RAW.replace("Values:", "Data:"),
+])
+def test_garbled_raw_fails(tmp_path, garbled):
     path = tmp_path / "hold.raw"
-    with pytest.raises(StartupError):
-        startup.raw_last_voltages(path)
-    # A point cut short
-    path.write_text(RAW.rstrip().rsplit("\n", 1)[0] + "\n")
-    with pytest.raises(StartupError):
-        startup.raw_last_voltages(path)
-    path.write_text(RAW.replace("3.100000000000000e-01", "nan"))
-    with pytest.raises(StartupError):
-        startup.raw_last_voltages(path)
-    path.write_text(RAW.replace("3.100000000000000e-01", "x"))
-    with pytest.raises(StartupError):
-        startup.raw_last_voltages(path)
-    path.write_text(RAW.replace("No. Variables: 5", "No. Variables: 4"))
-    with pytest.raises(StartupError):
-        startup.raw_last_voltages(path)
-    path.write_text(RAW.replace("Values:", "Data:"))
+    path.write_text(garbled)
     with pytest.raises(StartupError):
         startup.raw_last_voltages(path)
 
