@@ -53,8 +53,8 @@ a table by ratio and band.
 Every figure names the bench behind it and says whether it comes from the schematic (transistors) or from
 the model. Rows that are not met or not built yet stand in `signoff/pending` with their reasons. The figures
 come from the clean-clone `.ci/run` at commit 733bc0a (`signoff run signoff/nikel-ring.toml`, SIGNOFF OPEN
-with four of the six `match` rows open), and `doc/datasheet_table.rst` is generated from the same run. Each bench
-prints its own figures at each corner.
+with four of the six `match` rows open). The clean-clone run at commit 74022ba printed the same figures, and
+`doc/datasheet_table.rst` is generated from it. Each bench prints its own figures at each corner.
 
 | Row | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Limit | Margin, worst corner | Bench, source |
 |---|---|---|---|---|---|---|
@@ -150,44 +150,45 @@ folder under `build/runs/`.
 ### CI time
 
 The whole of `.ci/run`, faults included, must stay within 210 CPU minutes as the benches print them, so
-that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 733bc0a took 32.5
-minutes wall on this 8-core machine (09:44 to 10:17 UTC, with the `make ip-tt` run on one more core), 960
-tests passed, and the sign-off printed every spec row met except the four `match` level and crossing rows
-on `signoff/pending`, and every fault caught (SIGNOFF OPEN, spec 44 of 48, faults 7 of 7). The benches took
-1253 s of it and the faults 646 s. The table gives what each bench and fault printed in that run (`cpu_min`
-in each command log of `build/signoff/nikel-ring/`).
+that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 74022ba took 36.9
+minutes wall on this 8-core machine (05:45 to 06:22 UTC, with nothing else running), 969 tests passed, and
+the sign-off printed every spec row met except the four `match` level and crossing rows on
+`signoff/pending`, and every fault caught (SIGNOFF OPEN, spec 44 of 48, faults 7 of 7). The benches took
+1407 s of it and the faults 767 s. It printed 211.3 CPU minutes, over the 210-minute budget, with
+the same benches and faults that printed 172.3 and 164.6 CPU minutes in two clean-clone runs at commit
+733bc0a on the machine of an earlier session, so the budget stands in `signoff/pending`. The `ring` bench
+at tt, run alone on this machine, printed 3.52 CPU minutes, against 3.38 within the run and 3.30 at
+733bc0a. The table gives what each bench and fault printed in the run at 74022ba (`cpu_min` in each command
+log of `build/signoff/nikel-ring/`).
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 12.12 | 10.29 | 14.06 | 36.47 |
-| `match` | 7.91 | 5.36 | 6.33 | 19.60 |
-| `dll` | 7.34 | 2.04 | 6.17 | 15.55 |
-| `limit` (8 conditions a corner) | 5.29 | 4.97 | 5.48 | 15.74 |
-| `model` | 4.49 | 4.30 | 4.80 | 13.59 |
-| `duty` | 2.64 | 3.18 | 4.26 | 10.08 |
-| `ring` | 3.30 | 2.45 | 2.49 | 8.24 |
-| `flow` | 6.76 |  |  | 6.76 |
-| `pump` | 1.67 | 1.63 | 1.46 | 4.76 |
-| `logic` | 1.42 |  |  | 1.42 |
-| `synth_timing` | 0.29 |  |  | 0.29 |
-| `limiter_levels` (8 conditions a corner) | 0.04 | 0.04 | 0.04 | 0.12 |
-| `filter` | 0.00 | 0.00 | 0.00 | 0.00 |
-| Benches | | | | 132.62 |
-| Fault `pump_second_stage_mirror` (match at every corner) | | | | 18.75 |
-| Fault `dll_dqs_tap` (dll at every corner) | | | | 14.66 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 4.63 |
-| Fault `lock_after_one_window` (logic) | | | | 1.22 |
-| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.30 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.10 |
-| Fault `filter_resistor_unit` (filter) | | | | 0.00 |
-| Whole run | | | | 172.29 |
+| `loop` | 15.43 | 12.88 | 17.11 | 45.42 |
+| `match` | 10.71 | 6.72 | 8.72 | 26.15 |
+| `dll` | 10.25 | 3.05 | 8.41 | 21.71 |
+| `limit` (8 conditions a corner) | 5.67 | 5.32 | 6.15 | 17.14 |
+| `model` | 5.29 | 5.05 | 5.61 | 15.95 |
+| `duty` | 3.20 | 3.43 | 5.07 | 11.70 |
+| `ring` | 3.38 | 2.46 | 2.66 | 8.50 |
+| `flow` | 8.28 |  |  | 8.28 |
+| `pump` | 1.83 | 1.76 | 1.89 | 5.48 |
+| `logic` | 1.77 |  |  | 1.77 |
+| `synth_timing` | 0.36 |  |  | 0.36 |
+| `limiter_levels` (8 conditions a corner) | 0.05 | 0.05 | 0.05 | 0.15 |
+| `filter` | 0.00 | 0.00 | 0.00 | 0.01 |
+| Benches | | | | 162.62 |
+| Fault `pump_second_stage_mirror` (match at every corner) | | | | 22.28 |
+| Fault `dll_dqs_tap` (dll at every corner) | | | | 18.39 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 5.97 |
+| Fault `lock_after_one_window` (logic) | | | | 1.53 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.40 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.14 |
+| Fault `filter_resistor_unit` (filter) | | | | 0.01 |
+| Whole run | | | | 211.34 |
 
-The wall time is 2.5 minutes over the 30-minute aim. A second clean-clone run at the same commit on an otherwise idle machine (12:38 to 13:08 UTC) took 30.0 minutes wall and 164.6 CPU minutes, with the same verdict (spec 44 of 48, faults 7 of 7). The `dll` bench's ff runs all take their order-1 repeat,
-and its tt run includes the jitter estimate (about 5 minutes). The run before it at commit 32ad2af (the same
-circuits with the 5-fin restorer inputs, while other runs shared the machine) printed 181.7 CPU minutes,
-with the same rows met and faults 7 of 7. The earlier runs, what the start from the
-operating point saved, and the hang guard of each bench are in the design notes under
-[CI time](doc/design.rst#ci-time).
+In that run the `dll` bench's lock runs at ff and its N = 5 lock run at tt took their order-1 repeat, and
+its tt run includes the jitter estimate. The earlier runs, what the start from the operating point saved, and the hang guard of each bench are in the
+design notes under [CI time](doc/design.rst#ci-time).
 
 ### Targets outside CI
 
