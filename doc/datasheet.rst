@@ -427,12 +427,12 @@ Start-up
 
 The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
 
-#. Hold ``rst_n`` low for at least 40 µs after vdd is within its range, and until the reference runs, so
-   that the limiter's ``vmid`` filter charges from the bias divider. With a shorter hold the band searches
-   run on a low ``vref``, and at ss, -40 °C and 0.665 V they fail, ``CAL_FAIL`` is set and the loop parks
-   without lock. The 40 µs is from ``make startup-ramp`` (schematic; see Start-up and the limiter's
-   filters). In reset, ``bias_en``, ``settle`` and ``reg_en`` are low, ``preset``, ``pfd_reset`` and ``div_reset`` are high, and ``band``, ``trim``, ``div`` and ``lock``
-   are 0.
+#. Hold ``rst_n`` low for at least 40 µs after vdd is within its range, and until the reference runs, so that
+   the limiter's ``vmid`` filter charges from the bias divider. With a shorter hold the band searches run on a
+   low ``vref``, and at ss, -40 °C and 0.665 V they fail, ``CAL_FAIL`` is set and the loop parks without lock.
+   The 40 µs is from ``make startup-ramp`` (schematic; see Start-up and the limiter's filters). In reset,
+   ``bias_en``, ``settle`` and ``reg_en`` are low, ``preset``, ``pfd_reset`` and ``div_reset`` are high, and
+   ``band``, ``trim``, ``div`` and ``lock`` are 0.
 #. Release ``rst_n``. The internal reset follows on the second rising edge of ``ref_clk``.
 #. Bias wait (``STATE`` 0). ``bias_en`` and ``settle`` rise on the first cycle, so the limiter's bias filters
    charge through their bypass switches and the pump's preset buffer charges the loop filter from 0 V to
@@ -454,9 +454,9 @@ The control logic runs every step on ``ref_clk``, so one cycle is 2.5 ns.
    stayed within a spread of 1 over four consecutive windows of 32 cycles, so no sooner than 320 ns after
    release.
 
-In the model, from a reset held for the time in Start-up, reset to lock took 3.23 µs at tt_0p70v_25c and 3.35 µs at ss_0p665v_125c and ff_0p735v_m40c,
-worst N (row ``lock_cold``, limit 5 µs). These figures are from the clean-clone sign-off run that the
-project README gives under Results.
+In the model, from a reset held for the time in Start-up, reset to lock took 3.23 µs at tt_0p70v_25c and
+3.35 µs at ss_0p665v_125c and ff_0p735v_m40c, worst N (row ``lock_cold``, limit 5 µs). These figures are from
+the clean-clone sign-off run that the project README gives under Results.
 
 After lock, ``lock`` falls on the first cycle where the count difference has moved 2 from its value at lock,
 and ``STATUS.LOST`` is set. The loop stays released, and lock returns after four good windows. The logic
@@ -614,22 +614,21 @@ and moves the duty and power rows, which then need a new run.
 Start-up and the limiter's filters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The limiter feeds its current sources from a 150 kΩ, 20 pF low-pass and its input pair from a 400 kΩ,
-10 pF low-pass on ``vmid``. The ``vmid`` filter charges from the bias block's divider while ``rst_n`` is low,
-with a time constant of about 6.6 µs at R and C 20 % high. ``settle`` bypasses both for the first 512 cycles
-of the bias wait. Drive it from
-``nikel_ctrl`` only. A ``settle`` that stays low at start-up leaves the gate line to charge through 150 kΩ
-over tens of microseconds, and one raised after start-up disturbs ``vref`` by the difference between the
-bypassed and filtered levels (at most 0.3 mV at 125 °C). ``vctrl`` starts at 0 V and reaches ``vmid``
-through the pump's preset buffer with a time constant of about 200 ns, so ``settle`` lasts 512 cycles.
-After a reset held for the time in Start-up, in a transistor start-up at ss and ff, both temperatures and
-both supplies, the gate line is within 0.06 mV of its level when ``settle`` falls, ``vref`` is within 0.33 mV
-then and at the PFD's release, and within 0.55 mV over every count window of the band searches (schematic,
-``make startup``, from the operating point in reset). The hold comes from ``make startup-ramp`` at commit
-8d88dbd (schematic, ``doc/startup_ramp_run.txt``): vdd rises from 0 V in 200 ns at ss, -40 °C and 0.665 V
-with R and C 20 % high, and ``rst_n`` is held for eight holds from 10 to 70 µs after it. Holds of 40 µs
-and more meet these figures. After 35 µs ``vref`` is 0.54 mV low when ``settle`` falls, and after 10 µs it is 9.4 to
-14.3 mV low over the count windows. Other conditions were not run from a ramp.
+The limiter feeds its current sources from a 150 kΩ, 20 pF low-pass and its input pair from a 400 kΩ, 10 pF
+low-pass on ``vmid``. The ``vmid`` filter charges from the bias block's divider while ``rst_n`` is low, with a
+time constant of about 6.6 µs at R and C 20 % high. ``settle`` bypasses both for the first 512 cycles of the
+bias wait. Drive it from ``nikel_ctrl`` only. A ``settle`` that stays low at start-up leaves the gate line to
+charge through 150 kΩ over tens of microseconds, and one raised after start-up disturbs ``vref`` by the
+difference between the bypassed and filtered levels (at most 0.3 mV at 125 °C). ``vctrl`` starts at 0 V and
+reaches ``vmid`` through the pump's preset buffer with a time constant of about 200 ns, so ``settle`` lasts
+512 cycles. After a reset held for the time in Start-up, in a transistor start-up at ss and ff, both
+temperatures and both supplies, the gate line is within 0.06 mV of its level when ``settle`` falls, ``vref``
+is within 0.33 mV then and at the PFD's release, and within 0.55 mV over every count window of the band
+searches (schematic, ``make startup``, from the operating point in reset). The hold comes from
+``make startup-ramp`` at commit 8d88dbd (schematic, ``doc/startup_ramp_run.txt``): vdd rises from 0 V in
+200 ns at ss, -40 °C and 0.665 V with R and C 20 % high, and ``rst_n`` is released after holds of 10 to 70 µs.
+Holds of 40 µs and more meet these figures. After 35 µs ``vref`` is 0.54 mV low when ``settle`` falls, and
+after 10 µs it is 9.4 to 14.3 mV low over the count windows. Other conditions were not run from a ramp.
 
 Wire loads
 ~~~~~~~~~~

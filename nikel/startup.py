@@ -279,9 +279,9 @@ def saved_condition(process, temp, vdd, root, constants):
 
 # Start from a supply ramp
 # vdd rises from 0 V with no initial condition, and rst_n is held low for a time after vdd is within its
-# range. Only the bias block runs in reset: its divider charges the limiter's vmid filter, through 400 kohm
-# from the divider's 62.5 kohm, with the filter's bypass open. The hold runs first, at a coarse step since
-# the ring is stopped, and the start-up from the release then runs as above from the hold's last node
+# range. In reset the bias block's core is off, and its always-on divider alone charges the limiter's vmid
+# filter through 400 kohm, with the filter's bypass open. The hold runs first, at a coarse step since the
+# ring is stopped, and the start-up from the release then runs as above from the hold's last node
 # voltages. The logic outputs that are high in reset rise with vdd. The reference starts at the release: in
 # reset it reaches only the PFD, held cleared, so during the hold its source sits at 0 V behind its 200 ohm.
 RAMP_NS = 200.0
