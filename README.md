@@ -150,45 +150,45 @@ folder under `build/runs/`.
 ### CI time
 
 The whole of `.ci/run`, faults included, must stay within 210 CPU minutes as the benches print them, so
-that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 74022ba took 36.9
-minutes wall on this 8-core machine (05:45 to 06:22 UTC, with nothing else running), 969 tests passed, and
+that a two-core machine finishes it within its 120 minutes. The clean-clone run at commit 53d20c1 took 34.6
+minutes wall on this 8-core machine (06:31 to 07:06 UTC, with nothing else running), 974 tests passed, and
 the sign-off printed every spec row met except the four `match` level and crossing rows on
 `signoff/pending`, and every fault caught (SIGNOFF OPEN, spec 44 of 48, faults 7 of 7). The benches took
-1407 s of it and the faults 767 s. It printed 211.3 CPU minutes, over the 210-minute budget, with
-the same benches and faults that printed 172.3 and 164.6 CPU minutes in two clean-clone runs at commit
-733bc0a on the machine of an earlier session, so the budget stands in `signoff/pending`. The `ring` bench
-at tt, run alone on this machine, printed 3.52 CPU minutes, against 3.38 within the run and 3.30 at
-733bc0a. The table gives what each bench and fault printed in the run at 74022ba (`cpu_min` in each command
-log of `build/signoff/nikel-ring/`).
+1332 s of it and the faults 703 s, and it printed 196.0 CPU minutes. The run before it on the same machine, at
+commit 74022ba with the same benches and faults, printed 211.3 CPU minutes in 36.9 minutes wall, over the
+budget, where two runs at commit 733bc0a on the machine of an earlier session printed 172.3 and 164.6. The
+budget therefore stands in `signoff/pending`. The `ring` bench at tt, run alone on this machine, printed 3.52
+CPU minutes, against 3.30 at 733bc0a. The table gives what each bench and fault printed in the run at
+53d20c1 (`cpu_min` in each command log of `build/signoff/nikel-ring/`).
 
 | Bench or fault | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Sum |
 |---|---|---|---|---|
-| `loop` | 15.43 | 12.88 | 17.11 | 45.42 |
-| `match` | 10.71 | 6.72 | 8.72 | 26.15 |
-| `dll` | 10.25 | 3.05 | 8.41 | 21.71 |
-| `limit` (8 conditions a corner) | 5.67 | 5.32 | 6.15 | 17.14 |
-| `model` | 5.29 | 5.05 | 5.61 | 15.95 |
-| `duty` | 3.20 | 3.43 | 5.07 | 11.70 |
-| `ring` | 3.38 | 2.46 | 2.66 | 8.50 |
-| `flow` | 8.28 |  |  | 8.28 |
-| `pump` | 1.83 | 1.76 | 1.89 | 5.48 |
-| `logic` | 1.77 |  |  | 1.77 |
-| `synth_timing` | 0.36 |  |  | 0.36 |
-| `limiter_levels` (8 conditions a corner) | 0.05 | 0.05 | 0.05 | 0.15 |
+| `loop` | 14.60 | 12.43 | 16.27 | 43.30 |
+| `match` | 9.37 | 6.22 | 7.36 | 22.95 |
+| `dll` | 8.57 | 2.14 | 6.65 | 17.36 |
+| `model` | 5.60 | 5.33 | 5.99 | 16.92 |
+| `limit` (8 conditions a corner) | 5.69 | 4.95 | 5.98 | 16.62 |
+| `duty` | 3.48 | 3.51 | 4.76 | 11.75 |
+| `ring` | 3.38 | 2.34 | 2.57 | 8.29 |
+| `flow` | 7.56 |  |  | 7.56 |
+| `pump` | 1.93 | 1.82 | 2.10 | 5.85 |
+| `logic` | 1.71 |  |  | 1.71 |
+| `synth_timing` | 0.32 |  |  | 0.32 |
+| `limiter_levels` (8 conditions a corner) | 0.05 | 0.04 | 0.04 | 0.13 |
 | `filter` | 0.00 | 0.00 | 0.00 | 0.01 |
-| Benches | | | | 162.62 |
-| Fault `pump_second_stage_mirror` (match at every corner) | | | | 22.28 |
-| Fault `dll_dqs_tap` (dll at every corner) | | | | 18.39 |
-| Fault `limiter_filter_unit` (model at tt) | | | | 5.97 |
-| Fault `lock_after_one_window` (logic) | | | | 1.53 |
-| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.40 |
-| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.14 |
+| Benches | | | | 152.76 |
+| Fault `pump_second_stage_mirror` (match at every corner) | | | | 20.43 |
+| Fault `dll_dqs_tap` (dll at every corner) | | | | 15.82 |
+| Fault `limiter_filter_unit` (model at tt) | | | | 5.20 |
+| Fault `lock_after_one_window` (logic) | | | | 1.31 |
+| Fault `flow_gray_bound_unit` (synth_timing) | | | | 0.34 |
+| Fault `limiter_feed_digit` (limiter_levels) | | | | 0.10 |
 | Fault `filter_resistor_unit` (filter) | | | | 0.01 |
-| Whole run | | | | 211.34 |
+| Whole run | | | | 195.96 |
 
 In that run the `dll` bench's lock runs at ff and its N = 5 lock run at tt took their order-1 repeat, and
-its tt run includes the jitter estimate. The earlier runs, what the start from the operating point saved, and the hang guard of each bench are in the
-design notes under [CI time](doc/design.rst#ci-time).
+its tt run includes the jitter estimate. The earlier runs, what the start from the operating point saved, and the hang guard of each bench
+are in the design notes under [CI time](doc/design.rst#ci-time).
 
 ### Targets outside CI
 
