@@ -301,3 +301,35 @@ def test_least_hold_is_met_by_every_longer_hold():
     assert startup.least_hold([(25, True), (35, False)]) is None
     with pytest.raises(StartupError):
         startup.least_hold([])
+
+
+def test_condition_and_header_parameter():
+    assert startup.parse_condition("ss,-40,0.665") == ("ss", -40, 0.665)
+    header = ".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n"
+    assert startup.header_parameter(header, "rscale") == "1.2"
+    with pytest.raises(StartupError):
+        startup.header_parameter(header, "cwire")
+    with pytest.raises(StartupError):
+        startup.header_parameter(header * 2, "rscale")
+
+
+def test_ramp_runs_once_for_every_hold(tmp_path, monkeypatch, capsys):
+    ramps, holds = [], []
+    final = {net: 0.3 for net in startup.RAMP_NETS.values()}
+    monkeypatch.setattr(startup, "dc_levels", lambda setup, lines, folder: final)
+    monkeypatch.setattr(startup, "ramp_start", lambda setup, reset, folder: ramps.append(folder) or {"vdd": 0.665})
+
+    def hold(setup, folder, reset, lines, times, ramp_end, hold_us, final_levels):
+        holds.append((folder.name, ramp_end["vdd"]))
+        # Longer holds meet; 10 us misses in its first window
+        first = -1.0 if hold_us < 20 else 0.1
+        return hold_us, {**ramp_figures(windows=(first, 0.1)), "deficit_mv": 1.0}
+
+    monkeypatch.setattr(startup, "run_hold", hold)
+    args = type("Args", (), {"only": None, "holds": "10,25,40", "out": str(tmp_path), "band": 4, "workers": 2})
+    assert startup.ramp_main(args, startup.sequencer_constants(startup.SEQUENCER.read_text())) == 0
+    assert len(ramps) == 1
+    assert sorted(holds) == [("hold_10us", 0.665), ("hold_25us", 0.665), ("hold_40us", 0.665)]
+    out = capsys.readouterr().out
+    assert "rscale 1.2 and cscale 1.2" in out
+    assert out.splitlines()[-1] == "least_hold_us = 25"
