@@ -157,7 +157,9 @@ the sign-off printed every spec row met except the four `match` level and crossi
 1332 s of it and the faults 703 s, and it printed 196.0 CPU minutes. The run before it on the same machine, at
 commit 74022ba with the same benches and faults, printed 211.3 CPU minutes in 36.9 minutes wall, over the
 budget, where two runs at commit 733bc0a on the machine of an earlier session printed 172.3 and 164.6. The
-budget therefore stands in `signoff/pending`. The `ring` bench at tt, run alone on this machine, printed 3.52
+budget therefore stands in `signoff/pending`. A third run, at commit 97f4549 (which changes only the
+ramped start-up script and documents), printed 177.7 CPU minutes in 32.0 minutes wall with the same figures and
+verdict. The `ring` bench at tt, run alone on this machine, printed 3.52
 CPU minutes, against 3.30 at 733bc0a. The table gives what each bench and fault printed in the run at
 53d20c1 (`cpu_min` in each command log of `build/signoff/nikel-ring/`).
 
